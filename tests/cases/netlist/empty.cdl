@@ -1,0 +1,2 @@
+.SUBCKT nothing
+.ENDS
