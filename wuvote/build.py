@@ -124,10 +124,18 @@ def main(argv=None):
             summary = build(cell, Path(args.out))
         except (BuildError, PlaceError, netlist.NetlistError, template.TemplateError) as error:
             print(f"FAIL {cell}: {error}", file=sys.stderr)
+            folder = Path(args.out) / "place"
+            folder.mkdir(parents=True, exist_ok=True)
+            first = str(error).splitlines()[0] if str(error) else type(error).__name__
+            (folder / f"{cell}.status").write_text(f"{cell}: FAILED, {first}\n")
             failed = True
             continue
         print(f"{cell}: {summary['sites']} sites, {summary['area_um2']} um2, "
               f"{'optimal' if summary['optimal'] else 'not optimal'} after {len(summary['cp_sat'])} CP-SAT solves")
+    folder = Path(args.out) / "place"
+    if folder.is_dir():
+        lines = [status.read_text() for status in sorted(folder.glob("*.status"))]
+        (folder / "status.txt").write_text("".join(lines))
     return 1 if failed else 0
 
 

@@ -65,6 +65,7 @@ class Route:
     jumpers: dict = field(default_factory=dict)     # net -> "bottom" or "top"
     pads: dict = field(default_factory=dict)        # net -> (x in nm, row name)
     rlimit: int = RLIMIT
+    rounds: int = 0
 
 
 def box_gap(a, b):

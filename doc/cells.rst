@@ -1,0 +1,58 @@
+Cells
+=====
+
+Every row cell is 3.78 um high on the 0.48 um CoreSite, with Metal1 rails 0.44 um wide on its
+lower and upper edges and its own ptap and ntap strips under them, so no tap cell is needed.
+Pins are Metal1, and each signal pin has a Via1 landing at an x that is a multiple of 0.48 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - function
+     - form
+     - state
+   * - wv_maj3i_1
+     - Y = !(AB + BC + CA)
+     - static mirror carry gate, 10 transistors, N 0.64 um and P 0.94 um, 7 sites (12.70 um2)
+     - drawn and signed off in drc, lvs, pex, lef, original and abutment
+   * - wv_majnp_1
+     - Y = CLK & (AB + BC + CA)
+     - np-dynamic (NORA)
+     - not built yet
+   * - wv_tmrdfrq_1
+     - TMR D flip-flop, active-low reset
+     - three master-slave flip-flops and a voter
+     - not built yet
+   * - wv_filtw1_1
+     - transient filter, narrow
+     - input and two delayed copies into a majority
+     - not built yet
+   * - wv_maj3_2, wv_maj3aoi_1, wv_majflag_1, wv_tmredfrq_1, wv_filtw2_1, wv_majbicmos
+     - as in the plan
+     -
+     - not built yet
+
+Rules for cells not built yet
+-----------------------------
+
+These rules come from the second design review (``doc/design_review.rst``) and bind the cells
+and benches when they are built.
+
+wv_tmredfrq_1
+   Each copy has its own feedback voter and DE multiplexer, so a strike on one voter can upset at
+   most one copy. The strike bench strikes every voter node around the CLK edge with DE low and
+   requires the stored value to be right after the edge.
+
+wv_tmrdfrq_1 and wv_tmredfrq_1
+   A run of a setup, hold, recovery or removal search passes only when all three copies store the
+   right value, and the Liberty gives the worst copy's figure.
+
+wv_majnp_1
+   Setup of A, B and C is to the rising CLK. Hold of A, B and C is characterised and published to
+   the falling CLK, because an input change at any time during evaluate can discharge the N stage
+   for the rest of the phase.
+
+npretention
+   hold_ns is measured at Y, as the first time Y crosses VDD/2 away from its evaluated level, for
+   both evaluated levels and with the least load of the tables.
