@@ -1,8 +1,8 @@
 Design review findings
 ======================
 
-The plan was reviewed before any design work, and a second set of cases was found later by
-reading the plan and the specification. Each finding is listed here with the case that fails, its
+The plan went through a design review before any design work, and a second set of cases was
+found later by reading the plan and the specification. Each finding is listed here with the case that fails, its
 severity, the fix taken and the test or run that covers it. A finding whose part is not built yet
 keeps its rows in ``signoff/pending`` until that part lands.
 

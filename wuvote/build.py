@@ -24,6 +24,8 @@ def read_source(cell, root=ROOT):
         source = tomllib.loads(path.read_text())
     except FileNotFoundError:
         raise BuildError(f"{cell}: no generator source at cells/{cell}.toml")
+    except tomllib.TOMLDecodeError as error:
+        raise BuildError(f"cells/{cell}.toml cannot be read: {error}")
     if source.get("cell") != cell:
         raise BuildError(f"cells/{cell}.toml names the cell {source.get('cell')!r}")
     return source

@@ -1,7 +1,5 @@
 import klayout.db as db
 
-from .place import SUPPLIES
-
 
 class DrawError(Exception):
     pass

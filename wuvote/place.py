@@ -1,4 +1,4 @@
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 from ortools.sat.python import cp_model
 
@@ -30,7 +30,6 @@ class Placement:
     breaks: list
     status: str = ""
     objective: int = 0
-    notes: list = field(default_factory=list)
 
     @property
     def positions(self):
@@ -57,10 +56,6 @@ class Placement:
 
 def signature_of(slots):
     return tuple((gate, diffusion["n"], diffusion["p"]) for gate, diffusion in slots)
-
-
-def mirror(signature):
-    return tuple(reversed(signature))
 
 
 def devices_of(subckt, names=None):

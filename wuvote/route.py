@@ -68,6 +68,23 @@ class Route:
     rounds: int = 0
 
 
+def groups(graph):
+    """Connected groups of a graph given as {item: neighbours}, in a fixed order."""
+    found, seen = [], set()
+    for start in sorted(graph, key=str):
+        if start in seen:
+            continue
+        group, stack = set(), [start]
+        while stack:
+            item = stack.pop()
+            if item not in group:
+                group.add(item)
+                stack.extend(graph[item] - group)
+        seen |= group
+        found.append(group)
+    return found
+
+
 def box_gap(a, b):
     dx = max(a[0] - b[2], b[0] - a[2], 0)
     dy = max(a[1] - b[3], b[1] - a[3], 0)
@@ -112,11 +129,13 @@ class Router:
 
     def solve(self):
         problem, grid, rows = self.problem, self.grid, self.rows
-        solver = z3.SolverFor("QF_FD")
+        # a context of its own keeps one solve from steering the next in the same process
+        context = self.context = z3.Context()
+        solver = z3.SolverFor("QF_FD", ctx=context)
         solver.set("random_seed", 1)
         nets = problem.nets
         keys = [(k, i) for k in self.positions for i in range(len(rows))]
-        use = {(net, key): z3.Bool(f"u_{net}_{key[0]}_{key[1]}") for net in nets for key in keys}
+        use = {(net, key): z3.Bool(f"u_{net}_{key[0]}_{key[1]}", context) for net in nets for key in keys}
         top = len(rows) - 1
 
         def used(net, key):
@@ -161,7 +180,7 @@ class Router:
         for net, columns in gate_columns.items():
             contacts = [z3.Or([used(net, (k, i)) for i in middle]) for k in columns]
             if len(columns) > 1:
-                jumpers[net] = (z3.Bool(f"jb_{net}"), z3.Bool(f"jt_{net}"), min(columns), max(columns))
+                jumpers[net] = (z3.Bool(f"jb_{net}", context), z3.Bool(f"jt_{net}", context), min(columns), max(columns))
                 shared = z3.Or(jumpers[net][0], jumpers[net][1])
                 for contact in contacts:
                     solver.add(z3.Or(contact, shared))
@@ -196,7 +215,7 @@ class Router:
                 for i, row in enumerate(rows):
                     if not row.pad:
                         continue
-                    literal = z3.Bool(f"a_{net}_{x}_{row.name}")
+                    literal = z3.Bool(f"a_{net}_{x}_{row.name}", context)
                     access[net, x, row.name] = literal
                     pad = self.pad_box(x, row)
                     touching = []
@@ -215,10 +234,12 @@ class Router:
                             else:
                                 inner = k - 1 if problem.x(k) > x else k + 1
                                 solver.add(z3.Implies(z3.And(literal, used(net, (k, j))), used(net, (inner, j))))
-                    solver.add(z3.Implies(literal, z3.Or(touching) if touching else z3.BoolVal(False)))
+                    solver.add(z3.Implies(literal, z3.Or(touching) if touching else z3.BoolVal(False, context)))
             solver.add(z3.PbEq([(literal, 1) for (pin, _, _), literal in access.items() if pin == net], 1))
         for x in self.pad_sites():
-            solver.add(z3.PbLe([(literal, 1) for (_, site, _), literal in access.items() if site == x], 1))
+            sharing = [(literal, 1) for (_, site, _), literal in access.items() if site == x]
+            if sharing:
+                solver.add(z3.PbLe(sharing, 1))
 
         # a wire that is no contact, landing or rail tap runs on: it has two neighbours of its net
         anchors = self.anchors()
@@ -279,40 +300,37 @@ class Router:
                 found[net]["rail"] = [(k, index) for k in self.positions]
         return found
 
+    def net_graph(self, nodes, net, parts, shared):
+        """Metal1 nodes of a net and the parts they reach, linked by wires, contacts and a jumper."""
+        members = {key for key, owner in nodes.items() if owner == net}
+        graph = {item: set() for item in list(members) + list(parts)}
+        for key in members:
+            graph[key] |= {other for other in self.neighbours(*key) if other in members}
+        for name, options in parts.items():
+            for key in options:
+                if key in members:
+                    graph[name].add(key)
+                    graph[key].add(name)
+        if shared:
+            gates = [name for name in parts if name[0] == "gate"]
+            for name in gates:
+                graph[name] |= set(gates) - {name}
+        return graph
+
+    def small_islands(self, nodes, net):
+        """Pieces of Metal1 under the area rule; a piece on its own rail row joins the rail."""
+        members = {key for key, owner in nodes.items() if owner == net}
+        rail = {"VSS": 0, "VDD": len(self.rows) - 1}.get(net)
+        graph = {key: {other for other in self.neighbours(*key) if other in members} for key in members}
+        return [island for island in groups(graph)
+                if len(island) < 3 and not any(key[1] == rail for key in island)]
+
     def _cuts(self, nodes, used, jumpers, model, anchors):
         cuts = []
         for net in self.problem.nets:
-            members = {key for key, owner in nodes.items() if owner == net}
             parts = anchors[net]
             shared = net in jumpers and any(z3.is_true(model.eval(literal)) for literal in jumpers[net][:2])
-            graph = {key: set() for key in members}
-            for name in parts:
-                graph[name] = set()
-            for key in members:
-                for other in self.neighbours(*key):
-                    if other in members:
-                        graph[key].add(other)
-            for name, options in parts.items():
-                for key in options:
-                    if key in members:
-                        graph[name].add(key)
-                        graph[key].add(name)
-            if shared:
-                gates = [name for name in parts if name[0] == "gate"]
-                for name in gates:
-                    graph[name] |= set(gates) - {name}
-            pieces, seen = [], set()
-            for start in sorted(graph, key=str):
-                if start in seen:
-                    continue
-                piece, stack = set(), [start]
-                while stack:
-                    item = stack.pop()
-                    if item not in piece:
-                        piece.add(item)
-                        stack.extend(graph[item] - piece)
-                seen |= piece
-                pieces.append(piece)
+            pieces = groups(self.net_graph(nodes, net, parts, shared))
             anchored = [piece for piece in pieces if any(item in parts for item in piece)]
             for piece in pieces:
                 grid_nodes = {item for item in piece if item not in parts}
@@ -326,25 +344,13 @@ class Router:
                 if piece not in anchored:
                     cuts += [z3.Or([z3.Not(used(net, key))] + outside) for key in sorted(grid_nodes)]
                 elif len(anchored) > 1:
-                    cuts.append(z3.Or(outside) if outside else z3.BoolVal(False))
+                    cuts.append(z3.Or(outside) if outside else z3.BoolVal(False, self.context))
 
             # a Metal1 island must meet the area rule
-            rail = {"VSS": 0, "VDD": len(self.rows) - 1}.get(net)
-            seen = set()
-            for start in sorted(members):
-                if start in seen:
-                    continue
-                island, stack = set(), [start]
-                while stack:
-                    key = stack.pop()
-                    if key not in island:
-                        island.add(key)
-                        stack.extend(other for other in self.neighbours(*key) if other in members)
-                seen |= island
-                if len(island) < 3 and not any(key[1] == rail for key in island):
-                    border = {other for key in island for other in self.neighbours(*key)} - island
-                    cuts.append(z3.Or([z3.Not(used(net, key)) for key in sorted(island)] +
-                                      [used(net, key) for key in sorted(border)]))
+            for island in self.small_islands(nodes, net):
+                border = {other for key in island for other in self.neighbours(*key)} - island
+                cuts.append(z3.Or([z3.Not(used(net, key)) for key in sorted(island)] +
+                                  [used(net, key) for key in sorted(border)]))
         return cuts
 
     # the same rules again, on a finished answer, for pruning and for tests
@@ -391,43 +397,10 @@ class Router:
 
         # connectivity through Metal1, contacts, poly and jumpers
         for net, parts in anchors.items():
-            members = {key for key, owner in nodes.items() if owner == net}
-            graph = {item: set() for item in list(members) + list(parts)}
-            for key in members:
-                graph[key] |= {other for other in self.neighbours(*key) if other in members}
-            for name, options in parts.items():
-                for key in options:
-                    if key in members:
-                        graph[name].add(key)
-                        graph[key].add(name)
-            if route.jumpers.get(net):
-                gates = [name for name in parts if name[0] == "gate"]
-                for name in gates:
-                    graph[name] |= set(gates) - {name}
-            if graph:
-                start = sorted(graph, key=str)[0]
-                reached, stack = set(), [start]
-                while stack:
-                    item = stack.pop()
-                    if item not in reached:
-                        reached.add(item)
-                        stack.extend(graph[item] - reached)
-                if len(reached) != len(graph):
-                    found.append(f"{net} is in pieces")
-            rail = {"VSS": 0, "VDD": len(rows) - 1}.get(net)
-            seen = set()
-            for start in sorted(members):
-                if start in seen:
-                    continue
-                island, stack = set(), [start]
-                while stack:
-                    key = stack.pop()
-                    if key not in island:
-                        island.add(key)
-                        stack.extend(other for other in self.neighbours(*key) if other in members)
-                seen |= island
-                if len(island) < 3 and not any(key[1] == rail for key in island):
-                    found.append(f"{net} has a Metal1 island of {len(island)} nodes")
+            if len(groups(self.net_graph(nodes, net, parts, bool(route.jumpers.get(net))))) > 1:
+                found.append(f"{net} is in pieces")
+            for island in self.small_islands(nodes, net):
+                found.append(f"{net} has a Metal1 island of {len(island)} nodes")
 
         # landings
         columns = {}

@@ -63,12 +63,6 @@ class Grid:
     label_size: int
     layers: dict
 
-    def row(self, name):
-        for row in self.rows:
-            if row.name == name:
-                return row
-        raise KeyError(name)
-
     def contact_rows(self, strip):
         return [row for row in self.rows if row.strip == strip]
 
