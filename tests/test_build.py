@@ -21,8 +21,7 @@ LAYERS = {(1, 0), (5, 0), (6, 0), (8, 0), (8, 2), (8, 25), (14, 0), (31, 0), (18
 METAL1 = [(8, 0), (8, 2)]
 
 
-# the command line runs in its own process, so the answer does not depend on what
-# other tests have already asked z3 in this one
+# built through the command line, as make does
 @pytest.fixture(scope="module")
 def out(tmp_path_factory):
     folder = tmp_path_factory.mktemp("build")

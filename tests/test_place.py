@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from wuvote import build, netlist, template
+from wuvote import build
 from wuvote.place import Column, Placement, Placer, PlaceError, SUPPLIES, devices_of, signature_of
 from wuvote.route import Problem, Route, Router
 
@@ -12,14 +12,9 @@ CELL = "wv_maj3i_1"
 
 
 @pytest.fixture(scope="module")
-def grid():
-    return template.load()
-
-
-@pytest.fixture(scope="module")
-def devices():
-    subckt = netlist.read_subckt(ROOT / "cells" / f"{CELL}.cdl", CELL)
-    return devices_of(subckt)
+def devices(stage):
+    pmos, nmos, _ = stage
+    return pmos, nmos
 
 
 def every_order(pmos, nmos):

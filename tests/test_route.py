@@ -4,25 +4,12 @@ from pathlib import Path
 import networkx as nx
 import pytest
 
-from wuvote import build, netlist, template
-from wuvote.place import Placer, devices_of
+from wuvote import build
+from wuvote.place import Placer
 from wuvote.route import Problem, Route, RouteError, Router
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL = "wv_maj3i_1"
-
-
-@pytest.fixture(scope="module")
-def grid():
-    return template.load()
-
-
-@pytest.fixture(scope="module")
-def stage():
-    source = build.read_source(CELL)
-    subckt = netlist.read_subckt(ROOT / source["schematic"], CELL)
-    pmos, nmos = devices_of(subckt, source["stage"][0]["devices"])
-    return pmos, nmos, source["inputs"] + source["outputs"]
 
 
 @pytest.fixture(scope="module")

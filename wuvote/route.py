@@ -99,7 +99,6 @@ class Router:
         self.rlimit = rlimit
         self.rows = list(self.grid.rows)
         self.positions = range(len(problem.slots))
-        self.net_id = {net: index + 1 for index, net in enumerate(problem.nets)}
 
     def node_box(self, position, row):
         half_w, half_h = self.grid.node_width // 2, self.grid.m1_width // 2
@@ -129,7 +128,7 @@ class Router:
 
     def solve(self):
         problem, grid, rows = self.problem, self.grid, self.rows
-        # a context of its own keeps one solve from steering the next in the same process
+        # a context of its own keeps each solve apart from earlier ones in the same process
         context = self.context = z3.Context()
         solver = z3.SolverFor("QF_FD", ctx=context)
         solver.set("random_seed", 1)
@@ -224,10 +223,9 @@ class Router:
                             gap = box_gap(pad, self.node_box(k, other))
                             if gap >= grid.m1_space:
                                 continue
-                            if j != i:
-                                solver.add(z3.Implies(literal, z3.And([z3.Not(used(n, (k, j))) for n in nets if n != net])))
-                                continue
                             solver.add(z3.Implies(literal, z3.And([z3.Not(used(n, (k, j))) for n in nets if n != net])))
+                            if j != i:
+                                continue
                             if gap == 0:
                                 touching.append(used(net, (k, j)))
                                 landing_nodes.setdefault(literal, set()).add((k, j))
