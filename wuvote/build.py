@@ -121,12 +121,12 @@ def main(argv=None):
     parser.add_argument("--out", default=str(ROOT / "build"))
     args = parser.parse_args(argv)
     failed = False
+    folder = Path(args.out) / "place"
     for cell in args.cells:
         try:
             summary = build(cell, Path(args.out))
         except (BuildError, PlaceError, netlist.NetlistError, template.TemplateError) as error:
             print(f"FAIL {cell}: {error}", file=sys.stderr)
-            folder = Path(args.out) / "place"
             folder.mkdir(parents=True, exist_ok=True)
             first = str(error).splitlines()[0] if str(error) else type(error).__name__
             (folder / f"{cell}.status").write_text(f"{cell}: FAILED, {first}\n")
@@ -134,7 +134,6 @@ def main(argv=None):
             continue
         print(f"{cell}: {summary['sites']} sites, {summary['area_um2']} um2, "
               f"{'optimal' if summary['optimal'] else 'not optimal'} after {len(summary['cp_sat'])} CP-SAT solves")
-    folder = Path(args.out) / "place"
     if folder.is_dir():
         lines = [status.read_text() for status in sorted(folder.glob("*.status"))]
         (folder / "status.txt").write_text("".join(lines))

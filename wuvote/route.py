@@ -99,6 +99,16 @@ class Router:
         self.rlimit = rlimit
         self.rows = list(self.grid.rows)
         self.positions = range(len(problem.slots))
+        self.longest = (self.grid.m1_run_limit - self.grid.node_width) // self.grid.half_pitch + 1
+
+    def rail_row(self, net):
+        """Index of the row beside a supply's rail, None for a signal."""
+        return {"VSS": 0, "VDD": len(self.rows) - 1}.get(net)
+
+    def run_limited(self, net, index):
+        """A row beside a rail keeps runs short of the wide-metal rule; a supply run there is
+        filled to its own rail, so it is limited on that row too."""
+        return bool(self.rows[index].run_limit) or self.rail_row(net) == index
 
     def node_box(self, position, row):
         half_w, half_h = self.grid.node_width // 2, self.grid.m1_width // 2
@@ -135,7 +145,6 @@ class Router:
         nets = problem.nets
         keys = [(k, i) for k in self.positions for i in range(len(rows))]
         use = {(net, key): z3.Bool(f"u_{net}_{key[0]}_{key[1]}", context) for net in nets for key in keys}
-        top = len(rows) - 1
 
         def used(net, key):
             return use[net, key]
@@ -149,21 +158,12 @@ class Router:
                 for a in nets:
                     solver.add(z3.Implies(used(a, (k, i)), z3.And([z3.Not(used(b, (k + 1, i))) for b in nets if b != a])))
 
-        # horizontal runs beside a rail stay short of the wide-metal rule
-        for i, row in enumerate(rows):
-            if not row.run_limit:
-                continue
-            longest = (row.run_limit - grid.node_width) // grid.half_pitch + 1
+        # horizontal runs beside a rail
+        for i in range(len(rows)):
             for net in nets:
-                for k in range(len(problem.slots) - longest):
-                    solver.add(z3.Not(z3.And([used(net, (k + step, i)) for step in range(longest + 1)])))
-
-        # a supply run on the row beside its rail is filled to the rail, so it is kept short too
-        longest = (grid.m1_run_limit - grid.node_width) // grid.half_pitch + 1
-        for net, i in (("VSS", 0), ("VDD", len(rows) - 1)):
-            if net in nets and not rows[i].run_limit:
-                for k in range(len(problem.slots) - longest):
-                    solver.add(z3.Not(z3.And([used(net, (k + step, i)) for step in range(longest + 1)])))
+                if self.run_limited(net, i):
+                    for k in range(len(problem.slots) - self.longest):
+                        solver.add(z3.Not(z3.And([used(net, (k + step, i)) for step in range(self.longest + 1)])))
 
         # diffusion contacts
         for strip, net, positions, needed in problem.pieces:
@@ -198,12 +198,9 @@ class Router:
 
         # no lone nodes, and enough Metal1 for the area rule
         for net in nets:
-            rail = {"VSS": 0, "VDD": top}.get(net)
             for key in keys:
-                around = [used(net, other) for other in self.neighbours(*key)]
-                if key[1] == rail:
-                    continue
-                solver.add(z3.Implies(used(net, key), z3.Or(around)))
+                if key[1] != self.rail_row(net):
+                    solver.add(z3.Implies(used(net, key), z3.Or([used(net, other) for other in self.neighbours(*key)])))
             if net not in SUPPLIES:
                 solver.add(z3.PbGe([(used(net, key), 1) for key in keys], 3))
 
@@ -293,9 +290,9 @@ class Router:
                 found[net]["diffusion", index] = [(k, i) for k in positions for i, row in enumerate(rows) if row.strip == strip]
         for k, net in problem.gates.items():
             found[net]["gate", k] = [(k, i) for i, row in enumerate(rows) if row.channel == "middle"]
-        for net, index in (("VSS", 0), ("VDD", len(rows) - 1)):
-            if net in found:
-                found[net]["rail"] = [(k, index) for k in self.positions]
+        for net in found:
+            if self.rail_row(net) is not None:
+                found[net]["rail"] = [(k, self.rail_row(net)) for k in self.positions]
         return found
 
     def net_graph(self, nodes, net, parts, shared):
@@ -318,10 +315,9 @@ class Router:
     def small_islands(self, nodes, net):
         """Pieces of Metal1 under the area rule; a piece on its own rail row joins the rail."""
         members = {key for key, owner in nodes.items() if owner == net}
-        rail = {"VSS": 0, "VDD": len(self.rows) - 1}.get(net)
         graph = {key: {other for other in self.neighbours(*key) if other in members} for key in members}
         return [island for island in groups(graph)
-                if len(island) < 3 and not any(key[1] == rail for key in island)]
+                if len(island) < 3 and not any(key[1] == self.rail_row(net) for key in island)]
 
     def _cuts(self, nodes, used, jumpers, model, anchors):
         cuts = []
@@ -363,14 +359,14 @@ class Router:
                 found.append(f"{net} and {other} touch at {k},{rows[i].name}")
 
         # runs
-        longest = (grid.m1_run_limit - grid.node_width) // grid.half_pitch + 1
         for i, row in enumerate(rows):
             for net in problem.nets:
-                limited = row.run_limit or (net == "VSS" and i == 0) or (net == "VDD" and i == len(rows) - 1)
+                if not self.run_limited(net, i):
+                    continue
                 run = 0
                 for k in self.positions:
                     run = run + 1 if nodes.get((k, i)) == net else 0
-                    if limited and run > longest:
+                    if run > self.longest:
                         found.append(f"{net} runs too long on {row.name}")
                         break
 
