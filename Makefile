@@ -2,15 +2,30 @@ PYTHON_BOOT ?= python3
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CELLS := wv_maj3i_1
+# kit cells of the characteriser check and of the comparison
+KIT_CELLS := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_o21ai_1 sg13g2_and2_1
 
-.PHONY: library cells test template clean
+.PHONY: library cells extract views studies test template clean
 
-library: cells
+library: views studies
 	signoff run signoff/wuvote.toml
 
 cells: $(VENV)/ready
 	$(PYTHON) -m wuvote.build $(CELLS)
 	$(PYTHON) -m wuvote.area $(CELLS) --out build/doc/area.md
+
+extract: cells
+	signoff extract signoff/wuvote.toml $(CELLS) $(KIT_CELLS)
+
+views: extract
+	$(PYTHON) -m wuvote.characterise $(CELLS)
+	$(PYTHON) -m wuvote.liberty $(CELLS)
+	$(PYTHON) -m wuvote.verilog $(CELLS)
+	$(PYTHON) -m wuvote.datasheet $(CELLS)
+
+studies: extract views
+	$(PYTHON) -m wuvote.kitcheck
+	$(PYTHON) -m wuvote.comparison $(CELLS)
 
 test: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
@@ -24,4 +39,5 @@ $(VENV)/ready: requirements.txt
 	touch $@
 
 clean:
-	rm -rf build/gds build/lef build/place build/route build/connect build/doc build/signoff
+	rm -rf build/gds build/lef build/place build/route build/connect build/doc build/signoff \
+		build/extracted build/characterise build/lib build/verilog

@@ -1,0 +1,6 @@
+library (small) {
+  cell (inv_small) {
+    area : 3.6288
+    cell_footprint : "inv";
+  }
+}

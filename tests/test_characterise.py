@@ -1,0 +1,272 @@
+import math
+import shutil
+from pathlib import Path
+
+import pytest
+
+from wuvote import characterise as ch
+from wuvote import kit
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "characterise"
+TYP = ch.Corner("typ_1p20V_25C", "tt", 1.2, 25)
+
+
+def linear():
+    netlist = CASES / "linear.spice"
+    return ch.Target("lin_rc", netlist, ch.subckt_ports(netlist, "lin_rc"), ["A"], {"Y": "A"})
+
+
+def majority(netlist=Path("unused.spice")):
+    return ch.Target("maj", netlist, ["Y", "A", "B", "C", "VDD", "VSS"], ["A", "B", "C"],
+                     {"Y": "!(A&B | B&C | C&A)"})
+
+
+def rc_crossing(share, ramp, rc):
+    """Time from the start of a 0-to-1 ramp of length ramp at which an RC output reaches share."""
+    def level(time):
+        if time <= ramp:
+            return (time - rc * (1 - math.exp(-time / rc))) / ramp
+        return 1 - rc / ramp * (math.exp(-(time - ramp) / rc) - math.exp(-time / rc))
+    low, high = 0.0, ramp + 20 * rc
+    for _ in range(100):
+        middle = (low + high) / 2
+        low, high = (middle, high) if level(middle) < share else (low, middle)
+    return (low + high) / 2
+
+
+def synthetic_values(deck, delays, transition=0.05):
+    """Measures that a clean run of deck would print, with delay delays[(i, j)] on both edges."""
+    plan, values = deck.plan, {}
+    ((_, (before, after)),) = plan["events"].items()
+    for i, j, copy in plan["copies"]:
+        ramp = ch.ramp_ns(plan["slews"][i])
+        values[f"s{copy}"] = -1e-10
+        for edge, start, level in (("r", plan["rise_at"], after), ("f", plan["fall_at"], before)):
+            middle = start + ramp / 2 + delays[(i, j)]
+            values[f"tm{edge}{copy}"] = middle * 1e-9
+            first, last = middle - transition / 2, middle + transition / 2
+            values[f"tl{edge}{copy}"] = (first if level else last) * 1e-9
+            values[f"th{edge}{copy}"] = (last if level else first) * 1e-9
+            values[f"v{edge}{copy}"] = level * plan["vdd"]
+            values[f"e{edge}{copy}"] = -1e-15
+            values[f"g{edge}{copy}"] = 1e-15
+            values[f"q{edge}{copy}"] = -4e-15 if edge == "r" else 4e-15
+            values[f"s{edge}{copy}"] = -1e-10
+    return values
+
+
+# measures read from ngspice's output
+
+def test_measures_are_read():
+    text = "tmr_0_0             =   5.33087e-10\nqr_0_0  = -4.49e-15 from= 5.0e-10 to= 9.5e-09\n"
+    assert ch.parse_measures(text, ["tmr_0_0", "qr_0_0"], "out") == {"tmr_0_0": 5.33087e-10, "qr_0_0": -4.49e-15}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "2 of 2 measures missing"),
+    ("a = 1e-9\n", "1 of 2 measures missing, first b"),
+    ("a = 1e-9\nError: measure  b  trig(TARG) : out of interval\n .meas tran b when v(y)=0.6 failed!\n",
+     "out of interval"),
+    ("a = 1e-9\nb = 1.2.3e-9\n", "not a number"),
+    ("a = 1e-9\nb = nan\n", "not a number"),
+    ("a = 1e-9\nb = failed\n", "not a number"),
+])
+def test_missing_or_garbled_measure_fails(text, message):
+    with pytest.raises(ch.CharacteriseError, match=message):
+        ch.parse_measures(text, ["a", "b"], "out")
+
+
+def test_crossing_just_past_its_window_fails():
+    assert ch.crossing({"t": 10.999e-9}, "t", 1.0, 11.0) == pytest.approx(10.999)
+    with pytest.raises(ch.CharacteriseError, match="outside its window"):
+        ch.crossing({"t": 11.001e-9}, "t", 1.0, 11.0)
+    with pytest.raises(ch.CharacteriseError, match="outside its window"):
+        ch.crossing({"t": 0.999e-9}, "t", 1.0, 11.0)
+
+
+# reduction of one table deck
+
+def test_output_that_does_not_settle_fails():
+    deck = ch.table_deck(majority(), TYP, "A", {"B": 1, "C": 0}, (0.05,), (0.01,))
+    values = synthetic_values(deck, {(0, 0): 0.1})
+    values["vr_0_0"] = 0.121  # rising input, falling output: 0.1 VDD is the limit
+    with pytest.raises(ch.CharacteriseError, match="ends at 0.121 V"):
+        ch.reduce_table(deck, values)
+    values["vr_0_0"] = 0.119
+    ch.reduce_table(deck, values)
+
+
+def test_delay_is_taken_from_the_input_midpoint():
+    deck = ch.table_deck(majority(), TYP, "A", {"B": 1, "C": 0}, (0.06, 0.6), (0.01, 0.1))
+    delays = {(0, 0): 0.011, (0, 1): 0.012, (1, 0): 0.021, (1, 1): 0.022}
+    output, tables = ch.reduce_table(deck, synthetic_values(deck, delays, transition=0.07))
+    assert output == "Y"
+    for (i, j), delay in delays.items():
+        assert tables["cell_fall"][i][j] == pytest.approx(delay, abs=1e-9)
+        assert tables["cell_rise"][i][j] == pytest.approx(delay, abs=1e-9)
+        assert tables["fall_transition"][i][j] == pytest.approx(0.07, abs=1e-9)
+        assert tables["rise_charge"][i][j] == pytest.approx(0.004)
+
+
+def test_20_and_80_percent_in_the_wrong_order_fail():
+    deck = ch.table_deck(majority(), TYP, "A", {"B": 1, "C": 0}, (0.05,), (0.01,))
+    values = synthetic_values(deck, {(0, 0): 0.1})
+    values["thr_0_0"], values["tlr_0_0"] = values["tlr_0_0"], values["thr_0_0"]
+    with pytest.raises(ch.CharacteriseError, match="wrong order"):
+        ch.reduce_table(deck, values)
+
+
+# the slowest side state at each point
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_worst_side_state_in_both_orders(order):
+    slow = [[0.3, 0.1], [0.2, 0.4]]
+    fast = [[0.2, 0.2], [0.1, 0.3]]
+    tables = [slow, fast] if order == 0 else [fast, slow]
+    assert ch.worst(tables) == [[0.3, 0.2], [0.2, 0.4]]
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_collect_publishes_the_slower_side_state(order):
+    target = majority()
+    grid = ((0.05,), (0.01,))
+    decks = [ch.table_deck(target, TYP, "A", state, *grid) for state in ({"B": 0, "C": 1}, {"B": 1, "C": 0})]
+    found = [synthetic_values(decks[0], {(0, 0): 0.150}), synthetic_values(decks[1], {(0, 0): 0.120})]
+    if order:
+        decks, found = decks[::-1], found[::-1]
+    for pin in ("B", "C"):
+        deck = ch.table_deck(target, TYP, pin, {"A": 1, **({"B": 0} if pin == "C" else {"C": 0})}, *grid)
+        decks.append(deck)
+        found.append(synthetic_values(deck, {(0, 0): 0.1}))
+    leakage = ch.leakage_deck(target, TYP)
+    decks.append(leakage)
+    found.append({name: -1e-10 for name in leakage.measures})
+    result = ch.collect(target, TYP, decks, found, *grid)
+    arc = next(arc for arc in result["arcs"] if arc["pin"] == "A")
+    assert arc["states"] == 2
+    assert arc["cell_rise"][0][0] == pytest.approx(0.150)
+    assert arc["sense"] == "negative_unate"
+
+
+def test_a_run_without_leakage_fails():
+    target = majority()
+    deck = ch.table_deck(target, TYP, "A", {"B": 1, "C": 0}, (0.05,), (0.01,))
+    with pytest.raises(ch.CharacteriseError, match="no leakage run"):
+        ch.collect(target, TYP, [deck], [synthetic_values(deck, {(0, 0): 0.1})], (0.05,), (0.01,))
+
+
+def test_pin_that_moves_no_output_fails():
+    target = majority()
+    with pytest.raises(ch.CharacteriseError, match="moves no output"):
+        ch.table_deck(target, TYP, "A", {"B": 1, "C": 1})
+
+
+# corners
+
+def test_corners_come_from_the_specification():
+    corners = ch.read_corners()
+    assert [corner.name for corner in corners] == ["typ_1p20V_25C", "slow_1p08V_125C"]
+    assert corners[1].process == "ss" and corners[1].vdd == 1.08 and corners[1].temp == 125
+
+
+def test_missing_or_garbled_limits_fail(tmp_path):
+    with pytest.raises(ch.CharacteriseError, match="cannot read the corners"):
+        ch.read_corners(tmp_path / "none.toml")
+    (tmp_path / "bad.toml").write_text("[[corner]]\nname = \"typ\"\nvdd = 1.2\n")
+    with pytest.raises(ch.CharacteriseError, match="has no process"):
+        ch.read_corners(tmp_path / "bad.toml")
+
+
+# runs of ngspice
+
+def test_ngspice_missing_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    deck = ch.leakage_deck(linear(), TYP)
+    with pytest.raises(ch.CharacteriseError, match="ngspice is not on PATH"):
+        ch.run_deck(deck, tmp_path / "run")
+
+
+def test_deck_that_ngspice_cannot_read_fails(tmp_path):
+    deck = ch.leakage_deck(linear(), TYP)
+    deck.text = deck.text.replace("lin_rc\n", "no_such_cell\n")
+    with pytest.raises(ch.CharacteriseError):
+        ch.run_deck(deck, tmp_path / "run")
+
+
+@pytest.fixture(scope="module")
+def linear_result(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("linear")
+    (result,) = ch.characterise([(linear(), TYP, folder, (0.02, 0.38), (0.01, 0.1))], 2)
+    return result
+
+
+def test_linear_delay_and_slew_match_the_rc_response(linear_result):
+    arc = linear_result["arcs"][0]
+    assert arc["sense"] == "positive_unate"
+    for i, slew in enumerate(linear_result["slews"]):
+        ramp = ch.ramp_ns(slew)
+        for j, load in enumerate(linear_result["loads"]):
+            rc = 10e3 * load * 1e-12 * 1e9
+            delay = rc_crossing(0.5, ramp, rc) - ramp / 2
+            slew_out = rc_crossing(0.8, ramp, rc) - rc_crossing(0.2, ramp, rc)
+            for edge in ("rise", "fall"):
+                assert arc[f"cell_{edge}"][i][j] == pytest.approx(delay, rel=0.01, abs=0.001)
+                assert arc[f"{edge}_transition"][i][j] == pytest.approx(slew_out, rel=0.01, abs=0.001)
+
+
+def test_linear_capacitance_is_its_capacitor(linear_result):
+    # ngspice's integral over the 33 ps ramp of the fastest slew reads 1.3% low, so 2% is allowed
+    found = linear_result["pins"]["A"]
+    assert found["rise_capacitance"] == pytest.approx(0.005, rel=0.02)
+    assert found["fall_capacitance"] == pytest.approx(0.005, rel=0.02)
+    assert found["rise_range"][1] == pytest.approx(0.005, rel=0.002)
+
+
+def test_linear_leakage_is_v_squared_over_r(linear_result):
+    for state in linear_result["leakage"]:
+        assert state["power"] == pytest.approx(1.2 ** 2 / 1e9 * 1e12, rel=0.005)
+
+
+def test_linear_energy_is_minus_half_cv2_per_edge(linear_result):
+    # the follower takes no supply current, so only the load's CV2 is left, with a minus sign
+    arc = linear_result["arcs"][0]
+    for i in range(2):
+        for j, load in enumerate(linear_result["loads"]):
+            for edge in ("rise", "fall"):
+                assert arc[f"{edge}_power"][i][j] == pytest.approx(-load * 1.2 ** 2 / 2, rel=0.01)
+
+
+def test_inverter_delay_slew_and_energy_against_a_second_simulation(tmp_path):
+    # the kit's inverter by the characteriser, then by one plain deck with trig and targ
+    netlist = kit.schematic()
+    target = ch.Target("sg13g2_inv_1", netlist, ch.subckt_ports(netlist, "sg13g2_inv_1"), ["A"], {"Y": "!A"})
+    (result,) = ch.characterise([(target, TYP, tmp_path / "table", (0.14,), (0.01,))], 1)
+    arc = result["arcs"][0]
+
+    ramp = ch.ramp_ns(0.14)
+    deck = "\n".join([
+        "* sg13g2_inv_1 once, measured by trig and targ",
+        *ch.header(TYP, target),
+        "vdd vdd 0 1.2",
+        f"vin a 0 pwl(0 0 1n 0 {1 + ramp}n 1.2 11n 1.2 {11 + ramp}n 0)",
+        "x1 y a vdd 0 sg13g2_inv_1",
+        "cload y 0 10f",
+        ".meas tran fall trig v(a) val=0.6 rise=1 targ v(y) val=0.6 fall=1",
+        ".meas tran rise trig v(a) val=0.6 fall=1 targ v(y) val=0.6 rise=1",
+        ".meas tran fslew trig v(y) val=0.96 fall=1 targ v(y) val=0.24 fall=1",
+        ".meas tran rslew trig v(y) val=0.24 rise=1 targ v(y) val=0.96 rise=1",
+        ".meas tran cycle integ i(vdd) from=1n to=21n",
+        ".meas tran quiet avg i(vdd) from=0.5n to=1n",
+        ".tran 1p 21n 0 5p", ".end", ""])
+    values = ch.run_deck(ch.Deck("once", deck, ["fall", "rise", "fslew", "rslew", "cycle", "quiet"]), tmp_path / "once")
+
+    assert arc["cell_fall"][0][0] == pytest.approx(values["fall"] * 1e9, rel=0.01)
+    assert arc["cell_rise"][0][0] == pytest.approx(values["rise"] * 1e9, rel=0.01)
+    assert arc["fall_transition"][0][0] == pytest.approx(values["fslew"] * 1e9, rel=0.01)
+    assert arc["rise_transition"][0][0] == pytest.approx(values["rslew"] * 1e9, rel=0.01)
+
+    # over a whole cycle the supply gives the internal energy of both edges and the load's CV2
+    supplied = 1.2 * (-values["cycle"] + values["quiet"] * 20e-9) * 1e12
+    internal = supplied - 0.01 * 1.2 ** 2
+    assert arc["rise_power"][0][0] + arc["fall_power"][0][0] == pytest.approx(internal, rel=0.03)

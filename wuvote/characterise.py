@@ -1,0 +1,471 @@
+import argparse
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import function
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "wuvote.limits.toml"
+
+# input slew (20% to 80%, ns) by output load (pF)
+SLEWS = (0.02, 0.05, 0.14, 0.38, 1.0)
+LOADS = (0.001, 0.003, 0.01, 0.03, 0.1)
+
+LOW, HIGH = 0.2, 0.8
+START_NS = 0.5
+SETTLE_NS = 8.0
+QUIET_NS = 0.2
+SUPPLIES = ("VDD", "VSS")
+RUN_LIMIT_S = 900
+
+OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+MEASURE = re.compile(r"^(\w+)\s*=\s*(\S+)")
+NUMBER = re.compile(r"^[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?$")
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str = "typ"
+    cap: str = "typ"
+    hbt: str = "typ"
+
+
+@dataclass
+class Target:
+    """A cell as it is simulated: its netlist, its ports and the function of each output."""
+    name: str
+    netlist: Path
+    ports: list
+    inputs: list
+    functions: dict
+
+    @property
+    def outputs(self):
+        return list(self.functions)
+
+
+@dataclass
+class Deck:
+    name: str
+    text: str
+    measures: list
+    plan: dict = field(default_factory=dict)
+
+
+def read_corners(path=LIMITS):
+    try:
+        config = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CharacteriseError(f"cannot read the corners from {path}: {error}")
+    corners = []
+    for entry in config.get("corner", []):
+        try:
+            corners.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                                  entry.get("res", "typ"), entry.get("cap", "typ"), entry.get("hbt", "typ")))
+        except KeyError as error:
+            raise CharacteriseError(f"{path}: corner {entry.get('name', '?')} has no {error.args[0]}")
+    if not corners:
+        raise CharacteriseError(f"{path} names no corner")
+    return corners
+
+
+def corner_named(name, path=LIMITS):
+    for corner in read_corners(path):
+        if corner.name == name:
+            return corner
+    raise CharacteriseError(f"{path} has no corner {name}")
+
+
+def subckt_ports(path, name):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise CharacteriseError(f"cannot read {path}: {error}")
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
+            return words[2:]
+    raise CharacteriseError(f"{path} holds no .subckt {name}")
+
+
+def own_target(cell, root=ROOT, netlist=None):
+    try:
+        source = tomllib.loads((root / "cells" / f"{cell}.toml").read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CharacteriseError(f"cannot read cells/{cell}.toml: {error}")
+    netlist = Path(netlist) if netlist else root / "build" / "extracted" / f"{cell}.spice"
+    outputs = source["outputs"]
+    if len(outputs) != 1:
+        raise CharacteriseError(f"{cell}: one output is characterised so far, and the source gives {len(outputs)}")
+    return Target(cell, netlist, subckt_ports(netlist, cell), list(source["inputs"]),
+                  {outputs[0]: source["function"]})
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise CharacteriseError("PDK_ROOT is not set")
+    kit = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    if not kit.is_dir():
+        raise CharacteriseError(f"no ngspice set-up for ihp-sg13g2 under {root}")
+    return kit
+
+
+def spiceinit():
+    # the kit's own .spiceinit finds the OSDI files through $PDK, which is not ihp-sg13g2 here
+    kit = pdk_root()
+    lines = ["set num_threads=1"]
+    lines += [f"osdi '{kit / 'osdi' / name}'" for name in OSDI]
+    return "\n".join(lines) + "\n"
+
+
+def header(corner, target):
+    kit = pdk_root() / "models"
+    return [f".lib '{kit / 'cornerMOSlv.lib'}' mos_{corner.process}",
+            f".include '{Path(target.netlist).resolve()}'",
+            f".temp {corner.temp:g}",
+            ".options reltol=1e-4"]
+
+
+def number(value):
+    return f"{value:.6g}"
+
+
+def ramp_ns(slew):
+    return slew / (HIGH - LOW)
+
+
+def node_map(target, copy, inputs, outputs):
+    nodes = []
+    for port in target.ports:
+        if port in SUPPLIES:
+            nodes.append(f"{port.lower()}{copy}")
+        elif port in inputs:
+            nodes.append(inputs[port])
+        elif port in outputs:
+            nodes.append(outputs[port])
+        else:
+            raise CharacteriseError(f"{target.name}: port {port} is neither input, output nor supply")
+    return nodes
+
+
+def side_nodes(state):
+    return {pin: ("hi" if level else "0") for pin, level in state.items()}
+
+
+def arc_events(target, pin, state):
+    """Output levels before the input rises, after it rises and after it falls again."""
+    events = {}
+    for output, text in target.functions.items():
+        parsed = function.parse(text)
+        low = parsed.evaluate({**state, pin: 0})
+        high = parsed.evaluate({**state, pin: 1})
+        if low != high:
+            events[output] = (low, high)
+    return events
+
+
+def table_deck(target, corner, pin, state, slews=SLEWS, loads=LOADS):
+    events = arc_events(target, pin, state)
+    if not events:
+        raise CharacteriseError(f"{target.name}: {pin} moves no output with {function.when(state) or 'no side inputs'}")
+    if len(events) > 1:
+        raise CharacteriseError(f"{target.name}: {pin} moves {len(events)} outputs at once, "
+                                "and energy is split between outputs nowhere yet")
+    vdd = corner.vdd
+    window = ramp_ns(max(slews)) + SETTLE_NS
+    rise_at, fall_at = START_NS, START_NS + window
+    stop = fall_at + window
+    label = function.when(state) or "alone"
+    lines = [f"* {target.name} {pin} with {label}, {corner.name}"]
+    lines += header(corner, target)
+    lines += [f"vhi hi 0 {number(vdd)}"]
+    measures = []
+    copies = []
+    for i, slew in enumerate(slews):
+        for j, load in enumerate(loads):
+            copy = f"_{i}_{j}"
+            ramp = ramp_ns(slew)
+            lines.append(f"vdd{copy} vdd{copy} 0 {number(vdd)}")
+            lines.append(f"vss{copy} vss{copy} 0 0")
+            lines.append(f"vin{copy} in{copy} 0 pwl(0 0 {number(rise_at)}n 0 {number(rise_at + ramp)}n {number(vdd)} "
+                         f"{number(fall_at)}n {number(vdd)} {number(fall_at + ramp)}n 0)")
+            inputs = {**side_nodes(state), pin: f"in{copy}"}
+            outputs = {output: f"out{copy}_{output}" for output in target.outputs}
+            lines.append(f"x{copy} {' '.join(node_map(target, copy, inputs, outputs))} {target.name}")
+            for output in target.outputs:
+                lines.append(f"c{copy}_{output} out{copy}_{output} 0 {number(load * 1000)}f")
+            for edge, start in (("r", rise_at), ("f", fall_at)):
+                end = start + window
+                for output in events:
+                    node = f"v(out{copy}_{output})"
+                    for share, tag in ((0.5, "m"), (LOW, "l"), (HIGH, "h")):
+                        name = f"t{tag}{edge}{copy}"
+                        lines.append(f".meas tran {name} when {node}={number(share * vdd)} cross=1 td={number(start)}n")
+                        measures.append(name)
+                    lines.append(f".meas tran v{edge}{copy} find {node} at={number(end - 0.01)}n")
+                lines.append(f".meas tran e{edge}{copy} integ i(vdd{copy}) from={number(start)}n to={number(end)}n")
+                lines.append(f".meas tran g{edge}{copy} integ i(vss{copy}) from={number(start)}n to={number(end)}n")
+                # input charge is taken over the input's own ramp, as the driver sees it
+                lines.append(f".meas tran q{edge}{copy} integ i(vin{copy}) from={number(start)}n to={number(start + ramp)}n")
+                lines.append(f".meas tran s{edge}{copy} avg i(vdd{copy}) from={number(start - QUIET_NS)}n to={number(start)}n")
+                measures += [f"v{edge}{copy}", f"e{edge}{copy}", f"g{edge}{copy}", f"q{edge}{copy}", f"s{edge}{copy}"]
+            lines.append(f".meas tran s{copy} avg i(vdd{copy}) from={number(stop - QUIET_NS)}n to={number(stop)}n")
+            measures.append(f"s{copy}")
+            copies.append((i, j, copy))
+    lines += [f".tran 1p {number(stop)}n 0 10p", ".end"]
+    plan = {"pin": pin, "state": state, "events": events, "rise_at": rise_at, "fall_at": fall_at,
+            "window": window, "slews": list(slews), "loads": list(loads), "copies": copies, "vdd": vdd}
+    return Deck(f"{pin}_{label.replace('&', '_').replace('!', 'n')}", "\n".join(lines) + "\n", measures, plan)
+
+
+def leakage_deck(target, corner):
+    vdd = corner.vdd
+    lines = [f"* {target.name} leakage, {corner.name}"]
+    lines += header(corner, target)
+    # leakage currents are some 100 pA, so the default abstol of 1 pA is too coarse
+    lines += [".options abstol=1e-15"]
+    measures, states = [], []
+    for index in range(2 ** len(target.inputs)):
+        state = {pin: (index >> (len(target.inputs) - 1 - k)) & 1 for k, pin in enumerate(target.inputs)}
+        copy = f"_{index}"
+        outputs = {output: f"out{copy}_{output}" for output in target.outputs}
+        inputs = {pin: (f"hi{copy}" if level else "0") for pin, level in state.items()}
+        lines.append(f"vdd{copy} vdd{copy} 0 {number(vdd)}")
+        lines.append(f"vss{copy} vss{copy} 0 0")
+        lines.append(f"vhi{copy} hi{copy} 0 {number(vdd)}")
+        lines.append(f"x{copy} {' '.join(node_map(target, copy, inputs, outputs))} {target.name}")
+        lines.append(f".meas tran s{copy} avg i(vdd{copy}) from=1n to=2n")
+        lines.append(f".meas tran h{copy} avg i(vhi{copy}) from=1n to=2n")
+        measures += [f"s{copy}", f"h{copy}"]
+        states.append(state)
+    lines += [".tran 10p 2n", ".end"]
+    return Deck("leakage", "\n".join(lines) + "\n", measures, {"states": states, "vdd": vdd})
+
+
+def parse_measures(text, wanted, where):
+    found = {}
+    for line in text.splitlines():
+        match = MEASURE.match(line.strip())
+        if not match or match[1] not in wanted:
+            continue
+        if not NUMBER.match(match[2]):
+            raise CharacteriseError(f"{where}: measure {match[1]} reads {match[2]!r}, not a number")
+        value = float(match[2])
+        if not math.isfinite(value):
+            raise CharacteriseError(f"{where}: measure {match[1]} is {match[2]}")
+        found[match[1]] = value
+    missing = [name for name in wanted if name not in found]
+    if missing:
+        failed = [line.strip() for line in text.splitlines() if "failed" in line or line.startswith("Error")]
+        detail = f" ({failed[0]})" if failed else ""
+        raise CharacteriseError(f"{where}: {len(missing)} of {len(wanted)} measures missing, first {missing[0]}{detail}")
+    return found
+
+
+def run_deck(deck, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit())
+    (folder / "deck.sp").write_text(deck.text)
+    try:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                                timeout=RUN_LIMIT_S, env={**os.environ, "OMP_NUM_THREADS": "1"})
+    except FileNotFoundError:
+        raise CharacteriseError("ngspice is not on PATH")
+    except subprocess.TimeoutExpired:
+        raise CharacteriseError(f"{folder}: ngspice ran past {RUN_LIMIT_S} s")
+    output = result.stdout + result.stderr
+    (folder / "ngspice.out").write_text(output)
+    if result.returncode != 0:
+        raise CharacteriseError(f"{folder}: ngspice exited {result.returncode}")
+    return parse_measures(output, deck.measures, folder / "ngspice.out")
+
+
+def crossing(values, name, start, end):
+    time = values[name] * 1e9
+    if not start <= time < end:
+        raise CharacteriseError(f"measure {name} at {time:.4f} ns lies outside its window {start:g} to {end:g} ns")
+    return time
+
+
+def reduce_table(deck, values):
+    """Delay, transition, energy and input charge of each copy, per output edge."""
+    plan = deck.plan
+    vdd = plan["vdd"]
+    ((output, (before, after)),) = plan["events"].items()
+    slews, loads = plan["slews"], plan["loads"]
+    shape = (len(slews), len(loads))
+    tables = {key: empty(shape) for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+                                            "rise_power", "fall_power", "rise_charge", "fall_charge")}
+    for i, j, copy in plan["copies"]:
+        quiet_end = -values[f"s{copy}"]
+        for edge, start, level in (("r", plan["rise_at"], after), ("f", plan["fall_at"], before)):
+            end = start + plan["window"]
+            settled = values[f"v{edge}{copy}"]
+            if abs(settled - level * vdd) > 0.1 * vdd:
+                raise CharacteriseError(f"{deck.name}: output {output} of copy {copy} ends at {settled:.3f} V "
+                                        f"after the {'rising' if edge == 'r' else 'falling'} input, not at {level * vdd:g} V")
+            middle = crossing(values, f"tm{edge}{copy}", start, end)
+            low = crossing(values, f"tl{edge}{copy}", start, end)
+            high = crossing(values, f"th{edge}{copy}", start, end)
+            delay = middle - (start + ramp_ns(slews[i]) / 2)
+            rising = level == 1
+            transition = high - low if rising else low - high
+            if transition <= 0:
+                raise CharacteriseError(f"{deck.name}: copy {copy} crosses 20% and 80% in the wrong order")
+            # half the charge from VDD and half into VSS, less half the load's CV2, on both edges:
+            # the pair sums to the cycle's supply energy less CV2, however the edges share it
+            quiet = (-values[f"s{edge}{copy}"] + quiet_end) / 2
+            supplied = (-values[f"e{edge}{copy}"] + values[f"g{edge}{copy}"]) / 2 - quiet * plan["window"] * 1e-9
+            energy = vdd * supplied * 1e12 - loads[j] * vdd * vdd / 2
+            charge = -values[f"q{edge}{copy}"] if edge == "r" else values[f"q{edge}{copy}"]
+            sense = "rise" if rising else "fall"
+            tables[f"cell_{sense}"][i][j] = delay
+            tables[f"{sense}_transition"][i][j] = transition
+            tables[f"{sense}_power"][i][j] = energy
+            tables[f"{'rise' if edge == 'r' else 'fall'}_charge"][i][j] = charge * 1e12
+    return output, tables
+
+
+def empty(shape):
+    return [[None] * shape[1] for _ in range(shape[0])]
+
+
+def worst(tables):
+    """Pointwise greatest of equal-shaped tables: the slowest side state at each grid point."""
+    if not tables:
+        raise CharacteriseError("no table to take the worst of")
+    return [[max(table[i][j] for table in tables) for j in range(len(tables[0][0]))]
+            for i in range(len(tables[0]))]
+
+
+def mean(tables):
+    return [[sum(table[i][j] for table in tables) / len(tables) for j in range(len(tables[0][0]))]
+            for i in range(len(tables[0]))]
+
+
+def plan_runs(target, corner, slews=SLEWS, loads=LOADS):
+    decks = []
+    for pin in target.inputs:
+        others = [name for name in target.inputs if name != pin]
+        states = []
+        for output, text in target.functions.items():
+            for state in function.sensitising(function.parse(text), pin, target.inputs):
+                if state not in states:
+                    states.append(state)
+        if not states:
+            raise CharacteriseError(f"{target.name}: input {pin} moves no output")
+        for state in states:
+            decks.append(table_deck(target, corner, pin, {name: state[name] for name in others}, slews, loads))
+    decks.append(leakage_deck(target, corner))
+    return decks
+
+
+def run_all(runs, jobs):
+    """Run (deck, folder) pairs on a pool of jobs workers, each ngspice on one thread."""
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(run_deck, deck, folder) for deck, folder in runs]
+        return [future.result() for future in futures]
+
+
+def collect(target, corner, decks, results, slews=SLEWS, loads=LOADS):
+    arcs, charges = {}, {}
+    leakage = None
+    for deck, values in zip(decks, results):
+        if deck.name == "leakage":
+            # inputs held high feed gate leakage too, so their power counts
+            leakage = [{"when": function.when(state), "state": state,
+                        "power": -(values[f"s_{index}"] + values[f"h_{index}"]) * corner.vdd * 1e12}
+                       for index, state in enumerate(deck.plan["states"])]
+            continue
+        output, tables = reduce_table(deck, values)
+        pin = deck.plan["pin"]
+        arcs.setdefault((pin, output), []).append(tables)
+        charges.setdefault(pin, []).append(tables)
+    if leakage is None:
+        raise CharacteriseError(f"{target.name}: no leakage run")
+    result = {"cell": target.name, "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,
+              "netlist": str(target.netlist), "slews": list(slews), "loads": list(loads),
+              "inputs": target.inputs, "functions": target.functions, "arcs": [], "pins": {}, "leakage": leakage}
+    for (pin, output), found in arcs.items():
+        parsed = function.parse(target.functions[output])
+        arc = {"pin": pin, "output": output, "sense": function.unateness(parsed, pin, target.inputs),
+               "states": len(found)}
+        for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            arc[key] = worst([tables[key] for tables in found])
+        for key in ("rise_power", "fall_power"):
+            arc[key] = mean([tables[key] for tables in found])
+        result["arcs"].append(arc)
+    for pin, found in charges.items():
+        rise = [value for tables in found for row in tables["rise_charge"] for value in row]
+        fall = [value for tables in found for row in tables["fall_charge"] for value in row]
+        if min(rise + fall) <= 0:
+            raise CharacteriseError(f"{target.name}: input {pin} draws no charge on an edge")
+        result["pins"][pin] = {"rise_capacitance": sum(rise) / len(rise) / corner.vdd,
+                               "fall_capacitance": sum(fall) / len(fall) / corner.vdd,
+                               "rise_range": [min(rise) / corner.vdd, max(rise) / corner.vdd],
+                               "fall_range": [min(fall) / corner.vdd, max(fall) / corner.vdd]}
+    return result
+
+
+def characterise(studies, jobs):
+    """Characterise (target, corner, folder, slews, loads) studies together on one pool."""
+    plans = [(study, plan_runs(*study[:2], *study[3:])) for study in studies]
+    runs = [(deck, study[2] / deck.name) for study, decks in plans for deck in decks]
+    values = iter(run_all(runs, jobs))
+    results = []
+    for (target, corner, folder, slews, loads), decks in plans:
+        found = [next(values) for _ in decks]
+        results.append(collect(target, corner, decks, found, slews, loads))
+    return results
+
+
+def free_cores():
+    cores = len(os.sched_getaffinity(0))
+    busy = round(os.getloadavg()[0])
+    return max(1, cores - busy)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m wuvote.characterise")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--corner", action="append", help="default: every corner of the specification")
+    parser.add_argument("--jobs", type=int, default=0, help="ngspice runs at once (default: the free cores)")
+    parser.add_argument("--out", default=str(ROOT / "build"))
+    args = parser.parse_args(argv)
+    out = Path(args.out)
+    jobs = args.jobs or free_cores()
+    print(f"characterise: {jobs} workers")
+    try:
+        corners = [corner_named(name) for name in args.corner] if args.corner else read_corners()
+        studies = [(own_target(cell, netlist=out / "extracted" / f"{cell}.spice"), corner,
+                    out / "characterise" / corner.name / cell, SLEWS, LOADS)
+                   for corner in corners for cell in args.cells]
+        for result in characterise(studies, jobs):
+            path = out / "characterise" / result["corner"] / f"{result['cell']}.json"
+            path.write_text(json.dumps(result, indent=1) + "\n")
+            print(f"{result['cell']} at {result['corner']}: {len(result['arcs'])} arcs")
+    except (CharacteriseError, function.FunctionError) as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
