@@ -9,7 +9,7 @@ is generated from a hand-written CDL by the project's own placer (CP-SAT), route
 
 Two commands do all set-up on a fresh machine, from the root of a clone:
 
-    make library     # builds every cell and runs signoff run signoff/wuvote.toml
+    make library     # builds and characterises every cell, then runs signoff run signoff/wuvote.toml
     make test        # runs the tests (pytest)
 
 Both create `build/venv` on first use and install `requirements.txt` into it. `.ci/run` does the
@@ -34,8 +34,33 @@ Python packages: klayout, ortools, z3-solver, networkx, numpy and pytest, pinned
 | place, route, draw | `python -m wuvote.build CELL` | `build/gds/CELL.gds`, `build/lef/CELL.lef`, `build/place/status.txt` |
 | connectivity | run by the build | `build/connect/CELL.txt` |
 | area | `python -m wuvote.area CELL` | `build/doc/area.md` |
+| extract | `signoff extract signoff/wuvote.toml CELL` | `build/extracted/CELL.spice` |
+| characterise | `python -m wuvote.characterise CELL` | `build/characterise/CORNER/CELL.json` |
+| Liberty | `python -m wuvote.liberty CELL` | `build/lib/wuvote_CORNER.lib` |
+| Verilog | `python -m wuvote.verilog CELL` | `build/verilog/CELL.v` |
+| datasheet | `python -m wuvote.datasheet CELL` | `build/doc/datasheets/CELL.md` and a layout picture |
+| characteriser check | `python -m wuvote.kitcheck` | `build/doc/characteriser_check.md` |
+| comparison | `python -m wuvote.comparison CELL` | `build/doc/comparison.md` |
 | sign-off | `signoff run signoff/wuvote.toml` | `build/signoff/wuvote/report.json` |
 
-The committed views `lef/` and `doc/area.md` are copies of the built ones and are held equal to
-them by the `[[rebuilt]]` entries of `signoff/wuvote.toml`. GDS and other build output are never
-committed. Open items are listed in `signoff/pending`.
+`make cells`, `make extract`, `make views` and `make studies` run these steps in order for every
+listed cell, and `make library` runs them all and then `signoff`.
+
+The characteriser runs ngspice on the netlist that `signoff extract` writes, at both corners of the
+specification (typ_1p20V_25C and slow_1p08V_125C). A table of 5 input slews (0.02 to 1.0 ns,
+20% to 80%) by 5 loads (1 to 100 fF) is one ngspice run with one copy of the cell per grid point,
+and each input runs once for every state of the other inputs that lets it move the output. Delays
+are taken at 50% and slews at 20% and 80%, with a straight input ramp. The published delay and slew
+of an arc are the slowest of its side states at each grid point. Internal energy per edge is half
+the charge drawn from VDD and half the charge sunk into VSS, times VDD, less leakage and half the
+load's CV2, so rise plus fall is the cycle's supply energy less CV2. Input capacitance is the
+charge delivered during the input ramp over VDD, the mean over the grid and side states. Leakage
+is the power of every source, inputs held high included, in each input state. Each ngspice run
+has one thread and its own folder, and a pool as large as the free cores runs them
+(`--jobs N` sets it).
+
+The committed views `lef/`, `lib/`, `verilog/` and the documents `doc/area.md`,
+`doc/datasheets/`, `doc/characteriser_check.md` and `doc/comparison.md` are copies of the built
+ones and are held equal to them by the `[[rebuilt]]` entries of `signoff/wuvote.toml`. GDS,
+extracted netlists, ngspice output and the datasheets' layout pictures are never committed.
+Open items are listed in `signoff/pending`.
