@@ -64,8 +64,12 @@ First review
      - Characterisation of the TMR flip-flops is far over its share of the CI budget.
      - serious
      - One deck per table, a bracketing secant search of at most six runs.
-     - Not built yet. The stage times that ``.ci/run`` prints are the measured budget of what is
-       built so far.
+     - ``wuvote/characterise.py`` puts a whole 5 by 5 table of one input and side state into one
+       ngspice run, with one copy of the cell per grid point, and runs every deck of every cell and
+       corner on one pool. ``.ci/run`` prints the wall time and core-minutes of the characterise
+       stage, and ``doc/budget.md`` records them. The constraint search is not built yet, because
+       no sequential cell is built; the TMR flip-flops that the finding is about keep their
+       ``library:cell`` rows.
    * - R8
      - One fault entry per voter is needed, or the first caught cell hides the others.
      - minor

@@ -34,8 +34,10 @@ def kit_state(cell, state, functions):
     values = dict(state)
     for output, text in functions.items():
         values[output] = function.parse(text).evaluate(state)
-    found = [group for group in cell.find("leakage_power")
-             if function.parse(group.attrs["when"]).evaluate(values)]
+    groups = cell.find("leakage_power")
+    if any("when" not in group.attrs for group in groups):
+        raise CharacteriseError(f"{cell.args[0]} has a leakage_power group without a condition")
+    found = [group for group in groups if function.parse(group.attrs["when"]).evaluate(values)]
     if len(found) != 1:
         raise CharacteriseError(f"{cell.args[0]}: {len(found)} leakage conditions hold for {function.when(state)}")
     return float(found[0].attrs["value"])
@@ -81,11 +83,11 @@ def summary(rows):
     """Median and worst error in percent per quantity, from (quantity, where, ours, kit) rows."""
     table = {}
     for quantity in QUANTITIES:
+        if any(theirs == 0 for kind, _, _, theirs in rows if kind == quantity):
+            raise CharacteriseError(f"a kit figure of {quantity} is zero")
         found = [(100 * (ours / theirs - 1), where) for kind, where, ours, theirs in rows if kind == quantity]
         if not found:
             continue
-        if any(theirs == 0 for kind, _, _, theirs in rows if kind == quantity):
-            raise CharacteriseError(f"a kit figure of {quantity} is zero")
         worst = max(found, key=lambda item: (abs(item[0]), item[1]))
         table[quantity] = {"points": len(found),
                            "median": statistics.median(error for error, _ in found),

@@ -1,5 +1,6 @@
 import argparse
 import json
+import math
 import sys
 from pathlib import Path
 
@@ -21,6 +22,8 @@ def library_name(corner):
 def figure(value):
     if value is None:
         raise LibertyWriteError("a table holds a point that was never simulated")
+    if not math.isfinite(value):
+        raise LibertyWriteError(f"a figure is {value}")
     return f"{value:.6g}"
 
 
@@ -38,6 +41,8 @@ def table(name, template, rows, indent):
 
 
 def check_grid(results):
+    if not results:
+        raise LibertyWriteError("no cell to write")
     slews, loads = results[0]["slews"], results[0]["loads"]
     for result in results:
         if result["slews"] != slews or result["loads"] != loads:
@@ -53,6 +58,11 @@ def check_grid(results):
 def cell_lines(result, area):
     lines = [f"  cell ({result['cell']}) {{", f"    area : {area:.4f};"]
     states = result["leakage"]
+    if not states:
+        raise LibertyWriteError(f"{result['cell']} has no leakage state")
+    missing = [pin for pin in result["inputs"] if pin not in result["pins"]]
+    if missing:
+        raise LibertyWriteError(f"{result['cell']} has no capacitance for input {missing[0]}")
     lines.append(f"    cell_leakage_power : {figure(sum(state['power'] for state in states) / len(states))};")
     for state in states:
         lines += ["    leakage_power () {", f"      value : {figure(state['power'])};",

@@ -31,11 +31,7 @@ def delay_at(timing, kind, library, point=POINT):
     i, j = point
     if i >= len(slews) or j >= len(loads):
         raise VerilogError(f"{kind} has no point {point}")
-    value = values[i][j]
-    flat = [item for row in values for item in row]
-    if not min(flat) <= value <= max(flat):
-        raise VerilogError(f"{kind} value {value} lies outside its own table")
-    return value
+    return values[i][j]
 
 
 def module(library, cell_name, point=POINT):
