@@ -5,25 +5,27 @@ CELLS := wv_maj3i_1
 # kit cells of the characteriser check and of the comparison
 KIT_CELLS := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_o21ai_1 sg13g2_and2_1
 
+.NOTPARALLEL:
 .PHONY: library cells extract views studies test template clean
 
-library: views studies
+# each step reads what the one before it built, so library runs them in this order
+library: cells extract views studies
 	signoff run signoff/wuvote.toml
 
 cells: $(VENV)/ready
 	$(PYTHON) -m wuvote.build $(CELLS)
 	$(PYTHON) -m wuvote.area $(CELLS) --out build/doc/area.md
 
-extract: cells
+extract: $(VENV)/ready
 	signoff extract signoff/wuvote.toml $(CELLS) $(KIT_CELLS)
 
-views: extract
+views: $(VENV)/ready
 	$(PYTHON) -m wuvote.characterise $(CELLS)
 	$(PYTHON) -m wuvote.liberty $(CELLS)
 	$(PYTHON) -m wuvote.verilog $(CELLS)
 	$(PYTHON) -m wuvote.datasheet $(CELLS)
 
-studies: extract views
+studies: $(VENV)/ready
 	$(PYTHON) -m wuvote.kitcheck
 	$(PYTHON) -m wuvote.comparison $(CELLS)
 

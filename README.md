@@ -43,8 +43,9 @@ Python packages: klayout, ortools, z3-solver, networkx, numpy and pytest, pinned
 | comparison | `python -m wuvote.comparison CELL` | `build/doc/comparison.md` |
 | sign-off | `signoff run signoff/wuvote.toml` | `build/signoff/wuvote/report.json` |
 
-`make cells`, `make extract`, `make views` and `make studies` run these steps in order for every
-listed cell, and `make library` runs them all and then `signoff`.
+`make cells`, `make extract`, `make views` and `make studies` each run their steps for every listed
+cell and read what the target before them built. `make library` runs the four in order and then
+`signoff`.
 
 The characteriser runs ngspice on the netlist that `signoff extract` writes, at both corners of the
 specification (typ_1p20V_25C and slow_1p08V_125C). A table of 5 input slews (0.02 to 1.0 ns,
