@@ -117,26 +117,26 @@ def own_target(cell, root=ROOT, netlist=None):
                   {outputs[0]: source["function"]})
 
 
-def pdk_root():
+def kit_folder(*parts):
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise CharacteriseError("PDK_ROOT is not set")
-    kit = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    if not kit.is_dir():
-        raise CharacteriseError(f"no ngspice set-up for ihp-sg13g2 under {root}")
-    return kit
+    folder = Path(root, "ihp-sg13g2", *parts)
+    if not folder.is_dir():
+        raise CharacteriseError(f"no {'/'.join(parts)} of ihp-sg13g2 under {root}")
+    return folder
 
 
 def spiceinit():
     # the kit's own .spiceinit finds the OSDI files through $PDK, which is not ihp-sg13g2 here
-    kit = pdk_root()
+    kit = kit_folder("libs.tech", "ngspice")
     lines = ["set num_threads=1"]
     lines += [f"osdi '{kit / 'osdi' / name}'" for name in OSDI]
     return "\n".join(lines) + "\n"
 
 
 def header(corner, target):
-    kit = pdk_root() / "models"
+    kit = kit_folder("libs.tech", "ngspice", "models")
     return [f".lib '{kit / 'cornerMOSlv.lib'}' mos_{corner.process}",
             f".include '{Path(target.netlist).resolve()}'",
             f".temp {corner.temp:g}",
@@ -170,7 +170,7 @@ def side_nodes(state):
 
 
 def arc_events(target, pin, state):
-    """Output levels before the input rises, after it rises and after it falls again."""
+    """Each output that pin moves in this side state, with its level for pin at 0 and at 1."""
     events = {}
     for output, text in target.functions.items():
         parsed = function.parse(text)
@@ -314,8 +314,10 @@ def reduce_table(deck, values):
     tables = {key: empty(shape) for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
                                             "rise_power", "fall_power", "rise_charge", "fall_charge")}
     for i, j, copy in plan["copies"]:
-        quiet_end = -values[f"s{copy}"]
-        for edge, start, level in (("r", plan["rise_at"], after), ("f", plan["fall_at"], before)):
+        # supply current at rest before the rising input, before the falling input and at the end
+        rest = {"r": -values[f"sr{copy}"], "f": -values[f"sf{copy}"], "end": -values[f"s{copy}"]}
+        edges = (("r", plan["rise_at"], after, "f"), ("f", plan["fall_at"], before, "end"))
+        for edge, start, level, after_edge in edges:
             end = start + plan["window"]
             settled = values[f"v{edge}{copy}"]
             if abs(settled - level * vdd) > 0.1 * vdd:
@@ -331,7 +333,7 @@ def reduce_table(deck, values):
                 raise CharacteriseError(f"{deck.name}: copy {copy} crosses 20% and 80% in the wrong order")
             # half the charge from VDD and half into VSS, less half the load's CV2, on both edges:
             # the pair sums to the cycle's supply energy less CV2, however the edges share it
-            quiet = (-values[f"s{edge}{copy}"] + quiet_end) / 2
+            quiet = (rest[edge] + rest[after_edge]) / 2
             supplied = (-values[f"e{edge}{copy}"] + values[f"g{edge}{copy}"]) / 2 - quiet * plan["window"] * 1e-9
             energy = vdd * supplied * 1e12 - loads[j] * vdd * vdd / 2
             charge = -values[f"q{edge}{copy}"] if edge == "r" else values[f"q{edge}{copy}"]

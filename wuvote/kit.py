@@ -1,18 +1,11 @@
-import os
 from pathlib import Path
 
 from . import libparse
-from .characterise import ROOT, CharacteriseError, Target, subckt_ports
+from .characterise import ROOT, CharacteriseError, Target, kit_folder, subckt_ports
 
 
 def stdcell():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise CharacteriseError("PDK_ROOT is not set")
-    folder = Path(root) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
-    if not folder.is_dir():
-        raise CharacteriseError(f"no sg13g2_stdcell under {root}")
-    return folder
+    return kit_folder("libs.ref", "sg13g2_stdcell")
 
 
 def liberty_path(corner):

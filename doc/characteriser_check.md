@@ -20,9 +20,9 @@ listed in `signoff/pending` as `library:miss:characteriser_QUANTITY` with its re
 | transition | extracted | 150 | -2.1 | 5.4 | -18.2 | A fall_transition at 0.6408 ns, 108 fF | shown |
 | capacitance | schematic | 6 | +7.4 | 7.4 | +10.1 | A fall_capacitance | within |
 | capacitance | extracted | 6 | -8.9 | 8.9 | -11.0 | A rise_capacitance | shown |
-| energy per edge | schematic | 150 | +4.9 | 14.8 | +93.9 | B rise_power at 0.0186 ns, 108 fF | miss |
+| energy per edge | schematic | 150 | +4.9 | 14.2 | +93.9 | B rise_power at 0.0186 ns, 108 fF | miss |
 | energy per edge | extracted | 150 | +5.6 | 15.9 | +63.6 | B rise_power at 0.0186 ns, 108 fF | shown |
-| energy, rise plus fall | schematic | 75 | +10.4 | 10.4 | +21.9 | A at 0.6408 ns, 108 fF | miss |
+| energy, rise plus fall | schematic | 75 | +10.6 | 10.6 | +21.9 | A at 0.6408 ns, 108 fF | miss |
 | energy, rise plus fall | extracted | 75 | +6.1 | 6.1 | +20.8 | A at 0.6408 ns, 108 fF | shown |
 | leakage | schematic | 6 | -4.0 | 4.0 | -11.6 | leakage A&!B | within |
 | leakage | extracted | 6 | -11.8 | 11.8 | -18.6 | leakage A&!B | shown |

@@ -39,9 +39,9 @@ The internal energy of an input is the sum of rise_power and fall_power of its i
 
 | pin | typ (fJ) | slow (fJ) |
 |---|---|---|
-| A | 7.13 | 5.98 |
-| B | 7.79 | 6.44 |
-| C | 5.52 | 4.62 |
+| A | 7.14 | 5.99 |
+| B | 7.80 | 6.45 |
+| C | 5.53 | 4.62 |
 
 ## Leakage
 
