@@ -1,9 +1,10 @@
 import argparse
-import os
 import re
 import sys
 import tomllib
 from pathlib import Path
+
+from .pdk import kit_path
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -13,13 +14,7 @@ class AreaError(Exception):
 
 
 def kit_lef():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise AreaError("PDK_ROOT is not set")
-    path = Path(root) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef"
-    if not path.exists():
-        raise AreaError(f"the kit's cell LEF is missing: {path}")
-    return path
+    return kit_path("libs.ref", "sg13g2_stdcell", "lef", "sg13g2_stdcell.lef", error=AreaError)
 
 
 def sizes(path):

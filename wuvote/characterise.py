@@ -11,6 +11,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import function
+from .pdk import kit_path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "wuvote.limits.toml"
@@ -118,13 +119,7 @@ def own_target(cell, root=ROOT, netlist=None):
 
 
 def kit_folder(*parts):
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise CharacteriseError("PDK_ROOT is not set")
-    folder = Path(root, "ihp-sg13g2", *parts)
-    if not folder.is_dir():
-        raise CharacteriseError(f"no {'/'.join(parts)} of ihp-sg13g2 under {root}")
-    return folder
+    return kit_path(*parts, error=CharacteriseError)
 
 
 def spiceinit():

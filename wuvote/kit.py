@@ -46,8 +46,7 @@ def target(library, cell, netlist):
 
 def grid(library, cell, count=5):
     """The first count slews and loads of the kit's delay table of cell."""
-    timing = library.one("cell", cell).find("pin")
-    for pin in timing:
+    for pin in library.one("cell", cell).find("pin"):
         for arc in pin.find("timing"):
             slews, loads, _ = arc.one("cell_rise").table(library)
             return tuple(slews[:count]), tuple(loads[:count])

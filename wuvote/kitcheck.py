@@ -141,20 +141,18 @@ def misses(tables):
 def run(build, jobs):
     corner = corner_named(CORNER)
     library = kit.read(CORNER)
-    studies = []
+    studies, labels = [], []
     for netlist in NETLISTS:
         for cell in CELLS:
             path = kit.schematic() if netlist == "schematic" else kit.extracted(cell, build)
             slews, loads = kit.grid(library, cell)
             studies.append((kit.target(library, cell, path), corner,
                             build / "characterise" / "kitcheck" / netlist / cell, slews, loads))
-    results = characterise(studies, jobs)
-    tables, rows = {}, {}
-    for (target, _, _, _, _), result in zip(studies, results):
-        netlist = "schematic" if target.netlist == kit.schematic() else "extracted"
-        rows.setdefault(netlist, []).extend(errors(result, library))
-    for netlist in NETLISTS:
-        tables[netlist] = summary(rows[netlist])
+            labels.append(netlist)
+    rows = {netlist: [] for netlist in NETLISTS}
+    for netlist, result in zip(labels, characterise(studies, jobs)):
+        rows[netlist].extend(errors(result, library))
+    tables = {netlist: summary(rows[netlist]) for netlist in NETLISTS}
     return tables, studies[0][3], studies[0][4]
 
 

@@ -1,6 +1,7 @@
 import re
 from dataclasses import dataclass, field
-from pathlib import Path
+
+from .text import read_text
 
 
 class LibertyError(Exception):
@@ -274,19 +275,4 @@ def parse(text, name="<text>") -> Group:
 
 
 def read(path) -> Group:
-    path = Path(path)
-    try:
-        data = path.read_bytes()
-    except FileNotFoundError:
-        raise LibertyError(f"liberty file {path} does not exist") from None
-    except OSError as error:
-        raise LibertyError(f"liberty file {path} cannot be read: {error.strerror}") from None
-    if b"\0" in data:
-        raise LibertyError(f"liberty file {path} is garbled: it contains NUL bytes")
-    try:
-        text = data.decode("utf-8")
-    except UnicodeDecodeError as error:
-        line = data[:error.start].count(b"\n") + 1
-        raise LibertyError(f"{path}, line {line}: not UTF-8 text "
-                           f"(byte {error.start})") from None
-    return parse(text, str(path))
+    return parse(read_text(path, "liberty file", LibertyError), str(path))

@@ -2,6 +2,8 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .text import read_text
+
 
 class NetlistError(Exception):
     pass
@@ -206,20 +208,7 @@ def parse_pininfo(text, where):
 
 
 def load_text(path):
-    path = Path(path)
-    try:
-        data = path.read_bytes()
-    except FileNotFoundError:
-        raise NetlistError(f"netlist {path} does not exist") from None
-    except OSError as error:
-        raise NetlistError(f"netlist {path} cannot be read: {error.strerror}") from None
-    if b"\0" in data:
-        raise NetlistError(f"netlist {path} is garbled: it contains NUL bytes")
-    try:
-        return data.decode("utf-8")
-    except UnicodeDecodeError as error:
-        raise NetlistError(f"netlist {path} is garbled: not text "
-                           f"(byte {error.start})") from None
+    return read_text(path, "netlist", NetlistError)
 
 
 def read_all(path) -> dict[str, Subckt]:

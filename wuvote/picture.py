@@ -7,6 +7,8 @@ from pathlib import Path
 
 import klayout.lay as lay
 
+from .pdk import kit_path
+
 PNG_SIGNATURE = b"\x89PNG\r\n\x1a\n"
 MARGIN = 0.03
 OVERSAMPLING = 2
@@ -28,13 +30,7 @@ class PictureError(Exception):
 
 
 def layer_properties():
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise PictureError("PDK_ROOT is not set, so the SG13G2 layer properties cannot be found")
-    path = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
-    if not path.is_file():
-        raise PictureError(f"no layer properties file at {path}")
-    return path
+    return kit_path("libs.tech", "klayout", "tech", "sg13g2.lyp", error=PictureError)
 
 
 def png_size(path):
