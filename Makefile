@@ -1,33 +1,41 @@
 PYTHON_BOOT ?= python3
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
-CELLS := wv_maj3i_1
+CELLS := wv_maj3i_1 wv_majnp_1
+# cells with Liberty and Verilog so far; wv_majnp_1 is drawn and waits for its characterisation
+MODEL_CELLS := wv_maj3i_1
+# inputs of the generator's tests, drawn and checked but not library cells
+PROBES := probe_inv probe_tgate probe_invchain
 # kit cells of the characteriser check and of the comparison
 KIT_CELLS := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_o21ai_1 sg13g2_and2_1
 
 .NOTPARALLEL:
-.PHONY: library cells extract views studies test template clean
+.PHONY: library cells probes extract views studies test template clean
 
 # each step reads what the one before it built, so library runs them in this order
-library: cells extract views studies
+library: cells probes extract views studies
 	signoff run signoff/wuvote.toml
 
 cells: $(VENV)/ready
-	$(PYTHON) -m wuvote.build $(CELLS)
+	$(PYTHON) -m wuvote.build $(CELLS) --exact-misses
 	$(PYTHON) -m wuvote.area $(CELLS) --out build/doc/area.md
 
+probes: $(VENV)/ready
+	$(PYTHON) -m wuvote.build $(PROBES) --sources tests/cases/generator --out build/probes --exact-misses
+	signoff run signoff/probes.toml --only drc,lvs
+
 extract: $(VENV)/ready
-	signoff extract signoff/wuvote.toml $(CELLS) $(KIT_CELLS)
+	signoff extract signoff/wuvote.toml $(MODEL_CELLS) $(KIT_CELLS)
 
 views: $(VENV)/ready
-	$(PYTHON) -m wuvote.characterise $(CELLS)
-	$(PYTHON) -m wuvote.liberty $(CELLS)
-	$(PYTHON) -m wuvote.verilog $(CELLS)
-	$(PYTHON) -m wuvote.datasheet $(CELLS)
+	$(PYTHON) -m wuvote.characterise $(MODEL_CELLS)
+	$(PYTHON) -m wuvote.liberty $(MODEL_CELLS)
+	$(PYTHON) -m wuvote.verilog $(MODEL_CELLS)
+	$(PYTHON) -m wuvote.datasheet $(MODEL_CELLS)
 
 studies: $(VENV)/ready
 	$(PYTHON) -m wuvote.kitcheck
-	$(PYTHON) -m wuvote.comparison $(CELLS)
+	$(PYTHON) -m wuvote.comparison $(MODEL_CELLS)
 
 test: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
@@ -41,5 +49,5 @@ $(VENV)/ready: requirements.txt
 	touch $@
 
 clean:
-	rm -rf build/gds build/lef build/place build/route build/connect build/doc build/signoff \
+	rm -rf build/gds build/lef build/place build/route build/connect build/doc build/signoff build/probes \
 		build/extracted build/characterise build/lib build/verilog

@@ -3,7 +3,8 @@ Cells
 
 Every row cell is 3.78 um high on the 0.48 um CoreSite, with Metal1 rails 0.44 um wide on its
 lower and upper edges and its own ptap and ntap strips under them, so no tap cell is needed.
-Pins are Metal1, and each signal pin has a Via1 landing at an x that is a multiple of 0.48 um.
+Pins are Metal1, and each signal pin has at least one Via1 landing at an x that is a multiple of
+0.48 um; the pins with one landing only are listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -20,8 +21,10 @@ Pins are Metal1, and each signal pin has a Via1 landing at an x that is a multip
        (``doc/datasheets/wv_maj3i_1.md``)
    * - wv_majnp_1
      - Y = CLK & (AB + BC + CA)
-     - np-dynamic (NORA)
-     - not built yet
+     - np-dynamic (NORA): N stage precharged high by a PMOS on CLK with an NMOS foot on CLK, P stage
+       predischarged low by an NMOS on CLKB with a PMOS foot on CLKB, its own clock inverter,
+       12 transistors at the full strips, 11 sites (19.96 um2)
+     - drawn and signed off in drc, lvs, pex, lef, original and abutment; not characterised yet
    * - wv_tmrdfrq_1
      - TMR D flip-flop, active-low reset
      - three master-slave flip-flops and a voter

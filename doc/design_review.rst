@@ -137,3 +137,86 @@ Each rule below is carried in ``doc/cells.rst`` with the cell it binds, and each
      - A run of any constraint search of a TMR cell passes only when all three copies store the
        right value, and the worst copy's figure is published.
      - ``library:miss:tmr_constraint_every_copy``
+
+Review of the generator change
+------------------------------
+
+The Generator section of the plan was rewritten after the first generator was tried on the next
+cells, and a reviewer read the change against the kit's rules without running the solvers. The
+generator of ``wuvote/cellmodel.py``, ``wuvote/place.py``, ``wuvote/geometry.py``,
+``wuvote/route.py`` and ``wuvote/draw.py`` carries the fixes below. ``doc/generator.md`` describes
+it and records the run of every cell and probe.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - G1
+     - A one-column gate inside a stage has no legal contact between the strips: a contact on the
+       column comes 0.095 um from the next strap, and a stub 0.04 um from the next gate.
+     - serious
+     - A gate contact may sit on the column, on a stub whose pad runs from the gate, shifted until
+       its pad is flush with the gate's far edge, below the N strip or above the P strip, each
+       with wide or tall Metal1, or the gate joins a gate of its net by a GatPoly runner. The
+       geometry refuses every placement that breaks a space, and z3 chooses among the rest.
+     - ``tests/test_route.py`` routes the inverter probe, whose only contact is a stub beside the
+       output strap, and finds it unroutable in 3 sites. ``tests/test_generator.py`` builds the
+       three probes; ``make probes`` runs ``signoff`` drc and lvs on them, and ``make library``
+       runs drc, lvs and abutment on wv_maj3i_1 and wv_majnp_1.
+   * - G2
+     - The outer channels cannot carry every net that passes the middle copy of a TMR flip-flop.
+     - serious
+     - Not built yet. The router has no Metal2; the drawing and LEF carry Metal2 under OBS when a
+       cell has it.
+     - The issue "Generator at flip-flop scale"; ``tests/test_lef.py`` covers the Metal2
+       obstruction only.
+   * - G3
+     - A cut of the whole cell lands on the wrong stage of a multi-stage cell.
+     - serious
+     - Not built yet. An unroutable order is cut from the stage with the most fingers only, which
+       is right for wv_maj3i_1 (one stage) and was enough for wv_majnp_1, whose first routable
+       combination changed the N stage alone.
+     - The issue "Generator at flip-flop scale" (cuts from z3's unsat core per stage).
+       ``tests/test_route.py`` checks that a refused order comes back neither way.
+   * - G4
+     - A new solver release can change the committed views through a different one of two
+       optimal orders.
+     - serious
+     - Placement ends on the lexicographically least optimal order, stage mirroring takes the
+       least of equal choices, and the solver versions are pinned.
+     - ``tests/test_place.py`` enumerates every pairing, order and flip of wv_maj3i_1 and checks
+       that the placer returns the least optimal order; ``signoff`` rebuilt compares the
+       committed LEF with the one just built.
+   * - G5
+     - The connectivity check neither read GatPoly outside Activ nor merged folded fingers.
+     - minor
+     - GatPoly conducts as drawn, and parallel devices of equal kind, length and terminals are
+       merged on both sides before the comparison, their widths summed.
+     - ``tests/test_connect.py`` (a cut poly runner between fingers, one device against two
+       fingers and four CDL forms); the inverter-chain probe, whose last inverter is folded,
+       passes in ``tests/test_generator.py`` and ``make probes``.
+   * - G6
+     - A long Metal1 trunk beside a rail needs 0.22 um from it (M1.e).
+     - minor
+     - Track b0 keeps 0.22 um from the VSS rail, and a trunk on t1, 0.18 um from the VDD rail, is
+       at most 1.0 um long.
+     - ``tests/test_route.py`` (test_run_limit_beside_the_rails); ``signoff`` drc.
+   * - G7
+     - Drawing and LEF left out Via1, Metal2 and their OBS.
+     - minor
+     - ``wuvote/draw.py`` draws Metal2 per net and ``wuvote/lef.py`` writes OBS over every Metal2
+       shape. No cell uses Metal2 yet.
+     - ``tests/test_lef.py``; ``signoff`` lef on both cells.
+   * - G8
+     - Clock pairs and the uncontacted pitch were not in the placement model.
+     - minor
+     - A column may split its poly between the two nets of a declared pair, and an arc costs the
+       true pitch (0.31 um where the facing node needs no contact).
+     - ``tests/test_place.py`` (split column of the transmission-gate probe, the 2.86 um optimum
+       of wv_maj3i_1 with one uncontacted gap); the flip-flop probe's width against
+       sg13g2_dfrbpq_1 comes with the issue "Generator at flip-flop scale".

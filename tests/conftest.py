@@ -1,7 +1,6 @@
 import pytest
 
-from wuvote import build, netlist, template
-from wuvote.place import devices_of
+from wuvote import build, template
 
 CELL = "wv_maj3i_1"
 
@@ -12,9 +11,6 @@ def grid():
 
 
 @pytest.fixture(scope="session")
-def stage():
-    """Devices and pins of the one stage of wv_maj3i_1, from its sources."""
-    source = build.read_source(CELL)
-    subckt = netlist.read_subckt(build.ROOT / source["schematic"], CELL)
-    pmos, nmos = devices_of(subckt, source["stage"][0]["devices"])
-    return pmos, nmos, source["inputs"] + source["outputs"]
+def maj3i(grid):
+    """The generator's model of wv_maj3i_1, from its sources."""
+    return build.read_cell(CELL, grid)[2]

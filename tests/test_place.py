@@ -4,138 +4,138 @@ from pathlib import Path
 import pytest
 
 from wuvote import build
-from wuvote.place import Column, Placement, Placer, PlaceError, SUPPLIES, devices_of, signature_of
-from wuvote.route import Problem, Route, Router
+from wuvote.cellmodel import BREAK, SUPPLIES, Column, end, gap_kind, pitch
+from wuvote.place import Placement, Placer, candidates, facing, joined
 
 ROOT = Path(__file__).resolve().parent.parent
-CELL = "wv_maj3i_1"
+GENERATOR = "tests/cases/generator"
+
+
+def orders(stage):
+    """Every pairing, order and flip of a stage whose fingers all pair."""
+    pmos = [f for f in stage.fingers if f.kind == "pmos"]
+    nmos = [f for f in stage.fingers if f.kind == "nmos"]
+    for partners in itertools.permutations(nmos):
+        if any(p.gate != n.gate for p, n in zip(pmos, partners)):
+            continue
+        pairs = list(zip(partners, pmos))
+        for order in itertools.permutations(pairs):
+            for flips in itertools.product((False, True), repeat=2 * len(order)):
+                yield [Column(n, p, flips[2 * i], flips[2 * i + 1]) for i, (n, p) in enumerate(order)]
+
+
+def measure(columns, inner, grid):
+    gaps = [gap_kind(a, b, inner) for a, b in zip(columns, columns[1:])]
+    xs = [end(columns[0], grid)]
+    for gap, a, b in zip(gaps, columns, columns[1:]):
+        xs.append(xs[-1] + pitch(gap, a, b, grid))
+    width = xs[-1] + end(columns[-1], grid)
+    where = {}
+    for x, column in zip(xs, columns):
+        for finger in column.fingers:
+            for net in {finger.drain, finger.gate, finger.source}:
+                where.setdefault(net, set()).add(x)
+    span = sum(max(found) - min(found) for net, found in where.items() if net not in SUPPLIES and len(found) > 1)
+    return width, span
 
 
 @pytest.fixture(scope="module")
-def devices(stage):
-    pmos, nmos, _ = stage
-    return pmos, nmos
+def enumerated(grid, maj3i):
+    inner = maj3i.inner_nets()
+    found = {}
+    for columns in orders(maj3i.stages[0]):
+        key = tuple(column.key() for column in columns)
+        found[key] = measure(columns, inner, grid)
+    return found
 
 
-def every_order(pmos, nmos):
-    """Every pairing, order and flip of the paired columns, as (columns, breaks)."""
-    for order in itertools.permutations(pmos):
-        choices = [[n for n in nmos if n.gate == p.gate] for p in order]
-        for partners in itertools.product(*choices):
-            if len(set(partner.name for partner in partners)) != len(partners):
-                continue
-            for flips in itertools.product((False, True), repeat=2 * len(order)):
-                columns = [Column(p.gate, p, flips[2 * i], n, flips[2 * i + 1])
-                           for i, (p, n) in enumerate(zip(order, partners))]
-                breaks = [left.sides(s)[1] != right.sides(s)[0] and True or False
-                          for left, right in zip(columns, columns[1:]) for s in "np"]
-                breaks = [breaks[2 * i] or breaks[2 * i + 1] for i in range(len(columns) - 1)]
-                yield columns, breaks
+@pytest.fixture(scope="module")
+def placed(grid, maj3i):
+    return Placer(maj3i.stages[0], grid, maj3i.inner_nets()).solve()
 
 
-def spans(columns):
-    where = {}
-    for p, column in enumerate(columns):
-        where.setdefault(column.gate, []).append(2 * p + 1)
-        for strip in "np":
-            left, right = column.sides(strip)
-            where.setdefault(left, []).append(2 * p)
-            where.setdefault(right, []).append(2 * p + 2)
-    return sum(max(slots) - min(slots) for net, slots in where.items() if net not in SUPPLIES)
+def test_enumeration_agrees_with_the_placer(enumerated, placed):
+    placement, statuses = placed
+    assert set(statuses) == {"OPTIMAL"}
+    best = min(enumerated.values())
+    assert (placement.width, placement.span) == best
+    assert best[0] == 2860        # one uncontacted gap: 6 sites of 480 nm
 
 
-def test_enumeration_finds_the_placer_optimum(grid, devices):
-    pmos, nmos = devices
-    classes = {}
-    for columns, breaks in every_order(pmos, nmos):
-        placement = Placement(columns, breaks)
-        signature = placement.signature()
-        sites = grid.sites(placement.positions)
-        cost = (sites, spans(columns))
-        if signature not in classes or classes[signature][0] > cost:
-            classes[signature] = (cost, placement)
-    narrowest = min(cost[0] for cost, _ in classes.values())
-    assert narrowest == 7
-    unbroken = [signature for signature, (cost, placement) in classes.items() if not any(placement.breaks)]
-    assert len(unbroken) == 14
-
-    # route in the order of cost until one routes: that is what the placer must return
-    found = None
-    for signature, (cost, placement) in sorted(classes.items(), key=lambda item: (item[1][0], item[0].__repr__())):
-        problem = Problem(grid, placement.slots(), ["A", "B", "C", "Y"], cost[0] * grid.site)
-        route = Router(problem).solve()
-        assert route.status in ("ROUTED", "UNROUTABLE")
-        if route.status == "ROUTED":
-            found = cost
-            break
-    log = []
-    placement, problem, route, statuses = build.place_and_route(CELL, grid, pmos, nmos, ["A", "B", "C", "Y"], log)
-    assert statuses[-1] == "OPTIMAL"
-    assert (problem.width // grid.site, spans(placement.columns)) == found
-    assert classes[placement.signature()][0] == found
+def test_tie_break_returns_the_least_optimal_order(enumerated, placed):
+    placement, _ = placed
+    best = min(enumerated.values())
+    least = min(key for key, cost in enumerated.items() if cost == best)
+    assert placement.key() == least
+    assert sum(cost == best for cost in enumerated.values()) >= 2     # the order and its mirror at least
 
 
-def test_placer_is_optimal_and_repeatable(grid, devices):
-    pmos, nmos = devices
-    results = []
-    for _ in range(2):
-        placer = Placer(pmos, nmos, grid.half_pitch, grid.edge, grid.site)
-        placement, status = placer.solve()
-        assert status == "OPTIMAL"
-        results.append(placement.signature())
-    assert results[0] == results[1]
+def test_placer_is_repeatable(grid, maj3i, placed):
+    again, _ = Placer(maj3i.stages[0], grid, maj3i.inner_nets()).solve()
+    assert again.key() == placed[0].key()
 
 
-def test_a_cut_order_comes_back_neither_way(grid, devices):
-    pmos, nmos = devices
-    placer = Placer(pmos, nmos, grid.half_pitch, grid.edge, grid.site)
+def test_a_cut_order_comes_back_neither_way(grid, maj3i, placed):
+    placer = Placer(maj3i.stages[0], grid, maj3i.inner_nets())
     first, _ = placer.solve()
     placer.cut(first)
-    second, status = placer.solve()
-    assert status == "OPTIMAL"
-    assert second.signature() not in (first.signature(), tuple(reversed(first.signature())))
-    assert second.objective >= first.objective
+    second, statuses = placer.solve()
+    assert statuses[0] == "OPTIMAL"
+    mirror = tuple(column.mirrored().key() for column in reversed(first.columns))
+    assert second.key() not in (first.key(), mirror)
+    assert (second.width, second.span) >= (first.width, first.span)
 
 
-def test_unroutable_order_goes_back_as_a_cut(grid, devices, monkeypatch):
-    pmos, nmos = devices
-    refused = []
-    solve = Router.solve
-
-    def refuse_first(self):
-        signature = signature_of(self.problem.slots)
-        if not refused:
-            refused.append(signature)
-            return Route("UNROUTABLE")
-        return solve(self)
-
-    monkeypatch.setattr(Router, "solve", refuse_first)
-    log = []
-    placement, problem, route, statuses = build.place_and_route(CELL, grid, pmos, nmos, ["A", "B", "C", "Y"], log)
-    assert len(statuses) == 2
-    assert placement.signature() not in (refused[0], tuple(reversed(refused[0])))
-    assert "UNROUTABLE" in log[0]
+def test_a_short_limit_is_not_optimal(grid, maj3i):
+    placement, statuses = Placer(maj3i.stages[0], grid, maj3i.inner_nets(), time_limit=0.0005).solve()
+    assert statuses[0] != "OPTIMAL"
+    assert placement is None or placement.status != "OPTIMAL"
 
 
-def test_undecided_route_fails_the_cell(grid, devices, monkeypatch):
-    pmos, nmos = devices
-    monkeypatch.setattr(Router, "solve", lambda self: Route("UNKNOWN"))
-    with pytest.raises(build.BuildError, match="limit"):
-        build.place_and_route(CELL, grid, pmos, nmos, ["A", "B", "C", "Y"], [])
+def test_split_gate_column(grid):
+    model = build.read_cell("probe_tgate", grid, ROOT, GENERATOR)[2]
+    stage = model.stages[1]
+    placement, statuses = Placer(stage, grid, model.inner_nets()).solve()
+    assert statuses[0] == "OPTIMAL"
+    assert len(placement.columns) == 1
+    column = placement.columns[0]
+    assert column.split and (column.gate("n"), column.gate("p")) == ("CLK", "CLKB")
 
 
-def test_loop_limit_fails_the_cell(grid, devices, monkeypatch):
-    pmos, nmos = devices
-    monkeypatch.setattr(Router, "solve", lambda self: Route("UNROUTABLE"))
-    monkeypatch.setattr(build, "LOOP_LIMIT", 3)
-    with pytest.raises(build.BuildError, match="no routable order"):
-        build.place_and_route(CELL, grid, pmos, nmos, ["A", "B", "C", "Y"], [])
+def test_single_device_columns(grid):
+    model = build.read_cell("wv_majnp_1", grid)[2]
+    stage = next(s for s in model.stages if s.name == "nstage")
+    pairs = candidates(stage)
+    assert sum(1 for n, p in pairs if n and p) == 1                  # the precharge and foot on CLK
+    placement, statuses = Placer(stage, grid, model.inner_nets()).solve()
+    assert statuses[0] == "OPTIMAL"
+    assert sorted(sum(1 for f in c.fingers) for c in placement.columns) == [1, 1, 1, 1, 1, 2]
 
 
-def test_unpaired_gate_is_refused(devices):
-    pmos, nmos = devices
-    with pytest.raises(PlaceError, match="pairs every column"):
-        class Lopsided:
-            name = "nokit_lopsided"
-            devices = tuple(pmos + nmos[1:])
-        devices_of(Lopsided)
+def test_folded_fingers_share_diffusion(grid):
+    model = build.read_cell("probe_invchain", grid, ROOT, GENERATOR)[2]
+    stage = model.stages[-1]
+    assert len(stage.fingers) == 4
+    placement, _ = Placer(stage, grid, model.inner_nets()).solve()
+    assert len(placement.columns) == 2 and placement.gaps == ["contacted"]
+    assert placement.columns[0].length == 500
+
+
+def test_stages_are_mirrored_to_share_supplies(grid):
+    model = build.read_cell("probe_invchain", grid, ROOT, GENERATOR)[2]
+    inner = model.inner_nets()
+    placements = [Placer(stage, grid, inner).solve()[0] for stage in model.stages]
+    columns, gaps, stages, xs, extent = joined(placements, inner, grid)
+    unmirrored = sum(gap_kind(a.columns[-1], b.columns[0], inner) == BREAK for a, b in zip(placements, placements[1:]))
+    assert gaps.count(BREAK) < unmirrored
+    assert facing(placements, inner, grid) == facing(placements, inner, grid)
+
+
+def test_widening_an_uncontacted_gap(grid, maj3i, placed):
+    placement, _ = placed
+    inner = maj3i.inner_nets()
+    narrow = joined([placement], inner, grid)
+    wide = joined([placement], inner, grid, room=7 * grid.site)
+    assert "uncontacted" in narrow[1] and "uncontacted" not in wide[1]
+    assert wide[4] == narrow[4] + 200
+    assert joined([placement], inner, grid, room=narrow[4] + 199)[1] == narrow[1]

@@ -1,298 +1,156 @@
-import copy
+import math
 from pathlib import Path
 
-import networkx as nx
+import klayout.db as db
 import pytest
+import z3
 
 from wuvote import build
-from wuvote.place import Placer
-from wuvote.route import Problem, Route, RouteError, Router
+from wuvote.draw import draw
+from wuvote.geometry import Geometry
+from wuvote.place import Placer, joined
+from wuvote.route import Extent, Negations, Route, Router, least_gap
 
 ROOT = Path(__file__).resolve().parent.parent
-CELL = "wv_maj3i_1"
+GENERATOR = "tests/cases/generator"
+
+
+def geometry_of(grid, cell, sites=None):
+    model = build.read_cell(cell, grid, ROOT, GENERATOR)[2]
+    inner = model.inner_nets()
+    placements = [Placer(stage, grid, inner).solve()[0] for stage in model.stages]
+    columns, gaps, stages, xs, extent = joined(placements, inner, grid)
+    sites = sites or math.ceil(extent / grid.site)
+    columns, gaps, stages, xs, extent = joined(placements, inner, grid, room=sites * grid.site)
+    return Geometry(grid, model, columns, gaps, xs, sites)
 
 
 @pytest.fixture(scope="module")
-def problem(grid, stage):
-    pmos, nmos, pins = stage
-    placement, _ = Placer(pmos, nmos, grid.half_pitch, grid.edge, grid.site).solve()
-    slots = placement.slots()
-    return Problem(grid, slots, pins, grid.sites(len(slots)) * grid.site)
+def inverter(grid):
+    return geometry_of(grid, "probe_inv", 5)
 
 
 @pytest.fixture(scope="module")
-def router(problem):
-    return Router(problem)
+def routed(inverter):
+    return Router(inverter).solve()
 
 
-@pytest.fixture(scope="module")
-def raw(router):
-    route = router.solve()
-    assert route.status == "ROUTED"
-    return route
+def test_inverter_routes(routed, inverter):
+    assert routed.status == "ROUTED"
+    assert set(routed.landings) == {"A", "Y"}
+    for pin, columns in routed.landings.items():
+        assert columns and len(columns) == len(set(columns))
+        assert all(column % inverter.grid.site == 0 for column in columns)
 
 
-@pytest.fixture(scope="module")
-def tidied(router, raw):
-    return router.tidy(copy.deepcopy(raw))
+def test_inverter_does_not_route_in_three_sites(grid):
+    assert Router(geometry_of(grid, "probe_inv", 3)).solve().status == "UNROUTABLE"
 
 
-@pytest.fixture
-def answer(tidied):
-    return copy.deepcopy(tidied)
-
-
-def row_names(grid):
-    return [row.name for row in grid.rows]
-
-
-def strip_rows(grid, strip):
-    return [row for row in grid.rows if row.strip == strip]
-
-
-def contact_keys(problem):
-    """Grid nodes that sit on a diffusion piece, with the net of that piece."""
-    keys = {}
-    for strip, net, positions, needed in problem.pieces:
-        for k in positions:
-            for row in strip_rows(problem.grid, strip):
-                keys[k, row.name] = net
-    return keys
-
-
-def net_graph(problem, route, net):
-    """Metal1 nodes of one net joined to the diffusion pieces and gates they contact."""
-    names = row_names(problem.grid)
-    rows = {row.name: row for row in problem.grid.rows}
-    members = [key for key, owner in route.nodes.items() if owner == net]
-    graph = nx.Graph()
-    graph.add_nodes_from(members)
-    for k, name in members:
-        upper = names.index(name) + 1
-        for other in [(k + 1, name)] + ([(k, names[upper])] if upper < len(names) else []):
-            if route.nodes.get(other) == net:
-                graph.add_edge((k, name), other)
-    for index, (strip, owner, positions, needed) in enumerate(problem.pieces):
-        if owner == net and needed:
-            graph.add_node(("diffusion", index))
-            for k, name in members:
-                if k in positions and rows[name].strip == strip:
-                    graph.add_edge(("diffusion", index), (k, name))
-    gates = [("gate", k) for k, owner in problem.gates.items() if owner == net]
-    for gate in gates:
-        graph.add_node(gate)
-        for k, name in members:
-            if k == gate[1] and rows[name].channel == "middle":
-                graph.add_edge(gate, (k, name))
-    if net in route.jumpers:
-        graph.add_edges_from(zip(gates, gates[1:]))
-    rail = {"VSS": names[0], "VDD": names[-1]}.get(net)
-    if rail:
-        graph.add_edges_from((("rail", net), key) for key in members if key[1] == rail)
-    return graph
-
-
-def free(route, key):
-    return key not in route.nodes
-
-
-def plant_touch(router, route):
-    """Put a node of another net just right of the first node that has room."""
-    count = len(router.problem.slots)
-    for (k, name), net in sorted(route.nodes.items()):
-        if k + 1 < count and free(route, (k + 1, name)):
-            other = "A" if net != "A" else "B"
-            route.nodes[k + 1, name] = other
-            return net, other, k, name
-    raise AssertionError("no free node beside a routed one")
-
-
-# the routed answer
-
-def test_answer_is_clean_before_and_after_tidy(router, raw, tidied):
-    assert router.problems(raw) == []
-    assert router.problems(tidied) == []
-    assert tidied.status == "ROUTED"
-
-
-def test_every_pin_lands_on_its_own_site_column(grid, problem, tidied):
-    assert sorted(tidied.pads) == sorted(problem.pins)
-    columns = [x for x, _ in tidied.pads.values()]
-    assert all(x % grid.site == 0 and 0 < x < problem.width for x in columns)
-    assert len(set(columns)) == len(columns)
-    rows = {row.name: row for row in grid.rows}
-    assert all(rows[name].pad for _, name in tidied.pads.values())
-
-
-def test_tidy_adds_only_diffusion_contacts(problem, raw, tidied):
-    contacts = contact_keys(problem)
-    added = {key: net for key, net in tidied.nodes.items() if raw.nodes.get(key) != net}
-    assert all(contacts.get(key) == net for key, net in added.items()), added
-    removed = [key for key, net in raw.nodes.items() if tidied.nodes.get(key) != net]
-    assert removed
-    assert tidied.pads == raw.pads and tidied.jumpers == raw.jumpers
-
-
-def test_tidy_refuses_a_broken_answer(router, answer):
-    plant_touch(router, answer)
-    with pytest.raises(RouteError, match="breaks its own rules"):
-        router.tidy(answer)
-
-
-def test_tidy_leaves_an_unrouted_answer_alone(router):
-    route = Route("UNROUTABLE")
-    assert router.tidy(route) is route and route.nodes == {}
-
-
-# planted faults
-
-def test_neighbours_of_two_nets_in_a_row(router, answer):
-    net, other, k, name = plant_touch(router, answer)
-    assert f"{net} and {other} touch at {k},{name}" in router.problems(answer)
-
-
-def test_diffusion_piece_without_contact(router, problem, answer):
-    index, (strip, net, positions, _) = next((index, piece) for index, piece in enumerate(problem.pieces)
-                                             if piece[3] and piece[1] not in ("VDD", "VSS"))
-    for k in positions:
-        for row in strip_rows(problem.grid, strip):
-            if answer.nodes.get((k, row.name)) == net:
-                del answer.nodes[k, row.name]
-    assert f"{net} does not reach its diffusion at {index}" in router.problems(answer)
-
-
-def test_net_cut_in_two(router, problem, answer):
-    cuts = []
-    for net in problem.nets:
-        graph = net_graph(problem, answer, net)
-        for key in sorted(key for key in graph if isinstance(key[0], int) and graph.degree(key) == 2):
-            rest = graph.copy()
-            rest.remove_node(key)
-            parts = list(nx.connected_components(rest))
-            if len(parts) == 2 and all(any(isinstance(item[0], str) for item in part) for part in parts):
-                cuts.append((net, key))
-    assert cuts
-    net, key = cuts[0]
-    del answer.nodes[key]
-    assert f"{net} is in pieces" in router.problems(answer)
-
-
-def island_site(router, answer, length):
-    """A free run of nodes on one row with no Metal1 around it."""
-    names = row_names(router.grid)
-    for i, name in enumerate(names):
-        for k in range(len(router.problem.slots) - length + 1):
-            keys = [(k + step, name) for step in range(length)]
-            around = [(k - 1, name), (k + length, name)]
-            around += [(k + step, names[j]) for step in range(length) for j in (i - 1, i + 1) if 0 <= j < len(names)]
-            if all(free(answer, key) for key in keys + around):
-                return keys
-    raise AssertionError(f"no free run of {length} nodes for an island")
-
-
-def test_metal1_island_of_two_nodes(router, answer):
-    for key in island_site(router, answer, 2):
-        answer.nodes[key] = "A"
-    assert "A has a Metal1 island of 2 nodes" in router.problems(answer)
-
-
-def test_island_of_three_nodes_meets_the_area_rule(router, answer):
-    for key in island_site(router, answer, 3):
-        answer.nodes[key] = "A"
-    found = router.problems(answer)
-    assert "A is in pieces" in found
-    assert not any("island" in line for line in found)
-
-
-@pytest.mark.parametrize("row, net", [("t1", "Y"), ("b0", "VSS")])
-@pytest.mark.parametrize("length, too_long", [(3, False), (4, True)])
-def test_run_beside_a_rail(router, answer, row, net, length, too_long):
-    count = len(router.problem.slots)
-    start = next(k for k in range(1, count - length)
-                 if all(free(answer, (k + step, row)) for step in range(-1, length + 1)))
-    for step in range(length):
-        answer.nodes[start + step, row] = net
-    found = router.problems(answer)
-    assert (f"{net} runs too long on {row}" in found) == too_long
-
-
-def test_t1_carries_the_wide_metal_limit(grid):
-    limits = {row.name: row.run_limit for row in grid.rows}
-    assert limits["t1"] == grid.m1_run_limit == 1000
-    assert (grid.m1_run_limit - grid.node_width) // grid.half_pitch + 1 == 3
-
-
-def test_two_pins_in_one_column(router, answer):
-    first, second = sorted(answer.pads)[:2]
-    answer.pads[second] = (answer.pads[first][0], answer.pads[second][1])
-    found = router.problems(answer)
-    assert any(line.startswith("pins ") and "share the column" in line
-               and {first, second} <= set(line.split()) for line in found), found
-
-
-def test_landing_too_close_to_another_net(grid, router, problem, answer):
-    names = row_names(grid)
-    rows = {row.name: row for row in grid.rows}
-    placed = None
-    for net, (x, name) in sorted(answer.pads.items()):
-        i = names.index(name)
-        for j in (i - 1, i + 1):
-            if not 0 <= j < len(names):
-                continue
-            k = min(range(len(problem.slots)), key=lambda k: abs(problem.x(k) - x))
-            if free(answer, (k, names[j])):
-                placed = net, x, name, (k, names[j])
-                break
-        if placed:
-            break
-    assert placed
-    net, x, name, key = placed
-
-    # the node must sit inside the keep-out of the landing
-    overlap = grid.pad[0] // 2 + grid.node_width // 2 - abs(problem.x(key[0]) - x)
-    gap = abs(rows[key[1]].y - rows[name].y) - grid.pad[1] // 2 - grid.m1_width // 2
-    assert overlap > 0 and 0 < gap < grid.m1_space
-
-    other = next(pin for pin in sorted(problem.pins) if pin != net)
-    answer.nodes[key] = other
-    assert f"landing of {net} is too close to {other} at {key[0]},{key[1]}" in router.problems(answer)
-
-
-def test_jumpers_on_one_side_overlap(router, problem, answer):
-    spans = {}
-    for k, net in problem.gates.items():
-        spans.setdefault(net, []).append(k)
-    pair = next((a, b) for a in sorted(answer.jumpers) for b in sorted(answer.jumpers)
-                if a < b and not (max(spans[a]) < min(spans[b]) or max(spans[b]) < min(spans[a])))
-    side = answer.jumpers[pair[0]]
-    answer.jumpers[pair[1]] = side
-    found = router.problems(answer)
-    assert any(line.startswith("jumpers of ") and line.endswith(" overlap") for line in found), found
-
-
-# solver outcomes
-
-def test_tiny_rlimit_is_unknown(problem):
-    route = Router(problem, rlimit=1000).solve()
-    assert route.status == "UNKNOWN"
-    assert route.nodes == {} and route.pads == {}
-
-
-def test_unknown_route_fails_the_build(grid, stage, monkeypatch):
-    pmos, nmos, pins = stage
-    monkeypatch.setattr(build, "Router", lambda problem: Router(problem, rlimit=1000))
-    with pytest.raises(build.BuildError, match="z3 reached its limit"):
-        build.place_and_route(CELL, grid, pmos, nmos, pins, [])
-
-
-def test_one_landing_column_for_four_pins_is_unroutable(grid, problem, monkeypatch):
-    monkeypatch.setattr(Router, "pad_sites", lambda self: [3 * grid.site])
-    route = Router(problem).solve()
+def test_unroutable_answer_names_the_steps_of_its_core(grid):
+    route = Router(geometry_of(grid, "probe_inv", 3), explain=True).solve()
     assert route.status == "UNROUTABLE"
+    assert "pin A" in route.core and all(isinstance(label, str) for label in route.core)
 
 
-def test_route_is_repeatable(problem, raw):
-    again = Router(problem).solve()
-    assert again.status == "ROUTED"
-    assert again.nodes == raw.nodes
-    assert again.pads == raw.pads and again.jumpers == raw.jumpers
+def test_one_round_ends_at_the_round_cap(inverter):
+    route = Router(inverter, rounds=1).solve()
+    assert route.status == "ROUTED"
+    assert route.stopped == "round cap"
+    assert route.rounds == 1
+
+
+def test_tiny_rlimit_is_undecided(inverter):
+    route = Router(inverter, rlimit=1).solve()
+    assert route.status == "UNKNOWN"
+
+
+def test_rounds_end_proven_or_at_a_limit(routed):
+    assert routed.stopped in ("proven", "round cap", "rlimit")
+    assert routed.work > 0
+
+
+def test_route_is_repeatable(inverter, routed):
+    again = Router(inverter).solve()
+    assert (again.chosen, again.trunks) == (routed.chosen, routed.trunks)
+
+
+def test_drawn_answer_keeps_its_spaces(inverter, routed, grid):
+    drawing = draw(inverter, routed, "probe_inv", ["A", "Y", "VDD", "VSS"])
+    space = grid.m1_space
+    nets = sorted(drawing.metal)
+    for net in nets:
+        region = drawing.metal[net].merged()
+        assert region.notch_check(space).is_empty(), net
+        assert region.space_check(space).is_empty() or net in ("VDD", "VSS"), net
+    for index, first in enumerate(nets):
+        for second in nets[index + 1:]:
+            between = drawing.metal[first].merged().separation_check(drawing.metal[second].merged(), space)
+            assert between.is_empty(), (first, second)
+
+
+@pytest.mark.parametrize("dy, gap", [(-5, 180), (0, 180), (155, 92), (179, 19), (180, 0), (400, 0)])
+def test_least_gap(dy, gap):
+    assert least_gap(dy, 180) == gap
+    if 0 < dy < 180:
+        assert (gap - 1) ** 2 + dy ** 2 < 180 ** 2 <= gap ** 2 + dy ** 2
+
+
+def test_extent_encoding():
+    context = z3.Context()
+    solver = z3.Solver(ctx=context)
+    true, false = z3.BoolVal(True, context), z3.BoolVal(False, context)
+    negate = Negations(context)
+    negate.pair(true, false)
+    end = Extent(solver, "end", [0, 100, 200], context, true, false, negate)
+    solver.add(z3.Not(end.at[0]), end.at[1])        # the end lies at 100
+    assert solver.check() == z3.sat
+    model = solver.model()
+
+    def value(item):
+        return z3.is_true(model.eval(item, model_completion=True))
+
+    assert value(end.below(150)) and not value(end.below(100)) and not value(end.below(50))
+    assert value(end.above(50)) and not value(end.above(100)) and not value(end.above(150))
+    assert end.below(0) is false and end.above(200) is false and end.above(-1) is true
+
+
+def test_run_limit_beside_the_rails(grid, inverter):
+    tracks = {track.name: track for track in inverter.tracks}
+    assert tracks["t1"].run_limit == 1000 and not tracks["t1"].landing
+    assert tracks["b0"].run_limit == 0          # 0.22 um from the VSS rail
+    assert tracks["b0"].y - grid.m1_width // 2 - grid.rail_half == grid.rules["M1_e"]
+
+
+def test_undecided_route_fails_the_cell(grid, monkeypatch):
+    model = build.read_cell("probe_inv", grid, ROOT, GENERATOR)[2]
+    monkeypatch.setattr(Router, "solve", lambda self: Route("UNKNOWN"))
+    with pytest.raises(build.BuildError, match="undecided"):
+        build.place_and_route(model, grid, [])
+
+
+def test_loop_limit_fails_the_cell(grid, monkeypatch):
+    model = build.read_cell("probe_inv", grid, ROOT, GENERATOR)[2]
+    monkeypatch.setattr(Router, "solve", lambda self: Route("UNROUTABLE"))
+    monkeypatch.setattr(build, "LOOP_LIMIT", 1)
+    with pytest.raises(build.BuildError, match="no routable order in 1 rounds"):
+        build.place_and_route(model, grid, [], limit=1)
+
+
+def test_unroutable_order_goes_back_as_a_cut(grid, maj3i, monkeypatch):
+    refused = []
+    solve = Router.solve
+
+    def refuse_first(self):
+        if not refused:
+            refused.append(tuple(column.key() for column in self.geometry.columns))
+            return Route("UNROUTABLE")
+        return Route("ROUTED")
+
+    monkeypatch.setattr(Router, "solve", refuse_first)
+    log = []
+    placements, geometry, route = build.place_and_route(maj3i, grid, log)
+    assert [entry["z3"] for entry in log] == ["UNROUTABLE", "ROUTED"]
+    order = tuple(column.key() for column in geometry.columns)
+    mirror = tuple(column.mirrored().key() for column in reversed(geometry.columns))
+    assert refused[0] not in (order, mirror)

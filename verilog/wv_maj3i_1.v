@@ -10,9 +10,9 @@ module wv_maj3i_1 (Y, A, B, C);
   assign Y = ~((A & B) | (B & C) | (C & A));
 
   specify
-    (A => Y) = (0.1626, 0.1353);
-    (B => Y) = (0.1573, 0.1327);
-    (C => Y) = (0.1518, 0.1275);
+    (A => Y) = (0.1604, 0.1338);
+    (B => Y) = (0.1561, 0.1310);
+    (C => Y) = (0.1500, 0.1264);
   endspecify
 endmodule
 `endcelldefine

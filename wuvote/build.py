@@ -1,139 +1,242 @@
 import argparse
 import json
+import math
 import sys
+import time
 import tomllib
 from pathlib import Path
 
 from . import connect, netlist, template
-from .draw import draw, write_gds
+from .cellmodel import Cell, CellError, Stage, fold
+from .draw import DrawError, draw, write_gds
+from .geometry import Geometry
 from .lef import write_lef
-from .place import PlaceError, Placer, devices_of
-from .route import Problem, Router
+from .place import PlaceError, Placer, joined
+from .route import LANDINGS, RouteError, Router
 
 ROOT = Path(__file__).resolve().parent.parent
-LOOP_LIMIT = 60
+LOOP_LIMIT = 40
+PROGRESS = False
+MORE_ORDERS = 3     # attempts after a route that leaves pins with one landing, for one with fewer
+SLACK = 2           # sites beyond the narrowest placement the loop may add before it gives up
 
 
 class BuildError(Exception):
     pass
 
 
-def read_source(cell, root=ROOT):
-    path = root / "cells" / f"{cell}.toml"
+def read_source(cell, root=ROOT, folder="cells"):
+    path = root / folder / f"{cell}.toml"
     try:
         source = tomllib.loads(path.read_text())
     except FileNotFoundError:
-        raise BuildError(f"{cell}: no generator source at cells/{cell}.toml")
+        raise BuildError(f"{cell}: no generator source at {folder}/{cell}.toml")
     except tomllib.TOMLDecodeError as error:
-        raise BuildError(f"cells/{cell}.toml cannot be read: {error}")
+        raise BuildError(f"{folder}/{cell}.toml cannot be read: {error}")
     if source.get("cell") != cell:
-        raise BuildError(f"cells/{cell}.toml names the cell {source.get('cell')!r}")
+        raise BuildError(f"{folder}/{cell}.toml names the cell {source.get('cell')!r}")
     return source
 
 
-def check_sizes(cell, grid, pmos, nmos):
-    for devices, (low, high) in ((nmos, grid.n_activ), (pmos, grid.p_activ)):
-        for device in devices:
-            if round(device.w * 1000) != high - low:
-                raise BuildError(f"{cell}: {device.name} is {device.w:.3f} um wide, and its strip holds "
-                                 f"exactly {(high - low) / 1000:.3f} um")
-            if round(device.l * 1000) != grid.poly:
-                raise BuildError(f"{cell}: {device.name} is {device.l:.3f} um long, the template draws {grid.poly / 1000:.3f} um")
-
-
-def place_and_route(cell, grid, pmos, nmos, pins, log):
-    placer = Placer(pmos, nmos, grid.half_pitch, grid.edge, grid.site)
-    statuses = []
-    for attempt in range(1, LOOP_LIMIT + 1):
-        placement, status = placer.solve()
-        statuses.append(status)
-        if placement is None:
-            raise BuildError(f"{cell}: CP-SAT ended {status} after {len(placer.cuts) // 2} cuts")
-        slots = placement.slots()
-        width = grid.sites(len(slots)) * grid.site
-        problem = Problem(grid, slots, pins, width)
-        router = Router(problem)
-        route = router.solve()
-        order = " ".join(gate or "|" for gate, _ in slots[1::2])
-        log.append(f"attempt {attempt}: CP-SAT {status}, order {order}, {width / grid.site:.0f} sites, "
-                   f"z3 {route.status} after {route.rounds} rounds")
-        if route.status == "ROUTED":
-            return placement, problem, router.tidy(route), statuses
-        if route.status == "UNKNOWN":
-            raise BuildError(f"{cell}: z3 reached its limit (rlimit {route.rlimit} a round, {route.rounds} rounds) "
-                             f"on order {order} without an answer")
-        placer.cut(placement)
-    raise BuildError(f"{cell}: no routable order in {LOOP_LIMIT} rounds of the place and route loop")
-
-
-def build(cell, out, root=ROOT):
-    source = read_source(cell, root)
-    cdl = root / source["schematic"]
-    subckt = netlist.read_subckt(cdl, cell)
-    grid = template.load()
-    stages = source.get("stage", [])
-    if len(stages) != 1:
-        raise BuildError(f"{cell}: the generator places one stage, and the source gives {len(stages)}")
-    pmos, nmos = devices_of(subckt, stages[0]["devices"])
-    check_sizes(cell, grid, pmos, nmos)
-    inputs, outputs = source["inputs"], source["outputs"]
-    ports = set(subckt.ports)
-    if ports != set(inputs) | set(outputs) | {"VDD", "VSS"}:
+def read_cell(cell, grid, root=ROOT, folder="cells"):
+    """The generator's model of a cell: its stages of fingers, from the source and the CDL."""
+    source = read_source(cell, root, folder)
+    subckt = netlist.read_subckt(root / source["schematic"], cell)
+    inputs, outputs = list(source["inputs"]), list(source["outputs"])
+    if set(subckt.ports) != set(inputs) | set(outputs) | {"VDD", "VSS"}:
         raise BuildError(f"{cell}: the source's pins {sorted(inputs + outputs)} differ from the schematic's ports")
+    devices = {device.name: device for device in subckt.devices}
+    stages, seen = [], set()
+    for entry in source.get("stage", []):
+        names = entry.get("devices", [])
+        missing = sorted(set(names) - set(devices))
+        if missing:
+            raise BuildError(f"{cell}: stage {entry.get('name')} names devices that the schematic lacks: "
+                             f"{', '.join(missing)}")
+        twice = sorted(set(names) & seen)
+        if twice:
+            raise BuildError(f"{cell}: {', '.join(twice)} stand in more than one stage")
+        seen |= set(names)
+        try:
+            fingers = [finger for name in names for finger in fold(devices[name], grid)]
+        except CellError as error:
+            raise BuildError(f"{cell}: {error}")
+        splits = [tuple(pair) for pair in entry.get("split", [])]
+        stages.append(Stage(entry["name"], fingers, splits))
+    left = sorted(set(devices) - seen)
+    if left or not stages:
+        raise BuildError(f"{cell}: devices in no stage: {', '.join(left) or 'every one'}")
+    return source, subckt, Cell(cell, list(subckt.ports), inputs, outputs, stages)
 
+
+def place_and_route(cell, grid, log, limit=LOOP_LIMIT):
+    """The narrowest order that routes. Each width from the narrowest placement up to SLACK
+    sites more is tried with every order that fits it, the widest stage cut after each
+    unroutable order. A route that leaves pins short of their landings is kept while up to
+    MORE_ORDERS further orders of its width are tried for fewer. A cut on the widest stage alone
+    is a stand-in for cuts from z3's unsat core."""
+    inner = cell.inner_nets()
+    widest = max(range(len(cell.stages)), key=lambda index: len(cell.stages[index].fingers))
+    attempts, narrowest, best, extra = 0, None, None, 0
+    for slack in range(SLACK + 1):
+        placers = [Placer(stage, grid, inner) for stage in cell.stages]
+        placements = []
+        for placer in placers:
+            placement, statuses = placer.solve()
+            if placement is None:
+                raise BuildError(f"{cell.name}: CP-SAT ended {statuses[-1]} on stage {placer.stage.name}")
+            placements.append(placement)
+        while True:
+            columns, gaps, stages, xs, extent = joined(placements, inner, grid)
+            natural = math.ceil(extent / grid.site)
+            narrowest = natural if narrowest is None else narrowest
+            sites = narrowest + slack
+            if natural > sites:
+                break
+            attempts += 1
+            if attempts > limit:
+                raise BuildError(f"{cell.name}: no routable order in {limit} rounds of the place and route loop")
+            columns, gaps, stages, xs, extent = joined(placements, inner, grid, room=sites * grid.site)
+            started = time.process_time()
+            geometry = Geometry(grid, cell, columns, gaps, xs, sites)
+            route = Router(geometry).solve()
+            seconds = time.process_time() - started
+            order = " ".join("/".join(sorted({f.gate for f in column.fingers})) for column in columns)
+            if PROGRESS:
+                print(f"{cell.name} attempt {attempts}: {sites} sites, z3 {route.status} in {seconds:.1f} s",
+                      file=sys.stderr, flush=True)
+            log.append({"attempt": attempts, "sites": sites, "order": order, "gaps": gaps,
+                        "cp_sat": [p.solves for p in placements], "z3": route.status,
+                        "z3_rounds": route.rounds, "z3_work": route.work, "z3_stopped": route.stopped,
+                        "seconds": round(seconds, 2)})
+            if route.status == "UNKNOWN":
+                raise BuildError(f"{cell.name}: z3 undecided at its rlimit of {route.rlimit} on order {order}")
+            if best is not None:
+                extra += 1
+            if route.status == "ROUTED" and (best is None or route.short < best[2].short):
+                best = (list(placements), geometry, route)
+            if best is not None and (best[2].short == 0 or extra >= MORE_ORDERS):
+                return best
+            placers[widest].cut(placements[widest])
+            placement, statuses = placers[widest].solve()
+            if placement is None:
+                break
+            placements[widest] = placement
+        if best is not None:
+            return best
+    raise BuildError(f"{cell.name}: no order routes within {SLACK} sites of the narrowest placement "
+                     f"({narrowest} sites) after {attempts} attempts")
+
+
+def listed_misses(root=ROOT):
+    path = root / "signoff" / "pending"
+    if not path.is_file():
+        return set()
+    rows = set()
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith(("library:miss:place_", "library:miss:landings_")):
+            rows.add(fields[0][len("library:miss:"):])
+    return rows
+
+
+def build(cell, out, root=ROOT, grid=None, folder="cells"):
+    grid = grid or template.load()
+    started = time.process_time()
+    source, subckt, model = read_cell(cell, grid, root, folder)
     log = []
-    placement, problem, route, statuses = place_and_route(cell, grid, pmos, nmos, inputs + outputs, log)
+    placements, geometry, route = place_and_route(model, grid, log)
+    seconds = time.process_time() - started
 
-    for folder in ("place", "route", "gds", "lef", "connect"):
-        (out / folder).mkdir(parents=True, exist_ok=True)
-    optimal = all(status == "OPTIMAL" for status in statuses)
+    for part in ("place", "route", "gds", "lef", "connect"):
+        (out / part).mkdir(parents=True, exist_ok=True)
+    sites = geometry.width // grid.site
     summary = {
-        "cell": cell, "stage": stages[0]["name"], "cp_sat": statuses, "optimal": optimal,
-        "order": [[column.gate, column.p.name, column.p_flip, column.n.name, column.n_flip] for column in placement.columns],
-        "breaks": placement.breaks, "sites": problem.width // grid.site, "width_um": problem.width / 1000,
-        "area_um2": round(problem.width * grid.height / 1e6, 4), "log": log,
+        "cell": cell, "sites": sites, "width_um": geometry.width / 1000,
+        "area_um2": round(geometry.width * grid.height / 1e6, 4),
+        "devices": len(subckt.devices), "fingers": len(model.fingers),
+        "stages": [{"stage": p.stage, "status": p.status, "cp_sat": p.solves, "width_nm": p.width,
+                    "span_nm": p.span, "gaps": p.gaps,
+                    "order": [[finger.name if finger else "", flip] for column in p.columns
+                              for finger, flip in ((column.n, column.n_flip), (column.p, column.p_flip))]}
+                   for p in placements],
+        "z3": {"status": route.status, "rounds": route.rounds, "stopped": route.stopped,
+               "work": route.work, "rlimit": route.rlimit},
+        "landings": route.landings,
+        "attempts": log, "cpu_seconds": round(seconds, 2),
     }
     (out / "place" / f"{cell}.json").write_text(json.dumps(summary, indent=1) + "\n")
-    (out / "route" / f"{cell}.json").write_text(json.dumps({
-        "cell": cell, "origin": problem.origin, "width": problem.width,
-        "nodes": sorted([k, row, net] for (k, row), net in route.nodes.items()),
-        "jumpers": route.jumpers, "pads": route.pads, "rounds": route.rounds}, indent=1) + "\n")
-    verdict = "OPTIMAL" if optimal else "NOT OPTIMAL"
-    (out / "place" / f"{cell}.status").write_text(
-        f"{cell} {stages[0]['name']}: {verdict}, {len(statuses)} CP-SAT solves ({', '.join(statuses)}), "
-        f"{summary['sites']} sites, {summary['area_um2']} um2\n")
+    (out / "route" / f"{cell}.json").write_text(json.dumps(
+        {"cell": cell, "width": geometry.width, "trunks": route.trunks, "chosen": sorted(route.chosen)}, indent=1) + "\n")
+    lines = [f"{cell} {p.stage}: {p.status}, {len(p.solves)} CP-SAT solves ({', '.join(p.solves)}), "
+             f"{sites} sites" for p in placements]
+    (out / "place" / f"{cell}.status").write_text("\n".join(lines) + "\n")
 
-    drawing = draw(problem, route, cell, sorted(ports))
+    drawing = draw(geometry, route, cell, sorted(subckt.ports))
     gds = out / "gds" / f"{cell}.gds"
-    write_gds(drawing, gds, sorted(ports))
-    write_lef(drawing, out / "lef" / f"{cell}.lef", subckt.ports, inputs, outputs, f"cells/{cell}.toml and cells/{cell}.cdl")
+    write_gds(drawing, gds, sorted(subckt.ports))
+    write_lef(drawing, out / "lef" / f"{cell}.lef", subckt.ports, model.inputs, model.outputs,
+              f"{folder}/{cell}.toml and {source['schematic']}")
 
-    report = connect.check(gds, cdl, cell)
+    report = connect.check(gds, root / source["schematic"], cell)
     (out / "connect" / f"{cell}.txt").write_text("\n".join(report.lines) + "\n")
     if not report.ok:
         raise BuildError("\n".join(report.lines))
     return summary
 
 
+def unlisted(summary, misses, exact=True):
+    """Stages short of their optimum and pins short of their landings that signoff/pending
+    does not list, and listed ones that are met."""
+    found = []
+    key = f"landings_{summary['cell']}"
+    short = sorted(pin for pin, columns in summary.get("landings", {}).items() if len(columns) < LANDINGS)
+    if short and key not in misses:
+        found.append(f"pins {', '.join(short)} have fewer than {LANDINGS} landings and library:miss:{key} is not listed")
+    if exact and not short and key in misses:
+        found.append(f"every pin has {LANDINGS} landings, so library:miss:{key} must be dropped")
+    for stage in summary["stages"]:
+        key = f"place_{summary['cell']}_{stage['stage']}"
+        if stage["status"] != "OPTIMAL" and key not in misses:
+            found.append(f"stage {stage['stage']} ended {stage['status']} and library:miss:{key} is not listed")
+        if exact and stage["status"] == "OPTIMAL" and key in misses:
+            found.append(f"stage {stage['stage']} is OPTIMAL, so library:miss:{key} must be dropped")
+    return found
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m wuvote.build")
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--out", default=str(ROOT / "build"))
+    parser.add_argument("--root", default=str(ROOT))
+    parser.add_argument("--sources", default="cells", help="folder of the generator sources, under the root")
+    parser.add_argument("--progress", action="store_true", help="print each attempt of the place and route loop")
+    parser.add_argument("--exact-misses", action="store_true",
+                        help="also fail on a listed placement or landing miss that the build no longer shows")
     args = parser.parse_args(argv)
+    global PROGRESS
+    PROGRESS = args.progress
     failed = False
     folder = Path(args.out) / "place"
+    misses = listed_misses(Path(args.root))
     for cell in args.cells:
         try:
-            summary = build(cell, Path(args.out))
-        except (BuildError, PlaceError, netlist.NetlistError, template.TemplateError) as error:
+            summary = build(cell, Path(args.out), Path(args.root), folder=args.sources)
+        except (BuildError, PlaceError, RouteError, DrawError, CellError, netlist.NetlistError,
+                template.TemplateError) as error:
             print(f"FAIL {cell}: {error}", file=sys.stderr)
             folder.mkdir(parents=True, exist_ok=True)
             first = str(error).splitlines()[0] if str(error) else type(error).__name__
             (folder / f"{cell}.status").write_text(f"{cell}: FAILED, {first}\n")
             failed = True
             continue
-        print(f"{cell}: {summary['sites']} sites, {summary['area_um2']} um2, "
-              f"{'optimal' if summary['optimal'] else 'not optimal'} after {len(summary['cp_sat'])} CP-SAT solves")
+        problems = unlisted(summary, misses, args.exact_misses)
+        for problem in problems:
+            print(f"FAIL {cell}: {problem}", file=sys.stderr)
+        failed = failed or bool(problems)
+        stages = ", ".join(f"{s['stage']} {s['status']}" for s in summary["stages"])
+        print(f"{cell}: {summary['sites']} sites, {summary['area_um2']} um2, {stages}, "
+              f"{len(summary['attempts'])} attempts, {summary['cpu_seconds']} s")
     if folder.is_dir():
         lines = [status.read_text() for status in sorted(folder.glob("*.status"))]
         (folder / "status.txt").write_text("".join(lines))

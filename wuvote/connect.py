@@ -16,16 +16,22 @@ CONT = (6, 0)
 PSD = (14, 0)
 NWELL = (31, 0)
 VIA1 = (19, 0)
+THICK_GATE_OX = (44, 0)
 
-# drawing, pin and text layers of each routing level
+# the kit's LVS deck takes drawing and filler less slit as the conductor, and a
+# pin shape conducts nothing, so it must lie on drawing
 METALS = {
-    "Metal1": ([(8, 0), (8, 2)], [(8, 25), (8, 0), (8, 2)]),
-    "Metal2": ([(10, 0), (10, 2)], [(10, 25), (10, 0), (10, 2)]),
+    "Metal1": {"drawing": (8, 0), "filler": (8, 22), "slit": (8, 24), "pin": (8, 2),
+               "text": (8, 25)},
+    "Metal2": {"drawing": (10, 0), "filler": (10, 22), "slit": (10, 24), "pin": (10, 2),
+               "text": (10, 25)},
 }
 
 # vias above Via1 would join nets this check cannot see, so they are refused
 UPPER_VIAS = {"Via2": (29, 0), "Via3": (49, 0), "Via4": (66, 0),
               "TopVia1": (125, 0), "TopVia2": (133, 0)}
+
+THICK_OXIDE_PREFIX = "sg13_hv_"
 
 SIZE_TOLERANCE = 0.01
 MAX_MERGE_TRIALS = 5000
@@ -88,6 +94,10 @@ def shapes(layout, top, pairs):
     return result.merged()
 
 
+def label_layers(pairs):
+    return [pairs["text"], pairs["drawing"], pairs["pin"]]
+
+
 def texts(layout, top, pairs):
     seen = set()
     for layer, datatype in pairs:
@@ -120,12 +130,20 @@ class Extraction:
         self.poly = layer(GATPOLY)
         self.psd = layer(PSD)
         self.nwell = layer(NWELL)
-        self.metal = {name: layer(drawn) for name, (drawn, _) in METALS.items()}
+        self.metal = {}
+        for name, pairs in METALS.items():
+            conductor = layer([pairs["drawing"], pairs["filler"]]) - layer(pairs["slit"])
+            self.metal[name] = conductor.merged()
+            self.check_pins(name, pairs, layer(pairs["pin"]), layer(pairs["drawing"]),
+                            list(texts(layout, top, label_layers(pairs))))
 
         for name, pairs in UPPER_VIAS.items():
             if not layer(pairs).is_empty():
                 self.errors.append(f"{name} ({pairs[0]}/{pairs[1]}) is drawn, but this "
                                    f"check extracts only up to Metal2")
+        if not layer(THICK_GATE_OX).is_empty():
+            self.errors.append("ThickGateOx (44/0) is drawn, but this check extracts only "
+                               "thin-oxide devices")
 
         self.diffusion_ids = self.add("diffusion", (self.activ - self.poly).merged())
         self.poly_ids = self.add("GatPoly", self.poly)
@@ -137,8 +155,8 @@ class Extraction:
         self.find_taps()
         self.join_contacts(layer(CONT))
         self.join_vias(layer(VIA1))
-        for name, (_, label_pairs) in METALS.items():
-            self.attach_labels(name, texts(layout, top, label_pairs))
+        for name, pairs in METALS.items():
+            self.attach_labels(name, texts(layout, top, label_layers(pairs)))
 
     def add_node(self, kind, polygon):
         self.pieces.append((kind, polygon, db.Region(polygon) if polygon else None))
@@ -169,6 +187,18 @@ class Extraction:
     def at(self, box):
         centre = box.center()
         return f"({centre.x * self.dbu:.3f}, {centre.y * self.dbu:.3f})"
+
+    def check_pins(self, metal, pairs, pins, drawing, found):
+        layer, datatype = pairs["pin"]
+        drawn = "{}/{}".format(*pairs["drawing"])
+        for pin in pins.each():
+            bare = db.Region(pin) - drawing
+            if bare.is_empty():
+                continue
+            names = sorted({string for string, x, y in found if pin.inside(db.Point(x, y))})
+            name = f"pin {'+'.join(names)}" if names else "pin"
+            self.errors.append(f"{name} ({layer}/{datatype}) at {self.at(bare.bbox())} is not "
+                               f"covered by {metal} drawing ({drawn})")
 
     def find_transistors(self):
         for gate in (self.activ & self.poly).merged().each():
@@ -349,7 +379,7 @@ def layout_graph(extraction, ports):
     graph = nx.Graph()
     names = {}
     for index, transistor in enumerate(extraction.transistors):
-        node = ("device", index)
+        node = ("device", (index,))
         graph.add_node(node, type="device", kind=transistor["kind"],
                        w=transistor["w"], l=transistor["l"])
         find = extraction.find
@@ -382,18 +412,47 @@ def schematic_graph(subckt):
         graph.add_node(("net", net), type="net",
                        port=frozenset([net]) if net in subckt.ports else frozenset())
     for device in subckt.devices:
-        fingers = device.params.get("ng", 1)
-        copies = fingers * device.params.get("m", 1)
-        for copy in range(copies):
-            name = device.name if copies == 1 else f"{device.name}.{copy + 1}"
-            node = ("device", name)
-            graph.add_node(node, type="device", kind=device.kind, w=device.w / fingers,
-                           l=device.l, source=device.name)
-            add_terminals(graph, node, [("g", ("net", device.gate)),
-                                        ("sd", ("net", device.drain)),
-                                        ("sd", ("net", device.source)),
-                                        ("b", ("net", device.bulk))])
+        # w is the total over ng fingers, and m copies stand in parallel
+        node = ("device", device.name)
+        graph.add_node(node, type="device", kind=device.kind, l=device.l, source=device.name,
+                       w=round(device.w * device.params.get("m", 1), 6))
+        add_terminals(graph, node, [("g", ("net", device.gate)),
+                                    ("sd", ("net", device.drain)),
+                                    ("sd", ("net", device.source)),
+                                    ("b", ("net", device.bulk))])
     return graph
+
+
+def join_fingers(nodes):
+    return tuple(sorted(index for node in nodes for index in node[1]))
+
+
+def join_names(nodes):
+    return "+".join(node[1] for node in nodes)
+
+
+def fold(graph, join):
+    """Merge parallel devices (equal kind, length and terminals) into one of their summed width."""
+    groups = {}
+    for node in graph.nodes:
+        if node[0] == "device":
+            ends = frozenset((net, graph.edges[node, net]["roles"])
+                             for net in graph.neighbors(node))
+            groups.setdefault((graph.nodes[node]["kind"], graph.nodes[node]["l"], ends),
+                              []).append(node)
+
+    result = graph.copy()
+    for (_, _, ends), nodes in groups.items():
+        if len(nodes) == 1:
+            continue
+        data = dict(graph.nodes[nodes[0]])
+        data["w"] = round(sum(graph.nodes[node]["w"] for node in nodes), 6)
+        result.remove_nodes_from(nodes)
+        node = ("device", join(nodes))
+        result.add_node(node, **data)
+        for net, roles in ends:
+            result.add_edge(node, net, roles=roles)
+    return result
 
 
 def merged(graph, keep, drop):
@@ -417,6 +476,24 @@ def isomorphism(first, second, match=node_match):
     return None
 
 
+def without_bulk(graph):
+    result = graph.copy()
+    for first, second, roles in graph.edges(data="roles"):
+        kept = tuple(role for role in roles if role != "b")
+        if kept:
+            result.edges[first, second]["roles"] = kept
+        else:
+            result.remove_edge(first, second)
+    return result
+
+
+def bulk_net(graph, device):
+    for neighbour in graph.neighbors(device):
+        if "b" in graph.edges[device, neighbour]["roles"]:
+            return neighbour
+    return None
+
+
 def net_nodes(graph):
     return [node for node in graph.nodes if node[0] == "net"]
 
@@ -435,8 +512,9 @@ class Comparison:
     def __init__(self, extraction, subckt):
         self.extraction = extraction
         self.subckt = subckt
-        self.layout, self.labels, self.names = layout_graph(extraction, subckt.ports)
-        self.schematic = schematic_graph(subckt)
+        layout, self.labels, self.names = layout_graph(extraction, subckt.ports)
+        self.layout = fold(layout, join_fingers)
+        self.schematic = fold(schematic_graph(subckt), join_names)
         self.findings = []
         self.split = set()
         self.shorts = set()
@@ -470,12 +548,6 @@ class Comparison:
     def run(self):
         self.check_labels()
 
-        drawn, wanted = device_counts(self.layout), device_counts(self.schematic)
-        if drawn != wanted:
-            self.findings.append(f"device count differs: layout has {drawn['nmos']} nmos and "
-                                 f"{drawn['pmos']} pmos, schematic {wanted['nmos']} nmos and "
-                                 f"{wanted['pmos']} pmos")
-
         mapping = isomorphism(self.layout, self.schematic, sized_match)
         if mapping is not None:
             self.mapping = mapping
@@ -486,7 +558,19 @@ class Comparison:
             self.mapping = mapping
             return
 
+        mapping = self.best_bulk_mapping()
+        if mapping is not None:
+            self.mapping = mapping
+            return
+
+        # an open between the fingers of one device also changes the count, so the
+        # count is reported only when no single open or short explains the layout
         if not self.find_opens() and not self.find_shorts():
+            drawn, wanted = device_counts(self.layout), device_counts(self.schematic)
+            if drawn != wanted:
+                self.findings.append(f"device count differs: layout has {drawn['nmos']} nmos "
+                                     f"and {drawn['pmos']} pmos, schematic {wanted['nmos']} "
+                                     f"nmos and {wanted['pmos']} pmos")
             self.findings.append(self.summary("layout and schematic are not isomorphic"))
             self.compare_ports()
 
@@ -533,6 +617,33 @@ class Comparison:
         self.findings.extend(best_misses)
         return best
 
+    def best_bulk_mapping(self):
+        layout, schematic = without_bulk(self.layout), without_bulk(self.schematic)
+        if not nx.faster_could_be_isomorphic(layout, schematic):
+            return None
+        matcher = GraphMatcher(layout, schematic, node_match=node_match, edge_match=edge_match)
+        best, best_misses = None, None
+        for mapping in itertools.islice(matcher.isomorphisms_iter(), MAX_MAPPINGS):
+            misses = self.bulk_misses(mapping) + self.size_misses(mapping)
+            if best is None or len(misses) < len(best_misses):
+                best, best_misses = dict(mapping), misses
+        if best is None:
+            return None
+        self.findings.extend(best_misses)
+        return best
+
+    def bulk_misses(self, mapping):
+        misses = []
+        for node, target in mapping.items():
+            if node[0] != "device":
+                continue
+            drawn = mapping[bulk_net(self.layout, node)]
+            wanted = bulk_net(self.schematic, target)
+            if drawn != wanted:
+                misses.append(f"bulk of {target[1]} is on {self.describe(drawn[1])} in the "
+                              f"layout and on {self.describe(wanted[1])} in the schematic")
+        return sorted(misses)
+
     def size_misses(self, mapping):
         misses = []
         for node, target in mapping.items():
@@ -558,9 +669,11 @@ class Comparison:
         return "sd"
 
     def terminals(self, piece, mapping, net):
+        # fingers parted by the split are one device again in the mapping
+        owner = {index: node for node in mapping if node[0] == "device" for index in node[1]}
         names = []
         for neighbour in self.layout.neighbors(piece):
-            target = mapping[neighbour]
+            target = mapping[owner[neighbour[1][0]]]
             for role in self.layout.edges[piece, neighbour]["roles"]:
                 shown = self.role(target, net) if role == "sd" else role
                 names.append(f"{target[1]}.{shown}")
@@ -583,7 +696,8 @@ class Comparison:
             ports = self.layout.nodes[first]["port"] | self.layout.nodes[second]["port"]
             if len(ports) > 1:
                 continue
-            mapping = isomorphism(merged(self.layout, first, second), self.schematic)
+            mapping = isomorphism(fold(merged(self.layout, first, second), join_fingers),
+                                  self.schematic)
             if mapping is None:
                 continue
             net = mapping[first][1]
@@ -607,7 +721,8 @@ class Comparison:
         for trial, (first, second) in enumerate(itertools.combinations(nets, 2)):
             if trial >= MAX_MERGE_TRIALS:
                 break
-            mapping = isomorphism(self.layout, merged(self.schematic, first, second))
+            mapping = isomorphism(self.layout,
+                                  fold(merged(self.schematic, first, second), join_names))
             if mapping is None:
                 continue
             found = True
@@ -632,9 +747,12 @@ def transistor_records(extraction, comparison):
     def net(piece):
         return names[("net", extraction.find(piece))]
 
+    targets = {index: target for node, target in mapping.items() if node[0] == "device"
+               for index in node[1]}
+
     records = []
     for index, transistor in enumerate(extraction.transistors):
-        target = mapping.get(("device", index))
+        target = targets.get(index)
         centre = transistor["box"].center()
         records.append(Transistor(
             name=target[1] if target else None, kind=transistor["kind"],
@@ -661,6 +779,14 @@ def check(gds_path, cdl_path, cell) -> Report:
         names = " ".join(diode.name for diode in subckt.diodes)
         return Report(cell, False, [f"FAIL {cell}: the schematic has diodes ({names}), "
                                     f"which this check does not extract"])
+
+    # ThickGateOx is not read, so a thick-oxide device would match a thin-oxide gate
+    thick = [f"{device.name} {device.model}" for device in subckt.devices
+             if device.model.lower().startswith(THICK_OXIDE_PREFIX)]
+    if thick:
+        return Report(cell, False, [f"FAIL {cell}: the schematic has thick-oxide devices "
+                                    f"({', '.join(thick)}), which this check does not "
+                                    f"extract"])
 
     extraction = Extraction(layout, top)
     if extraction.errors:

@@ -1,6 +1,6 @@
 import klayout.db as db
 
-from .place import SUPPLIES
+from .cellmodel import SUPPLIES
 
 
 def rectangles(region):
@@ -9,7 +9,7 @@ def rectangles(region):
         for piece in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
             box = piece.bbox()
             if db.Polygon(box).area() != piece.area():
-                raise ValueError(f"a Metal1 piece at {box} is not a rectangle")
+                raise ValueError(f"a metal piece at {box} is not a rectangle")
             boxes.append(box)
     return sorted(boxes, key=lambda box: (box.bottom, box.left, box.top, box.right))
 
@@ -17,6 +17,10 @@ def rectangles(region):
 def um(value):
     text = f"{value / 1000:.3f}".rstrip("0").rstrip(".")
     return text if text != "-0" else "0"
+
+
+def area(nm2):
+    return f"{nm2 / 1e6:.4f}"
 
 
 def write_lef(drawing, path, ports, inputs, outputs, source):
@@ -31,6 +35,10 @@ def write_lef(drawing, path, ports, inputs, outputs, source):
             lines += ["    DIRECTION INOUT ;", f"    USE {'POWER' if net == 'VDD' else 'GROUND'} ;", "    SHAPE ABUTMENT ;"]
         else:
             lines += [f"    DIRECTION {'INPUT' if net in inputs else 'OUTPUT'} ;", "    USE SIGNAL ;"]
+            if net in inputs and drawing.gate_area.get(net):
+                lines.append(f"    ANTENNAGATEAREA {area(drawing.gate_area[net])} ;")
+            if net in outputs and drawing.diffusion_area.get(net):
+                lines.append(f"    ANTENNADIFFAREA {area(drawing.diffusion_area[net])} ;")
         lines += ["    PORT", "      LAYER Metal1 ;"]
         lines += [f"        RECT {um(b.left)} {um(b.bottom)} {um(b.right)} {um(b.top)} ;" for b in rectangles(drawing.metal[net])]
         lines += ["    END", f"  END {net}"]
@@ -38,9 +46,16 @@ def write_lef(drawing, path, ports, inputs, outputs, source):
     for net, region in sorted(drawing.metal.items()):
         if net not in inputs and net not in outputs and net not in SUPPLIES:
             inner += region
-    if not inner.is_empty():
-        lines += ["  OBS", "    LAYER Metal1 ;"]
-        lines += [f"      RECT {um(b.left)} {um(b.bottom)} {um(b.right)} {um(b.top)} ;" for b in rectangles(inner)]
+    upper = db.Region()
+    for region in drawing.metal2.values():
+        upper += region
+    if not inner.is_empty() or not upper.is_empty():
+        lines.append("  OBS")
+        for layer, region in (("Metal1", inner), ("Metal2", upper)):
+            if region.is_empty():
+                continue
+            lines.append(f"    LAYER {layer} ;")
+            lines += [f"      RECT {um(b.left)} {um(b.bottom)} {um(b.right)} {um(b.top)} ;" for b in rectangles(region)]
         lines.append("  END")
     lines += [f"END {drawing.name}", "", "END LIBRARY", ""]
     path.write_text("\n".join(lines))

@@ -1,210 +1,253 @@
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 from ortools.sat.python import cp_model
 
+from .cellmodel import BREAK, CONTACTED, SUPPLIES, UNCONTACTED, Column, end, gap_kind, pitch
+
 SEED = 1
 DETERMINISTIC_TIME = 20.0
-SUPPLIES = ("VDD", "VSS")
+TIE_BREAK_TIME = 2.0
 
 
 class PlaceError(Exception):
     pass
 
 
-@dataclass(frozen=True)
-class Column:
-    gate: str
-    p: object
-    p_flip: bool
-    n: object
-    n_flip: bool
-
-    def sides(self, strip):
-        device, flip = (self.p, self.p_flip) if strip == "p" else (self.n, self.n_flip)
-        return (device.drain, device.source) if flip else (device.source, device.drain)
-
-
 @dataclass
 class Placement:
+    """The columns of one stage, left to right, and the gaps between them."""
+    stage: str
     columns: list
-    breaks: list
+    gaps: list
+    width: int = 0
+    span: int = 0
     status: str = ""
-    objective: int = 0
+    solves: list = field(default_factory=list)
 
-    @property
-    def positions(self):
-        return 2 * (len(self.columns) + sum(self.breaks)) + 1
-
-    def slots(self):
-        """For each x position, (gate net or None, {strip: diffusion net or None})."""
-        slots = []
-        for index, column in enumerate(self.columns):
-            left = {strip: column.sides(strip)[0] for strip in "np"}
-            right = {strip: column.sides(strip)[1] for strip in "np"}
-            if index == 0:
-                slots.append((None, left))
-            elif self.breaks[index - 1]:
-                slots.append((None, {strip: None for strip in "np"}))
-                slots.append((None, left))
-            slots.append((column.gate, {strip: None for strip in "np"}))
-            slots.append((None, right))
-        return slots
-
-    def signature(self):
-        return signature_of(self.slots())
+    def key(self):
+        return tuple(column.key() for column in self.columns)
 
 
-def signature_of(slots):
-    return tuple((gate, diffusion["n"], diffusion["p"]) for gate, diffusion in slots)
+def candidates(stage):
+    """Every column a stage may use: a P and an N finger on one gate net, a declared
+    split pair, or one finger alone."""
+    pmos = [finger for finger in stage.fingers if finger.kind == "pmos"]
+    nmos = [finger for finger in stage.fingers if finger.kind == "nmos"]
+    splits = {tuple(pair) for pair in stage.splits}
+    found = []
+    for p in pmos:
+        for n in nmos:
+            if n.length != p.length:
+                continue
+            if n.gate == p.gate or (n.gate, p.gate) in splits:
+                found.append((n, p))
+    # a finger stands alone only where its gate net cannot pair every finger
+    paired = {finger for pair in found for finger in pair}
+    balanced = {net for net in {finger.gate for finger in stage.fingers}
+                if sum(f.gate == net for f in pmos) == sum(f.gate == net for f in nmos)}
+    found += [(None, p) for p in pmos if p not in paired or p.gate not in balanced]
+    found += [(n, None) for n in nmos if n not in paired or n.gate not in balanced]
+    return found
 
 
-def devices_of(subckt, names=None):
-    devices = [device for device in subckt.devices if names is None or device.name in names]
-    if names is not None:
-        missing = sorted(set(names) - {device.name for device in devices})
-        if missing:
-            raise PlaceError(f"{subckt.name}: the stage names devices that the schematic lacks: {', '.join(missing)}")
-    pmos = [device for device in devices if device.kind == "pmos"]
-    nmos = [device for device in devices if device.kind == "nmos"]
-    gates = sorted({device.gate for device in devices})
-    for gate in gates:
-        count_p = sum(device.gate == gate for device in pmos)
-        count_n = sum(device.gate == gate for device in nmos)
-        if count_p != count_n:
-            raise PlaceError(f"{subckt.name}: gate {gate} drives {count_p} PMOS and {count_n} NMOS; "
-                             "the placer pairs every column")
-    return pmos, nmos
+def orientations(pair):
+    n, p = pair
+    return [Column(n, p, n_flip, p_flip)
+            for n_flip in ((False, True) if n else (False,))
+            for p_flip in ((False, True) if p else (False,))]
 
 
 class Placer:
-    """CP-SAT model of one stage: pairing, order and flip of paired columns in two strips."""
+    """CP-SAT model of one stage: columns as nodes of a circuit through a depot, arcs
+    costing the true gate pitch, and pairing chosen by which columns are used."""
 
-    def __init__(self, pmos, nmos, half_pitch, edge, site):
-        self.pmos, self.nmos = pmos, nmos
-        self.count = len(pmos)
-        self.half_pitch, self.edge, self.site = half_pitch, edge, site
+    def __init__(self, stage, grid, inner, time_limit=DETERMINISTIC_TIME):
+        self.stage, self.grid, self.inner = stage, grid, inner
+        self.time_limit = time_limit
+        self.pairs = candidates(stage)
+        self.nodes = [column for pair in self.pairs for column in orientations(pair)]
+        self.rank = {column.key(): index for index, column in
+                     enumerate(sorted(self.nodes, key=lambda column: column.key()))}
         self.cuts = []
-        nets = sorted({net for device in pmos + nmos for net in (device.drain, device.gate, device.source)})
-        self.nets = nets
-        self.net_id = {net: index for index, net in enumerate(nets)}
         self._build()
+
+    def cost(self, left, right):
+        return pitch(gap_kind(left, right, self.inner), left, right, self.grid)
 
     def _build(self):
         model = cp_model.CpModel()
-        count = self.count
-        positions = range(count)
-        self.at_p = {(i, p): model.NewBoolVar(f"atp{i}_{p}") for i in range(count) for p in positions}
-        self.at_n = {(j, p): model.NewBoolVar(f"atn{j}_{p}") for j in range(count) for p in positions}
-        for i in range(count):
-            model.AddExactlyOne(self.at_p[i, p] for p in positions)
-            model.AddExactlyOne(self.at_n[i, p] for p in positions)
-        for p in positions:
-            model.AddExactlyOne(self.at_p[i, p] for i in range(count))
-            model.AddExactlyOne(self.at_n[j, p] for j in range(count))
+        nodes, count = self.nodes, len(self.nodes)
+        depot = count
+        self.used = [model.NewBoolVar(f"used{index}") for index in range(count)]
+        for finger in self.stage.fingers:
+            model.AddExactlyOne(self.used[index] for index, column in enumerate(nodes) if finger in column.fingers)
 
-        # a column pairs a PMOS and an NMOS of one gate net
-        for i, device_p in enumerate(self.pmos):
-            for j, device_n in enumerate(self.nmos):
-                if device_p.gate != device_n.gate:
-                    for p in positions:
-                        model.AddBoolOr([self.at_p[i, p].Not(), self.at_n[j, p].Not()])
+        arcs, self.arc = [], {}
+        for index in range(count):
+            arcs.append((index, index, self.used[index].Not()))
+        limit = sum(end(column, self.grid) for column in nodes) * 2 + 4 * self.grid.half_pitch * count
+        self.x = [model.NewIntVar(0, limit, f"x{index}") for index in range(count)]
+        width_terms = []
+        for index, column in enumerate(nodes):
+            first = model.NewBoolVar(f"first{index}")
+            last = model.NewBoolVar(f"last{index}")
+            arcs.append((depot, index, first))
+            arcs.append((index, depot, last))
+            self.arc[depot, index] = first
+            self.arc[index, depot] = last
+            model.Add(self.x[index] == end(column, self.grid)).OnlyEnforceIf(first)
+            width_terms.append((end(column, self.grid), first))
+            width_terms.append((end(column, self.grid), last))
+        for a, left in enumerate(nodes):
+            for b, right in enumerate(nodes):
+                if a == b or set(left.fingers) & set(right.fingers):
+                    continue
+                literal = model.NewBoolVar(f"arc{a}_{b}")
+                arcs.append((a, b, literal))
+                self.arc[a, b] = literal
+                cost = self.cost(left, right)
+                model.Add(self.x[b] == self.x[a] + cost).OnlyEnforceIf(literal)
+                width_terms.append((cost, literal))
+        model.AddCircuit(arcs)
+        self.width = sum(cost * literal for cost, literal in width_terms)
 
-        self.flip_p = [model.NewBoolVar(f"fp{i}") for i in range(count)]
-        self.flip_n = [model.NewBoolVar(f"fn{j}") for j in range(count)]
-
-        # net literals per slot: gate at 2p+1, diffusion at 2p and 2p+2
-        ids = range(len(self.nets))
-        self.gate_is = {(p, k): model.NewBoolVar(f"g{p}_{k}") for p in positions for k in ids}
-        self.left_is = {(s, p, k): model.NewBoolVar(f"l{s}{p}_{k}") for s in "np" for p in positions for k in ids}
-        self.right_is = {(s, p, k): model.NewBoolVar(f"r{s}{p}_{k}") for s in "np" for p in positions for k in ids}
-        for p in positions:
-            model.AddExactlyOne(self.gate_is[p, k] for k in ids)
-            for s in "np":
-                model.AddExactlyOne(self.left_is[s, p, k] for k in ids)
-                model.AddExactlyOne(self.right_is[s, p, k] for k in ids)
-        for strip, devices, at, flips in (("p", self.pmos, self.at_p, self.flip_p), ("n", self.nmos, self.at_n, self.flip_n)):
-            for i, device in enumerate(devices):
-                for p in positions:
-                    model.AddImplication(at[i, p], self.gate_is[p, self.net_id[device.gate]])
-                    for flip, (left, right) in ((False, (device.source, device.drain)), (True, (device.drain, device.source))):
-                        literal = flips[i] if flip else flips[i].Not()
-                        model.AddBoolAnd([self.left_is[strip, p, self.net_id[left]],
-                                          self.right_is[strip, p, self.net_id[right]]]).OnlyEnforceIf([at[i, p], literal])
-
-        # a break exactly where facing diffusions differ in either strip
-        self.breaks = [model.NewBoolVar(f"b{p}") for p in range(count - 1)]
-        for p in range(count - 1):
-            same = {}
-            for s in "np":
-                same[s] = model.NewBoolVar(f"same{s}{p}")
-                pairs = []
-                for k in ids:
-                    both = model.NewBoolVar(f"both{s}{p}_{k}")
-                    right, left = self.right_is[s, p, k], self.left_is[s, p + 1, k]
-                    model.AddImplication(both, right)
-                    model.AddImplication(both, left)
-                    model.AddBoolOr([right.Not(), left.Not(), both])
-                    model.AddImplication(both, same[s])
-                    pairs.append(both)
-                model.AddBoolOr(pairs + [same[s].Not()])
-                model.AddBoolOr([same[s], self.breaks[p]])
-            model.AddBoolOr([same["n"].Not(), same["p"].Not(), self.breaks[p].Not()])
-
-        # width in sites, then the summed span of signal nets
-        breaks = sum(self.breaks)
-        self.sites = model.NewIntVar(0, 1000, "sites")
-        model.Add(self.sites * self.site >= 2 * self.edge + self.half_pitch * 2 * (count + breaks))
+        # net spans over the gate centres of the columns that touch each net
         spans = []
-        for net in self.nets:
-            if net in SUPPLIES:
+        nets = sorted({net for finger in self.stage.fingers for net in (finger.drain, finger.gate, finger.source)}
+                      - set(SUPPLIES))
+        for net in nets:
+            touching = [index for index, column in enumerate(nodes)
+                        if any(net in (finger.drain, finger.gate, finger.source) for finger in column.fingers)]
+            if len(touching) < 2:
                 continue
-            k = self.net_id[net]
-            low = model.NewIntVar(0, 2 * count, f"lo_{net}")
-            high = model.NewIntVar(0, 2 * count, f"hi_{net}")
-            for p in positions:
-                for slot, literals in ((2 * p + 1, [self.gate_is[p, k]]),
-                                       (2 * p, [self.left_is[s, p, k] for s in "np"]),
-                                       (2 * p + 2, [self.right_is[s, p, k] for s in "np"])):
-                    for literal in literals:
-                        model.Add(low <= slot).OnlyEnforceIf(literal)
-                        model.Add(high >= slot).OnlyEnforceIf(literal)
+            low = model.NewIntVar(0, limit, f"lo_{net}")
+            high = model.NewIntVar(0, limit, f"hi_{net}")
+            for index in touching:
+                model.Add(low <= self.x[index]).OnlyEnforceIf(self.used[index])
+                model.Add(high >= self.x[index]).OnlyEnforceIf(self.used[index])
             spans.append(high - low)
-        self.span_weight = 1 + 4 * count * len(self.nets)
-        model.Minimize(self.sites * self.span_weight + sum(spans))
+        self.span = sum(spans)
         self.model = model
 
     def cut(self, placement):
-        """Forbid the net sequence of a placement and of its mirror image."""
-        for columns in (placement.columns, list(reversed([self._flipped(column) for column in placement.columns]))):
-            literals = []
-            for p, column in enumerate(columns):
-                literals.append(self.gate_is[p, self.net_id[column.gate]])
-                for s in "np":
-                    left, right = column.sides(s)
-                    literals.append(self.left_is[s, p, self.net_id[left]])
-                    literals.append(self.right_is[s, p, self.net_id[right]])
+        """Forbid an order and its mirror image."""
+        index = {column.key(): number for number, column in enumerate(self.nodes)}
+        for columns in (placement.columns, [column.mirrored() for column in reversed(placement.columns)]):
+            path = [index[column.key()] for column in columns]
+            literals = [self.arc[len(self.nodes), path[0]]]
+            literals += [self.arc[a, b] for a, b in zip(path, path[1:])]
             self.model.AddBoolOr([literal.Not() for literal in literals])
-            self.cuts.append(tuple(literals))
+        self.cuts.append(placement.key())
 
-    @staticmethod
-    def _flipped(column):
-        return Column(column.gate, column.p, not column.p_flip, column.n, not column.n_flip)
-
-    def solve(self):
+    def _solver(self, limit):
         solver = cp_model.CpSolver()
         solver.parameters.num_workers = 1
         solver.parameters.random_seed = SEED
-        solver.parameters.max_deterministic_time = DETERMINISTIC_TIME
+        solver.parameters.max_deterministic_time = limit
+        return solver
+
+    def _order(self, solver):
+        depot = len(self.nodes)
+        order, current = [], depot
+        while True:
+            following = [b for (a, b), literal in self.arc.items() if a == current and solver.Value(literal)]
+            if not following or following[0] == depot:
+                return order
+            current = following[0]
+            order.append(current)
+
+    def solve(self):
+        """Width first, then the summed net spans, then the lexicographically least order."""
+        statuses = []
+        solver = self._solver(self.time_limit)
+        weight = 1 + 4 * self.grid.half_pitch * len(self.nodes) * max(1, len(self.stage.fingers))
+        self.model.Minimize(self.width * weight + self.span)
         status = solver.Solve(self.model)
-        name = solver.StatusName(status)
+        statuses.append(solver.StatusName(status))
         if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
-            return None, name
-        columns = []
-        for p in range(self.count):
-            i = next(i for i in range(self.count) if solver.Value(self.at_p[i, p]))
-            j = next(j for j in range(self.count) if solver.Value(self.at_n[j, p]))
-            columns.append(Column(self.pmos[i].gate, self.pmos[i], bool(solver.Value(self.flip_p[i])),
-                                  self.nmos[j], bool(solver.Value(self.flip_n[j]))))
-        breaks = [bool(solver.Value(b)) for b in self.breaks]
-        placement = Placement(columns, breaks, name, int(solver.ObjectiveValue()))
-        return placement, name
+            return None, statuses
+
+        # tie-break on a copy, fixing width and span and then each position in turn
+        tied = self.model.Clone()
+        tied.ClearObjective()
+        tied.Add(self.width == int(solver.Value(self.width)))
+        tied.Add(self.span == int(solver.Value(self.span)))
+        order = self._order(solver)
+        previous = len(self.nodes)
+        for _ in range(len(order)):
+            choices = [(b, literal) for (a, b), literal in self.arc.items() if a == previous and b != len(self.nodes)]
+            tied.Minimize(sum(self.rank[self.nodes[b].key()] * tied.GetBoolVarFromProtoIndex(literal.Index())
+                              for b, literal in choices))
+            solver = self._solver(TIE_BREAK_TIME)
+            result = solver.Solve(tied)
+            statuses.append(solver.StatusName(result))
+            if result not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+                return None, statuses
+            chosen = next(b for b, literal in choices if solver.Value(literal))
+            tied.Add(tied.GetBoolVarFromProtoIndex(self.arc[previous, chosen].Index()) == 1)
+            previous = chosen
+        order = self._order(solver)
+        columns = [self.nodes[index] for index in order]
+        gaps = [gap_kind(a, b, self.inner) for a, b in zip(columns, columns[1:])]
+        placement = Placement(self.stage.name, columns, gaps, width=int(solver.Value(self.width)),
+                              span=int(solver.Value(self.span)),
+                              status="OPTIMAL" if all(s == "OPTIMAL" for s in statuses) else statuses[0],
+                              solves=statuses)
+        return placement, statuses
+
+
+def joined(placements, inner, grid, room=None):
+    """The cell's columns left to right with every gap, stages abutting where their facing
+    diffusions agree. Given the room of a wider cell, uncontacted gaps are widened to the
+    contacted pitch from the left while they fit, so the gates beside them can take a contact."""
+    columns, gaps, stages = [], [], []
+    for placement, mirror in zip(placements, facing(placements, inner, grid)):
+        placed = [column.mirrored() for column in reversed(placement.columns)] if mirror else placement.columns
+        inside = list(reversed(placement.gaps)) if mirror else placement.gaps
+        if columns:
+            gaps.append(gap_kind(columns[-1], placed[0], inner))
+        columns += placed
+        gaps += inside
+        stages += [placement.stage] * len(placed)
+    if room is not None:
+        extent = extent_of(columns, gaps, grid)
+        for index, gap in enumerate(gaps):
+            step = 2 * grid.half_pitch - grid.poly - grid.rules["Gat_b"]
+            if gap == UNCONTACTED and extent + step <= room:
+                gaps[index] = CONTACTED
+                extent += step
+    xs = []
+    for index, column in enumerate(columns):
+        if index == 0:
+            xs.append(end(column, grid))
+        else:
+            xs.append(xs[-1] + pitch(gaps[index - 1], columns[index - 1], column, grid))
+    extent = xs[-1] + end(columns[-1], grid)
+    return columns, gaps, stages, xs, extent
+
+
+def facing(placements, inner, grid):
+    """Whether to mirror each stage, so that the cell is narrowest where stages meet; of
+    equal choices the one mirroring fewest stages, then the lexicographically least, is taken."""
+    states = {False: (0, 0, (False,)), True: (0, 1, (True,))}
+    for before, placement in zip(placements, placements[1:]):
+        following = {}
+        for mirror in (False, True):
+            first = placement.columns[-1].mirrored() if mirror else placement.columns[0]
+            options = []
+            for mirrored, (cost, count, path) in states.items():
+                last = before.columns[0].mirrored() if mirrored else before.columns[-1]
+                join = pitch(gap_kind(last, first, inner), last, first, grid)
+                options.append((cost + join, count + mirror, path + (mirror,)))
+            following[mirror] = min(options)
+        states = following
+    return min(states.values())[2]
+
+
+def extent_of(columns, gaps, grid):
+    inside = sum(pitch(gap, a, b, grid) for gap, a, b in zip(gaps, columns, columns[1:]))
+    return end(columns[0], grid) + inside + end(columns[-1], grid)
+
+
+def breaks(gaps):
+    return sum(gap == BREAK for gap in gaps)

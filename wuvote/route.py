@@ -3,9 +3,11 @@ from dataclasses import dataclass, field
 
 import z3
 
-from .place import SUPPLIES
+from .geometry import M1, clash
 
-RLIMIT = 20_000_000
+RLIMIT = 50_000_000
+ROUNDS = 10
+LANDINGS = 2
 
 
 class RouteError(Exception):
@@ -13,442 +15,425 @@ class RouteError(Exception):
 
 
 @dataclass
-class Problem:
-    """One placed stage on the template grid."""
-    grid: object
-    slots: list
-    pins: list
-    width: int
-    origin: int = 0
-    pieces: list = field(default_factory=list)      # (strip, net, [positions], needs contact)
-    gates: dict = field(default_factory=dict)       # position -> gate net
-
-    def __post_init__(self):
-        span = self.grid.half_pitch * (len(self.slots) - 1)
-        self.origin = (self.width - span) // 2 // self.grid.grid * self.grid.grid
-        self.gates = {k: gate for k, (gate, _) in enumerate(self.slots) if gate}
-        self.pieces = diffusion_pieces(self.slots)
-        counts = {}
-        for strip, net, positions in self.pieces:
-            counts[net] = counts.get(net, 0) + 1
-        for net in self.gates.values():
-            counts[net] = counts.get(net, 0) + 1
-        self.pieces = [(strip, net, positions, net in SUPPLIES or net in self.pins or counts[net] > 1)
-                       for strip, net, positions in self.pieces]
-        self.nets = sorted({net for _, net, _, needed in self.pieces if needed} | set(self.gates.values()) | set(self.pins))
-
-    def x(self, position):
-        return self.origin + position * self.grid.half_pitch
-
-
-def diffusion_pieces(slots):
-    """Activ pieces of each strip: (strip, net, even positions); a break joins them where the nets agree."""
-    pieces = []
-    for strip in "np":
-        current = None
-        for k in range(0, len(slots), 2):
-            net = slots[k][1][strip]
-            if current and slots[k - 1][0] is None and current[1] == net:
-                current[2].append(k)
-                continue
-            if current:
-                pieces.append(current)
-            current = (strip, net, [k])
-        pieces.append(current)
-    return pieces
-
-
-@dataclass
 class Route:
-    status: str
-    nodes: dict = field(default_factory=dict)       # (position, row name) -> net
-    jumpers: dict = field(default_factory=dict)     # net -> "bottom" or "top"
-    pads: dict = field(default_factory=dict)        # net -> (x in nm, row name)
-    rlimit: int = RLIMIT
+    status: str                                     # ROUTED, UNROUTABLE or UNKNOWN
+    chosen: list = field(default_factory=list)      # names of the features drawn
+    trunks: dict = field(default_factory=dict)      # net -> (track, left x, right x)
     rounds: int = 0
+    stopped: str = ""                               # why the shortening rounds ended
+    rlimit: int = RLIMIT
+    work: int = 0                                   # z3's rlimit count over every round
+    length: int = 0
+    core: list = field(default_factory=list)
+    landings: dict = field(default_factory=dict)    # pin -> site columns of its landings
+    short: int = 0                                  # pins with fewer landings than asked for
 
 
-def groups(graph):
-    """Connected groups of a graph given as {item: neighbours}, in a fixed order."""
-    found, seen = [], set()
-    for start in sorted(graph, key=str):
-        if start in seen:
-            continue
-        group, stack = set(), [start]
-        while stack:
-            item = stack.pop()
-            if item not in group:
-                group.add(item)
-                stack.extend(graph[item] - group)
-        seen |= group
-        found.append(group)
-    return found
+def least_gap(dy, space):
+    """Least horizontal gap that keeps two boxes a space apart when they are dy apart vertically."""
+    if dy >= space:
+        return 0
+    if dy <= 0:
+        return space
+    return math.isqrt(space * space - dy * dy - 1) + 1
 
 
-def box_gap(a, b):
-    dx = max(a[0] - b[2], b[0] - a[2], 0)
-    dy = max(a[1] - b[3], b[1] - a[3], 0)
-    return math.hypot(dx, dy)
+def overlap_area(first, second):
+    x = min(first.right, second.right) - max(first.left, second.left)
+    y = min(first.top, second.top) - max(first.bottom, second.bottom)
+    return x * y if x > 0 and y > 0 else 0
+
+
+def extent(feature):
+    boxes = [shape for shapes in feature.shapes.values() for shape in shapes]
+    return min(b.left for b in boxes), max(b.right for b in boxes)
+
+
+def any_of(context, literals):
+    """A disjunction built straight through the C API, which is many times faster than
+    z3.Or on the tens of thousands of short clauses a cell needs."""
+    if len(literals) == 1:
+        return literals[0]
+    args = (z3.Ast * len(literals))()
+    for index, item in enumerate(literals):
+        args[index] = item.as_ast()
+    return z3.BoolRef(z3.Z3_mk_or(context.ref(), len(literals), args), context)
+
+
+class Negations:
+    """Negated literals, made once each and found by the identity of the literal."""
+
+    def __init__(self, context):
+        self.context, self.found = context, {}
+
+    def pair(self, item, negated):
+        self.found[id(item)] = negated
+        self.found[id(negated)] = item
+
+    def __call__(self, item):
+        if id(item) not in self.found:
+            self.pair(item, z3.BoolRef(z3.Z3_mk_not(self.context.ref(), item.as_ast()), self.context))
+        return self.found[id(item)]
+
+
+class Extent:
+    """A trunk end chosen from a few x positions, in order encoding: at[k] is true when
+    the end lies at or left of places[k]."""
+
+    def __init__(self, solver, name, places, context, true, false, negate):
+        self.places = places
+        self.true, self.false = true, false
+        self.at = [z3.Bool(f"{name}<={x}", context) for x in places[:-1]] + [true]
+        self.not_at = [negate(item) for item in self.at[:-1]] + [false]
+        for a, b in zip(self.not_at, self.at[1:-1]):
+            solver.add(z3.Or(a, b))
+
+    def index_below(self, x):
+        """Last place strictly left of x, or None."""
+        found = [k for k, place in enumerate(self.places) if place < x]
+        return found[-1] if found else None
+
+    def below(self, x):
+        """The end lies strictly left of x."""
+        k = self.index_below(x)
+        return self.false if k is None else self.at[k]
+
+    def above(self, x):
+        """The end lies strictly right of x."""
+        k = self.index_below(x + 1)
+        return self.true if k is None else self.not_at[k]
+
+    def weights(self):
+        return [(self.at[k], self.places[k + 1] - self.places[k]) for k in range(len(self.places) - 1)]
+
+
+class Labelled:
+    """A solver whose constraints carry the label of the step that added them, so an
+    unroutable cell can name the steps in its unsat core."""
+
+    def __init__(self, context, explain):
+        self.solver = z3.Solver(ctx=context)
+        self.context, self.explain = context, explain
+        self.label = "setup"
+        self.labels = {}
+
+    def add(self, constraint):
+        if not self.explain:
+            z3.Z3_solver_assert(self.context.ref(), self.solver.solver, constraint.as_ast())
+            return
+        literal = self.labels.setdefault(self.label, z3.Bool(f"label {self.label}", self.context))
+        self.solver.add(z3.Implies(literal, constraint))
+
+    def check(self):
+        return self.solver.check(*self.labels.values())
+
+    def core(self):
+        return sorted(str(item)[len("label "):] for item in self.solver.unsat_core())
 
 
 class Router:
-    def __init__(self, problem, rlimit=RLIMIT, rounds=400):
-        self.rounds = rounds
-        self.problem = problem
-        self.grid = problem.grid
-        self.rlimit = rlimit
-        self.rows = list(self.grid.rows)
-        self.positions = range(len(problem.slots))
-        self.longest = (self.grid.m1_run_limit - self.grid.node_width) // self.grid.half_pitch + 1
+    """z3 chooses a track and an extent for each net's trunk, the contact rows of each
+    diffusion, a contact or runner for each gate and the pins' landings. The shapes and
+    which of them clash come from the geometry."""
 
-    def rail_row(self, net):
-        """Index of the row beside a supply's rail, None for a signal."""
-        return {"VSS": 0, "VDD": len(self.rows) - 1}.get(net)
-
-    def run_limited(self, net, index):
-        """A row beside a rail keeps runs short of the wide-metal rule; a supply run there is
-        filled to its own rail, so it is limited on that row too."""
-        return bool(self.rows[index].run_limit) or self.rail_row(net) == index
-
-    def node_box(self, position, row):
-        half_w, half_h = self.grid.node_width // 2, self.grid.m1_width // 2
-        x = self.problem.x(position)
-        return (x - half_w, row.y - half_h, x + half_w, row.y + half_h)
-
-    def pad_box(self, x, row):
-        half_w, half_h = self.grid.pad[0] // 2, self.grid.pad[1] // 2
-        return (x - half_w, row.y - half_h, x + half_w, row.y + half_h)
-
-    def pad_sites(self):
-        site, width = self.grid.site, self.problem.width
-        half = self.grid.pad[0] // 2 + self.grid.m1_space // 2
-        return [k * site for k in range(1, width // site + 1) if half <= k * site <= width - half]
-
-    def neighbours(self, position, index):
-        found = []
-        if position > 0:
-            found.append((position - 1, index))
-        if position + 1 < len(self.problem.slots):
-            found.append((position + 1, index))
-        if index > 0:
-            found.append((position, index - 1))
-        if index + 1 < len(self.rows):
-            found.append((position, index + 1))
-        return found
+    def __init__(self, geometry, rlimit=RLIMIT, rounds=ROUNDS, explain=False, landings=LANDINGS):
+        self.geometry, self.rlimit, self.rounds, self.explain = geometry, rlimit, rounds, explain
+        self.landings = landings
+        self.space = geometry.grid.m1_space
+        self.half = geometry.grid.m1_width // 2
+        self.features = []
+        for feature in geometry.features:
+            if geometry.static_ok(feature):
+                self.features.append(feature)
+            elif feature.fixed:
+                raise RouteError(f"{feature.name} breaks a rule on its own")
 
     def solve(self):
-        problem, grid, rows = self.problem, self.grid, self.rows
-        # a context of its own keeps each solve apart from earlier ones in the same process
-        context = self.context = z3.Context()
-        solver = z3.SolverFor("QF_FD", ctx=context)
-        solver.set("random_seed", 1)
-        nets = problem.nets
-        keys = [(k, i) for k in self.positions for i in range(len(rows))]
-        use = {(net, key): z3.Bool(f"u_{net}_{key[0]}_{key[1]}", context) for net in nets for key in keys}
+        geometry = self.geometry
+        context = z3.Context()
+        solver = Labelled(context, self.explain)
+        true, false = z3.BoolVal(True, context), z3.BoolVal(False, context)
+        negate = Negations(context)
+        negate.pair(true, false)
 
-        def used(net, key):
-            return use[net, key]
+        def is_true(item):
+            return item is true
 
-        for key in keys:
-            solver.add(z3.PbLe([(used(net, key), 1) for net in nets], 1))
+        def is_false(item):
+            return item is false
+        literal = {f.name: true if f.fixed else z3.Bool(f.name, context) for f in self.features}
+        spans = {f.name: extent(f) for f in self.features}
+        by_kind = {}
+        for feature in self.features:
+            by_kind.setdefault(feature.kind, []).append(feature)
 
-        # neighbours in a row are one net or apart
-        for i in range(len(rows)):
-            for k in self.positions[:-1]:
-                for a in nets:
-                    solver.add(z3.Implies(used(a, (k, i)), z3.And([z3.Not(used(b, (k + 1, i))) for b in nets if b != a])))
-
-        # horizontal runs beside a rail
-        for i in range(len(rows)):
-            for net in nets:
-                if self.run_limited(net, i):
-                    for k in range(len(problem.slots) - self.longest):
-                        solver.add(z3.Not(z3.And([used(net, (k + step, i)) for step in range(self.longest + 1)])))
-
-        # diffusion contacts
-        for strip, net, positions, needed in problem.pieces:
-            if needed:
-                solver.add(z3.Or([used(net, (k, i)) for k in positions for i, row in enumerate(rows) if row.strip == strip]))
-
-        # poly contacts and jumpers
-        middle = [i for i, row in enumerate(rows) if row.channel == "middle"]
-        jumpers = {}
-        gate_columns = {}
-        for k, net in problem.gates.items():
-            gate_columns.setdefault(net, []).append(k)
-        for net, columns in gate_columns.items():
-            contacts = [z3.Or([used(net, (k, i)) for i in middle]) for k in columns]
-            if len(columns) > 1:
-                jumpers[net] = (z3.Bool(f"jb_{net}", context), z3.Bool(f"jt_{net}", context), min(columns), max(columns))
-                shared = z3.Or(jumpers[net][0], jumpers[net][1])
-                for contact in contacts:
-                    solver.add(z3.Or(contact, shared))
-                solver.add(z3.Implies(shared, z3.Or(contacts)))
-                solver.add(z3.Not(z3.And(jumpers[net][0], jumpers[net][1])))
-            else:
-                solver.add(contacts[0])
-        names = sorted(jumpers)
-        for index, a in enumerate(names):
-            for b in names[index + 1:]:
-                _, _, low_a, high_a = jumpers[a]
-                _, _, low_b, high_b = jumpers[b]
-                if not (high_a < low_b or high_b < low_a):
-                    solver.add(z3.Not(z3.And(jumpers[a][0], jumpers[b][0])))
-                    solver.add(z3.Not(z3.And(jumpers[a][1], jumpers[b][1])))
-
-        # no lone nodes, and enough Metal1 for the area rule
+        # trunks: a track and two ends for each net
+        nets = geometry.connected
+        tracks = geometry.tracks
+        on, left, right = {}, {}, {}
         for net in nets:
-            for key in keys:
-                if key[1] != self.rail_row(net):
-                    solver.add(z3.Implies(used(net, key), z3.Or([used(net, other) for other in self.neighbours(*key)])))
-            if net not in SUPPLIES:
-                solver.add(z3.PbGe([(used(net, key), 1) for key in keys], 3))
-
-        # one Via1 landing per pin on the site grid, one pin per column
-        access, landing_nodes = {}, {}
-        for net in problem.pins:
-            for x in self.pad_sites():
-                for i, row in enumerate(rows):
-                    if not row.pad:
-                        continue
-                    literal = z3.Bool(f"a_{net}_{x}_{row.name}", context)
-                    access[net, x, row.name] = literal
-                    pad = self.pad_box(x, row)
-                    touching = []
-                    for k in self.positions:
-                        for j, other in enumerate(rows):
-                            gap = box_gap(pad, self.node_box(k, other))
-                            if gap >= grid.m1_space:
-                                continue
-                            solver.add(z3.Implies(literal, z3.And([z3.Not(used(n, (k, j))) for n in nets if n != net])))
-                            if j != i:
-                                continue
-                            if gap == 0:
-                                touching.append(used(net, (k, j)))
-                                landing_nodes.setdefault(literal, set()).add((k, j))
-                            else:
-                                inner = k - 1 if problem.x(k) > x else k + 1
-                                solver.add(z3.Implies(z3.And(literal, used(net, (k, j))), used(net, (inner, j))))
-                    solver.add(z3.Implies(literal, z3.Or(touching) if touching else z3.BoolVal(False, context)))
-            solver.add(z3.PbEq([(literal, 1) for (pin, _, _), literal in access.items() if pin == net], 1))
-        for x in self.pad_sites():
-            sharing = [(literal, 1) for (_, site, _), literal in access.items() if site == x]
-            if sharing:
-                solver.add(z3.PbLe(sharing, 1))
-
-        # a wire that is no contact, landing or rail tap runs on: it has two neighbours of its net
-        anchors = self.anchors()
-        for net in nets:
-            options = {key for keys_ in anchors[net].values() for key in keys_}
-            for key in keys:
-                if key in options:
+            solver.label = f"trunk {net}"
+            on[net] = {track.name: z3.Bool(f"on {net} {track.name}", context) for track in tracks}
+            solver.add(z3.PbEq([(on[net][track.name], 1) for track in tracks], 1))
+            places = sorted({f.x for f in self.features if f.net == net and f.x is not None})
+            left[net] = Extent(solver, f"left {net}", places, context, true, false, negate)
+            right[net] = Extent(solver, f"right {net}", places, context, true, false, negate)
+            for k in range(len(places)):
+                solver.add(z3.Implies(right[net].at[k], left[net].at[k]))
+            for track in tracks:
+                if not track.run_limit:
                     continue
-                around = [(used(net, other), 1) for other in self.neighbours(*key)]
-                around += [(literal, 1) for (pin, _, _), literal in access.items()
-                           if pin == net and key in landing_nodes.get(literal, ())]
-                solver.add(z3.Implies(used(net, key), z3.PbGe(around, 2)))
+                reach = track.run_limit - 2 * self.half
+                for i, x in enumerate(places):
+                    beyond = [k for k, other in enumerate(places) if other - x > reach]
+                    if beyond:
+                        solver.add(z3.Or(z3.Not(on[net][track.name]), z3.Not(left[net].at[i]),
+                                         right[net].below(places[beyond[0]])))
 
-        # connectivity is added lazily: each round cuts the pieces of the last answer apart from the rest
+        # a net of gates alone has no strap, so its trunk carries the Metal1 area rule
+        # (M1.d is an area in um2, recorded through the same conversion as a length)
+        least = geometry.rules["M1_d"] * 1000 // (2 * self.half) - 2 * self.half
+        for net in nets:
+            if any(t.net == net and t.kind == "diffusion" for t in geometry.terminals):
+                continue
+            solver.label = f"trunk {net}"
+            for k, x in enumerate(right[net].places):
+                solver.add(z3.Or(negate(right[net].at[k]), left[net].below(x - least + 1)))
+
+        def covers(net, x):
+            return z3.And(z3.Not(left[net].above(x)), z3.Not(right[net].below(x)))
+
+        for feature in self.features:
+            if not feature.fixed and feature.net not in on and feature.kind in ("branch", "landing", "runner"):
+                solver.add(z3.Not(literal[feature.name]))
+
+        # diffusions: one choice of contact rows each, on the trunk
+        straps, branched = {}, {}
+        for feature in by_kind.get("strap", []):
+            straps.setdefault(feature.terminal, []).append(feature)
+        for feature in by_kind.get("branch", []):
+            if not feature.option:
+                branched.setdefault(feature.terminal, []).append(feature)
+        for terminal in geometry.terminals:
+            if terminal.kind != "diffusion":
+                continue
+            solver.label = f"terminal {terminal.name}"
+            options = straps.get(terminal.name, [])
+            solver.add(z3.PbEq([(literal[f.name], 1) for f in options], 1) if options else false)
+            if terminal.net not in on:
+                continue
+            rows = {y for f in options for y in f.rows}
+            for track in tracks:
+                if track.y in rows:
+                    holding = [literal[f.name] for f in options if track.y in f.rows]
+                    solver.add(z3.Implies(on[terminal.net][track.name],
+                                          z3.And(z3.Or(holding) if holding else false, covers(terminal.net, terminal.x))))
+                    continue
+                rising = [f for f in branched.get(terminal.name, []) if f.track == track.name]
+                solver.add(z3.Implies(on[terminal.net][track.name],
+                                      z3.Or([literal[f.name] for f in rising]) if rising else false))
+                if len(rising) > 1:
+                    solver.add(z3.PbLe([(literal[f.name], 1) for f in rising], 1))
+                for f in rising:
+                    holding = [literal[o.name] for o in options if f.rows[0] in o.rows]
+                    solver.add(z3.Implies(literal[f.name], z3.And(on[terminal.net][track.name],
+                                                                  covers(terminal.net, f.x),
+                                                                  z3.Or(holding) if holding else false)))
+
+        # gates: a contact of their own or a runner to one
+        contacts = {}
+        for feature in by_kind.get("contact", []):
+            contacts.setdefault(feature.terminal, []).append(feature)
+        runners = by_kind.get("runner", [])
+        for terminal in geometry.terminals:
+            if terminal.kind != "gate":
+                continue
+            solver.label = f"terminal {terminal.name}"
+            own = [literal[f.name] for f in contacts.get(terminal.name, [])]
+            shared = [literal[r.name] for r in runners if terminal.name in r.terminal]
+            if own:
+                solver.add(z3.PbLe([(item, 1) for item in own], 1))
+            solver.add(z3.Or(own + shared) if own + shared else false)
+            for feature in contacts.get(terminal.name, []):
+                solver.add(z3.Implies(literal[feature.name], covers(terminal.net, feature.x)))
+        for runner in runners:
+            solver.label = f"runner {runner.net}"
+            reached = [literal[f.name] for name in runner.terminal for f in contacts.get(name, [])]
+            solver.add(z3.Implies(literal[runner.name], z3.Or(reached) if reached else false))
+
+        # branches: drawn exactly when their contact or diffusion leads to the trunk's track
+        solver.label = "branches"
+        names = {f.name for f in self.features}
+        for feature in by_kind.get("branch", []):
+            if feature.net not in on:
+                continue
+            if not feature.option:
+                continue
+            if self.explain:
+                solver.label = f"branches {feature.terminal}"
+            options = [literal[name] for name in feature.option if name in names]
+            reason = z3.And(z3.Or(options), on[feature.net][feature.track]) if options else false
+            solver.add(literal[feature.name] == reason)
+        led = {}
+        for feature in by_kind.get("branch", []):
+            for name in feature.option or [feature.terminal]:
+                led.setdefault(name, set()).add(feature.track)
+        for feature in by_kind.get("contact", []):
+            if feature.net not in on:
+                continue
+            level = feature.shapes[M1][0]
+            centre = (level.bottom + level.top) // 2
+            for track in tracks:
+                if track.y != centre and track.name not in led.get(feature.name, set()):
+                    solver.add(z3.Not(z3.And(literal[feature.name], on[feature.net][track.name])))
+
+        # pins: a landing or more on distinct site columns, each on its net's Metal1; a pin with
+        # fewer than the landings asked for costs dear in the shortening rounds
+        served = {}
+        for net in geometry.pins:
+            solver.label = f"pin {net}"
+            landings = [f for f in by_kind.get("landing", []) if f.net == net]
+            for landing in landings:
+                # a landing off a track that allows one sits on other Metal1 of its net
+                pad = landing.shapes[M1][0]
+                under = [literal[f.name] for f in self.features
+                         if f.net == net and f.kind != "landing"
+                         and any(overlap_area(shape, pad) > 0 for shape in f.shapes.get(M1, []))]
+                track = next(t for t in tracks if t.name == landing.track)
+                trunk = [z3.And(on[net][landing.track], covers(net, landing.x))] if track.landing else []
+                solver.add(z3.Implies(literal[landing.name], z3.Or(trunk + under) if trunk + under else false))
+            for x in sorted({landing.x for landing in landings}):
+                solver.add(z3.PbLe([(literal[l.name], 1) for l in landings if l.x == x], 1))
+            solver.add(z3.PbGe([(literal[l.name], 1) for l in landings], 1))
+            served[net] = z3.Bool(f"served {net}", context)
+            solver.add(z3.Implies(served[net], z3.PbGe([(literal[l.name], 1) for l in landings], self.landings)))
+
+        # clashes between shapes of fixed extent
+        solver.label = "clashes"
+        ordered = sorted(self.features, key=lambda feature: spans[feature.name][0])
+        for index, first in enumerate(ordered):
+            high = spans[first.name][1]
+            for second in ordered[index + 1:]:
+                if spans[second.name][0] > high + self.space:
+                    break
+                if first.fixed and second.fixed:
+                    if clash(first, second, geometry.rules):
+                        raise RouteError(f"{first.name} and {second.name} clash in the fixed layout")
+                    continue
+                if first.terminal and first.terminal == second.terminal and first.kind == second.kind:
+                    continue
+                if clash(first, second, geometry.rules):
+                    if self.explain:
+                        solver.label = "clash " + "/".join(sorted((first.net, second.net)))
+                    solver.add(any_of(context, [negate(literal[f.name]) for f in (first, second) if not f.fixed]))
+
+        # trunks against shapes of fixed extent
+        for net in nets:
+            solver.label = f"trunk clashes {net}"
+            for track in tracks:
+                band = (track.y - self.half, track.y + self.half)
+                seen = set()
+                for feature in self.features:
+                    for shape in feature.shapes.get(M1, []):
+                        for condition in self._trunk_clash(net, feature.net, left[net], right[net], band, shape):
+                            key = (feature.name, tuple(item.get_id() for item in condition))
+                            if key in seen or any(is_false(item) for item in condition):
+                                continue
+                            seen.add(key)
+                            items = [on[net][track.name], literal[feature.name]] + condition
+                            solver.add(any_of(context, [negate(item) for item in items if not is_true(item)]))
+
+        # trunks on one track keep a space apart
+        solver.label = "trunks apart"
+        reach = 2 * self.half + self.space
+        for index, a in enumerate(nets):
+            for b in nets[index + 1:]:
+                for track in tracks:
+                    first = z3.Bool(f"{a} before {b} on {track.name}", context)
+                    for p, q, order in ((a, b, first), (b, a, z3.Not(first))):
+                        for x in right[p].places:
+                            # p's right end at or beyond x puts q's left end at or beyond x + reach
+                            items = [negate(on[a][track.name]), negate(on[b][track.name]), negate(order),
+                                     right[p].below(x), negate(left[q].below(x + reach))]
+                            items = [item for item in items if not is_false(item)]
+                            if not any(is_true(item) for item in items):
+                                solver.add(any_of(context, items))
+
+        # solve, then serve more pins with a second landing, then shorten trunks and
+        # branches, for a bounded number of rounds in all
+        solver.label = "setup"
+        terms = []
+        for net in nets:
+            terms += [(item, weight) for item, weight in left[net].weights()]
+            terms += [(negate(item), weight) for item, weight in right[net].weights()]
+        terms += [(literal[f.name], branch_length(f)) for f in by_kind.get("branch", []) if not f.fixed]
+        short = [(negate(item), 1) for item in served.values()]
         route = Route("UNKNOWN", rlimit=self.rlimit)
-        spent = 0
+        best, goal = None, "route"
         for round_number in range(1, self.rounds + 1):
-            solver.set("rlimit", self.rlimit)
+            solver.solver.set("rlimit", self.rlimit)
             result = solver.check()
-            spent += 1
-            if result == z3.unknown:
-                route.status = "UNKNOWN"
+            route.rounds = round_number
+            statistics = solver.solver.statistics()
+            if "rlimit count" in statistics.keys():
+                route.work += int(statistics.get_key_value("rlimit count"))
+            if result == z3.unknown and best is not None:
+                route.stopped = "rlimit"
                 break
-            if result == z3.unsat:
-                route.status = "UNROUTABLE"
-                break
-            model = solver.model()
-            nodes = {key: net for (net, key), variable in use.items() if z3.is_true(model.eval(variable))}
-            cuts = self._cuts(nodes, used, jumpers, model, anchors)
-            if not cuts:
-                route.status = "ROUTED"
-                route.nodes = {(k, rows[i].name): net for (k, i), net in nodes.items()}
-                for net, (bottom, top_jumper, _, _) in jumpers.items():
-                    if z3.is_true(model.eval(bottom)):
-                        route.jumpers[net] = "bottom"
-                    elif z3.is_true(model.eval(top_jumper)):
-                        route.jumpers[net] = "top"
-                for (net, x, row), literal in access.items():
-                    if z3.is_true(model.eval(literal)):
-                        route.pads[net] = (x, row)
-                break
-            for cut in cuts:
-                solver.add(cut)
-        route.rounds = spent
+            if result == z3.sat:
+                best = solver.solver.model()
+                route.length = sum(w for item, w in terms if z3.is_true(best.eval(item, model_completion=True)))
+                route.short = sum(1 for item, _ in short if z3.is_true(best.eval(item, model_completion=True)))
+            elif best is None:
+                route.status = "UNROUTABLE" if result == z3.unsat else "UNKNOWN"
+                if result == z3.unsat and self.explain:
+                    route.core = solver.core()
+                return route
+            else:
+                solver.solver.pop()
+                if goal == "length":
+                    route.stopped = "proven"
+                    break
+            if goal != "length" and (result == z3.unsat or route.short == 0):
+                goal = "length"
+                solver.solver.add(z3.PbLe(short, route.short) if short else z3.BoolVal(True, context))
+            elif goal == "route":
+                goal = "landings"
+            solver.solver.push()
+            if goal == "landings":
+                solver.solver.add(z3.PbLe(short, route.short - 1))
+            else:
+                solver.solver.add(z3.PbLe(terms, route.length - 1) if terms else z3.BoolVal(False, context))
+        else:
+            route.stopped = "round cap"
+        route.status = "ROUTED"
+        route.chosen = [f.name for f in self.features if z3.is_true(best.eval(literal[f.name], model_completion=True))]
+        chosen = set(route.chosen)
+        for net in geometry.pins:
+            route.landings[net] = sorted({f.x for f in by_kind.get("landing", []) if f.net == net and f.name in chosen})
+        for net in nets:
+            track = next(t.name for t in tracks if z3.is_true(best.eval(on[net][t.name], model_completion=True)))
+            ends = []
+            for extent_ in (left[net], right[net]):
+                ends.append(next(x for x, item in zip(extent_.places, extent_.at)
+                                 if z3.is_true(best.eval(item, model_completion=True))))
+            route.trunks[net] = (track, ends[0], ends[1])
         return route
 
-    def anchors(self):
-        """Per net, the parts that must join its Metal1: each a set of grid nodes that can reach it."""
-        rows, problem = self.rows, self.problem
-        found = {net: {} for net in problem.nets}
-        for index, (strip, net, positions, needed) in enumerate(problem.pieces):
-            if needed:
-                found[net]["diffusion", index] = [(k, i) for k in positions for i, row in enumerate(rows) if row.strip == strip]
-        for k, net in problem.gates.items():
-            found[net]["gate", k] = [(k, i) for i, row in enumerate(rows) if row.channel == "middle"]
-        for net in found:
-            if self.rail_row(net) is not None:
-                found[net]["rail"] = [(k, self.rail_row(net)) for k in self.positions]
-        return found
+    def _trunk_clash(self, net, other, left, right, band, shape):
+        """Conditions on a trunk's ends under which it clashes with one fixed box."""
+        dy = max(shape.bottom - band[1], band[0] - shape.top, 0)
+        if dy >= self.space:
+            return []
+        half = self.half
+        if net != other or dy > 0:
+            gap = least_gap(dy, self.space)
+            return [[left.below(shape.right + gap + half), right.above(shape.left - gap - half)]]
+        # one net on the same level: a near miss leaves a notch
+        return [[right.below(shape.left - half), right.above(shape.left - half - self.space)],
+                [left.above(shape.right + half), left.below(shape.right + half + self.space)]]
 
-    def net_graph(self, nodes, net, parts, shared):
-        """Metal1 nodes of a net and the parts they reach, linked by wires, contacts and a jumper."""
-        members = {key for key, owner in nodes.items() if owner == net}
-        graph = {item: set() for item in list(members) + list(parts)}
-        for key in members:
-            graph[key] |= {other for other in self.neighbours(*key) if other in members}
-        for name, options in parts.items():
-            for key in options:
-                if key in members:
-                    graph[name].add(key)
-                    graph[key].add(name)
-        if shared:
-            gates = [name for name in parts if name[0] == "gate"]
-            for name in gates:
-                graph[name] |= set(gates) - {name}
-        return graph
 
-    def small_islands(self, nodes, net):
-        """Pieces of Metal1 under the area rule; a piece on its own rail row joins the rail."""
-        members = {key for key, owner in nodes.items() if owner == net}
-        graph = {key: {other for other in self.neighbours(*key) if other in members} for key in members}
-        return [island for island in groups(graph)
-                if len(island) < 3 and not any(key[1] == self.rail_row(net) for key in island)]
-
-    def _cuts(self, nodes, used, jumpers, model, anchors):
-        cuts = []
-        for net in self.problem.nets:
-            parts = anchors[net]
-            shared = net in jumpers and any(z3.is_true(model.eval(literal)) for literal in jumpers[net][:2])
-            pieces = groups(self.net_graph(nodes, net, parts, shared))
-            anchored = [piece for piece in pieces if any(item in parts for item in piece)]
-            for piece in pieces:
-                grid_nodes = {item for item in piece if item not in parts}
-                border = {other for key in grid_nodes for other in self.neighbours(*key)} - piece
-                for name in piece:
-                    if name in parts:
-                        border |= set(parts[name]) - piece
-                outside = [used(net, key) for key in sorted(border)]
-                if net in jumpers and not shared and any(name in parts and name[0] == "gate" for name in piece):
-                    outside += list(jumpers[net][:2])
-                if piece not in anchored:
-                    cuts += [z3.Or([z3.Not(used(net, key))] + outside) for key in sorted(grid_nodes)]
-                elif len(anchored) > 1:
-                    cuts.append(z3.Or(outside) if outside else z3.BoolVal(False, self.context))
-
-            # a Metal1 island must meet the area rule
-            for island in self.small_islands(nodes, net):
-                border = {other for key in island for other in self.neighbours(*key)} - island
-                cuts.append(z3.Or([z3.Not(used(net, key)) for key in sorted(island)] +
-                                  [used(net, key) for key in sorted(border)]))
-        return cuts
-
-    # the same rules again, on a finished answer, for pruning and for tests
-    def problems(self, route):
-        rows, problem, grid = self.rows, self.problem, self.grid
-        index = {row.name: i for i, row in enumerate(rows)}
-        nodes = {(k, index[name]): net for (k, name), net in route.nodes.items()}
-        found = []
-        for (k, i), net in nodes.items():
-            other = nodes.get((k + 1, i))
-            if other and other != net:
-                found.append(f"{net} and {other} touch at {k},{rows[i].name}")
-
-        # runs
-        for i, row in enumerate(rows):
-            for net in problem.nets:
-                if not self.run_limited(net, i):
-                    continue
-                run = 0
-                for k in self.positions:
-                    run = run + 1 if nodes.get((k, i)) == net else 0
-                    if run > self.longest:
-                        found.append(f"{net} runs too long on {row.name}")
-                        break
-
-        # anchors and jumpers
-        anchors = self.anchors()
-        for net, parts in anchors.items():
-            for name, options in parts.items():
-                if name[0] == "gate" and route.jumpers.get(net):
-                    continue
-                if name != "rail" and not any(nodes.get(key) == net for key in options):
-                    found.append(f"{net} does not reach its {name[0]} at {name[1]}")
-            if route.jumpers.get(net) and not any(nodes.get(key) == net for name, options in parts.items()
-                                                  if name[0] == "gate" for key in options):
-                found.append(f"{net} has a jumper but no poly contact")
-        spans = {}
-        for net, side in route.jumpers.items():
-            columns = [k for k, gate in problem.gates.items() if gate == net]
-            for other, (other_side, low, high) in spans.items():
-                if other_side == side and not (max(columns) < low or high < min(columns)):
-                    found.append(f"jumpers of {net} and {other} overlap")
-            spans[net] = (side, min(columns), max(columns))
-
-        # connectivity through Metal1, contacts, poly and jumpers
-        for net, parts in anchors.items():
-            if len(groups(self.net_graph(nodes, net, parts, bool(route.jumpers.get(net))))) > 1:
-                found.append(f"{net} is in pieces")
-            for island in self.small_islands(nodes, net):
-                found.append(f"{net} has a Metal1 island of {len(island)} nodes")
-
-        # landings
-        columns = {}
-        for net in problem.pins:
-            if net not in route.pads:
-                found.append(f"pin {net} has no landing")
-                continue
-            x, name = route.pads[net]
-            if x in columns:
-                found.append(f"pins {net} and {columns[x]} share the column at {x}")
-            columns[x] = net
-            i = index[name]
-            pad = self.pad_box(x, rows[i])
-            touching = False
-            for k in self.positions:
-                for j, other in enumerate(rows):
-                    owner = nodes.get((k, j))
-                    gap = box_gap(pad, self.node_box(k, other))
-                    if gap >= grid.m1_space or owner is None:
-                        continue
-                    if owner != net:
-                        found.append(f"landing of {net} is too close to {owner} at {k},{other.name}")
-                    elif j == i and gap == 0:
-                        touching = True
-                    elif j == i:
-                        inner = k - 1 if problem.x(k) > x else k + 1
-                        if nodes.get((inner, j)) != net:
-                            found.append(f"landing of {net} leaves a notch at {k},{other.name}")
-            if not touching:
-                found.append(f"landing of {net} touches none of its Metal1")
-        return found
-
-    def tidy(self, route):
-        """Drop Metal1 that nothing needs, then add diffusion contacts where they fit."""
-        if route.status != "ROUTED":
-            return route
-        if self.problems(route):
-            raise RouteError(f"the router's answer breaks its own rules: {'; '.join(self.problems(route))}")
-        changed = True
-        while changed:
-            changed = False
-            for key in sorted(route.nodes):
-                net = route.nodes.pop(key)
-                if self.problems(route):
-                    route.nodes[key] = net
-                else:
-                    changed = True
-        for strip, net, positions, needed in self.problem.pieces:
-            if not needed:
-                continue
-            for k in positions:
-                for row in self.rows:
-                    if row.strip == strip and (k, row.name) not in route.nodes:
-                        route.nodes[k, row.name] = net
-                        if self.problems(route):
-                            del route.nodes[k, row.name]
-        return route
+def branch_length(feature):
+    shape = feature.shapes[M1][0]
+    return shape.top - shape.bottom

@@ -62,6 +62,7 @@ class Grid:
     endcap: int
     label_size: int
     layers: dict
+    rules: dict = None
 
     def contact_rows(self, strip):
         return [row for row in self.rows if row.strip == strip]
@@ -184,4 +185,4 @@ def derive(record):
                 half_pitch=half_pitch, edge=edge, cont=cont, cont_activ=rules["Cnt_c"], poly=poly,
                 poly_pad=poly_pad, m1_width=m1, m1_space=space, node_width=node_width, pad=landing, m1_run_limit=rules["M1_e_cr"],
                 endcap=rules["Gat_c"], label_size=nm(value(record["pins"]["label_size"])),
-                layers=layers)
+                layers=layers, rules=rules)

@@ -1,0 +1,7 @@
+* probe_inv: one inverter, the smallest cell the generator must draw
+
+.SUBCKT probe_inv Y A VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN0 Y A VSS VSS sg13_lv_nmos m=1 w=0.64u l=0.13u ng=1
+MP0 Y A VDD VDD sg13_lv_pmos m=1 w=0.94u l=0.13u ng=1
+.ENDS

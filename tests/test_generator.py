@@ -1,0 +1,99 @@
+import json
+from pathlib import Path
+
+import pytest
+
+from wuvote import build
+from wuvote.connect import check
+
+ROOT = Path(__file__).resolve().parent.parent
+GENERATOR = ROOT / "tests" / "cases" / "generator"
+PROBES = ["probe_inv", "probe_tgate", "probe_invchain"]
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    out = tmp_path_factory.mktemp("probes")
+    summaries = {cell: build.build(cell, out, folder="tests/cases/generator") for cell in PROBES}
+    return out, summaries
+
+
+@pytest.mark.parametrize("cell", PROBES)
+def test_probe_builds_and_connects(built, cell):
+    out, summaries = built
+    report = check(out / "gds" / f"{cell}.gds", GENERATOR / f"{cell}.cdl", cell)
+    assert report.ok, report.lines
+    assert (out / "connect" / f"{cell}.txt").read_text().startswith(f"PASS {cell}")
+    assert all(stage["status"] == "OPTIMAL" for stage in summaries[cell]["stages"])
+
+
+def test_inverter_chain_folds_and_lengthens(built):
+    out, summaries = built
+    report = check(out / "gds" / "probe_invchain.gds", GENERATOR / "probe_invchain.cdl", "probe_invchain")
+    assert report.ok, report.lines
+    # the last inverter is drawn as two fingers each side, 0.5 um long like the rest
+    assert sum("nmos" in line and "W 0.640 L 0.500" in line for line in report.lines) == 5
+    assert sum("pmos" in line and "W 0.940 L 0.500" in line for line in report.lines) == 5
+    assert summaries["probe_invchain"]["fingers"] == 10 and summaries["probe_invchain"]["devices"] == 8
+
+
+def test_transmission_gate_splits_its_column(built):
+    out, summaries = built
+    stage = next(s for s in summaries["probe_tgate"]["stages"] if s["stage"] == "pass")
+    assert [name for name, flip in stage["order"]] == ["MN0", "MP0"]
+
+
+# placement status against the listed misses
+
+def summary(status, cell="nokit_cell", stage="mirror"):
+    return {"cell": cell, "stages": [{"stage": stage, "status": status}]}
+
+
+def test_stage_short_of_its_optimum_fails_unless_listed():
+    assert build.unlisted(summary("FEASIBLE"), set()) == [
+        "stage mirror ended FEASIBLE and library:miss:place_nokit_cell_mirror is not listed"]
+    assert build.unlisted(summary("FEASIBLE"), {"place_nokit_cell_mirror"}) == []
+
+
+def test_listed_stage_that_is_optimal_must_be_dropped():
+    assert build.unlisted(summary("OPTIMAL"), {"place_nokit_cell_mirror"}) == [
+        "stage mirror is OPTIMAL, so library:miss:place_nokit_cell_mirror must be dropped"]
+    assert build.unlisted(summary("OPTIMAL"), set()) == []
+
+
+def test_feasible_stage_fails_the_command(monkeypatch, tmp_path):
+    monkeypatch.setattr(build, "build", lambda cell, out, root, folder="cells": summary("FEASIBLE", cell) | {
+        "sites": 1, "area_um2": 1.0, "attempts": [], "cpu_seconds": 0.0})
+    monkeypatch.setattr(build, "listed_misses", lambda root: set())
+    assert build.main(["nokit_cell", "--out", str(tmp_path)]) == 1
+
+
+def test_listed_misses_are_read_from_pending(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "pending").write_text(
+        "library:miss:place_wv_majnp_1_nstage   short of its optimum\n"
+        "library:miss:landings_wv_majnp_1       one landing on A\n"
+        "library:miss:other                     something else\n# library:miss:place_commented out\n")
+    assert build.listed_misses(tmp_path) == {"place_wv_majnp_1_nstage", "landings_wv_majnp_1"}
+
+
+def test_pins_short_of_landings_fail_unless_listed():
+    record = summary("OPTIMAL") | {"landings": {"A": [480], "Y": [480, 960]}}
+    assert build.unlisted(record, set()) == [
+        "pins A have fewer than 2 landings and library:miss:landings_nokit_cell is not listed"]
+    assert build.unlisted(record, {"landings_nokit_cell"}) == []
+    served = summary("OPTIMAL") | {"landings": {"A": [480, 960], "Y": [480, 960]}}
+    assert build.unlisted(served, {"landings_nokit_cell"}) == [
+        "every pin has 2 landings, so library:miss:landings_nokit_cell must be dropped"]
+
+
+def test_met_miss_fails_only_an_exact_build():
+    served = summary("OPTIMAL") | {"landings": {"A": [480, 960]}}
+    listed = {"landings_nokit_cell", "place_nokit_cell_mirror"}
+    assert len(build.unlisted(served, listed)) == 2
+    assert build.unlisted(served, listed, exact=False) == []
+    assert build.unlisted(summary("FEASIBLE"), set(), exact=False) != []
+
+
+def test_missing_pending_lists_nothing(tmp_path):
+    assert build.listed_misses(tmp_path) == set()

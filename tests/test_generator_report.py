@@ -1,0 +1,49 @@
+import json
+
+import pytest
+
+from wuvote.generator_report import ReportError, drawn_checks, row, table
+
+RECORD = {"cell": "nokit_cell", "devices": 2, "fingers": 2, "sites": 5,
+          "stages": [{"stage": "inverter", "status": "OPTIMAL", "cp_sat": ["OPTIMAL", "OPTIMAL"]}],
+          "attempts": [{}, {}], "z3": {"rounds": 10, "stopped": "proven", "work": 1234567},
+          "cpu_seconds": 4.25, "landings": {"Y": [480, 960], "A": [480]}}
+
+
+def report(drc="pass", lvs="pass", cell="nokit_cell"):
+    return {"checks": {"drc": {"items": [{"name": cell, "status": drc}]},
+                       "lvs": {"items": [{"name": cell, "status": lvs}, {"name": f"{cell}/port_order", "status": "pass"}]}}}
+
+
+def test_row():
+    assert row(RECORD, {"drc": "pass", "lvs": "fail"}) == (
+        "| nokit_cell | 2 | 2 | 5 | inverter OPTIMAL (2 solves) | 2 | 10, proven, 1,234,567 | 4.2 | A 1, Y 2 | pass | fail |")
+
+
+def test_checks_of_one_cell():
+    assert drawn_checks(report("fail", "pass"), "nokit_cell") == {"drc": "fail", "lvs": "pass"}
+
+
+@pytest.mark.parametrize("broken, message", [
+    ({"checks": {"lvs": {"items": []}}}, "no drc check"),
+    (report(cell="other_cell"), "0 items for nokit_cell"),
+])
+def test_missing_checks_fail(broken, message):
+    with pytest.raises(ReportError, match=message):
+        drawn_checks(broken, "nokit_cell")
+
+
+def test_table(tmp_path):
+    (tmp_path / "nokit_cell.json").write_text(json.dumps(RECORD))
+    (tmp_path / "report.json").write_text(json.dumps(report()))
+    text = table([(tmp_path, tmp_path / "report.json", ["nokit_cell"])])
+    assert text.splitlines()[2].startswith("| nokit_cell | 2 | 2 | 5 |")
+
+
+@pytest.mark.parametrize("content, message", [(None, "does not exist"), ("{not json", "is not JSON")])
+def test_missing_or_garbled_record_fails(tmp_path, content, message):
+    (tmp_path / "report.json").write_text(json.dumps(report()))
+    if content is not None:
+        (tmp_path / "nokit_cell.json").write_text(content)
+    with pytest.raises(ReportError, match=message):
+        table([(tmp_path, tmp_path / "report.json", ["nokit_cell"])])

@@ -1,0 +1,78 @@
+import argparse
+import json
+import sys
+from pathlib import Path
+
+from .text import read_text
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+class ReportError(Exception):
+    pass
+
+
+def read_json(path, what):
+    text = read_text(path, what, ReportError)
+    try:
+        return json.loads(text)
+    except json.JSONDecodeError as error:
+        raise ReportError(f"{what} {path} is not JSON: {error}")
+
+
+def drawn_checks(report, cell):
+    """The drc and lvs verdicts of one cell in a signoff report."""
+    found = {}
+    for check in ("drc", "lvs"):
+        if check not in report.get("checks", {}):
+            raise ReportError(f"the signoff report has no {check} check")
+        items = [item for item in report["checks"][check].get("items", []) if item.get("name") == cell]
+        if len(items) != 1:
+            raise ReportError(f"the signoff report's {check} check has {len(items)} items for {cell}")
+        found[check] = items[0]["status"]
+    return found
+
+
+def row(record, checks):
+    stages = "; ".join(f"{stage['stage']} {stage['status']} ({len(stage['cp_sat'])} solves)"
+                       for stage in record["stages"])
+    z3 = record["z3"]
+    landings = ", ".join(f"{pin} {len(columns)}" for pin, columns in sorted(record.get("landings", {}).items()))
+    return (f"| {record['cell']} | {record['devices']} | {record['fingers']} | {record['sites']} | {stages} | "
+            f"{len(record['attempts'])} | {z3['rounds']}, {z3['stopped']}, {z3['work']:,} | "
+            f"{record['cpu_seconds']:.1f} | {landings} | {checks['drc']} | {checks['lvs']} |")
+
+
+def table(groups):
+    lines = ["| cell | devices | fingers | sites | stages (CP-SAT) | attempts | z3 rounds, end, rlimit count "
+             "| CPU s | landings per pin | drc | lvs |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for place, report_path, cells in groups:
+        report = read_json(report_path, "signoff report")
+        for cell in cells:
+            record = read_json(place / f"{cell}.json", "placement record")
+            lines.append(row(record, drawn_checks(report, cell)))
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m wuvote.generator_report")
+    parser.add_argument("--cells", nargs="+", required=True)
+    parser.add_argument("--probes", nargs="+", required=True)
+    parser.add_argument("--out", default=str(ROOT / "build" / "doc" / "generator_table.md"))
+    args = parser.parse_args(argv)
+    build = ROOT / "build"
+    try:
+        text = table([(build / "place", build / "signoff" / "wuvote" / "report.json", args.cells),
+                      (build / "probes" / "place", build / "signoff" / "probes" / "report.json", args.probes)])
+    except ReportError as error:
+        print(f"FAIL: {error}", file=sys.stderr)
+        return 1
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.out).write_text(text)
+    print(text, end="")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -33,6 +33,7 @@ Python packages: klayout, ortools, z3-solver, networkx, numpy and pytest, pinned
 | template | `make template` | `template/sg13g2.json` (generated, committed) |
 | place, route, draw | `python -m wuvote.build CELL` | `build/gds/CELL.gds`, `build/lef/CELL.lef`, `build/place/status.txt` |
 | connectivity | run by the build | `build/connect/CELL.txt` |
+| probes | `make probes` | the generator's probe cells in `build/probes/`, then `signoff run signoff/probes.toml --only drc,lvs` |
 | area | `python -m wuvote.area CELL` | `build/doc/area.md` |
 | extract | `signoff extract signoff/wuvote.toml CELL` | `build/extracted/CELL.spice` |
 | characterise | `python -m wuvote.characterise CELL` | `build/characterise/CORNER/CELL.json` |
@@ -43,9 +44,11 @@ Python packages: klayout, ortools, z3-solver, networkx, numpy and pytest, pinned
 | comparison | `python -m wuvote.comparison CELL` | `build/doc/comparison.md` |
 | sign-off | `signoff run signoff/wuvote.toml` | `build/signoff/wuvote/report.json` |
 
-`make cells`, `make extract`, `make views` and `make studies` each run their steps for every listed
-cell and read what the target before them built. `make library` runs the four in order and then
-`signoff`.
+`make cells`, `make probes`, `make extract`, `make views` and `make studies` each run their steps
+for every listed cell and read what the target before them built. `make library` runs the five in
+order and then `signoff`. wv_majnp_1 is drawn by `make cells` and is not characterised yet, so
+`make extract`, `make views` and `make studies` leave it out. The generator, its probes and the
+figures of its last run are described in `doc/generator.md`.
 
 The characteriser runs ngspice on the netlist that `signoff extract` writes, at both corners of the
 specification (typ_1p20V_25C and slow_1p08V_125C). A table of 5 input slews (0.02 to 1.0 ns,

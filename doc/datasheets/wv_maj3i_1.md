@@ -12,9 +12,9 @@ Figures are given at the corners typ (typ_1p20V_25C, 1.20 V, 25 C) and slow (slo
 
 | pin | direction | capacitance typ (fF) | capacitance slow (fF) | function |
 |---|---|---|---|---|
-| A | input | 4.43 | 4.15 |  |
-| B | input | 4.43 | 4.20 |  |
-| C | input | 2.26 | 2.10 |  |
+| A | input | 4.49 | 4.22 |  |
+| B | input | 4.52 | 4.28 |  |
+| C | input | 2.28 | 2.13 |  |
 | Y | output |  |  | `!(A&B \| B&C \| C&A)` |
 
 ## Delay
@@ -23,15 +23,15 @@ Delays are read at three points of the characterisation grid and are never inter
 
 | arc | input slew (ns) | load (fF) | rise typ (ps) | rise slow (ps) | fall typ (ps) | fall slow (ps) |
 |---|---|---|---|---|---|---|
-| A to Y | 0.05 | 3 | 80.7 | 118.0 | 64.6 | 95.5 |
-| A to Y | 0.14 | 10 | 162.6 | 229.4 | 135.3 | 190.0 |
-| A to Y | 0.38 | 30 | 390.0 | 539.5 | 329.1 | 450.4 |
-| B to Y | 0.05 | 3 | 79.5 | 117.0 | 65.2 | 95.9 |
-| B to Y | 0.14 | 10 | 157.3 | 226.7 | 132.7 | 189.9 |
-| B to Y | 0.38 | 30 | 370.4 | 526.3 | 317.0 | 444.9 |
-| C to Y | 0.05 | 3 | 70.2 | 101.3 | 57.2 | 82.9 |
-| C to Y | 0.14 | 10 | 151.8 | 212.0 | 127.5 | 176.6 |
-| C to Y | 0.38 | 30 | 378.5 | 521.1 | 320.6 | 435.9 |
+| A to Y | 0.05 | 3 | 78.4 | 114.5 | 63.0 | 92.8 |
+| A to Y | 0.14 | 10 | 160.4 | 225.9 | 133.8 | 187.4 |
+| A to Y | 0.38 | 30 | 387.7 | 536.0 | 327.6 | 447.8 |
+| B to Y | 0.05 | 3 | 78.2 | 114.2 | 63.5 | 93.9 |
+| B to Y | 0.14 | 10 | 156.1 | 224.7 | 131.0 | 187.1 |
+| B to Y | 0.38 | 30 | 369.2 | 524.4 | 315.4 | 442.5 |
+| C to Y | 0.05 | 3 | 68.3 | 98.4 | 56.1 | 81.1 |
+| C to Y | 0.14 | 10 | 150.0 | 209.1 | 126.4 | 174.7 |
+| C to Y | 0.38 | 30 | 376.7 | 518.2 | 319.6 | 434.1 |
 
 ## Energy
 
@@ -39,9 +39,9 @@ The internal energy of an input is the sum of rise_power and fall_power of its i
 
 | pin | typ (fJ) | slow (fJ) |
 |---|---|---|
-| A | 7.14 | 5.99 |
-| B | 7.80 | 6.45 |
-| C | 5.53 | 4.62 |
+| A | 6.72 | 5.64 |
+| B | 7.48 | 6.18 |
+| C | 5.17 | 4.32 |
 
 ## Leakage
 
