@@ -17,8 +17,15 @@ def test_kit_composition_matches_a_hand_sum():
     assert ours < kit_area
 
 
+def test_np_composition_matches_a_hand_sum():
+    cell, width, ours, composition, kit_area = area.compare(["wv_majnp_1"], ROOT / "lef")[0]
+    # o21ai_1 2.40 + two nand2_1 1.92 + and2_1 2.40 = 8.64 um of row
+    assert kit_area == pytest.approx(8.64 * 3.78, abs=1e-6)
+    assert width == pytest.approx(5.28)
+
+
 def test_committed_table_is_current():
-    text = area.markdown(area.compare(["wv_maj3i_1"], ROOT / "lef"))
+    text = area.markdown(area.compare(["wv_maj3i_1", "wv_majnp_1"], ROOT / "lef"))
     assert (ROOT / "doc" / "area.md").read_text() == text
 
 
