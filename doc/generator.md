@@ -1,0 +1,52 @@
+# Generator
+
+The generator turns a hand-written CDL and a generator source (`cells/CELL.toml`) into a GDS and a LEF. It is run as `python -m wuvote.build CELL`, and its probes, which are inputs of the tests and not library cells, as `python -m wuvote.build PROBE --sources tests/cases/generator --out build/probes`.
+
+## Cell model
+
+`wuvote/cellmodel.py` reads the devices of each stage of the source. A device is drawn as one finger when it fits its strip (N 0.64 um, P 0.94 um), against the strip's edge on the side of the middle channel when it is narrower, and as equal fingers when it is wider or gives `ng`. A width that does not fold into fingers on the 5 nm grid, a finger narrower than a contacted diffusion (0.30 um), a length under 0.13 um or with gate edges off the grid, `m` other than 1, a thick-oxide model and a bulk other than the tapped supply are refused with the device's name.
+
+A column holds a P and an N finger on one gate net, a P and an N finger on the two gate nets of a declared split pair (`split = [["CLK", "CLKB"]]` in the stage, N on the first), or one finger alone. Neighbouring columns share a diffusion where the facing nets agree in both strips. The gate pitch is 0.51 um across a contacted diffusion, 0.31 um across one whose net joins only the two facing terminals, and 1.02 um across a diffusion break, plus half the excess length of each gate over 0.13 um.
+
+## Placement
+
+`wuvote/place.py` places each stage with CP-SAT as a circuit (AddCircuit) through a depot, with one node per column and orientation and a self-loop on every node not used. Which columns are used decides the pairing of P and N fingers, and every finger is covered exactly once. An arc costs the true gate pitch between its two columns. The objective is the stage width, then the summed span of its signal nets, and a last series of solves fixes the lexicographically least order among the optimal ones, so a stage and its mirror image give one answer. CP-SAT runs with one worker, seed 1 and a deterministic time limit of 20 per solve (2 for each tie-break solve).
+
+Stages are joined in the source's order. Each stage may be mirrored, and the choice that makes the cell narrowest, then mirrors fewest stages, is taken. Where the cell has room left in its last site, uncontacted gaps are widened to the contacted pitch from the left, so the gates beside them can take a contact.
+
+A stage that ends short of OPTIMAL fails `make cells` unless `signoff/pending` lists `library:miss:place_CELL_STAGE`, and a listed stage that is OPTIMAL fails too until its row is dropped.
+
+## Routing
+
+`wuvote/geometry.py` computes, for the placed cell, every shape the router may draw, in nm, and which pairs of shapes may not be drawn together. `wuvote/route.py` holds the z3 model, which chooses among them and knows no geometry beyond the clashes and the trunk extents.
+
+Metal1 runs on nine tracks: b0 between the VSS rail and the N strip, n0 and n1 over the N strip, m0 and m1 between the strips, p0 and p1 over the P strip, t0 and t1 above it. b0 keeps 0.22 um from the VSS rail, and a trunk on t1, 0.18 um from the VDD rail, is at most 1.0 um long (M1.e). Every signal net that has two terminals or is a pin gets one trunk, a track with two ends. Each diffusion takes its contacts on both rows of its strip or on one, and reaches its trunk on a row it holds or by a vertical branch, either straight or after a jog along its contact row over the gate beside it. Each gate takes one contact or is joined by a GatPoly runner outside the strips to a gate of its net that has one. A contact sits on the gate column between the strips, on a stub whose pad runs from the gate to the next diffusion, shifted until its pad is flush with the gate's far edge, below the N strip or above the P strip, with its Metal1 wide (0.26 by 0.16 um) or tall (0.16 by 0.26 um). Two shapes of different nets must keep the kit's space on Metal1, GatPoly and Cont, and two shapes of one net must touch without a notch or keep the space. Every clash is a clause, and the trunk extents are order-encoded Booleans, so the model is pure SAT.
+
+A pin takes at least one Via1 landing and should take two, on distinct Metal2 tracks (x on the 0.48 um site grid), each landing a Metal1 rectangle of the kit's Via1_XX (0.29 by 0.21 um) or Via1_YX (0.21 by 0.29 um) over Metal1 of its net. After the first answer, the rounds ask for fewer pins short of two landings until z3 proves none can be served, then for shorter trunks and branches, ten rounds in all, each with an rlimit of 50,000,000. A route ends ROUTED, UNROUTABLE or UNKNOWN (undecided at the rlimit, which fails the cell), and a routed answer records whether its rounds ended proven, at the round cap or at the rlimit. A pin left with one landing fails `make cells` unless `library:miss:landings_CELL` is listed.
+
+The loop tries the narrowest placement first and cuts each unroutable order, with its mirror image, from the stage with the most fingers. When the orders of one width are used up, it tries one site more, up to two, and stops after 40 attempts. A route that leaves pins with one landing is kept while up to three more attempts at its width look for one with fewer such pins.
+
+## Drawing and LEF
+
+`wuvote/draw.py` draws the rails, taps, wells, Activ, the gates and the chosen shapes with the kit's layer numbers, and Metal2 per net where a cell has it (none does yet). `wuvote/lef.py` writes the pins as the merged Metal1 of their nets, OBS over every other Metal1 and every Metal2 shape, ANTENNAGATEAREA on inputs (gate width times length of every finger on the pin) and ANTENNADIFFAREA on outputs (the Activ of the pin's diffusions between gates).
+
+## Results
+
+The table below was written by `python -m wuvote.generator_report` from the build and the sign-off reports of `.ci/run` on a clean clone of main at 63fb6d2 with an empty HOME, on the 8-core development machine. The stages column gives the CP-SAT solves of the placement that was drawn, the attempts column the routes tried by the loop, and the rlimit count is z3's own count of work over every round of the drawn route. The CPU time covers reading, placing, routing and drawing the cell and its connectivity check. drc and lvs are `signoff`'s, from `signoff/wuvote.toml` for the library cells and `signoff/probes.toml --only drc,lvs` for the probes.
+
+| cell | devices | fingers | sites | stages (CP-SAT) | attempts | z3 rounds, end, rlimit count | CPU s | landings per pin | drc | lvs |
+|---|---|---|---|---|---|---|---|---|---|---|
+| wv_maj3i_1 | 10 | 10 | 7 | mirror OPTIMAL (6 solves) | 10 | 10, round cap, 107,509,440 | 111.7 | A 2, B 1, C 1, Y 2 | pass | pass |
+| wv_majnp_1 | 12 | 12 | 11 | nstage OPTIMAL (7 solves); pstage OPTIMAL (4 solves) | 5 | 10, round cap, 213,413,933 | 173.4 | A 2, B 2, C 2, CLK 2, Y 2 | pass | pass |
+| probe_inv | 2 | 2 | 5 | inverter OPTIMAL (2 solves) | 5 | 8, proven, 10,008,801 | 7.1 | A 2, Y 2 | pass | pass |
+| probe_tgate | 4 | 4 | 5 | clock OPTIMAL (2 solves); pass OPTIMAL (2 solves) | 2 | 10, round cap, 50,080,633 | 13.9 | A 1, CLK 2, Y 1 | pass | pass |
+| probe_invchain | 8 | 10 | 12 | first OPTIMAL (2 solves); second OPTIMAL (2 solves); third OPTIMAL (2 solves); last OPTIMAL (3 solves) | 1 | 10, round cap, 31,381,331 | 5.3 | A 2, Y 2 | pass | pass |
+
+wv_maj3i_1 is placed at 6 sites with one uncontacted gap, but none of its 6-site orders routes, so it is drawn at 7 sites with every gap contacted, as before. The inverter probe takes 5 sites against the 3 of the kit's sg13g2_inv_1, because the kit's cell offers its input a single Via1 landing and the probe gives each pin two. The inverter chain takes 12 sites for its five columns of 0.5 um gates. Its stages are mirrored so that the first and second, and the third and last, share their supplies, and one diffusion break is left between the second and third.
+
+## Limits
+
+- Two landings per pin do not fit every cell at its narrowest width. The loop keeps the narrower cell and lists the pins short of a second landing.
+- A cut on the widest stage alone stands in for cuts taken from z3's unsat core per stage (finding G3). A cell whose other stages need another order is reported unroutable.
+- The router does not use Metal2. A net that must pass a stage whose straps cut the middle channel, beyond what the outer channels and the strip rows carry, makes the cell unroutable.
+- Devices narrower than their strip share a diffusion only with fingers of equal width; unequal neighbours get a diffusion break.
