@@ -5,7 +5,7 @@ CELLS := wv_maj3i_1 wv_majnp_1
 # cells with Liberty and Verilog so far; wv_majnp_1 is drawn and waits for its characterisation
 MODEL_CELLS := wv_maj3i_1
 # inputs of the generator's tests, drawn and checked but not library cells
-PROBES := probe_inv probe_tgate probe_invchain
+PROBES := probe_inv probe_tgate probe_invchain probe_dfrbq
 # kit cells of the characteriser check and of the comparison
 KIT_CELLS := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_o21ai_1 sg13g2_and2_1
 

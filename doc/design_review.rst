@@ -172,17 +172,20 @@ it and records the run of every cell and probe.
      - The outer channels cannot carry every net that passes the middle copy of a TMR flip-flop.
      - serious
      - Not built yet. The router has no Metal2; the drawing and LEF carry Metal2 under OBS when a
-       cell has it.
-     - The issue "Generator at flip-flop scale"; ``tests/test_lef.py`` covers the Metal2
-       obstruction only.
+       cell has it. The reset flip-flop probe shows that one copy does not route in Metal1 and
+       GatPoly alone, and the estimate in ``doc/generator.md`` puts D, CLK, RESET_B and the far
+       copy's output on four Metal2 tracks across the middle copy.
+     - ``library:miss:build_probe_dfrbq`` and the estimate in ``doc/generator.md``;
+       ``tests/test_lef.py`` covers the Metal2 obstruction. The TMR cells keep their
+       ``library:cell`` rows.
    * - G3
      - A cut of the whole cell lands on the wrong stage of a multi-stage cell.
      - serious
-     - Not built yet. An unroutable order is cut from the stage with the most fingers only, which
-       is right for wv_maj3i_1 (one stage) and was enough for wv_majnp_1, whose first routable
-       combination changed the N stage alone.
-     - The issue "Generator at flip-flop scale" (cuts from z3's unsat core per stage).
-       ``tests/test_route.py`` checks that a refused order comes back neither way.
+     - Each constraint is assumed under the stages its shapes depend on, z3 minimises the unsat
+       core of an unroutable cell, and only the stages in the core are cut and placed again.
+     - ``tests/test_route.py``: test_only_the_stage_in_the_core_is_cut (two stages of wv_majnp_1,
+       only the N stage in the core: the P stage keeps its order), test_core_names_the_stages
+       (a real z3 core), test_empty_core_ends_the_width.
    * - G4
      - A new solver release can change the committed views through a different one of two
        optimal orders.
@@ -218,5 +221,5 @@ it and records the run of every cell and probe.
      - A column may split its poly between the two nets of a declared pair, and an arc costs the
        true pitch (0.31 um where the facing node needs no contact).
      - ``tests/test_place.py`` (split column of the transmission-gate probe, the 2.86 um optimum
-       of wv_maj3i_1 with one uncontacted gap); the flip-flop probe's width against
-       sg13g2_dfrbpq_1 comes with the issue "Generator at flip-flop scale".
+       of wv_maj3i_1 with one uncontacted gap). The reset flip-flop probe places at 23 sites
+       against the 27 of sg13g2_dfrbpq_1 (``doc/generator.md``), but does not route yet.

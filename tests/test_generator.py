@@ -97,3 +97,37 @@ def test_met_miss_fails_only_an_exact_build():
 
 def test_missing_pending_lists_nothing(tmp_path):
     assert build.listed_misses(tmp_path) == set()
+
+
+# the reset flip-flop probe builds, or fails while it is listed
+
+def test_flip_flop_probe_builds_unless_listed(tmp_path):
+    listed = "build_probe_dfrbq" in build.listed_misses()
+    try:
+        summary = build.build("probe_dfrbq", tmp_path, folder="tests/cases/generator")
+    except build.BuildError as error:
+        assert listed, error
+        record = json.loads((tmp_path / "place" / "probe_dfrbq.json").read_text())
+        assert record["status"] == "FAILED" and record["devices"] == 26 and len(record["attempts"]) == 6
+        return
+    assert not listed, "probe_dfrbq builds, so library:miss:build_probe_dfrbq must be dropped"
+    assert all(stage["status"] == "OPTIMAL" for stage in summary["stages"])
+
+
+def failing(cell, out, root, folder="cells"):
+    raise build.BuildError(f"{cell}: no order routes")
+
+
+@pytest.mark.parametrize("misses, code", [(set(), 1), ({"build_nokit_cell"}, 0)])
+def test_listed_build_miss_passes_the_command(monkeypatch, tmp_path, misses, code):
+    monkeypatch.setattr(build, "build", failing)
+    monkeypatch.setattr(build, "listed_misses", lambda root: misses)
+    assert build.main(["nokit_cell", "--out", str(tmp_path), "--exact-misses"]) == code
+
+
+def test_listed_build_miss_that_builds_fails_an_exact_command(monkeypatch, tmp_path):
+    monkeypatch.setattr(build, "build", lambda cell, out, root, folder="cells": summary("OPTIMAL", cell) | {
+        "sites": 1, "area_um2": 1.0, "attempts": [], "cpu_seconds": 0.0})
+    monkeypatch.setattr(build, "listed_misses", lambda root: {"build_nokit_cell"})
+    assert build.main(["nokit_cell", "--out", str(tmp_path), "--exact-misses"]) == 1
+    assert build.main(["nokit_cell", "--out", str(tmp_path)]) == 0

@@ -22,7 +22,7 @@ def geometry_of(grid, cell, sites=None):
     columns, gaps, stages, xs, extent = joined(placements, inner, grid)
     sites = sites or math.ceil(extent / grid.site)
     columns, gaps, stages, xs, extent = joined(placements, inner, grid, room=sites * grid.site)
-    return Geometry(grid, model, columns, gaps, xs, sites)
+    return Geometry(grid, model, columns, gaps, xs, sites, stages)
 
 
 @pytest.fixture(scope="module")
@@ -50,7 +50,7 @@ def test_inverter_does_not_route_in_three_sites(grid):
 def test_unroutable_answer_names_the_steps_of_its_core(grid):
     route = Router(geometry_of(grid, "probe_inv", 3), explain=True).solve()
     assert route.status == "UNROUTABLE"
-    assert "pin A" in route.core and all(isinstance(label, str) for label in route.core)
+    assert "trunk A" in route.core and all(isinstance(label, str) for label in route.core)
 
 
 def test_one_round_ends_at_the_round_cap(inverter):
@@ -139,12 +139,11 @@ def test_loop_limit_fails_the_cell(grid, monkeypatch):
 
 def test_unroutable_order_goes_back_as_a_cut(grid, maj3i, monkeypatch):
     refused = []
-    solve = Router.solve
 
     def refuse_first(self):
         if not refused:
             refused.append(tuple(column.key() for column in self.geometry.columns))
-            return Route("UNROUTABLE")
+            return Route("UNROUTABLE", core=["mirror"])
         return Route("ROUTED")
 
     monkeypatch.setattr(Router, "solve", refuse_first)
@@ -154,3 +153,36 @@ def test_unroutable_order_goes_back_as_a_cut(grid, maj3i, monkeypatch):
     order = tuple(column.key() for column in geometry.columns)
     mirror = tuple(column.mirrored().key() for column in reversed(geometry.columns))
     assert refused[0] not in (order, mirror)
+
+
+def test_only_the_stage_in_the_core_is_cut(grid, monkeypatch):
+    model = build.read_cell("wv_majnp_1", grid)[2]
+    seen = []
+
+    def refuse_nstage_once(self):
+        seen.append(self.geometry.stages)
+        if len(seen) == 1:
+            return Route("UNROUTABLE", core=["nstage"])
+        return Route("ROUTED")
+
+    monkeypatch.setattr(Router, "solve", refuse_nstage_once)
+    log = []
+    first = [placer.solve()[0] for placer in (build.Placer(stage, grid, model.inner_nets()) for stage in model.stages)]
+    placements, geometry, route = build.place_and_route(model, grid, log)
+    assert [entry["z3"] for entry in log] == ["UNROUTABLE", "ROUTED"]
+    assert placements[1].key() == first[1].key()            # the P stage keeps its order
+    assert placements[0].key() != first[0].key()            # the N stage moves on
+
+
+def test_core_names_the_stages(grid):
+    route = Router(geometry_of(grid, "probe_inv", 3)).solve()
+    assert route.status == "UNROUTABLE" and route.core == ["inverter"]
+
+
+def test_empty_core_ends_the_width(grid, monkeypatch):
+    model = build.read_cell("probe_inv", grid, ROOT, GENERATOR)[2]
+    monkeypatch.setattr(Router, "solve", lambda self: Route("UNROUTABLE"))
+    log = []
+    with pytest.raises(build.BuildError, match="no order routes within 2 sites"):
+        build.place_and_route(model, grid, log)
+    assert [entry["sites"] for entry in log] == [3, 4, 5]

@@ -71,15 +71,17 @@ def read_cell(cell, grid, root=ROOT, folder="cells"):
 
 def place_and_route(cell, grid, log, limit=LOOP_LIMIT):
     """The narrowest order that routes. Each width from the narrowest placement up to SLACK
-    sites more is tried with every order that fits it, the widest stage cut after each
-    unroutable order. A route that leaves pins short of their landings is kept while up to
-    MORE_ORDERS further orders of its width are tried for fewer. A cut on the widest stage alone
-    is a stand-in for cuts from z3's unsat core."""
+    sites more is tried with the orders that fit it. z3 takes the order of each stage as an
+    assumption, and an unroutable answer cuts only the stages in its unsat core, which are
+    placed again; the width is used up when none of them has another order. A route that leaves
+    pins short of their landings is kept while up to MORE_ORDERS further orders of its width
+    are tried for fewer."""
     inner = cell.inner_nets()
     widest = max(range(len(cell.stages)), key=lambda index: len(cell.stages[index].fingers))
     attempts, narrowest, best, extra = 0, None, None, 0
     for slack in range(SLACK + 1):
         placers = [Placer(stage, grid, inner) for stage in cell.stages]
+        exhausted = [False] * len(placers)
         placements = []
         for placer in placers:
             placement, statuses = placer.solve()
@@ -98,7 +100,7 @@ def place_and_route(cell, grid, log, limit=LOOP_LIMIT):
                 raise BuildError(f"{cell.name}: no routable order in {limit} rounds of the place and route loop")
             columns, gaps, stages, xs, extent = joined(placements, inner, grid, room=sites * grid.site)
             started = time.process_time()
-            geometry = Geometry(grid, cell, columns, gaps, xs, sites)
+            geometry = Geometry(grid, cell, columns, gaps, xs, sites, stages)
             route = Router(geometry).solve()
             seconds = time.process_time() - started
             order = " ".join("/".join(sorted({f.gate for f in column.fingers})) for column in columns)
@@ -108,7 +110,7 @@ def place_and_route(cell, grid, log, limit=LOOP_LIMIT):
             log.append({"attempt": attempts, "sites": sites, "order": order, "gaps": gaps,
                         "cp_sat": [p.solves for p in placements], "z3": route.status,
                         "z3_rounds": route.rounds, "z3_work": route.work, "z3_stopped": route.stopped,
-                        "seconds": round(seconds, 2)})
+                        "z3_core": route.core, "seconds": round(seconds, 2)})
             if route.status == "UNKNOWN":
                 raise BuildError(f"{cell.name}: z3 undecided at its rlimit of {route.rlimit} on order {order}")
             if best is not None:
@@ -117,11 +119,25 @@ def place_and_route(cell, grid, log, limit=LOOP_LIMIT):
                 best = (list(placements), geometry, route)
             if best is not None and (best[2].short == 0 or extra >= MORE_ORDERS):
                 return best
-            placers[widest].cut(placements[widest])
-            placement, statuses = placers[widest].solve()
-            if placement is None:
+            # an unroutable order is cut only from the stages in z3's unsat core; a routed one
+            # that is short of landings moves the widest stage on
+            if route.status == "ROUTED":
+                moving = [widest]
+            else:
+                moving = [index for index, stage in enumerate(cell.stages) if stage.name in route.core]
+            moved = False
+            for index in moving:
+                if exhausted[index]:
+                    continue
+                placers[index].cut(placements[index])
+                placement, statuses = placers[index].solve()
+                if placement is None:
+                    exhausted[index] = True
+                    continue
+                placements[index] = placement
+                moved = True
+            if not moved:
                 break
-            placements[widest] = placement
         if best is not None:
             return best
     raise BuildError(f"{cell.name}: no order routes within {SLACK} sites of the narrowest placement "
@@ -135,7 +151,7 @@ def listed_misses(root=ROOT):
     rows = set()
     for line in path.read_text().splitlines():
         fields = line.split()
-        if fields and fields[0].startswith(("library:miss:place_", "library:miss:landings_")):
+        if fields and fields[0].startswith(("library:miss:place_", "library:miss:landings_", "library:miss:build_")):
             rows.add(fields[0][len("library:miss:"):])
     return rows
 
@@ -145,7 +161,16 @@ def build(cell, out, root=ROOT, grid=None, folder="cells"):
     started = time.process_time()
     source, subckt, model = read_cell(cell, grid, root, folder)
     log = []
-    placements, geometry, route = place_and_route(model, grid, log)
+    limit = source.get("attempts", LOOP_LIMIT)
+    try:
+        placements, geometry, route = place_and_route(model, grid, log, limit)
+    except BuildError:
+        # the attempts of a cell that does not route are kept for its record
+        (out / "place").mkdir(parents=True, exist_ok=True)
+        (out / "place" / f"{cell}.json").write_text(json.dumps(
+            {"cell": cell, "status": "FAILED", "devices": len(subckt.devices), "fingers": len(model.fingers),
+             "attempts": log, "cpu_seconds": round(time.process_time() - started, 2)}, indent=1) + "\n")
+        raise
     seconds = time.process_time() - started
 
     for part in ("place", "route", "gds", "lef", "connect"):
@@ -224,12 +249,16 @@ def main(argv=None):
             summary = build(cell, Path(args.out), Path(args.root), folder=args.sources)
         except (BuildError, PlaceError, RouteError, DrawError, CellError, netlist.NetlistError,
                 template.TemplateError) as error:
-            print(f"FAIL {cell}: {error}", file=sys.stderr)
+            listed = f"build_{cell}" in misses
+            print(f"{'listed miss' if listed else 'FAIL'} {cell}: {error}", file=sys.stderr)
             folder.mkdir(parents=True, exist_ok=True)
             first = str(error).splitlines()[0] if str(error) else type(error).__name__
             (folder / f"{cell}.status").write_text(f"{cell}: FAILED, {first}\n")
-            failed = True
+            failed = failed or not listed
             continue
+        if args.exact_misses and f"build_{cell}" in misses:
+            print(f"FAIL {cell}: it builds, so library:miss:build_{cell} must be dropped", file=sys.stderr)
+            failed = True
         problems = unlisted(summary, misses, args.exact_misses)
         for problem in problems:
             print(f"FAIL {cell}: {problem}", file=sys.stderr)

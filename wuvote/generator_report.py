@@ -33,6 +33,17 @@ def drawn_checks(report, cell):
     return found
 
 
+def failed_row(record):
+    attempts = record["attempts"]
+    sites = sorted({attempt["sites"] for attempt in attempts})
+    cores = sorted({stage for attempt in attempts for stage in attempt.get("z3_core", [])})
+    work = sum(attempt["z3_work"] for attempt in attempts)
+    verdicts = sorted({attempt["z3"] for attempt in attempts})
+    return (f"| {record['cell']} | {record['devices']} | {record['fingers']} | {sites[0]} to {sites[-1]}, none routed "
+            f"| unsat core: {', '.join(cores) or 'empty'} | {len(attempts)} | {', '.join(verdicts)}, {work:,} | "
+            f"{record['cpu_seconds']:.1f} | | not drawn | not drawn |")
+
+
 def row(record, checks):
     stages = "; ".join(f"{stage['stage']} {stage['status']} ({len(stage['cp_sat'])} solves)"
                        for stage in record["stages"])
@@ -51,6 +62,9 @@ def table(groups):
         report = read_json(report_path, "signoff report")
         for cell in cells:
             record = read_json(place / f"{cell}.json", "placement record")
+            if record.get("status") == "FAILED":
+                lines.append(failed_row(record))
+                continue
             lines.append(row(record, drawn_checks(report, cell)))
     return "\n".join(lines) + "\n"
 

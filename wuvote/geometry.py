@@ -46,6 +46,7 @@ class Feature:
     terminal: str = None
     via: list = field(default_factory=list)        # Via1 cut boxes of a landing
     rows: list = field(default_factory=list)       # contact rows a strap holds, or a branch needs
+    stages: tuple = ()                             # stages whose order the feature depends on
 
     def add(self, layer, shape):
         self.shapes.setdefault(layer, []).append(shape)
@@ -73,9 +74,10 @@ class Terminal:
 class Geometry:
     """Every shape the router can choose from, for one placed cell, in nm."""
 
-    def __init__(self, grid, cell, columns, gaps, xs, sites):
+    def __init__(self, grid, cell, columns, gaps, xs, sites, stages=None):
         self.grid, self.cell = grid, cell
         self.columns, self.gaps = columns, gaps
+        self.stages = list(stages) if stages else [""] * len(columns)
         self.width = sites * grid.site
         extent = xs[-1] + xs[0]
         offset = (self.width - extent) // 2 // grid.grid * grid.grid
@@ -93,6 +95,8 @@ class Geometry:
         self._gates()
         self._landings()
         self.connected = self._needs_trunk()
+        for feature in self.features:
+            feature.stages = self.stages_near(*span(feature))
 
     # fixed layout
 
@@ -373,6 +377,11 @@ class Geometry:
             raise CellError(f"gates tied to {', '.join(gate_supplies)} are not drawn by the generator")
         return sorted(nets - set(SUPPLIES))
 
+    def stages_near(self, left, right):
+        """Stages whose gates lie within a contacted pitch of an extent: the orders a shape there depends on."""
+        reach = 2 * self.grid.half_pitch
+        return tuple(sorted({stage for stage, x in zip(self.stages, self.xs) if left - reach <= x <= right + reach}))
+
     def trunk_box(self, track, left, right):
         half = self.grid.m1_width // 2
         y = next(t.y for t in self.tracks if t.name == track)
@@ -392,6 +401,11 @@ class Geometry:
             if shape.left < self.grid.m1_space // 2 or shape.right > self.width - self.grid.m1_space // 2:
                 return False
         return True
+
+
+def span(feature):
+    boxes = [shape for shapes in feature.shapes.values() for shape in shapes]
+    return min(b.left for b in boxes), max(b.right for b in boxes)
 
 
 def clash(first, second, rules):

@@ -24,7 +24,7 @@ class Route:
     rlimit: int = RLIMIT
     work: int = 0                                   # z3's rlimit count over every round
     length: int = 0
-    core: list = field(default_factory=list)
+    core: list = field(default_factory=list)        # stages (or with explain, steps) in the unsat core
     landings: dict = field(default_factory=dict)    # pin -> site columns of its landings
     short: int = 0                                  # pins with fewer landings than asked for
 
@@ -108,27 +108,35 @@ class Extent:
 
 
 class Labelled:
-    """A solver whose constraints carry the label of the step that added them, so an
-    unroutable cell can name the steps in its unsat core."""
+    """A solver whose constraints are assumed under tags: the stages whose order they depend
+    on, so an unroutable cell names the stages in its unsat core, or with explain the step
+    that added them."""
 
     def __init__(self, context, explain):
         self.solver = z3.Solver(ctx=context)
+        self.solver.set("core.minimize", True)
         self.context, self.explain = context, explain
         self.label = "setup"
-        self.labels = {}
+        self.tags = ()
+        self.literals, self.guards = {}, {}
+
+    def guard(self, tag):
+        if tag not in self.literals:
+            self.literals[tag] = z3.Bool(f"tag {tag}", self.context)
+            self.guards[tag] = z3.Not(self.literals[tag])
+        return self.guards[tag]
 
     def add(self, constraint):
-        if not self.explain:
-            z3.Z3_solver_assert(self.context.ref(), self.solver.solver, constraint.as_ast())
-            return
-        literal = self.labels.setdefault(self.label, z3.Bool(f"label {self.label}", self.context))
-        self.solver.add(z3.Implies(literal, constraint))
+        tags = [self.label] if self.explain else [tag for tag in self.tags if tag]
+        if tags:
+            constraint = any_of(self.context, [self.guard(tag) for tag in tags] + [constraint])
+        z3.Z3_solver_assert(self.context.ref(), self.solver.solver, constraint.as_ast())
 
     def check(self):
-        return self.solver.check(*self.labels.values())
+        return self.solver.check(*self.literals.values())
 
     def core(self):
-        return sorted(str(item)[len("label "):] for item in self.solver.unsat_core())
+        return sorted(str(item)[len("tag "):] for item in self.solver.unsat_core())
 
 
 class Router:
@@ -172,7 +180,7 @@ class Router:
         tracks = geometry.tracks
         on, left, right = {}, {}, {}
         for net in nets:
-            solver.label = f"trunk {net}"
+            solver.label, solver.tags = f"trunk {net}", ()
             on[net] = {track.name: z3.Bool(f"on {net} {track.name}", context) for track in tracks}
             solver.add(z3.PbEq([(on[net][track.name], 1) for track in tracks], 1))
             places = sorted({f.x for f in self.features if f.net == net and f.x is not None})
@@ -196,7 +204,7 @@ class Router:
         for net in nets:
             if any(t.net == net and t.kind == "diffusion" for t in geometry.terminals):
                 continue
-            solver.label = f"trunk {net}"
+            solver.label, solver.tags = f"trunk {net}", ()
             for k, x in enumerate(right[net].places):
                 solver.add(z3.Or(negate(right[net].at[k]), left[net].below(x - least + 1)))
 
@@ -218,6 +226,7 @@ class Router:
             if terminal.kind != "diffusion":
                 continue
             solver.label = f"terminal {terminal.name}"
+            solver.tags = (geometry.stages[terminal.column],)
             options = straps.get(terminal.name, [])
             solver.add(z3.PbEq([(literal[f.name], 1) for f in options], 1) if options else false)
             if terminal.net not in on:
@@ -249,6 +258,7 @@ class Router:
             if terminal.kind != "gate":
                 continue
             solver.label = f"terminal {terminal.name}"
+            solver.tags = (geometry.stages[terminal.column],)
             own = [literal[f.name] for f in contacts.get(terminal.name, [])]
             shared = [literal[r.name] for r in runners if terminal.name in r.terminal]
             if own:
@@ -257,7 +267,7 @@ class Router:
             for feature in contacts.get(terminal.name, []):
                 solver.add(z3.Implies(literal[feature.name], covers(terminal.net, feature.x)))
         for runner in runners:
-            solver.label = f"runner {runner.net}"
+            solver.label, solver.tags = f"runner {runner.net}", runner.stages
             reached = [literal[f.name] for name in runner.terminal for f in contacts.get(name, [])]
             solver.add(z3.Implies(literal[runner.name], z3.Or(reached) if reached else false))
 
@@ -269,8 +279,7 @@ class Router:
                 continue
             if not feature.option:
                 continue
-            if self.explain:
-                solver.label = f"branches {feature.terminal}"
+            solver.label, solver.tags = f"branches {feature.terminal}", feature.stages
             options = [literal[name] for name in feature.option if name in names]
             reason = z3.And(z3.Or(options), on[feature.net][feature.track]) if options else false
             solver.add(literal[feature.name] == reason)
@@ -281,6 +290,7 @@ class Router:
         for feature in by_kind.get("contact", []):
             if feature.net not in on:
                 continue
+            solver.tags = feature.stages
             level = feature.shapes[M1][0]
             centre = (level.bottom + level.top) // 2
             for track in tracks:
@@ -291,7 +301,7 @@ class Router:
         # fewer than the landings asked for costs dear in the shortening rounds
         served = {}
         for net in geometry.pins:
-            solver.label = f"pin {net}"
+            solver.label, solver.tags = f"pin {net}", ()
             landings = [f for f in by_kind.get("landing", []) if f.net == net]
             for landing in landings:
                 # a landing off a track that allows one sits on other Metal1 of its net
@@ -323,8 +333,8 @@ class Router:
                 if first.terminal and first.terminal == second.terminal and first.kind == second.kind:
                     continue
                 if clash(first, second, geometry.rules):
-                    if self.explain:
-                        solver.label = "clash " + "/".join(sorted((first.net, second.net)))
+                    solver.label = "clash " + "/".join(sorted((first.net, second.net)))
+                    solver.tags = tuple(sorted(set(first.stages) | set(second.stages)))
                     solver.add(any_of(context, [negate(literal[f.name]) for f in (first, second) if not f.fixed]))
 
         # trunks against shapes of fixed extent
@@ -334,6 +344,7 @@ class Router:
                 band = (track.y - self.half, track.y + self.half)
                 seen = set()
                 for feature in self.features:
+                    solver.tags = feature.stages
                     for shape in feature.shapes.get(M1, []):
                         for condition in self._trunk_clash(net, feature.net, left[net], right[net], band, shape):
                             key = (feature.name, tuple(item.get_id() for item in condition))
@@ -344,7 +355,7 @@ class Router:
                             solver.add(any_of(context, [negate(item) for item in items if not is_true(item)]))
 
         # trunks on one track keep a space apart
-        solver.label = "trunks apart"
+        solver.label, solver.tags = "trunks apart", ()
         reach = 2 * self.half + self.space
         for index, a in enumerate(nets):
             for b in nets[index + 1:]:
@@ -361,7 +372,7 @@ class Router:
 
         # solve, then serve more pins with a second landing, then shorten trunks and
         # branches, for a bounded number of rounds in all
-        solver.label = "setup"
+        solver.label, solver.tags = "setup", ()
         terms = []
         for net in nets:
             terms += [(item, weight) for item, weight in left[net].weights()]
@@ -386,7 +397,7 @@ class Router:
                 route.short = sum(1 for item, _ in short if z3.is_true(best.eval(item, model_completion=True)))
             elif best is None:
                 route.status = "UNROUTABLE" if result == z3.unsat else "UNKNOWN"
-                if result == z3.unsat and self.explain:
+                if result == z3.unsat:
                     route.core = solver.core()
                 return route
             else:

@@ -24,7 +24,7 @@ Metal1 runs on nine tracks: b0 between the VSS rail and the N strip, n0 and n1 o
 
 A pin takes at least one Via1 landing and should take two, on distinct Metal2 tracks (x on the 0.48 um site grid), each landing a Metal1 rectangle of the kit's Via1_XX (0.29 by 0.21 um) or Via1_YX (0.21 by 0.29 um) over Metal1 of its net. After the first answer, the rounds ask for fewer pins short of two landings until z3 proves none can be served, then for shorter trunks and branches, ten rounds in all, each with an rlimit of 50,000,000. A route ends ROUTED, UNROUTABLE or UNKNOWN (undecided at the rlimit, which fails the cell), and a routed answer records whether its rounds ended proven, at the round cap or at the rlimit. A pin left with one landing fails `make cells` unless `library:miss:landings_CELL` is listed.
 
-The loop tries the narrowest placement first and cuts each unroutable order, with its mirror image, from the stage with the most fingers. When the orders of one width are used up, it tries one site more, up to two, and stops after 40 attempts. A route that leaves pins with one landing is kept while up to three more attempts at its width look for one with fewer such pins.
+Every constraint is added under the stages whose order its shapes depend on (those with a gate within a contacted pitch of the shapes), as z3 assumptions, and z3 minimises the unsat core of an unroutable cell. The loop tries the narrowest placement first. An unroutable order is cut, with its mirror image, only from the stages in the core, which are placed again while the others keep their order. When none of them has another order, or the core is empty, the width is used up and the loop tries one site more, up to two. It stops after 40 attempts, or after the count a source gives as `attempts`. A route that leaves pins with one landing is kept while up to three more attempts at its width look for one with fewer such pins.
 
 ## Drawing and LEF
 
@@ -44,9 +44,16 @@ The table below was written by `python -m wuvote.generator_report` from the buil
 
 wv_maj3i_1 is placed at 6 sites with one uncontacted gap, but none of its 6-site orders routes, so it is drawn at 7 sites with every gap contacted, as before. The inverter probe takes 5 sites against the 3 of the kit's sg13g2_inv_1, because the kit's cell offers its input a single Via1 landing and the probe gives each pin two. The inverter chain takes 12 sites for its five columns of 0.5 um gates. Its stages are mirrored so that the first and second, and the third and last, share their supplies, and one diffusion break is left between the second and third.
 
+## Reset flip-flop probe
+
+`tests/cases/generator/probe_dfrbq.cdl` is the copy of the TMR flip-flop: two clock inverters, a master latch (transmission gate on a split CLK column, NAND with RESET_B, a 0.3 um keeper inverter and keeper gate) and a slave latch (transmission gate, inverter, a 0.3 um NAND keeper with RESET_B and its keeper gate), then an output inverter, 26 devices in four stages. Every stage places to its OPTIMAL order, at 23 sites against the 27 of the kit's sg13g2_dfrbpq_1, with diffusion breaks where the 0.3 um keepers meet full-width devices. It does not route in Metal1 and GatPoly. Each latch has two split columns (CLK on one half, the inverted clock on the other), and only one half of a split column can take its contact between the strips. The other halves need contacts below or above the strips, where the runners of ckn, ckp and RESET_B across both latches already lie, and a pad there must keep 0.18 um from any runner of another net. Every one of its six attempts (`attempts = 6` in its source) ended UNROUTABLE; the figures are in the table above, and the probe stays listed as `library:miss:build_probe_dfrbq`.
+
+## TMR flip-flop estimate
+
+From the measured copy, three copies of 23 sites and a non-inverting voter of about 10 sites (wv_maj3i_1 and an inverter) make a TMR flip-flop of about 79 sites (37.9 um), against 95 sites for three sg13g2_dfrbpq_1 and the kit composition of the majority. With the voter between the first and second copy, D, CLK, RESET_B and the output of the third copy must pass the second copy (finding G2). Inside a copy the outer channels are already taken by the copy's own clock and reset runners, and every supply diffusion's strap cuts tracks b0 and t0, so none of the four fits in Metal1 and GatPoly. They need Metal2 under OBS: four horizontal Metal2 tracks at the 0.41 um pitch of its width and space take 1.64 um of the 3.78 um height, over the whole width of the middle copy. The same Metal2, joined by Via1 to the split halves' contacts, is what the copy itself lacks.
+
 ## Limits
 
 - Two landings per pin do not fit every cell at its narrowest width. The loop keeps the narrower cell and lists the pins short of a second landing.
-- A cut on the widest stage alone stands in for cuts taken from z3's unsat core per stage (finding G3). A cell whose other stages need another order is reported unroutable.
-- The router does not use Metal2. A net that must pass a stage whose straps cut the middle channel, beyond what the outer channels and the strip rows carry, makes the cell unroutable.
+- The router does not use Metal2. A net that must pass a stage whose straps cut the middle channel, beyond what the outer channels and the strip rows carry, makes the cell unroutable, and so does a stage with more split columns than the outer channels can contact.
 - Devices narrower than their strip share a diffusion only with fingers of equal width; unequal neighbours get a diffusion break.
