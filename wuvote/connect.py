@@ -602,14 +602,14 @@ class Comparison:
         return (f"{lead}: layout has {drawn[0]} devices and {drawn[1]} nets, "
                 f"schematic {wanted[0]} devices and {wanted[1]} nets")
 
-    def best_sized_mapping(self):
-        if not nx.faster_could_be_isomorphic(self.layout, self.schematic):
+    def best_mapping(self, layout, schematic, misses_of):
+        """The mapping with fewest misses, which become findings, or None when the graphs differ."""
+        if not nx.faster_could_be_isomorphic(layout, schematic):
             return None
-        matcher = GraphMatcher(self.layout, self.schematic, node_match=node_match,
-                               edge_match=edge_match)
+        matcher = GraphMatcher(layout, schematic, node_match=node_match, edge_match=edge_match)
         best, best_misses = None, None
         for mapping in itertools.islice(matcher.isomorphisms_iter(), MAX_MAPPINGS):
-            misses = self.size_misses(mapping)
+            misses = misses_of(mapping)
             if best is None or len(misses) < len(best_misses):
                 best, best_misses = dict(mapping), misses
         if best is None:
@@ -617,20 +617,12 @@ class Comparison:
         self.findings.extend(best_misses)
         return best
 
+    def best_sized_mapping(self):
+        return self.best_mapping(self.layout, self.schematic, self.size_misses)
+
     def best_bulk_mapping(self):
-        layout, schematic = without_bulk(self.layout), without_bulk(self.schematic)
-        if not nx.faster_could_be_isomorphic(layout, schematic):
-            return None
-        matcher = GraphMatcher(layout, schematic, node_match=node_match, edge_match=edge_match)
-        best, best_misses = None, None
-        for mapping in itertools.islice(matcher.isomorphisms_iter(), MAX_MAPPINGS):
-            misses = self.bulk_misses(mapping) + self.size_misses(mapping)
-            if best is None or len(misses) < len(best_misses):
-                best, best_misses = dict(mapping), misses
-        if best is None:
-            return None
-        self.findings.extend(best_misses)
-        return best
+        return self.best_mapping(without_bulk(self.layout), without_bulk(self.schematic),
+                                 lambda mapping: self.bulk_misses(mapping) + self.size_misses(mapping))
 
     def bulk_misses(self, mapping):
         misses = []

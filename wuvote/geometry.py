@@ -44,7 +44,6 @@ class Feature:
     track: str = None                              # the trunk track a branch leads to
     option: object = None                          # a contact's name, or the contacts a branch serves
     terminal: str = None
-    via: list = field(default_factory=list)        # Via1 cut boxes of a landing
     rows: list = field(default_factory=list)       # contact rows a strap holds, or a branch needs
     stages: tuple = ()                             # stages whose order the feature depends on
 
@@ -354,7 +353,6 @@ class Geometry:
     def _landings(self):
         grid = self.grid
         half_w, half_h = grid.pad[0] // 2, grid.pad[1] // 2
-        via_half = self.rules["V1_a"] // 2
         # Metal1 of a Via1 landing is wide on a trunk and tall on a riser, as the kit's Via1_XX and Via1_YX
         for net in self.pins:
             for x in self.site_xs():
@@ -363,7 +361,6 @@ class Geometry:
                         landing = Feature(f"landing {net} {x} {track.name}{shape}", net, "landing",
                                           x=x, track=track.name)
                         landing.add(M1, box(x, track.y, width, height))
-                        landing.via.append(box(x, track.y, via_half, via_half))
                         self.features.append(landing)
 
     def _needs_trunk(self):

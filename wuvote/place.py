@@ -247,7 +247,3 @@ def facing(placements, inner, grid):
 def extent_of(columns, gaps, grid):
     inside = sum(pitch(gap, a, b, grid) for gap, a, b in zip(gaps, columns, columns[1:]))
     return end(columns[0], grid) + inside + end(columns[-1], grid)
-
-
-def breaks(gaps):
-    return sum(gap == BREAK for gap in gaps)

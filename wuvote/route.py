@@ -3,7 +3,7 @@ from dataclasses import dataclass, field
 
 import z3
 
-from .geometry import M1, clash
+from .geometry import M1, clash, span
 
 RLIMIT = 50_000_000
 ROUNDS = 10
@@ -42,11 +42,6 @@ def overlap_area(first, second):
     x = min(first.right, second.right) - max(first.left, second.left)
     y = min(first.top, second.top) - max(first.bottom, second.bottom)
     return x * y if x > 0 and y > 0 else 0
-
-
-def extent(feature):
-    boxes = [shape for shapes in feature.shapes.values() for shape in shapes]
-    return min(b.left for b in boxes), max(b.right for b in boxes)
 
 
 def any_of(context, literals):
@@ -170,7 +165,7 @@ class Router:
         def is_false(item):
             return item is false
         literal = {f.name: true if f.fixed else z3.Bool(f.name, context) for f in self.features}
-        spans = {f.name: extent(f) for f in self.features}
+        spans = {f.name: span(f) for f in self.features}
         by_kind = {}
         for feature in self.features:
             by_kind.setdefault(feature.kind, []).append(feature)
