@@ -51,10 +51,12 @@ def test_missing_or_garbled_record_fails(tmp_path, content, message):
 
 def test_failed_cell_row(tmp_path):
     record = {"cell": "nokit_flop", "status": "FAILED", "devices": 26, "fingers": 26, "cpu_seconds": 61.0,
-              "attempts": [{"sites": 23, "z3": "UNROUTABLE", "z3_work": 100, "z3_core": ["master"]},
-                           {"sites": 24, "z3": "UNROUTABLE", "z3_work": 200, "z3_core": ["slave", "master"]}]}
+              "attempts": [{"sites": 23, "z3": "UNROUTABLE", "z3_work": 100, "z3_core": ["master"],
+                            "cp_sat": [["OPTIMAL"], ["OPTIMAL", "OPTIMAL"]]},
+                           {"sites": 24, "z3": "UNROUTABLE", "z3_work": 200, "z3_core": ["slave", "master"],
+                            "cp_sat": [["OPTIMAL"], ["FEASIBLE"]]}]}
     (tmp_path / "nokit_flop.json").write_text(json.dumps(record))
     (tmp_path / "report.json").write_text(json.dumps(report()))
     text = table([(tmp_path, tmp_path / "report.json", ["nokit_flop"])])
-    assert text.splitlines()[2] == ("| nokit_flop | 26 | 26 | 23 to 24, none routed | unsat core: master, slave | 2 | "
-                                    "UNROUTABLE, 300 | 61.0 | | not drawn | not drawn |")
+    assert text.splitlines()[2] == ("| nokit_flop | 26 | 26 | 23 to 24, none routed | CP-SAT FEASIBLE, OPTIMAL; "
+                                    "unsat core: master, slave | 2 | UNROUTABLE, 300 | 61.0 | | not drawn | not drawn |")

@@ -10,9 +10,9 @@ module wv_maj3i_1 (Y, A, B, C);
   assign Y = ~((A & B) | (B & C) | (C & A));
 
   specify
-    (A => Y) = (0.1604, 0.1338);
-    (B => Y) = (0.1561, 0.1310);
-    (C => Y) = (0.1500, 0.1264);
+    (A => Y) = (0.1599, 0.1334);
+    (B => Y) = (0.1558, 0.1308);
+    (C => Y) = (0.1497, 0.1262);
   endspecify
 endmodule
 `endcelldefine

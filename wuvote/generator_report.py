@@ -39,8 +39,10 @@ def failed_row(record):
     cores = sorted({stage for attempt in attempts for stage in attempt.get("z3_core", [])})
     work = sum(attempt["z3_work"] for attempt in attempts)
     verdicts = sorted({attempt["z3"] for attempt in attempts})
+    statuses = {status for attempt in attempts for solves in attempt.get("cp_sat", []) for status in solves}
+    placed = "every stage OPTIMAL" if statuses == {"OPTIMAL"} else f"CP-SAT {', '.join(sorted(statuses)) or 'not run'}"
     return (f"| {record['cell']} | {record['devices']} | {record['fingers']} | {sites[0]} to {sites[-1]}, none routed "
-            f"| unsat core: {', '.join(cores) or 'empty'} | {len(attempts)} | {', '.join(verdicts)}, {work:,} | "
+            f"| {placed}; unsat core: {', '.join(cores) or 'empty'} | {len(attempts)} | {', '.join(verdicts)}, {work:,} | "
             f"{record['cpu_seconds']:.1f} | | not drawn | not drawn |")
 
 

@@ -12,7 +12,7 @@ rise and fall), averaged over the inputs, at the same point. Leakage is the mean
 
 | corner | cell | delay A rise/fall (ps) | delay B rise/fall (ps) | delay C rise/fall (ps) | energy per transition (fJ) | leakage (pW) | area (um2) |
 |---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | wv_maj3i_1 | 160.4 / 133.8 | 156.1 / 131.0 | 150.0 / 126.4 | 3.21 | 129.3 | 12.70 |
+| typ_1p20V_25C | wv_maj3i_1 | 159.9 / 133.4 | 155.8 / 130.8 | 149.7 / 126.2 | 3.17 | 129.3 | 12.70 |
 | typ_1p20V_25C | sg13g2_o21ai_1 + sg13g2_nand2_1 + sg13g2_and2_1 | 218.0 / 172.7 | 217.1 / 165.8 | 176.0 / 167.5 | 11.08 | 331.1 | 25.40 |
-| slow_1p08V_125C | wv_maj3i_1 | 225.9 / 187.4 | 224.7 / 187.1 | 209.1 / 174.7 | 2.67 | 503.7 | 12.70 |
+| slow_1p08V_125C | wv_maj3i_1 | 225.0 / 186.7 | 224.1 / 186.7 | 208.6 / 174.4 | 2.63 | 503.7 | 12.70 |
 | slow_1p08V_125C | sg13g2_o21ai_1 + sg13g2_nand2_1 + sg13g2_and2_1 | 322.5 / 257.7 | 314.2 / 245.2 | 254.1 / 245.1 | 8.92 | 1504.6 | 25.40 |

@@ -32,21 +32,22 @@ Every constraint is added under the stages whose order its shapes depend on (tho
 
 ## Results
 
-The table below was written by `python -m wuvote.generator_report` from the build and the sign-off reports of `.ci/run` on a clean clone of main at 63fb6d2 with an empty HOME, on the 8-core development machine. The stages column gives the CP-SAT solves of the placement that was drawn, the attempts column the routes tried by the loop, and the rlimit count is z3's own count of work over every round of the drawn route. The CPU time covers reading, placing, routing and drawing the cell and its connectivity check. drc and lvs are `signoff`'s, from `signoff/wuvote.toml` for the library cells and `signoff/probes.toml --only drc,lvs` for the probes.
+The table below was written by `python -m wuvote.generator_report` from the build and the sign-off reports of `make library` on main at fd69264, on the 8-core development machine. The stages column gives the CP-SAT solves of the placement that was drawn (for a probe that did not route, the stages in the unsat cores of its attempts), the attempts column the routes tried by the loop, and the rlimit count is z3's own count of work over every round of the drawn route, or over every attempt of one that was not drawn. The CPU time covers reading, placing, routing and drawing the cell and its connectivity check. drc and lvs are `signoff`'s, from `signoff/wuvote.toml` for the library cells and `signoff/probes.toml --only drc,lvs` for the probes.
 
 | cell | devices | fingers | sites | stages (CP-SAT) | attempts | z3 rounds, end, rlimit count | CPU s | landings per pin | drc | lvs |
 |---|---|---|---|---|---|---|---|---|---|---|
-| wv_maj3i_1 | 10 | 10 | 7 | mirror OPTIMAL (6 solves) | 10 | 10, round cap, 107,509,440 | 111.7 | A 2, B 1, C 1, Y 2 | pass | pass |
-| wv_majnp_1 | 12 | 12 | 11 | nstage OPTIMAL (7 solves); pstage OPTIMAL (4 solves) | 5 | 10, round cap, 213,413,933 | 173.4 | A 2, B 2, C 2, CLK 2, Y 2 | pass | pass |
-| probe_inv | 2 | 2 | 5 | inverter OPTIMAL (2 solves) | 5 | 8, proven, 10,008,801 | 7.1 | A 2, Y 2 | pass | pass |
-| probe_tgate | 4 | 4 | 5 | clock OPTIMAL (2 solves); pass OPTIMAL (2 solves) | 2 | 10, round cap, 50,080,633 | 13.9 | A 1, CLK 2, Y 1 | pass | pass |
-| probe_invchain | 8 | 10 | 12 | first OPTIMAL (2 solves); second OPTIMAL (2 solves); third OPTIMAL (2 solves); last OPTIMAL (3 solves) | 1 | 10, round cap, 31,381,331 | 5.3 | A 2, Y 2 | pass | pass |
+| wv_maj3i_1 | 10 | 10 | 7 | mirror OPTIMAL (6 solves) | 10 | 10, round cap, 33,340,136 | 125.4 | A 2, B 1, C 1, Y 2 | pass | pass |
+| wv_majnp_1 | 12 | 12 | 11 | nstage OPTIMAL (7 solves); pstage OPTIMAL (4 solves) | 5 | 10, round cap, 59,096,551 | 185.3 | A 2, B 2, C 2, CLK 2, Y 2 | pass | pass |
+| probe_inv | 2 | 2 | 5 | inverter OPTIMAL (2 solves) | 5 | 10, round cap, 3,254,158 | 7.0 | A 2, Y 2 | pass | pass |
+| probe_tgate | 4 | 4 | 5 | clock OPTIMAL (2 solves); pass OPTIMAL (2 solves) | 3 | 10, round cap, 16,181,545 | 19.7 | A 1, CLK 2, Y 1 | pass | pass |
+| probe_invchain | 8 | 10 | 12 | first OPTIMAL (2 solves); second OPTIMAL (2 solves); third OPTIMAL (2 solves); last OPTIMAL (3 solves) | 1 | 10, round cap, 8,750,472 | 3.9 | A 2, Y 2 | pass | pass |
+| probe_dfrbq | 26 | 26 | 23 to 24, none routed | every stage OPTIMAL; unsat core: clock, master | 6 | UNROUTABLE, 64,505,917 | 282.1 | | not drawn | not drawn |
 
 wv_maj3i_1 is placed at 6 sites with one uncontacted gap, but none of its 6-site orders routes, so it is drawn at 7 sites with every gap contacted, as before. The inverter probe takes 5 sites against the 3 of the kit's sg13g2_inv_1, because the kit's cell offers its input a single Via1 landing and the probe gives each pin two. The inverter chain takes 12 sites for its five columns of 0.5 um gates. Its stages are mirrored so that the first and second, and the third and last, share their supplies, and one diffusion break is left between the second and third.
 
 ## Reset flip-flop probe
 
-`tests/cases/generator/probe_dfrbq.cdl` is the copy of the TMR flip-flop: two clock inverters, a master latch (transmission gate on a split CLK column, NAND with RESET_B, a 0.3 um keeper inverter and keeper gate) and a slave latch (transmission gate, inverter, a 0.3 um NAND keeper with RESET_B and its keeper gate), then an output inverter, 26 devices in four stages. Every stage places to its OPTIMAL order, at 23 sites against the 27 of the kit's sg13g2_dfrbpq_1, with diffusion breaks where the 0.3 um keepers meet full-width devices. It does not route in Metal1 and GatPoly. Each latch has two split columns (CLK on one half, the inverted clock on the other), and only one half of a split column can take its contact between the strips. The other halves need contacts below or above the strips, where the runners of ckn, ckp and RESET_B across both latches already lie, and a pad there must keep 0.18 um from any runner of another net. Every one of its six attempts (`attempts = 6` in its source) ended UNROUTABLE; the figures are in the table above, and the probe stays listed as `library:miss:build_probe_dfrbq`.
+`tests/cases/generator/probe_dfrbq.cdl` is the copy of the TMR flip-flop: two clock inverters, a master latch (transmission gate on a split CLK column, NAND with RESET_B, a 0.3 um keeper inverter and keeper gate) and a slave latch (transmission gate, inverter, a 0.3 um NAND keeper with RESET_B and its keeper gate), then an output inverter, 26 devices in four stages. Every stage places to its OPTIMAL order, at 23 sites against the 27 of the kit's sg13g2_dfrbpq_1, with diffusion breaks where the 0.3 um keepers meet full-width devices. It does not route in Metal1 and GatPoly. Each latch has two split columns (CLK on one half, the inverted clock on the other), and only one half of a split column can take its contact between the strips. The other halves need contacts below or above the strips, where the runners of ckn, ckp and RESET_B across both latches already lie, and a pad there must keep 0.18 um from any runner of another net. Every one of its six attempts (`attempts = 6` in its source) ended UNROUTABLE, with the clock stage or the master alone in the unsat core, which the loop cut in turn; the figures are in the table above, and the probe stays listed as `library:miss:build_probe_dfrbq`.
 
 ## TMR flip-flop estimate
 
