@@ -20,11 +20,11 @@ A stage that ends short of OPTIMAL fails `make cells` unless `signoff/pending` l
 
 `wuvote/geometry.py` computes, for the placed cell, every shape the router may draw, in nm, and which pairs of shapes may not be drawn together. `wuvote/route.py` holds the z3 model, which chooses among them and knows no geometry beyond the clashes and the trunk extents.
 
-Metal1 runs on nine tracks: b0 between the VSS rail and the N strip, n0 and n1 over the N strip, m0 and m1 between the strips, p0 and p1 over the P strip, t0 and t1 above it. b0 keeps 0.22 um from the VSS rail, and a trunk on t1, 0.18 um from the VDD rail, is at most 1.0 um long (M1.e). Every signal net that has two terminals or is a pin gets one trunk, a track with two ends. Each diffusion takes its contacts on both rows of its strip or on one, and reaches its trunk on a row it holds or by a vertical branch, either straight or after a jog along its contact row over the gate beside it. Each gate takes one contact or is joined by a GatPoly runner outside the strips to a gate of its net that has one. A contact sits on the gate column between the strips, on a stub whose pad runs from the gate to the next diffusion, shifted until its pad is flush with the gate's far edge, below the N strip or above the P strip, with its Metal1 wide (0.26 by 0.16 um) or tall (0.16 by 0.26 um). Two shapes of different nets must keep the kit's space on Metal1, GatPoly and Cont, and two shapes of one net must touch without a notch or keep the space. Every clash is a clause, and the trunk extents are order-encoded Booleans, so the model is pure SAT.
+Metal1 runs on nine tracks: b0 between the VSS rail and the N strip, n0 and n1 over the N strip, m0 and m1 between the strips, p0 and p1 over the P strip, t0 and t1 above it. b0 keeps 0.22 um from the VSS rail, and a trunk on t1, 0.18 um from the VDD rail, is at most 1.0 um long (M1.e). Every signal net that has two terminals or is a pin gets one trunk, a track with two ends. Each diffusion takes its contacts on both rows of its strip or on one, and reaches its trunk on a row it holds or by a vertical branch, either straight or after a jog along its contact row over the gate beside it. Each gate takes one contact or is joined by a GatPoly runner outside the strips to a gate of its net that has one. A contact sits on the gate column between the strips, on a stub whose pad runs from the gate to the next diffusion, shifted until its pad is flush with the gate's far edge, below the N strip or above the P strip, with its Metal1 wide (0.26 by 0.16 um) or tall (0.16 by 0.26 um). Two shapes of different nets must keep the kit's space on Metal1, GatPoly and Cont, and two shapes of one net must touch without a notch or keep the space. Every clash is a clause and the trunk extents are order-encoded Booleans, so the model holds only Boolean and pseudo-Boolean constraints.
 
 A pin takes at least one Via1 landing and should take two, on distinct Metal2 tracks (x on the 0.48 um site grid), each landing a Metal1 rectangle of the kit's Via1_XX (0.29 by 0.21 um) or Via1_YX (0.21 by 0.29 um) over Metal1 of its net. After the first answer, the rounds ask for fewer pins short of two landings until z3 proves none can be served, then for shorter trunks and branches, ten rounds in all, each with an rlimit of 50,000,000. A route ends ROUTED, UNROUTABLE or UNKNOWN (undecided at the rlimit, which fails the cell), and a routed answer records whether its rounds ended proven, at the round cap or at the rlimit. A pin left with one landing fails `make cells` unless `library:miss:landings_CELL` is listed.
 
-Every constraint is added under the stages whose order its shapes depend on (those with a gate within a contacted pitch of the shapes), as z3 assumptions, and z3 minimises the unsat core of an unroutable cell. The loop tries the narrowest placement first. An unroutable order is cut, with its mirror image, only from the stages in the core, which are placed again while the others keep their order. When none of them has another order, or the core is empty, the width is used up and the loop tries one site more, up to two. It stops after 40 attempts, or after the count a source gives as `attempts`. A route that leaves pins with one landing is kept while up to three more attempts at its width look for one with fewer such pins.
+Every constraint is added under the stages whose order its shapes depend on (those with a gate within a contacted pitch of the shapes), as z3 assumptions, and z3 minimises the unsat core of an unroutable cell. The loop tries the narrowest placement first. An unroutable order is cut, with its mirror image, only from the stages in the core, which are placed again while the others keep their order. When none of them has another order, or the core is empty, the width is used up and the loop tries one site more, up to two. It stops after 40 attempts, or after the count a source gives as `attempts`, and a cell that does not route fails `make cells` unless `library:miss:build_CELL` is listed. A route that leaves pins with one landing is kept while up to three more attempts at its width look for one with fewer such pins.
 
 ## Drawing and LEF
 
