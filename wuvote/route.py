@@ -381,8 +381,9 @@ class Router:
             result = solver.check()
             route.rounds = round_number
             statistics = solver.solver.statistics()
+            # z3 keeps one running count for the solver, so the last one covers every round
             if "rlimit count" in statistics.keys():
-                route.work += int(statistics.get_key_value("rlimit count"))
+                route.work = int(statistics.get_key_value("rlimit count"))
             if result == z3.unknown and best is not None:
                 route.stopped = "rlimit"
                 break
