@@ -32,16 +32,16 @@ Every constraint is added under the stages whose order its shapes depend on (tho
 
 ## Results
 
-The table below was written by `python -m wuvote.generator_report` from the build and the sign-off reports of `make library` on main at fd69264, on the 8-core development machine. The stages column gives the CP-SAT solves of the placement that was drawn (for a probe that did not route, the stages in the unsat cores of its attempts), the attempts column the routes tried by the loop, and the rlimit count is z3's own count of work over every round of the drawn route, or over every attempt of one that was not drawn. The CPU time covers reading, placing, routing and drawing the cell and its connectivity check. drc and lvs are `signoff`'s, from `signoff/wuvote.toml` for the library cells and `signoff/probes.toml --only drc,lvs` for the probes.
+The table below was written by `python -m wuvote.generator_report` from the build of `make cells probes` on main at 1270bfc and `signoff run signoff/wuvote.toml --only drc,lvs` on that build, on the 8-core development machine while a CI run shared it. The stages column gives the CP-SAT solves of the placement that was drawn (for a probe that did not route, the stages in the unsat cores of its attempts), the attempts column the routes tried by the loop, and the rlimit count is z3's own count of work over every round of the drawn route, or over every attempt of one that was not drawn. The CPU time covers reading, placing, routing and drawing the cell and its connectivity check. drc and lvs are `signoff`'s, from `signoff/wuvote.toml` for the library cells and `signoff/probes.toml --only drc,lvs` for the probes.
 
 | cell | devices | fingers | sites | stages (CP-SAT) | attempts | z3 rounds, end, rlimit count | CPU s | landings per pin | drc | lvs |
 |---|---|---|---|---|---|---|---|---|---|---|
-| wv_maj3i_1 | 10 | 10 | 7 | mirror OPTIMAL (6 solves) | 10 | 10, round cap, 33,340,136 | 125.4 | A 2, B 1, C 1, Y 2 | pass | pass |
-| wv_majnp_1 | 12 | 12 | 11 | nstage OPTIMAL (7 solves); pstage OPTIMAL (4 solves) | 5 | 10, round cap, 59,096,551 | 185.3 | A 2, B 2, C 2, CLK 2, Y 2 | pass | pass |
-| probe_inv | 2 | 2 | 5 | inverter OPTIMAL (2 solves) | 5 | 10, round cap, 3,254,158 | 7.0 | A 2, Y 2 | pass | pass |
-| probe_tgate | 4 | 4 | 5 | clock OPTIMAL (2 solves); pass OPTIMAL (2 solves) | 3 | 10, round cap, 16,181,545 | 19.7 | A 1, CLK 2, Y 1 | pass | pass |
-| probe_invchain | 8 | 10 | 12 | first OPTIMAL (2 solves); second OPTIMAL (2 solves); third OPTIMAL (2 solves); last OPTIMAL (3 solves) | 1 | 10, round cap, 8,750,472 | 3.9 | A 2, Y 2 | pass | pass |
-| probe_dfrbq | 26 | 26 | 23 to 24, none routed | every stage OPTIMAL; unsat core: clock, master | 6 | UNROUTABLE, 64,505,917 | 282.1 | | not drawn | not drawn |
+| wv_maj3i_1 | 10 | 10 | 7 | mirror OPTIMAL (6 solves) | 10 | 10, round cap, 3,493,359 | 181.7 | A 2, B 1, C 1, Y 2 | pass | pass |
+| wv_majnp_1 | 12 | 12 | 11 | nstage OPTIMAL (7 solves); pstage OPTIMAL (4 solves) | 5 | 10, round cap, 6,171,488 | 190.5 | A 2, B 2, C 2, CLK 2, Y 2 | pass | pass |
+| probe_inv | 2 | 2 | 5 | inverter OPTIMAL (2 solves) | 5 | 10, round cap, 356,554 | 6.8 | A 2, Y 2 | pass | pass |
+| probe_tgate | 4 | 4 | 5 | clock OPTIMAL (2 solves); pass OPTIMAL (2 solves) | 3 | 10, round cap, 1,694,114 | 27.4 | A 1, CLK 2, Y 1 | pass | pass |
+| probe_invchain | 8 | 10 | 12 | first OPTIMAL (2 solves); second OPTIMAL (2 solves); third OPTIMAL (2 solves); last OPTIMAL (3 solves) | 1 | 10, round cap, 930,912 | 4.2 | A 2, Y 2 | pass | pass |
+| probe_dfrbq | 26 | 26 | 23 to 24, none routed | every stage OPTIMAL; unsat core: clock, master | 6 | UNROUTABLE, 64,505,917 | 310.9 | | not drawn | not drawn |
 
 wv_maj3i_1 is placed at 6 sites with one uncontacted gap, but none of its 6-site orders routes, so it is drawn at 7 sites with every gap contacted, as before. The inverter probe takes 5 sites against the 3 of the kit's sg13g2_inv_1, because the kit's cell offers its input a single Via1 landing and the probe gives each pin two. The inverter chain takes 12 sites for its five columns of 0.5 um gates. Its stages are mirrored so that the first and second, and the third and last, share their supplies, and one diffusion break is left between the second and third.
 
