@@ -18,8 +18,8 @@ flip-flop probe.
 | signoff | `signoff run signoff/wuvote.toml` | 100 | 2.6 |
 | total | | 1456 | 33.1 |
 
-The build and probes stages are serial and spent in the place and route loop, in
-`doc/generator.md`: about 2 minutes of CPU for wv_maj3i_1, 3 for wv_majnp_1 and 5 for the six
+The build and probes stages are serial and spent in the place and route loop: in that run's
+build records, about 2 minutes of CPU for wv_maj3i_1, 3 for wv_majnp_1 and 5 for the six
 attempts of the reset flip-flop probe, which does not route. The test stage builds wv_maj3i_1, the
 probes and the flip-flop probe once more.
 
