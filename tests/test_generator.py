@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from wuvote import build
+from wuvote import build, pending
 from wuvote.connect import check
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -95,8 +95,10 @@ def test_met_miss_fails_only_an_exact_build():
     assert build.unlisted(summary("FEASIBLE"), set(), exact=False) != []
 
 
-def test_missing_pending_lists_nothing(tmp_path):
-    assert build.listed_misses(tmp_path) == set()
+def test_missing_pending_fails(tmp_path):
+    with pytest.raises(pending.PendingError, match="does not exist"):
+        build.listed_misses(tmp_path)
+    assert build.main(["nokit_cell", "--out", str(tmp_path / "out"), "--root", str(tmp_path)]) == 1
 
 
 # the reset flip-flop probe builds, or fails while it is listed

@@ -5,6 +5,7 @@ import pytest
 from wuvote import libparse
 from wuvote.characterise import CharacteriseError
 from wuvote.kitcheck import errors, kit_state, misses, pending_misses, summary
+from wuvote.pending import PendingError
 
 CASES = Path(__file__).parent / "cases" / "characterise"
 
@@ -144,6 +145,11 @@ def test_pending_misses_reads_characteriser_rows(tmp_path):
                     "wuvote:spec:characteriser_leakage       a row of another kind\n"
                     "# library:miss:characteriser_transition  dropped\n")
     assert pending_misses(path) == {"delay", "energy_pair"}
+
+
+def test_pending_misses_of_a_missing_file_fail(tmp_path):
+    with pytest.raises(PendingError, match="does not exist"):
+        pending_misses(tmp_path / "pending")
 
 
 def test_pending_misses_of_an_empty_file(tmp_path):

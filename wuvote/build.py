@@ -6,7 +6,7 @@ import time
 import tomllib
 from pathlib import Path
 
-from . import connect, netlist, template
+from . import connect, netlist, pending, template
 from .cellmodel import Cell, CellError, Stage, fold
 from .draw import DrawError, draw, write_gds
 from .geometry import Geometry
@@ -145,15 +145,7 @@ def place_and_route(cell, grid, log, limit=LOOP_LIMIT):
 
 
 def listed_misses(root=ROOT):
-    path = root / "signoff" / "pending"
-    if not path.is_file():
-        return set()
-    rows = set()
-    for line in path.read_text().splitlines():
-        fields = line.split()
-        if fields and fields[0].startswith(("library:miss:place_", "library:miss:landings_", "library:miss:build_")):
-            rows.add(fields[0][len("library:miss:"):])
-    return rows
+    return pending.misses(root / "signoff" / "pending", ["place_", "landings_", "build_"])
 
 
 def build(cell, out, root=ROOT, grid=None, folder="cells"):
@@ -243,7 +235,11 @@ def main(argv=None):
     PROGRESS = args.progress
     failed = False
     folder = Path(args.out) / "place"
-    misses = listed_misses(Path(args.root))
+    try:
+        misses = listed_misses(Path(args.root))
+    except pending.PendingError as error:
+        print(f"FAIL: {error}", file=sys.stderr)
+        return 1
     for cell in args.cells:
         try:
             summary = build(cell, Path(args.out), Path(args.root), folder=args.sources)

@@ -4,7 +4,7 @@ import statistics
 import sys
 from pathlib import Path
 
-from . import function, kit, libparse
+from . import function, kit, libparse, pending
 from .characterise import ROOT, CharacteriseError, characterise, corner_named, free_cores
 
 CELLS = ("sg13g2_inv_1", "sg13g2_nand2_1")
@@ -97,12 +97,8 @@ def summary(rows):
 
 
 def pending_misses(path):
-    prefix = "library:miss:characteriser_"
-    found = set()
-    for line in Path(path).read_text().splitlines():
-        if line.startswith(prefix):
-            found.add(line.split()[0][len(prefix):])
-    return found
+    prefix = "characteriser_"
+    return {name[len(prefix):] for name in pending.misses(path, [prefix])}
 
 
 def markdown(tables, slews, loads):
@@ -171,7 +167,12 @@ def main(argv=None):
     (build / "doc").mkdir(parents=True, exist_ok=True)
     (build / "doc" / "characteriser_check.md").write_text(markdown(tables, slews, loads))
     (build / "doc" / "characteriser_check.json").write_text(json.dumps(tables, indent=1) + "\n")
-    found, listed = misses(tables), pending_misses(args.pending)
+    try:
+        listed = pending_misses(args.pending)
+    except pending.PendingError as error:
+        print(f"kitcheck: {error}", file=sys.stderr)
+        return 1
+    found = misses(tables)
     print(markdown(tables, slews, loads), end="")
     if found != listed:
         print(f"kitcheck: quantities over {LIMIT_PCT}% are {sorted(found) or 'none'}, and signoff/pending lists "
