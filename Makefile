@@ -2,8 +2,7 @@ PYTHON_BOOT ?= python3
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CELLS := wv_maj3i_1 wv_majnp_1
-# cells with Liberty and Verilog so far; wv_majnp_1 is drawn and waits for its characterisation
-MODEL_CELLS := wv_maj3i_1
+MODEL_CELLS := $(CELLS)
 # inputs of the generator's tests, drawn and checked but not library cells
 PROBES := probe_inv probe_tgate probe_invchain probe_dfrbq
 # kit cells of the characteriser check and of the comparison
@@ -35,7 +34,8 @@ views: $(VENV)/ready
 
 studies: $(VENV)/ready
 	$(PYTHON) -m wuvote.kitcheck
-	$(PYTHON) -m wuvote.comparison $(MODEL_CELLS)
+	signoff sim signoff/wuvote.toml npperiod --out build/signoff/wuvote.sim.npperiod
+	$(PYTHON) -m wuvote.comparison $(MODEL_CELLS) --periods build/signoff/wuvote.sim.npperiod/spec/values.csv
 
 test: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests

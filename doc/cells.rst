@@ -24,7 +24,9 @@ Pins are Metal1, and each signal pin has at least one Via1 landing at an x that 
      - np-dynamic (NORA): N stage precharged high by a PMOS on CLK with an NMOS foot on CLK, P stage
        predischarged low by an NMOS on CLKB with a PMOS foot on CLKB, its own clock inverter,
        12 transistors at the full strips, 11 sites (19.96 um2)
-     - drawn and signed off in drc, lvs, pex, lef, original and abutment; not characterised yet
+     - drawn and signed off in drc, lvs, pex, lef, original and abutment, characterised at
+       typ_1p20V_25C and slow_1p08V_125C with setup to the rising and hold to the falling CLK
+       (``doc/datasheets/wv_majnp_1.md``)
    * - wv_tmrdfrq_1
      - TMR D flip-flop, active-low reset
      - three master-slave flip-flops and a voter
@@ -57,6 +59,12 @@ wv_majnp_1
    Setup of A, B and C is to the rising CLK. Hold of A, B and C is characterised and published to
    the falling CLK, because an input change at any time during evaluate can discharge the N stage
    for the rest of the phase.
+
+   The cell has no keeper. A low Y floats during evaluate, and CLKB falling at the start of
+   evaluate couples it through MN6 to about 0.15 V below ground with 1 fF (``doc/benches.rst``),
+   while X is lifted above VDD by CLK through MP0. Both come back by leakage over about a
+   microsecond, which is why the evaluate states of its Liberty leakage are taken 1.9 to 2 us
+   after CLK rises. A low Y is lost after about 4 us at slow_1p08V_125C.
 
 npretention
    hold_ns is measured at Y, as the first time Y crosses VDD/2 away from its evaluated level, for

@@ -106,7 +106,7 @@ Each rule below is carried in ``doc/cells.rst`` with the cell it binds, and each
      - failing case
      - severity
      - rule for the part
-     - pending row
+     - pending row, or what covers it
    * - S1
      - wv_tmredfrq_1 with DE low takes the held value of all three copies from one voter. A 200 fC
        strike on that voter just before CLK rises gives all three copies the wrong value, and no
@@ -122,14 +122,21 @@ Each rule below is carried in ``doc/cells.rst`` with the cell it binds, and each
      - serious
      - Setup of A, B and C stays to the rising CLK, and hold is characterised and published to
        the falling CLK, so any change during evaluate is a hold violation.
-     - ``library:miss:np_hold_to_falling_clk``
+     - Met and its row dropped. ``wuvote/constraint.py`` searches setup (input falling before
+       the rising CLK) and hold (input rising after the falling CLK) at 3 by 3 slews, and
+       ``lib/`` publishes them as ``setup_rising`` and ``hold_falling`` on A, B and C.
+       ``signoff`` notes that no allowed input sequence shows these checks and does not simulate
+       them, so ``tests/test_constraint.py`` compares the search at one grid point with a plain
+       12-step bisection of single-copy decks, within the search's 3.2 ps bracket.
    * - S3
      - npretention watches the dynamic node. At the slow corner the P stage starts to conduct
        after a fall of about 0.35 V, so Y can be lost well before the node reaches VDD/2.
      - serious
      - hold_ns is measured at Y, as the first time Y crosses VDD/2 away from its evaluated level,
        for both levels and with the least load.
-     - ``library:miss:np_retention_at_y``
+     - Met and its row dropped. ``benches/npretention.sp`` reads Y of all eight codes with 1 fF
+       and prints the least hold of each level, and ``tests/test_benches.py`` checks the
+       reduction with either level lost first (``doc/benches.rst``).
    * - S4
      - Setup and hold of a TMR flip-flop judged at Q pass as soon as two copies capture, which
        leaves the third copy with the old bit and lets one strike change Q.

@@ -270,3 +270,131 @@ def test_inverter_delay_slew_and_energy_against_a_second_simulation(tmp_path):
     supplied = 1.2 * (-values["cycle"] + values["quiet"] * 20e-9) * 1e12
     internal = supplied - 0.01 * 1.2 ** 2
     assert arc["rise_power"][0][0] + arc["fall_power"][0][0] == pytest.approx(internal, rel=0.03)
+
+
+# dynamic cells
+
+def clocked(netlist=Path("unused.spice"), precharge="!CLK"):
+    return ch.Target("np", netlist, ["Y", "A", "B", "C", "CLK", "VDD", "VSS"], ["A", "B", "C", "CLK"],
+                     {"Y": "CLK&(A&B | B&C | C&A)"}, precharge)
+
+
+@pytest.mark.parametrize("precharge, clock", [("!CLK", "CLK"), ("! CLK", "CLK"), ("", "")])
+def test_clock_is_read_from_precharge(precharge, clock):
+    assert clocked(precharge=precharge).clock == clock
+
+
+@pytest.mark.parametrize("precharge", ["CLK", "!D", "!CLK&A", "!"])
+def test_other_precharge_conditions_refused(precharge):
+    with pytest.raises(ch.CharacteriseError, match="precharge"):
+        clocked(precharge=precharge).clock
+
+
+def test_data_inputs_are_timed_during_evaluate():
+    decks = ch.plan_runs(clocked(), TYP, (0.05,), (0.01,))
+    kinds = {(deck.plan.get("pin"), deck.plan.get("kind", "table")) for deck in decks if deck.name != "leakage"}
+    assert kinds == {("A", "evaluate"), ("B", "evaluate"), ("C", "evaluate"), ("CLK", "table")}
+    assert sum(deck.plan.get("pin") == "CLK" for deck in decks) == 4
+    assert all(deck.plan["state"]["CLK"] == 1 for deck in decks if deck.plan.get("kind") == "evaluate")
+
+
+def test_data_input_with_the_clock_low_refused():
+    with pytest.raises(ch.CharacteriseError, match="during evaluate"):
+        ch.evaluate_deck(clocked(), TYP, "A", {"B": 1, "C": 0, "CLK": 0}, (0.05,), (0.01,))
+
+
+def evaluate_values(deck, delay, transition=0.05, load_charge=0.0):
+    plan, values = deck.plan, {}
+    for i, j, copy in plan["copies"]:
+        middle = plan["rise_at"] + ch.ramp_ns(plan["slews"][i]) / 2 + delay
+        values[f"tmr{copy}"] = middle * 1e-9
+        values[f"tlr{copy}"] = (middle - transition / 2) * 1e-9
+        values[f"thr{copy}"] = (middle + transition / 2) * 1e-9
+        values[f"vr{copy}"] = plan["vdd"]
+        values[f"vf{copy}"] = 0.0
+        values[f"er{copy}"] = -load_charge
+        values[f"ef{copy}"] = 0.0
+        values[f"qr{copy}"] = -3e-15
+        values[f"qf{copy}"] = 2e-15
+        values[f"sr{copy}"] = 0.0
+        values[f"sf{copy}"] = 0.0
+    return values
+
+
+def test_evaluate_delay_is_taken_from_the_input_midpoint():
+    deck = ch.evaluate_deck(clocked(), TYP, "A", {"B": 1, "C": 0, "CLK": 1}, (0.05, 0.38), (0.01,))
+    output, tables = ch.reduce_evaluate(deck, evaluate_values(deck, 0.123, transition=0.07))
+    assert output == "Y"
+    assert set(tables) == {"cell_rise", "rise_transition", "rise_power", "fall_power", "rise_charge", "fall_charge"}
+    for i in range(2):
+        assert tables["cell_rise"][i][0] == pytest.approx(0.123, abs=1e-9)
+        assert tables["rise_transition"][i][0] == pytest.approx(0.07, abs=1e-9)
+        assert tables["rise_charge"][i][0] == pytest.approx(0.003)
+        assert tables["fall_charge"][i][0] == pytest.approx(0.002)
+
+
+def test_evaluate_energy_takes_the_load_off_the_rising_edge():
+    # a supply that only charges the 10 fF load, C times VDD, leaves no internal energy
+    deck = ch.evaluate_deck(clocked(), TYP, "A", {"B": 1, "C": 0, "CLK": 1}, (0.05,), (0.01,))
+    _, tables = ch.reduce_evaluate(deck, evaluate_values(deck, 0.1, load_charge=10e-15 * 1.2))
+    assert tables["rise_power"][0][0] == pytest.approx(0.0, abs=1e-9)
+    assert tables["fall_power"][0][0] == pytest.approx(0.0, abs=1e-9)
+    _, tables = ch.reduce_evaluate(deck, evaluate_values(deck, 0.1, load_charge=12e-15 * 1.2))
+    assert tables["rise_power"][0][0] == pytest.approx(2e-3 * 1.2 * 1.2)
+
+
+@pytest.mark.parametrize("name, level, fails", [("vr_0_0", 1.079, True), ("vr_0_0", 1.081, False),
+                                                ("vf_0_0", 0.121, True), ("vf_0_0", 0.119, False)])
+def test_evaluate_output_that_does_not_settle_fails(name, level, fails):
+    deck = ch.evaluate_deck(clocked(), TYP, "A", {"B": 1, "C": 0, "CLK": 1}, (0.05,), (0.01,))
+    values = evaluate_values(deck, 0.1)
+    values[name] = level
+    if fails:
+        with pytest.raises(ch.CharacteriseError, match=f"ends at {level:.3f} V"):
+            ch.reduce_evaluate(deck, values)
+    else:
+        ch.reduce_evaluate(deck, values)
+
+
+def test_evaluate_crossing_past_its_window_fails():
+    deck = ch.evaluate_deck(clocked(), TYP, "A", {"B": 1, "C": 0, "CLK": 1}, (0.05,), (0.01,))
+    values = evaluate_values(deck, 0.1)
+    values["tmr_0_0"] = (deck.plan["rise_at"] + deck.plan["window"] + 0.001) * 1e-9
+    with pytest.raises(ch.CharacteriseError, match="outside its window"):
+        ch.reduce_evaluate(deck, values)
+
+
+def test_dynamic_leakage_states_start_from_precharge():
+    deck = ch.leakage_deck(clocked(), TYP)
+    assert "c_1" in deck.measures and "c_0" not in deck.measures
+    assert "vclk_1 clk_1 0 pwl(0 0 0.2n" in deck.text
+    assert "from=1900n to=2000n" in deck.text
+    static = ch.leakage_deck(majority(), TYP)
+    assert "from=1n to=2n" in static.text and ".tran 0.01n 2n" in static.text and "vclk" not in static.text
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_collect_publishes_the_slower_evaluate_state(order):
+    target = clocked()
+    grid = ((0.05,), (0.01,))
+    decks, found = [], []
+    for pin in ("A", "B", "C"):
+        others = [name for name in ("A", "B", "C") if name != pin]
+        states = [{others[0]: 1, others[1]: 0, "CLK": 1}, {others[0]: 0, others[1]: 1, "CLK": 1}]
+        delays = [0.150, 0.120] if order == 0 else [0.120, 0.150]
+        for state, delay in zip(states, delays):
+            deck = ch.evaluate_deck(target, TYP, pin, state, *grid)
+            decks.append(deck)
+            found.append(evaluate_values(deck, delay))
+    clock = ch.table_deck(target, TYP, "CLK", {"A": 1, "B": 1, "C": 0}, *grid)
+    decks.append(clock)
+    found.append(synthetic_values(clock, {(0, 0): 0.2}))
+    leakage = ch.leakage_deck(target, TYP)
+    decks.append(leakage)
+    found.append({name: -1e-10 for name in leakage.measures})
+    result = ch.collect(target, TYP, decks, found, *grid)
+    arcs = {arc["pin"]: arc for arc in result["arcs"]}
+    assert arcs["A"]["cell_rise"][0][0] == pytest.approx(0.150)
+    assert "cell_fall" not in arcs["A"]
+    assert arcs["CLK"]["cell_fall"][0][0] == pytest.approx(0.2)
+    assert result["precharge"] == "!CLK"

@@ -1,10 +1,17 @@
+import copy
 import itertools
+import json
+from pathlib import Path
 
 import pytest
 
 from wuvote import comparison, function
 from wuvote.characterise import CharacteriseError
-from wuvote.comparison import ComparisonError, composition_netlist, figures
+from wuvote.comparison import ComparisonError, Row, composition_netlist, figures, read_periods
+
+CASES = Path(__file__).parent / "cases" / "comparison"
+TYP, SLOW = "typ_1p20V_25C", "slow_1p08V_125C"
+NP_FUNCTION = "CLK&(A&B | B&C | C&A)"
 
 # port order of the kit's extracted netlists, and each gate's function
 KIT_PORTS = {"sg13g2_o21ai_1": "Y A1 A2 B1 VDD VSS", "sg13g2_nand2_1": "Y A B VDD VSS",
@@ -27,7 +34,26 @@ def result(powers):
                      "rise_power": grid(0.0001 * number), "fall_power": grid(0.0003 * number)})
     leakage = [{"when": function.when(state), "state": state, "power": power}
                for state, power in zip(({"A": 0}, {"A": 1}, {"A": 1}), powers)]
-    return {"cell": "wv_test_maj3i", "arcs": arcs, "leakage": leakage}
+    return {"cell": "wv_test_maj3i", "corner": TYP, "inputs": ["A", "B", "C"], "precharge": "",
+            "functions": {"Y": "!(A&B | B&C | C&A)"}, "arcs": arcs, "leakage": leakage}
+
+
+def dynamic_result(precharge="!CLK"):
+    """A characterisation shaped as the characteriser writes it for the np-dynamic majority."""
+    arcs = []
+    for number, pin in enumerate(("A", "B", "C"), start=1):
+        arcs.append({"pin": pin, "output": "Y", "sense": "positive_unate", "states": 2,
+                     "cell_rise": grid(0.001 * number), "rise_transition": grid(0.003),
+                     "rise_power": grid(0.0002 * number), "fall_power": grid(-0.0001)})
+    arcs.append({"pin": "CLK", "output": "Y", "sense": "positive_unate", "states": 4,
+                 "cell_rise": grid(0.0015), "cell_fall": grid(0.0005),
+                 "rise_transition": grid(0.003), "fall_transition": grid(0.002),
+                 "rise_power": grid(0.0004), "fall_power": grid(0.0006)})
+    states = [dict(zip(("A", "B", "C", "CLK"), bits)) for bits in itertools.product((0, 1), repeat=4)]
+    leakage = [{"when": function.when(state), "state": state, "power": 100.0 + 10 * number}
+               for number, state in enumerate(states)]
+    return {"cell": "wv_test_np", "corner": TYP, "inputs": ["A", "B", "C", "CLK"], "precharge": precharge,
+            "functions": {"Y": NP_FUNCTION}, "arcs": arcs, "leakage": leakage}
 
 
 def write_extracted(build, ports=None, skip=()):
@@ -69,6 +95,22 @@ def test_figures_mean_leakage_either_order():
         assert figures(result(powers))["leakage"] == pytest.approx(30.0)
 
 
+def test_composition_of_the_clocked_majority(tmp_path):
+    write_extracted(tmp_path)
+    target = composition_netlist("maj3clk", tmp_path)
+    assert target.ports == ["Y", "A", "B", "C", "CLK", "VDD", "VSS"]
+    assert target.functions == {"Y": NP_FUNCTION}
+    lines = target.netlist.read_text().splitlines()
+    # nand2 serves twice and is included once
+    assert [line for line in lines if line.startswith(".include")] == [
+        f".include '{(tmp_path / 'extracted' / f'{cell}.spice').resolve()}'"
+        for cell in ("sg13g2_o21ai_1", "sg13g2_nand2_1", "sg13g2_and2_1")]
+    assert instances(target.netlist) == [("sg13g2_o21ai_1", ["carry", "A", "B", "C", "VDD", "VSS"]),
+                                         ("sg13g2_nand2_1", ["both", "A", "B", "VDD", "VSS"]),
+                                         ("sg13g2_nand2_1", ["majority", "carry", "both", "VDD", "VSS"]),
+                                         ("sg13g2_and2_1", ["Y", "majority", "CLK", "VDD", "VSS"])]
+
+
 def test_composition_netlist_wires_the_gates(tmp_path):
     write_extracted(tmp_path)
     target = composition_netlist("maj3i", tmp_path)
@@ -95,12 +137,13 @@ def test_composition_follows_the_netlist_port_order(tmp_path):
     assert found[0] == ("sg13g2_o21ai_1", ["VSS", "C", "B", "carry", "VDD", "A"])
 
 
-def test_composition_computes_its_function(tmp_path):
+@pytest.mark.parametrize("name", sorted(comparison.COMPOSITIONS))
+def test_composition_computes_its_function(tmp_path, name):
     write_extracted(tmp_path)
-    target = composition_netlist("maj3i", tmp_path)
+    target = composition_netlist(name, tmp_path)
     gates = instances(target.netlist)
     expected = function.parse(target.functions["Y"])
-    for bits in itertools.product((0, 1), repeat=3):
+    for bits in itertools.product((0, 1), repeat=len(target.inputs)):
         nets = dict(zip(target.inputs, bits))
         for cell, nodes in gates:
             output, text = KIT_FUNCTIONS[cell]
@@ -130,8 +173,251 @@ def test_netlist_without_the_subckt_refused(tmp_path):
         composition_netlist("maj3i", tmp_path)
 
 
+def table_rows(text):
+    return [line for line in text.splitlines() if line.startswith("| ") and not line.startswith("| corner")]
+
+
 def test_markdown_rows():
     found = figures(result((10.0, 20.0, 60.0)))
-    text = comparison.markdown([("typ_1p20V_25C", "wv_test_maj3i", found, 12.3456)])
-    row = [line for line in text.splitlines() if "wv_test_maj3i" in line]
-    assert row == ["| typ_1p20V_25C | wv_test_maj3i | 33.0 / 66.0 | 66.0 / 132.0 | 99.0 / 198.0 | 13.20 | 30.0 | 12.35 |"]
+    text = comparison.markdown([Row(TYP, "wv_test_maj3i", found, 12.3456)])
+    assert table_rows(text) == ["| typ_1p20V_25C | wv_test_maj3i | 33.0 / 66.0 | 66.0 / 132.0 | 99.0 / 198.0 | - | "
+                                "13.20 | - | 30.0 | 12.35 | - |"]
+    assert "can only raise" not in text and "min_period_ps" not in text
+
+
+def test_dynamic_data_arcs_have_no_fall():
+    found = figures(dynamic_result())
+    assert found["clock"] == "CLK" and found["precharged"] == 0
+    assert found["arcs"]["A"] == pytest.approx((33.0, None))
+    assert found["arcs"]["C"][1] is None
+    assert found["arcs"]["CLK"] == pytest.approx((49.5, 16.5))
+    assert found["leakage"] == pytest.approx(175.0)
+
+
+def test_dynamic_markdown_rows():
+    rows = [Row(TYP, "wv_test_np", figures(dynamic_result()), 19.9584, 303.25, "np_period"),
+            Row(TYP, "kit", figures(kit_result("maj3clk", TYP), clock="CLK"), 30.0)]
+    text = comparison.markdown(rows)
+    # energies of A, B and C are (0.0002 * n - 0.0001) * 33 * 1000 / 2 for n = 1, 2, 3: 1.65, 4.95 and 8.25
+    assert table_rows(text) == [
+        "| typ_1p20V_25C | wv_test_np | 33.0 / - | 66.0 / - | 99.0 / - | 49.5 / 16.5 | 4.95 | 16.50 | 175.0 | "
+        "19.96 | 303.2 |",
+        "| typ_1p20V_25C | kit | 33.0 / 66.0 | 66.0 / 132.0 | 99.0 / 198.0 | 16.5 / 23.1 | 13.20 | 19.80 | 30.0 | "
+        "30.00 | - |"]
+    words = " ".join(text.split())
+    assert "The data inputs of wv_test_np can only raise Y during evaluate" in words
+    assert "row np_period (wv_test_np) of the specification" in words
+
+
+def test_static_arc_without_a_fall_refused():
+    found = result((10.0, 20.0, 60.0))
+    del found["arcs"][1]["cell_fall"]
+    with pytest.raises(ComparisonError, match="arc B has no cell_fall"):
+        figures(found)
+
+
+def test_dynamic_clock_arc_without_a_fall_refused():
+    found = dynamic_result()
+    del found["arcs"][3]["cell_fall"]
+    with pytest.raises(ComparisonError, match="arc CLK has no cell_fall"):
+        figures(found)
+
+
+def test_dynamic_data_arc_without_a_rise_refused():
+    found = dynamic_result()
+    del found["arcs"][0]["cell_rise"]
+    with pytest.raises(ComparisonError, match="arc A has no cell_rise"):
+        figures(found)
+
+
+def test_dynamic_data_arc_with_a_fall_refused():
+    found = dynamic_result()
+    found["arcs"][2]["cell_fall"] = grid(0.001)
+    with pytest.raises(ComparisonError, match="arc C has a cell_fall"):
+        figures(found)
+
+
+def test_bad_precharge_refused():
+    with pytest.raises(ComparisonError, match="precharge 'CLK'"):
+        figures(dynamic_result(precharge="CLK"))
+
+
+@pytest.mark.parametrize("value", [None, "0.1", float("nan"), True])
+def test_garbled_table_value_refused(value):
+    found = dynamic_result()
+    found["arcs"][1]["cell_rise"][2][2] = value
+    with pytest.raises(ComparisonError, match="arc B cell_rise at grid point"):
+        figures(found)
+
+
+def test_short_table_refused():
+    found = result((10.0, 20.0, 60.0))
+    found["arcs"][0]["rise_power"] = found["arcs"][0]["rise_power"][:2]
+    with pytest.raises(ComparisonError, match="arc A rise_power has no value at grid point"):
+        figures(found)
+
+
+def test_input_without_an_arc_refused():
+    found = dynamic_result()
+    del found["arcs"][3]
+    with pytest.raises(ComparisonError, match="has no arc of CLK"):
+        figures(found)
+
+
+def test_negative_leakage_refused():
+    found = dynamic_result()
+    found["leakage"][5]["power"] = -2727.1
+    with pytest.raises(ComparisonError, match="leakage of !A&B&!C&CLK is negative"):
+        figures(found)
+
+
+def test_no_leakage_refused():
+    found = result((10.0, 20.0, 60.0))
+    found["leakage"] = []
+    with pytest.raises(ComparisonError, match="no leakage state"):
+        figures(found)
+
+
+def test_garbled_characterisation_file_refused(tmp_path):
+    path = tmp_path / "wv_test_np.json"
+    path.write_text(json.dumps(dynamic_result())[:-40])
+    with pytest.raises(ComparisonError, match="cannot be read"):
+        comparison.read_result(path)
+    with pytest.raises(ComparisonError, match="no characterisation"):
+        comparison.read_result(tmp_path / "missing.json")
+
+
+def test_periods_read_at_each_corner():
+    for corners in ((TYP, SLOW), (SLOW, TYP)):
+        assert read_periods(CASES / "values.csv", "np_period", corners) == {TYP: 303.2, SLOW: 417.9}
+
+
+def test_periods_missing_corner_refused():
+    with pytest.raises(ComparisonError, match=f"no np_period at {SLOW} \\(np_period is given at {TYP}\\)"):
+        read_periods(CASES / "values_no_corner.csv", "np_period", (TYP, SLOW))
+
+
+def test_periods_missing_figure_refused():
+    with pytest.raises(ComparisonError, match=f"line 2: np_period at {TYP} has no value"):
+        read_periods(CASES / "values_no_figure.csv", "np_period", (TYP, SLOW))
+
+
+def test_periods_missing_row_refused():
+    with pytest.raises(ComparisonError, match=f"no np_retention at {TYP} \\(np_retention is given at no corner\\)"):
+        read_periods(CASES / "values.csv", "np_retention", (TYP, SLOW))
+
+
+def test_periods_garbled_file_refused():
+    with pytest.raises(ComparisonError, match="line 3: 2 fields, not 5"):
+        read_periods(CASES / "values_garbled.csv", "np_period", (TYP, SLOW))
+
+
+def test_periods_missing_file_refused(tmp_path):
+    with pytest.raises(ComparisonError, match="run signoff sim signoff/wuvote.toml npperiod"):
+        read_periods(tmp_path / "values.csv", "np_period", (TYP, SLOW))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("row,where,value,unit,netlist", "row,value,where,unit,netlist", "header is not"),
+    ("303.2,ps", "3o3.2,ps", "is '3o3.2', not a number"),
+    ("303.2,ps", "-303.2,ps", "is -303.2, not a period"),
+    ("303.2,ps", "inf,ps", "is inf, not a period"),
+    ("303.2,ps", "0.3032,ns", "is in 'ns', not ps"),
+    ("303.2,ps,layout", "303.2,ps,schematic", "simulated on the schematic netlist"),
+    (f"np_cases,{SLOW}", f"np_period,{TYP}", f"np_period at {TYP} is given twice"),
+])
+def test_periods_bad_entry_refused(tmp_path, old, new, message):
+    text = (CASES / "values.csv").read_text()
+    assert old in text
+    path = tmp_path / "values.csv"
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(ComparisonError, match=message):
+        read_periods(path, "np_period", (TYP, SLOW))
+
+
+def test_periods_binary_file_refused(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_bytes(b"row,where,value,unit,netlist\n\0\0\0")
+    with pytest.raises(ComparisonError, match="garbled"):
+        read_periods(path, "np_period", (TYP, SLOW))
+
+
+def kit_result(name, corner):
+    spec = comparison.COMPOSITIONS[name]
+    found = copy.deepcopy(result((10.0, 20.0, 60.0)))
+    found.update(cell=f"kit_{name}", corner=corner, inputs=list(spec["inputs"]), functions={"Y": spec["function"]})
+    if "CLK" in spec["inputs"]:
+        found["arcs"].append({**found["arcs"][0], "pin": "CLK", "cell_rise": grid(0.0005), "cell_fall": grid(0.0007),
+                              "rise_power": grid(0.0006), "fall_power": grid(0.0006)})
+    return found
+
+
+@pytest.fixture
+def project(tmp_path, monkeypatch):
+    """A root with the source of wv_test_np, and a build with its characterisation, LEF and the kit netlists.
+    The composition's characterisation is replaced, so ngspice never runs."""
+    root, build = tmp_path / "root", tmp_path / "build"
+    (root / "cells").mkdir(parents=True)
+    (root / "cells" / "wv_test_np.toml").write_text(
+        'cell = "wv_test_np"\nfunction = "CLK&(A&B | B&C | C&A)"\ninputs = ["A", "B", "C", "CLK"]\n'
+        'outputs = ["Y"]\nprecharge = "!CLK"\ncomparison = "maj3clk"\nkit_composition = '
+        '["sg13g2_o21ai_1", "sg13g2_nand2_1", "sg13g2_nand2_1", "sg13g2_and2_1"]\n')
+    (build / "lef").mkdir(parents=True)
+    (build / "lef" / "wv_test_np.lef").write_text(
+        "VERSION 5.8 ;\nMACRO wv_test_np\n  SIZE 5.28 BY 3.78 ;\nEND wv_test_np\nEND LIBRARY\n")
+    for corner in (TYP, SLOW):
+        (build / "characterise" / corner).mkdir(parents=True)
+        (build / "characterise" / corner / "wv_test_np.json").write_text(
+            json.dumps({**dynamic_result(), "corner": corner}))
+    write_extracted(build)
+    simulated = []
+
+    def characterise(studies, jobs):
+        simulated.extend(studies)
+        return [kit_result(target.name[4:], corner.name) for target, corner, _, _, _ in studies]
+
+    monkeypatch.setattr(comparison, "ROOT", root)
+    monkeypatch.setattr(comparison, "characterise", characterise)
+    monkeypatch.setitem(comparison.PERIOD_ROWS, "wv_test_np", "np_period")
+    return build, simulated
+
+
+def test_command_line_reads_the_period(project, capsys):
+    build, simulated = project
+    periods = build / "signoff" / "wuvote.sim.npperiod" / "spec" / "values.csv"
+    periods.parent.mkdir(parents=True)
+    periods.write_text((CASES / "values.csv").read_text())
+    assert comparison.main(["wv_test_np", "--build", str(build), "--jobs", "1"]) == 0
+    assert [(target.name, corner.name) for target, corner, _, _, _ in simulated] == [
+        ("kit_maj3clk", TYP), ("kit_maj3clk", SLOW)]
+    text = (build / "doc" / "comparison.md").read_text()
+    assert text == capsys.readouterr().out
+    rows = table_rows(text)
+    assert [row.split(" | ")[:2] for row in rows] == [
+        [f"| {TYP}", "wv_test_np"], [f"| {TYP}", "sg13g2_o21ai_1 + sg13g2_nand2_1 + sg13g2_nand2_1 + sg13g2_and2_1"],
+        [f"| {SLOW}", "wv_test_np"], [f"| {SLOW}", "sg13g2_o21ai_1 + sg13g2_nand2_1 + sg13g2_nand2_1 + sg13g2_and2_1"]]
+    assert [row.split(" | ")[-1] for row in rows] == ["303.2 |", "- |", "417.9 |", "- |"]
+    assert "row np_period (wv_test_np) of the specification" in " ".join(text.split())
+
+
+def test_command_line_takes_the_period_file(project):
+    build, _ = project
+    assert comparison.main(["wv_test_np", "--build", str(build), "--periods", str(CASES / "values.csv")]) == 0
+
+
+@pytest.mark.parametrize("name", ["values_no_corner.csv", "values_no_figure.csv", "values_garbled.csv", "absent.csv"])
+def test_command_line_without_a_good_period_fails_before_simulating(project, capsys, name):
+    build, simulated = project
+    assert comparison.main(["wv_test_np", "--build", str(build), "--periods", str(CASES / name)]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("comparison: ") and error.count("\n") == 1
+    assert simulated == []
+    assert not (build / "doc").exists()
+
+
+def test_command_line_without_a_period_row_fails(project, monkeypatch, capsys):
+    build, simulated = project
+    monkeypatch.delitem(comparison.PERIOD_ROWS, "wv_test_np")
+    assert comparison.main(["wv_test_np", "--build", str(build), "--periods", str(CASES / "values.csv")]) == 1
+    assert "no specification row gives its clock period" in capsys.readouterr().err
+    assert simulated == []

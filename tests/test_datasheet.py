@@ -169,3 +169,261 @@ def test_textbook_notation():
              "!(A^B)": "!(A ^ B)"}
     for text, expected in cases.items():
         assert datasheet.textbook(function.parse(text).tree) == expected
+
+
+NP = "wv_majnp_1"
+
+
+def edit_cell(path, cell, change):
+    """Apply change to the lines of one cell of a Liberty file."""
+    lines = path.read_text().splitlines()
+    start = lines.index(f"  cell ({cell}) {{")
+    end = lines.index("  }", start)
+    lines[start:end + 1] = change(lines[start:end + 1])
+    path.write_text("\n".join(lines) + "\n")
+
+
+def group_at(lines, index):
+    """The first and last line of the group whose header or attribute is at index."""
+    indent = len(lines[index]) - len(lines[index].lstrip())
+    if not lines[index].rstrip().endswith("{"):
+        indent -= 2
+        while not (lines[index].startswith(" " * indent + "timing") or
+                   lines[index].startswith(" " * indent + "pin")):
+            index -= 1
+    end = index + 1
+    while lines[end] != " " * indent + "}":
+        end += 1
+    return index, end
+
+
+def drop(pin, marker):
+    """A change that removes the group holding marker from the given pin."""
+    def change(lines):
+        start = lines.index(f"    pin ({pin}) {{")
+        index = next(number for number in range(start, len(lines)) if lines[number].strip() == marker)
+        first, last = group_at(lines, index)
+        return lines[:first] + lines[last + 1:]
+    return change
+
+
+def test_dynamic_sheet_opens_with_its_phases():
+    text = datasheet.sheet(NP, CASES)
+    assert text.startswith(f"# {NP}\n\n{NP} is an np-dynamic (NORA) majority gate of drive strength X1 with "
+                           "Y = CLK & (AB + BC + CA). The cell is 5.28 um wide (11 sites of 0.48 um)")
+    assert ("While CLK is low (precharge), Y is held low whatever A, B and C are. When CLK rises (evaluate), "
+            "Y rises if AB + BC + CA is true") in text
+    assert "## Setup and hold" in text and "### Setup" in text and "### Hold" in text
+
+
+def test_dynamic_pins_include_the_clock():
+    pins = section(datasheet.sheet(NP, CASES), "Pins")
+    assert list(pins) == ["A", "B", "C", "CLK", "Y"]
+    assert pins["CLK"][0]["capacitance typ (fF)"] == "5.60"
+    assert pins["CLK"][0]["capacitance slow (fF)"] == "5.30"
+
+
+def test_dynamic_data_arcs_show_a_dash_for_fall():
+    text = datasheet.sheet(NP, CASES)
+    delays = section(text, "Delay")
+    assert list(delays) == ["CLK to Y", "A to Y", "B to Y", "C to Y"]
+    for arc in ("A to Y", "B to Y", "C to Y"):
+        for row in delays[arc]:
+            assert row["fall typ (ps)"] == row["fall slow (ps)"] == "-"
+    # A rise is 0.05 + 0.4 * 0.14 + 4 * 0.01 ns at typ and 1.4 times that at slow
+    row = next(row for row in delays["A to Y"] if row["input slew (ns)"] == "0.14")
+    assert (row["rise typ (ps)"], row["rise slow (ps)"]) == ("146.0", "204.4")
+    # CLK rise 0.03 + 0.3 * 0.38 + 4 * 0.03 and fall 0.02 + 0.2 * 0.38 + 3 * 0.03 ns
+    row = next(row for row in delays["CLK to Y"] if row["input slew (ns)"] == "0.38")
+    assert [row[key] for key in ("rise typ (ps)", "rise slow (ps)", "fall typ (ps)", "fall slow (ps)")] == [
+        "264.0", "369.6", "186.0", "260.4"]
+    assert "so its fall delay is shown as -" in text
+
+
+def test_dynamic_energy():
+    energy = section(datasheet.sheet(NP, CASES), "Energy")
+    # rise 0.0045 - 0.0002 + 0.001 * 0.05 - 0.002 * 0.003 and fall -0.0016 - 0.0001 + 0.0005 * 0.05 pJ, 0.8 at slow
+    assert (energy["B"][0]["typ (fJ)"], energy["B"][0]["slow (fJ)"]) == ("2.67", "2.13")
+    assert (energy["CLK"][0]["typ (fJ)"], energy["CLK"][0]["slow (fJ)"]) == ("21.09", "16.87")
+
+
+def constraint_rows(text, kind):
+    lines = text.split(f"### {kind}\n", 1)[1].split("\n#", 1)[0].splitlines()
+    rows = [line for line in lines if line.startswith("|")]
+    header = [item.strip() for item in rows[0].strip("|").split(" | ")]
+    return {tuple(cells[:2]): dict(zip(header, cells))
+            for cells in ([item.strip() for item in row.strip("|").split(" | ")] for row in rows[2:])}
+
+
+def test_setup_and_hold_tables_in_either_corner_order():
+    for corners in ((TYP, SLOW), (SLOW, TYP)):
+        text = datasheet.sheet(NP, CASES, corners=corners)
+        setup, hold = constraint_rows(text, "Setup"), constraint_rows(text, "Hold")
+        assert len(setup) == len(hold) == 9
+        # setup of A at data 0.14 and clock 1 ns: -0.03 + 0.05 * 0.14 - 0.06 ns, 1.4 times that plus 0.01 at slow
+        assert setup["A", "0.14"]["typ, CLK slew 1 ns (ps)"] == "-83.0"
+        assert setup["A", "0.14"]["slow, CLK slew 1 ns (ps)"] == "-106.2"
+        # C is 8 ps earlier than A
+        assert setup["C", "0.14"]["typ, CLK slew 1 ns (ps)"] == "-91.0"
+        # hold of B at data 1 and clock 0.02 ns: -0.04 - 0.02 - 0.002 - 0.002 ns, 1.4 times the first three at slow
+        assert hold["B", "1"]["typ, CLK slew 0.02 ns (ps)"] == "-64.0"
+        assert hold["B", "1"]["slow, CLK slew 0.02 ns (ps)"] == "-88.8"
+    assert "a negative figure lets the data edge come that much after CLK rises" in text
+
+
+def test_setup_without_hold_raises(tmp_path):
+    build = copy_build(tmp_path)
+    edit_cell(build / "lib" / f"wuvote_{SLOW}.lib", NP, drop("B", "timing_type : hold_falling;"))
+    with pytest.raises(datasheet.DatasheetError,
+                       match=r"pin \(B\) at line \d+ has a setup_rising group related to CLK but no hold_falling"):
+        datasheet.sheet(NP, build)
+
+
+def test_hold_without_setup_raises(tmp_path):
+    build = copy_build(tmp_path)
+    edit_cell(build / "lib" / f"wuvote_{TYP}.lib", NP, drop("C", "timing_type : setup_rising;"))
+    with pytest.raises(datasheet.DatasheetError, match="has a hold_falling group related to CLK but no setup_rising"):
+        datasheet.sheet(NP, build)
+
+
+def test_setup_group_without_its_table_raises(tmp_path):
+    build = copy_build(tmp_path)
+    edit_cell(build / "lib" / f"wuvote_{TYP}.lib", NP, drop("A", "fall_constraint (constraint_template) {"))
+    with pytest.raises(datasheet.DatasheetError, match=r"setup_rising of pin \(A\) at line \d+ has no fall_constraint"):
+        datasheet.sheet(NP, build)
+
+
+def test_garbled_constraint_raises(tmp_path):
+    build = copy_build(tmp_path)
+    path = build / "lib" / f"wuvote_{TYP}.lib"
+    edit_cell(path, NP, lambda lines: [line.replace('"-0.0302, ', '"-0.0302 -0.03, ', 1) for line in lines])
+    assert "-0.0302 -0.03, " in path.read_text()
+    with pytest.raises(datasheet.DatasheetError, match="line"):
+        datasheet.sheet(NP, build)
+
+
+def test_constraint_grids_must_agree(tmp_path):
+    build = copy_build(tmp_path)
+    path = build / "lib" / f"wuvote_{SLOW}.lib"
+
+    def regrid(lines):
+        start = next(number for number, line in enumerate(lines) if "timing_type : hold_falling;" in line)
+        lines.insert(start + 2, '          index_1 ("0.02, 0.14, 0.5");')
+        return lines
+    edit_cell(path, NP, regrid)
+    with pytest.raises(datasheet.DatasheetError, match="on different grids"):
+        datasheet.sheet(NP, build)
+
+
+def test_dynamic_data_arc_with_a_fall_raises(tmp_path):
+    build = copy_build(tmp_path)
+
+    def add_fall(lines):
+        # the first timing related to B is its arc to Y; the table goes after timing_type
+        index = next(number for number, line in enumerate(lines) if line.strip() == 'related_pin : "B";') + 3
+        row = '"0.1, 0.1, 0.1, 0.1, 0.1"'
+        table = ["        cell_fall (delay_template) {", f"          values ({', '.join([row] * 5)});", "        }"]
+        return lines[:index] + table + lines[index:]
+    edit_cell(build / "lib" / f"wuvote_{TYP}.lib", NP, add_fall)
+    with pytest.raises(datasheet.DatasheetError, match="the B to Y timing at line \\d+ has a cell_fall"):
+        datasheet.sheet(NP, build)
+
+
+def test_missing_rise_of_a_data_arc_raises(tmp_path):
+    build = copy_build(tmp_path)
+
+    def drop_rise(lines):
+        start = next(number for number, line in enumerate(lines) if line.strip() == 'related_pin : "A";'
+                     and "combinational" in lines[number + 2])
+        index = next(number for number in range(start, len(lines)) if "cell_rise" in lines[number])
+        first, last = group_at(lines, index)
+        return lines[:first] + lines[last + 1:]
+    edit_cell(build / "lib" / f"wuvote_{SLOW}.lib", NP, drop_rise)
+    with pytest.raises(datasheet.DatasheetError, match="the A to Y timing at line \\d+ has no cell_rise"):
+        datasheet.sheet(NP, build)
+
+
+def test_missing_fall_of_the_clock_arc_raises(tmp_path):
+    build = copy_build(tmp_path)
+
+    def drop_fall(lines):
+        start = next(number for number, line in enumerate(lines) if line.strip() == 'related_pin : "CLK";'
+                     and "combinational" in lines[number + 2])
+        index = next(number for number in range(start, len(lines)) if "cell_fall" in lines[number])
+        first, last = group_at(lines, index)
+        return lines[:first] + lines[last + 1:]
+    edit_cell(build / "lib" / f"wuvote_{TYP}.lib", NP, drop_fall)
+    with pytest.raises(datasheet.DatasheetError, match="the CLK to Y timing at line \\d+ has no cell_fall"):
+        datasheet.sheet(NP, build)
+
+
+def test_missing_fall_of_a_static_arc_raises(tmp_path):
+    # a static cell shows no dash: a missing table fails
+    build = copy_build(tmp_path)
+    edit_cell(build / "lib" / f"wuvote_{TYP}.lib", CELL, drop("Y", "cell_fall (delay_template) {"))
+    with pytest.raises(datasheet.DatasheetError, match="the A to Y timing at line \\d+ has no cell_fall"):
+        datasheet.sheet(CELL, build)
+
+
+def test_clock_pin_must_be_marked(tmp_path):
+    build = copy_build(tmp_path)
+    edit_cell(build / "lib" / f"wuvote_{TYP}.lib", NP, lambda lines: [line for line in lines
+                                                                      if line.strip() != "clock : true;"])
+    with pytest.raises(datasheet.DatasheetError, match=r"pin \(CLK\) at line \d+ is not marked clock : true"):
+        datasheet.sheet(NP, build)
+
+
+def test_negative_leakage_raises(tmp_path):
+    build = copy_build(tmp_path)
+    edit_cell(build / "lib" / f"wuvote_{SLOW}.lib", NP,
+              lambda lines: [line.replace("value : 1100;", "value : -2727.14;") for line in lines])
+    with pytest.raises(datasheet.DatasheetError, match="leakage_power of !A&!B&!C&CLK is negative"):
+        datasheet.sheet(NP, build)
+
+
+def reverse_leakage(lines):
+    starts = [number for number, line in enumerate(lines) if line.strip() == "leakage_power () {"]
+    groups = [lines[start:start + 4] for start in starts]
+    return lines[:starts[0]] + [line for group in reversed(groups) for line in group] + lines[starts[-1] + 4:]
+
+
+def test_leakage_picks_in_either_order(tmp_path):
+    build = copy_build(tmp_path)
+    for cell in (CELL, NP):
+        for corner in (TYP, SLOW):
+            edit_cell(build / "lib" / f"wuvote_{corner}.lib", cell, reverse_leakage)
+    for folder in (CASES, build):
+        leakage = section(datasheet.sheet(NP, folder), "Leakage")
+        assert leakage["least state"][0]["typ (pW)"] == "80.0 (`!A&!B&!C&!CLK`)"
+        assert leakage["greatest state"][0]["typ (pW)"] == "255.0 (`A&B&C&CLK`)"
+        assert leakage["greatest state"][0]["slow (pW)"] == "1100.0 (`!A&!B&!C&CLK`)"
+        assert datasheet.sheet(CELL, folder) == datasheet.sheet(CELL, CASES)
+
+
+def test_leakage_tie_is_picked_in_either_order(tmp_path):
+    build = copy_build(tmp_path)
+    path = build / "lib" / f"wuvote_{TYP}.lib"
+    # !A&!B&!C&!CLK, the least state, now ties with !A&!B&C&!CLK at 86 pW
+    edit_cell(path, NP, lambda lines: [line.replace("value : 80;", "value : 86;") for line in lines])
+    found = section(datasheet.sheet(NP, build), "Leakage")["least state"][0]["typ (pW)"]
+    edit_cell(path, NP, reverse_leakage)
+    assert section(datasheet.sheet(NP, build), "Leakage")["least state"][0]["typ (pW)"] == found
+    assert found == "86.0 (`!A&!B&!C&!CLK`)"
+
+
+def test_dynamic_command_line_writes_sheet(tmp_path):
+    build = copy_build(tmp_path)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layout.create_cell(NP).shapes(layout.layer(189, 4)).insert(db.Box(0, 0, 5280, 3780))
+    (build / "gds").mkdir()
+    layout.write(str(build / "gds" / f"{NP}.gds"))
+    assert datasheet.main([NP, "--build", str(build)]) == 0
+    assert (build / "doc" / "datasheets" / f"{NP}.md").read_text() == datasheet.sheet(NP, CASES)
+
+
+def test_article():
+    assert datasheet.article("static mirror majority-invert gate") == "a"
+    assert datasheet.article("np-dynamic (NORA) majority gate") == "an"
+    assert datasheet.article("inverting gate") == "an"
+    assert datasheet.article("nand gate") == "a"

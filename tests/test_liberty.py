@@ -195,3 +195,71 @@ def test_figure_that_is_not_finite_refused():
         library(TYPICAL, [result], AREAS)
     with pytest.raises(LibertyWriteError, match="no cell"):
         check_grid([])
+
+
+# dynamic cells
+
+def constraint_rows(offset):
+    return [[offset + 0.01 * i - 0.003 * j for j in range(3)] for i in range(3)]
+
+
+def dynamic():
+    result = nand2()
+    result.update(cell="wv_test_np", inputs=["A", "B", "CLK"], functions={"Y": "CLK&A&B"}, precharge="!CLK")
+    result["pins"]["CLK"] = pin_caps(0.005, 0.0051)
+    evaluate = []
+    for pin, number in (("A", 1), ("B", 2)):
+        found = arc(pin, "Y", "positive_unate", number)
+        del found["cell_fall"], found["fall_transition"]
+        evaluate.append(found)
+    result["arcs"] = evaluate + [arc("CLK", "Y", "positive_unate", 4)]
+    result["constraints"] = {"cell": "wv_test_np", "corner": TYPICAL.name, "clock": "CLK",
+                             "data_slews": [0.02, 0.14, 1.0], "clock_slews": [0.02, 0.14, 1.0],
+                             "pins": {"A": {"setup": constraint_rows(-0.05), "hold": constraint_rows(-0.1)},
+                                      "B": {"setup": constraint_rows(0.02), "hold": constraint_rows(-0.2)}}}
+    return result
+
+
+def test_dynamic_cell_reads_back():
+    lib = written([dynamic()], {"wv_test_np": 10.0})
+    cell = lib.one("cell", "wv_test_np")
+    assert cell.one("pin", "CLK").attrs["clock"] == "true"
+    assert "clock" not in cell.one("pin", "A").attrs
+    timing = related(cell.one("pin", "Y").find("timing"), "A")
+    assert timing.find("cell_fall") == [] and timing.find("fall_transition") == []
+    assert timing.one("cell_rise").table(lib)[2][0][0] == pytest.approx(sig6(grid_table(1)[0][0]))
+    checks = {group.attrs["timing_type"]: group for group in cell.one("pin", "B").find("timing")}
+    assert set(checks) == {"setup_rising", "hold_falling"}
+    assert all(group.attrs["related_pin"] == "CLK" for group in checks.values())
+    index_1, index_2, values = checks["setup_rising"].one("fall_constraint").table(lib)
+    assert index_1 == [0.02, 0.14, 1.0] and index_2 == [0.02, 0.14, 1.0]
+    assert values[2][1] == pytest.approx(0.02 + 0.02 - 0.003)
+    assert checks["hold_falling"].one("rise_constraint").table(lib)[2][0][2] == pytest.approx(-0.2 - 0.006)
+    assert checks["setup_rising"].find("rise_constraint") == []
+
+
+def test_static_library_has_no_constraint_template():
+    assert "constraint_template" not in library(TYPICAL, [nand2()], AREAS)
+
+
+@pytest.mark.parametrize("keep", ["setup", "hold"])
+def test_data_pin_without_setup_and_hold_refused(keep):
+    result = dynamic()
+    result["constraints"]["pins"]["A"] = {keep: constraint_rows(0.0)}
+    with pytest.raises(LibertyWriteError, match="no setup and hold of A to CLK"):
+        library(TYPICAL, [result], {"wv_test_np": 10.0})
+
+
+def test_arc_without_delay_table_refused():
+    result = dynamic()
+    del result["arcs"][0]["cell_rise"], result["arcs"][0]["rise_transition"]
+    with pytest.raises(LibertyWriteError, match="A has no delay table"):
+        library(TYPICAL, [result], {"wv_test_np": 10.0})
+
+
+def test_constraints_on_two_grids_refused():
+    first, second = dynamic(), dynamic()
+    second["cell"] = "wv_test_np2"
+    second["constraints"]["data_slews"] = [0.02, 0.14, 0.38]
+    with pytest.raises(LibertyWriteError, match="two grids"):
+        library(TYPICAL, [first, second], {"wv_test_np": 10.0, "wv_test_np2": 10.0})

@@ -94,3 +94,49 @@ def test_function_of_unknown_pin_refused(cases):
 def test_cell_not_in_library_refused(cases):
     with pytest.raises(libparse.LibertyError):
         module(cases, "wv_test_missing")
+
+
+# dynamic cells
+
+def dynamic_library(hold_type="hold_falling"):
+    from wuvote.characterise import Corner
+    from wuvote.liberty import library
+    slews, loads = [0.02, 0.05, 0.14, 0.38, 1.0], [0.001, 0.003, 0.01, 0.03, 0.1]
+
+    def grid(offset):
+        return [[offset + 0.01 * i + 0.001 * j for j in range(5)] for i in range(5)]
+
+    def caps(value):
+        return {"rise_capacitance": value, "fall_capacitance": value, "rise_range": [value, value],
+                "fall_range": [value, value]}
+
+    data = {"pin": "A", "output": "Y", "sense": "positive_unate", "states": 1, "cell_rise": grid(0.2),
+            "rise_transition": grid(0.1), "rise_power": grid(0.004), "fall_power": grid(-0.001)}
+    clock = {"pin": "CLK", "output": "Y", "sense": "positive_unate", "states": 1, "cell_rise": grid(0.3),
+             "cell_fall": grid(0.15), "rise_transition": grid(0.1), "fall_transition": grid(0.05),
+             "rise_power": grid(0.01), "fall_power": grid(0.01)}
+    result = {"cell": "wv_test_np", "corner": "typ_1p20V_25C", "slews": slews, "loads": loads,
+              "inputs": ["A", "CLK"], "functions": {"Y": "CLK&A"}, "precharge": "!CLK",
+              "arcs": [data, clock], "pins": {"A": caps(0.002), "CLK": caps(0.005)},
+              "leakage": [{"when": "", "state": {}, "power": 100.0}],
+              "constraints": {"data_slews": [0.02, 0.14, 1.0], "clock_slews": [0.02, 0.14, 1.0],
+                              "pins": {"A": {"setup": [[-0.05 + 0.01 * i + 0.001 * j for j in range(3)]
+                                                       for i in range(3)],
+                                             "hold": [[-0.1 - 0.01 * i - 0.001 * j for j in range(3)]
+                                                      for i in range(3)]}}}}
+    text = library(Corner("typ_1p20V_25C", "tt", 1.2, 25.0), [result], {"wv_test_np": 10.0})
+    return libparse.parse(text.replace("hold_falling", hold_type), "dynamic")
+
+
+def test_dynamic_cell_specify():
+    text = module(dynamic_library(), "wv_test_np")
+    assert "    (A => Y) = 0.2220;" in text
+    assert "    (CLK => Y) = (0.3220, 0.1720);" in text
+    assert "    $setup(negedge A, posedge CLK, -0.0390);" in text
+    assert "    $hold(negedge CLK, posedge A, -0.1110);" in text
+    assert "  assign Y = (CLK & A);" in text
+
+
+def test_unknown_timing_type_refused():
+    with pytest.raises(VerilogError, match="recovery_rising timing"):
+        module(dynamic_library("recovery_rising"), "wv_test_np")

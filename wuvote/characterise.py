@@ -24,6 +24,7 @@ LOW, HIGH = 0.2, 0.8
 START_NS = 0.5
 SETTLE_NS = 8.0
 QUIET_NS = 0.2
+CLOCK_SETTLE_NS = 1.0
 SUPPLIES = ("VDD", "VSS")
 RUN_LIMIT_S = 900
 
@@ -55,10 +56,22 @@ class Target:
     ports: list
     inputs: list
     functions: dict
+    precharge: str = ""
 
     @property
     def outputs(self):
         return list(self.functions)
+
+    @property
+    def clock(self):
+        """The clock of a dynamic cell, precharged while it is low; "" for a static cell."""
+        if not self.precharge:
+            return ""
+        words = self.precharge.replace(" ", "")
+        if not (words.startswith("!") and words[1:] in self.inputs):
+            raise CharacteriseError(f"{self.name}: precharge {self.precharge!r} is not '!' and an input; "
+                                    "only a cell precharged while its clock is low is characterised")
+        return words[1:]
 
 
 @dataclass
@@ -115,7 +128,7 @@ def own_target(cell, root=ROOT, netlist=None):
     if len(outputs) != 1:
         raise CharacteriseError(f"{cell}: one output is characterised so far, and the source gives {len(outputs)}")
     return Target(cell, netlist, subckt_ports(netlist, cell), list(source["inputs"]),
-                  {outputs[0]: source["function"]})
+                  {outputs[0]: source["function"]}, source.get("precharge", ""))
 
 
 def kit_folder(*parts):
@@ -230,12 +243,115 @@ def table_deck(target, corner, pin, state, slews=SLEWS, loads=LOADS):
     return Deck(f"{pin}_{label.replace('&', '_').replace('!', 'n')}", "\n".join(lines) + "\n", measures, plan)
 
 
+def clock_ramp_ns():
+    return ramp_ns(SLEWS[0])
+
+
+def evaluate_deck(target, corner, pin, state, slews=SLEWS, loads=LOADS):
+    """A data input of a dynamic cell rising during evaluate, and falling again during the next precharge."""
+    clock = target.clock
+    if state.get(clock) != 1:
+        raise CharacteriseError(f"{target.name}: {pin} is timed during evaluate, with {clock} high")
+    events = arc_events(target, pin, state)
+    if len(events) != 1 or list(events.values())[0] != (0, 1):
+        raise CharacteriseError(f"{target.name}: {pin} rising during evaluate must raise exactly one output")
+    vdd = corner.vdd
+    edge = clock_ramp_ns()
+    window = ramp_ns(max(slews)) + SETTLE_NS
+    clock_rise = START_NS
+    rise_at = clock_rise + edge + CLOCK_SETTLE_NS
+    clock_fall = rise_at + window
+    fall_at = clock_fall + edge + CLOCK_SETTLE_NS
+    stop = fall_at + window
+    sides = {name: level for name, level in state.items() if name != clock}
+    label = function.when(sides) or "alone"
+    lines = [f"* {target.name} {pin} with {label} during evaluate, {corner.name}"]
+    lines += header(corner, target)
+    lines += [f"vhi hi 0 {number(vdd)}",
+              f"vclk clk 0 pwl(0 0 {number(clock_rise)}n 0 {number(clock_rise + edge)}n {number(vdd)} "
+              f"{number(clock_fall)}n {number(vdd)} {number(clock_fall + edge)}n 0)"]
+    ((output, _),) = events.items()
+    measures, copies = [], []
+    for i, slew in enumerate(slews):
+        for j, load in enumerate(loads):
+            copy = f"_{i}_{j}"
+            ramp = ramp_ns(slew)
+            lines.append(f"vdd{copy} vdd{copy} 0 {number(vdd)}")
+            lines.append(f"vss{copy} vss{copy} 0 0")
+            lines.append(f"vin{copy} in{copy} 0 pwl(0 0 {number(rise_at)}n 0 {number(rise_at + ramp)}n {number(vdd)} "
+                         f"{number(fall_at)}n {number(vdd)} {number(fall_at + ramp)}n 0)")
+            inputs = {**side_nodes(sides), clock: "clk", pin: f"in{copy}"}
+            outputs = {name: f"out{copy}_{name}" for name in target.outputs}
+            lines.append(f"x{copy} {' '.join(node_map(target, copy, inputs, outputs))} {target.name}")
+            for name in target.outputs:
+                lines.append(f"c{copy}_{name} out{copy}_{name} 0 {number(load * 1000)}f")
+            node = f"v(out{copy}_{output})"
+            for share, tag in ((0.5, "m"), (LOW, "l"), (HIGH, "h")):
+                name = f"t{tag}r{copy}"
+                lines.append(f".meas tran {name} when {node}={number(share * vdd)} cross=1 td={number(rise_at)}n")
+                measures.append(name)
+            for edge_name, start in (("r", rise_at), ("f", fall_at)):
+                end = start + window
+                lines.append(f".meas tran v{edge_name}{copy} find {node} at={number(end - 0.01)}n")
+                lines.append(f".meas tran e{edge_name}{copy} integ i(vdd{copy}) from={number(start)}n to={number(end)}n")
+                lines.append(f".meas tran q{edge_name}{copy} integ i(vin{copy}) from={number(start)}n "
+                             f"to={number(start + ramp)}n")
+                lines.append(f".meas tran s{edge_name}{copy} avg i(vdd{copy}) from={number(start - QUIET_NS)}n "
+                             f"to={number(start)}n")
+                measures += [f"v{edge_name}{copy}", f"e{edge_name}{copy}", f"q{edge_name}{copy}", f"s{edge_name}{copy}"]
+            copies.append((i, j, copy))
+    lines += [f".tran 1p {number(stop)}n 0 10p", ".end"]
+    plan = {"kind": "evaluate", "pin": pin, "state": state, "events": events, "rise_at": rise_at,
+            "fall_at": fall_at, "window": window, "slews": list(slews), "loads": list(loads), "copies": copies,
+            "vdd": vdd}
+    name = f"{pin}_{label.replace('&', '_').replace('!', 'n')}_evaluate"
+    return Deck(name, "\n".join(lines) + "\n", measures, plan)
+
+
+def reduce_evaluate(deck, values):
+    """Delay, transition and energy of the output rising during evaluate; the input's fall in the
+    next precharge moves no output and gives only its charge and energy."""
+    plan = deck.plan
+    vdd = plan["vdd"]
+    ((output, _),) = plan["events"].items()
+    slews, loads = plan["slews"], plan["loads"]
+    shape = (len(slews), len(loads))
+    tables = {key: empty(shape) for key in ("cell_rise", "rise_transition", "rise_power", "fall_power",
+                                            "rise_charge", "fall_charge")}
+    for i, j, copy in plan["copies"]:
+        start, end = plan["rise_at"], plan["rise_at"] + plan["window"]
+        for edge, level in (("r", 1), ("f", 0)):
+            settled = values[f"v{edge}{copy}"]
+            if abs(settled - level * vdd) > 0.1 * vdd:
+                raise CharacteriseError(f"{deck.name}: output {output} of copy {copy} ends at {settled:.3f} V "
+                                        f"after the {'rising' if edge == 'r' else 'falling'} input, "
+                                        f"not at {level * vdd:g} V")
+        middle = crossing(values, f"tmr{copy}", start, end)
+        low = crossing(values, f"tlr{copy}", start, end)
+        high = crossing(values, f"thr{copy}", start, end)
+        if high - low <= 0:
+            raise CharacteriseError(f"{deck.name}: copy {copy} crosses 20% and 80% in the wrong order")
+        tables["cell_rise"][i][j] = middle - (start + ramp_ns(slews[i]) / 2)
+        tables["rise_transition"][i][j] = high - low
+        # the load is charged from VDD on the rising output, so its CV2 comes off that edge
+        for edge, sense, load_share in (("r", "rise", 1.0), ("f", "fall", 0.0)):
+            supplied = -values[f"e{edge}{copy}"] + values[f"s{edge}{copy}"] * plan["window"] * 1e-9
+            tables[f"{sense}_power"][i][j] = vdd * supplied * 1e12 - load_share * loads[j] * vdd * vdd
+        tables["rise_charge"][i][j] = -values[f"qr{copy}"] * 1e12
+        tables["fall_charge"][i][j] = values[f"qf{copy}"] * 1e12
+    return output, tables
+
+
 def leakage_deck(target, corner):
     vdd = corner.vdd
     lines = [f"* {target.name} leakage, {corner.name}"]
     lines += header(corner, target)
     # leakage currents are some 100 pA, so the default abstol of 1 pA is too coarse
     lines += [".options abstol=1e-15"]
+    # a dynamic cell reaches its evaluate states from precharge, and the clock edge kicks its floating nodes
+    # past the rails; they settle by leakage over about a microsecond, and the supply current is negative
+    # until then
+    window, step = ((1900, 2000), 1) if target.clock else ((1, 2), 0.01)
     measures, states = [], []
     for index in range(2 ** len(target.inputs)):
         state = {pin: (index >> (len(target.inputs) - 1 - k)) & 1 for k, pin in enumerate(target.inputs)}
@@ -245,12 +361,19 @@ def leakage_deck(target, corner):
         lines.append(f"vdd{copy} vdd{copy} 0 {number(vdd)}")
         lines.append(f"vss{copy} vss{copy} 0 0")
         lines.append(f"vhi{copy} hi{copy} 0 {number(vdd)}")
+        measured = [f"s{copy}", f"h{copy}"]
+        if target.clock and state[target.clock]:
+            edge = clock_ramp_ns()
+            inputs[target.clock] = f"clk{copy}"
+            lines.append(f"vclk{copy} clk{copy} 0 pwl(0 0 0.2n 0 {number(0.2 + edge)}n {number(vdd)})")
+            lines.append(f".meas tran c{copy} avg i(vclk{copy}) from={window[0]}n to={window[1]}n")
+            measured.append(f"c{copy}")
         lines.append(f"x{copy} {' '.join(node_map(target, copy, inputs, outputs))} {target.name}")
-        lines.append(f".meas tran s{copy} avg i(vdd{copy}) from=1n to=2n")
-        lines.append(f".meas tran h{copy} avg i(vhi{copy}) from=1n to=2n")
-        measures += [f"s{copy}", f"h{copy}"]
+        lines.append(f".meas tran s{copy} avg i(vdd{copy}) from={window[0]}n to={window[1]}n")
+        lines.append(f".meas tran h{copy} avg i(vhi{copy}) from={window[0]}n to={window[1]}n")
+        measures += measured
         states.append(state)
-    lines += [".tran 10p 2n", ".end"]
+    lines += [f".tran {number(step)}n {window[1]}n", ".end"]
     return Deck("leakage", "\n".join(lines) + "\n", measures, {"states": states, "vdd": vdd})
 
 
@@ -369,7 +492,11 @@ def plan_runs(target, corner, slews=SLEWS, loads=LOADS):
         if not states:
             raise CharacteriseError(f"{target.name}: input {pin} moves no output")
         for state in states:
-            decks.append(table_deck(target, corner, pin, {name: state[name] for name in others}, slews, loads))
+            sides = {name: state[name] for name in others}
+            if target.clock and pin != target.clock:
+                decks.append(evaluate_deck(target, corner, pin, sides, slews, loads))
+            else:
+                decks.append(table_deck(target, corner, pin, sides, slews, loads))
     decks.append(leakage_deck(target, corner))
     return decks
 
@@ -388,10 +515,14 @@ def collect(target, corner, decks, results, slews=SLEWS, loads=LOADS):
         if deck.name == "leakage":
             # inputs held high feed gate leakage too, so their power counts
             leakage = [{"when": function.when(state), "state": state,
-                        "power": -(values[f"s_{index}"] + values[f"h_{index}"]) * corner.vdd * 1e12}
+                        "power": -(values[f"s_{index}"] + values[f"h_{index}"] + values.get(f"c_{index}", 0.0))
+                        * corner.vdd * 1e12}
                        for index, state in enumerate(deck.plan["states"])]
             continue
-        output, tables = reduce_table(deck, values)
+        if deck.plan.get("kind") == "evaluate":
+            output, tables = reduce_evaluate(deck, values)
+        else:
+            output, tables = reduce_table(deck, values)
         pin = deck.plan["pin"]
         arcs.setdefault((pin, output), []).append(tables)
         charges.setdefault(pin, []).append(tables)
@@ -399,13 +530,15 @@ def collect(target, corner, decks, results, slews=SLEWS, loads=LOADS):
         raise CharacteriseError(f"{target.name}: no leakage run")
     result = {"cell": target.name, "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,
               "netlist": str(target.netlist), "slews": list(slews), "loads": list(loads),
-              "inputs": target.inputs, "functions": target.functions, "arcs": [], "pins": {}, "leakage": leakage}
+              "inputs": target.inputs, "functions": target.functions, "precharge": target.precharge,
+              "arcs": [], "pins": {}, "leakage": leakage}
     for (pin, output), found in arcs.items():
         parsed = function.parse(target.functions[output])
         arc = {"pin": pin, "output": output, "sense": function.unateness(parsed, pin, target.inputs),
                "states": len(found)}
         for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-            arc[key] = worst([tables[key] for tables in found])
+            if key in found[0]:
+                arc[key] = worst([tables[key] for tables in found])
         for key in ("rise_power", "fall_power"):
             arc[key] = mean([tables[key] for tables in found])
         result["arcs"].append(arc)
@@ -454,7 +587,15 @@ def main(argv=None):
         studies = [(own_target(cell, netlist=out / "extracted" / f"{cell}.spice"), corner,
                     out / "characterise" / corner.name / cell, SLEWS, LOADS)
                    for corner in corners for cell in args.cells]
-        for result in characterise(studies, jobs):
+        results = characterise(studies, jobs)
+        dynamic = [(target, corner, folder) for target, corner, folder, _, _ in studies if target.clock]
+        if dynamic:
+            from .constraint import characterise_constraints
+            found = {(item["cell"], item["corner"]): item for item in characterise_constraints(dynamic, jobs)}
+            for result in results:
+                if (result["cell"], result["corner"]) in found:
+                    result["constraints"] = found[(result["cell"], result["corner"])]
+        for result in results:
             path = out / "characterise" / result["corner"] / f"{result['cell']}.json"
             path.write_text(json.dumps(result, indent=1) + "\n")
             print(f"{result['cell']} at {result['corner']}: {len(result['arcs'])} arcs")

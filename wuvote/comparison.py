@@ -1,13 +1,19 @@
 import argparse
+import csv
+import itertools
 import json
+import math
 import sys
+import textwrap
 import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
-from . import kit
+from . import function, kit
 from .area import AreaError, kit_lef, sizes
 from .characterise import (LOADS, ROOT, SLEWS, CharacteriseError, Target, characterise, free_cores,
                            read_corners, subckt_ports)
+from .text import read_text
 
 # delays and energies are read at one grid point: a 0.14 ns input slew into 10 fF
 POINT = (2, 2)
@@ -22,7 +28,24 @@ COMPOSITIONS = {
                   ("sg13g2_nand2_1", "both", {"A": "A", "B": "B"}),
                   ("sg13g2_and2_1", "Y", {"A": "carry", "B": "both"})],
     },
+    "maj3clk": {
+        "function": "CLK&(A&B | B&C | C&A)",
+        "inputs": ["A", "B", "C", "CLK"],
+        "output": "Y",
+        "gates": [("sg13g2_o21ai_1", "carry", {"A1": "A", "A2": "B", "B1": "C"}),
+                  ("sg13g2_nand2_1", "both", {"A": "A", "B": "B"}),
+                  ("sg13g2_nand2_1", "majority", {"A": "carry", "B": "both"}),
+                  ("sg13g2_and2_1", "Y", {"A": "majority", "B": "CLK"})],
+    },
 }
+
+DATA_PINS = ("A", "B", "C")
+
+# the specification row that gives each dynamic cell's least clock period, as `signoff sim` leaves it
+PERIOD_ROWS = {"wv_majnp_1": "np_period"}
+PERIOD_BENCH = "npperiod"
+PERIOD_UNIT = "ps"
+VALUES_COLUMNS = ("row", "where", "value", "unit", "netlist")
 
 
 class ComparisonError(Exception):
@@ -34,7 +57,8 @@ def composition_netlist(name, build):
     spec = COMPOSITIONS[name]
     subckt = f"kit_{name}"
     lines = [f"* {subckt}: nearest composition of sg13g2_stdcell gates, written by wuvote/comparison.py"]
-    for cell, _, _ in spec["gates"]:
+    # a gate used twice is included once, since ngspice refuses a second definition of its subckt
+    for cell in dict.fromkeys(cell for cell, _, _ in spec["gates"]):
         lines.append(f".include '{kit.extracted(cell, build).resolve()}'")
     lines.append(f".subckt {subckt} {spec['output']} {' '.join(spec['inputs'])} VDD VSS")
     for index, (cell, output, pins) in enumerate(spec["gates"]):
@@ -58,15 +82,165 @@ def composition_netlist(name, build):
                   {spec["output"]: spec["function"]})
 
 
-def figures(result, point=POINT):
+def dynamic_clock(result):
+    """The clock of a dynamic cell's characterisation, or "" for a static one."""
+    text = result.get("precharge") or ""
+    words = text.replace(" ", "")
+    if not words:
+        return ""
+    if not (words.startswith("!") and words[1:] in result.get("inputs", [])):
+        raise ComparisonError(f"{result.get('cell', '?')}: precharge {text!r} is not '!' and an input")
+    return words[1:]
+
+
+def precharged_level(text, clock, inputs):
+    """The output level while the clock is low, or None if the data inputs can move it."""
+    parsed = function.parse(text)
+    others = [name for name in inputs if name != clock]
+    levels = {parsed.evaluate({clock: 0, **dict(zip(others, bits))})
+              for bits in itertools.product((0, 1), repeat=len(others))}
+    return levels.pop() if len(levels) == 1 else None
+
+
+def entry(table, point, where):
     i, j = point
-    row = {"arcs": {}, "energy": {}}
-    for arc in result["arcs"]:
-        row["arcs"][arc["pin"]] = (arc["cell_rise"][i][j] * 1000, arc["cell_fall"][i][j] * 1000)
-        row["energy"][arc["pin"]] = (arc["rise_power"][i][j] + arc["fall_power"][i][j]) * 1000 / 2
-    states = result["leakage"]
-    row["leakage"] = sum(state["power"] for state in states) / len(states)
+    try:
+        value = table[i][j]
+    except (TypeError, IndexError, KeyError):
+        raise ComparisonError(f"{where} has no value at grid point {point}") from None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ComparisonError(f"{where} at grid point {point} is {value!r}, not a number")
+    return float(value)
+
+
+def item(mapping, key, where):
+    if not isinstance(mapping, dict) or key not in mapping:
+        raise ComparisonError(f"{where} has no {key}")
+    return mapping[key]
+
+
+def figures(result, point=POINT, clock=None):
+    """Delays in ps, energies in fJ and leakage in pW of one characterisation at one grid point.
+
+    A delay is None where the arc has no such output edge. clock names the input of the CLK columns,
+    by default the cell's own clock if it is dynamic."""
+    where = f"{result.get('cell', '?')} at {result.get('corner', '?')}"
+    own = dynamic_clock(result)
+    clock = own if clock is None else clock
+    wanted, level = {}, None
+    if own:
+        functions = item(result, "functions", where)
+        if len(functions) != 1:
+            raise ComparisonError(f"{where}: a dynamic cell is compared with one output, not {len(functions)}")
+        (text,) = functions.values()
+        level = precharged_level(text, own, item(result, "inputs", where))
+        if level is None:
+            raise ComparisonError(f"{where}: '{text}' does not hold one level while {own} is low")
+        # a data input can only move the output away from its precharged level
+        wanted = {pin: ("cell_fall",) if level else ("cell_rise",) for pin in result["inputs"] if pin != own}
+
+    row = {"arcs": {}, "energy": {}, "clock": clock, "precharged": level}
+    for arc in item(result, "arcs", where):
+        pin = item(arc, "pin", f"an arc of {where}")
+        label = f"{where}, arc {pin}"
+        if pin in row["arcs"]:
+            raise ComparisonError(f"{where} has two arcs of {pin}")
+        edges = wanted.get(pin, ("cell_rise", "cell_fall"))
+        delays = []
+        for key in ("cell_rise", "cell_fall"):
+            if key in edges:
+                delays.append(entry(item(arc, key, label), point, f"{label} {key}") * 1000)
+            elif key in arc:
+                raise ComparisonError(f"{label} has a {key}, which a data input of a dynamic cell cannot cause")
+            else:
+                delays.append(None)
+        row["arcs"][pin] = tuple(delays)
+        energies = [entry(item(arc, key, label), point, f"{label} {key}") for key in ("rise_power", "fall_power")]
+        row["energy"][pin] = sum(energies) * 1000 / 2
+    missing = [pin for pin in item(result, "inputs", where) if pin not in row["arcs"]]
+    if missing:
+        raise ComparisonError(f"{where} has no arc of {missing[0]}")
+
+    states = item(result, "leakage", where)
+    if not states:
+        raise ComparisonError(f"{where} has no leakage state")
+    powers = []
+    for state in states:
+        power = item(state, "power", f"a leakage state of {where}")
+        if isinstance(power, bool) or not isinstance(power, (int, float)) or not math.isfinite(power):
+            raise ComparisonError(f"{where}: leakage of {state.get('when', '?')} is {power!r}, not a number")
+        # a net flow back into the supplies means a node had not settled when the leakage was read
+        if power < 0:
+            raise ComparisonError(f"{where}: leakage of {state.get('when', '?')} is negative ({power:.1f} pW)")
+        powers.append(power)
+    row["leakage"] = sum(powers) / len(powers)
     return row
+
+
+def read_periods(path, row, corners):
+    """{corner: least clock period in ps} of one specification row, from the values.csv of signoff sim."""
+    path = Path(path)
+    if not path.exists():
+        raise ComparisonError(f"no {path}: run signoff sim signoff/wuvote.toml {PERIOD_BENCH}")
+    try:
+        lines = list(csv.reader(read_text(path, "values file", ComparisonError).splitlines()))
+    except csv.Error as error:
+        raise ComparisonError(f"{path} is garbled: {error}") from None
+    if not lines or tuple(name.strip() for name in lines[0]) != VALUES_COLUMNS:
+        raise ComparisonError(f"{path}: the header is not {','.join(VALUES_COLUMNS)}")
+    found = {}
+    for number, fields in enumerate(lines[1:], start=2):
+        if not fields:
+            continue
+        if len(fields) != len(VALUES_COLUMNS):
+            raise ComparisonError(f"{path} line {number}: {len(fields)} fields, not {len(VALUES_COLUMNS)}")
+        values = dict(zip(VALUES_COLUMNS, (field.strip() for field in fields)))
+        if values["row"] != row:
+            continue
+        if values["where"] in found:
+            raise ComparisonError(f"{path} line {number}: {row} at {values['where']} is given twice")
+        found[values["where"]] = (number, values)
+
+    periods = {}
+    for corner in corners:
+        if corner not in found:
+            known = ", ".join(found) or "no corner"
+            raise ComparisonError(f"{path} has no {row} at {corner} ({row} is given at {known})")
+        number, values = found[corner]
+        where = f"{path} line {number}: {row} at {corner}"
+        if not values["value"]:
+            raise ComparisonError(f"{where} has no value, so the bench measured nothing")
+        try:
+            period = float(values["value"])
+        except ValueError:
+            raise ComparisonError(f"{where} is {values['value']!r}, not a number") from None
+        if not math.isfinite(period) or period <= 0:
+            raise ComparisonError(f"{where} is {values['value']}, not a period")
+        if values["unit"] != PERIOD_UNIT:
+            raise ComparisonError(f"{where} is in {values['unit'] or 'no unit'!r}, not {PERIOD_UNIT}")
+        if values["netlist"] != "layout":
+            raise ComparisonError(f"{where} was simulated on the {values['netlist'] or 'unnamed'} netlist, "
+                                  "not the extracted layout")
+        periods[corner] = period
+    return periods
+
+
+@dataclass
+class Row:
+    corner: str
+    cell: str
+    found: dict     # figures()
+    area: float     # um2
+    period: float | None = None    # ps, of a dynamic cell
+    period_row: str = ""           # the specification row that gives it
+
+
+def pair(delays):
+    return " / ".join("-" if delay is None else f"{delay:.1f}" for delay in delays)
+
+
+def listed(items):
+    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
 
 
 def markdown(rows, slews=SLEWS, loads=LOADS, point=POINT):
@@ -79,26 +253,66 @@ def markdown(rows, slews=SLEWS, loads=LOADS, point=POINT):
              "is the kit cells' extracted netlists wired together with no wiring capacitance between them, which",
              "favours the kit side slightly.",
              f"Delays are at an input slew of {slews[point[0]]:g} ns and a load of {loads[point[1]] * 1000:g} fF, the",
-             "worst side state of each input. The energy is the internal energy per output transition (the mean of",
-             "rise and fall), averaged over the inputs, at the same point. Leakage is the mean over all input states.",
-             "",
-             "| corner | cell | delay A rise/fall (ps) | delay B rise/fall (ps) | delay C rise/fall (ps) | "
-             "energy per transition (fJ) | leakage (pW) | area (um2) |",
-             "|---|---|---|---|---|---|---|---|"]
-    for corner, cell, found, area in rows:
-        delays = " | ".join(f"{found['arcs'][pin][0]:.1f} / {found['arcs'][pin][1]:.1f}" for pin in ("A", "B", "C"))
-        energy = sum(found["energy"].values()) / len(found["energy"])
-        lines.append(f"| {corner} | {cell} | {delays} | {energy:.2f} | {found['leakage']:.1f} | {area:.2f} |")
+             "worst side state of each input. The energy is the internal energy per input edge (the mean of",
+             "rise_power and fall_power), averaged over A, B and C, at the same point, and the CLK energy is that",
+             "of CLK alone. Leakage is the mean over all input states.",
+             ""]
+    notes = ["A cell without a clock has no CLK arc and shows - in the CLK columns. The minimum clock period applies "
+             "to dynamic cells only, and a static cell or composition, which has no precharge phase, shows - there."]
+    dynamic = {}
+    for row in rows:
+        if row.found.get("precharged") is not None:
+            dynamic.setdefault(row.found["precharged"], []).append(row.cell)
+    for level, cells in sorted(dynamic.items()):
+        cells = listed(list(dict.fromkeys(cells)))
+        moves, held, missing = ("lower", "high", "rise") if level else ("raise", "low", "fall")
+        notes.append(f"The data inputs of {cells} can only {moves} Y during evaluate, because Y is held {held} "
+                     f"while CLK is low, so their {missing} delay is shown as -.")
+    periodic = list(dict.fromkeys(f"{row.period_row} ({row.cell})" for row in rows if row.period is not None))
+    if periodic:
+        rows_named = listed(periodic)
+        notes.append(f"The minimum clock period is the figure `{PERIOD_BENCH}.min_period_ps` of "
+                     f"`signoff sim signoff/wuvote.toml {PERIOD_BENCH}`, row {rows_named} of the specification, "
+                     "the least clock period of 50% duty at which every input code evaluates correctly on the "
+                     "extracted netlist.")
+    lines += textwrap.wrap(" ".join(notes), width=105, break_on_hyphens=False)
+    lines += ["",
+              "| corner | cell | delay A rise/fall (ps) | delay B rise/fall (ps) | delay C rise/fall (ps) | "
+              "delay CLK rise/fall (ps) | energy per transition (fJ) | CLK energy per transition (fJ) | "
+              "leakage (pW) | area (um2) | min clock period (ps) |",
+              "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        found, clock = row.found, row.found["clock"]
+        delays = " | ".join(pair(found["arcs"][pin]) for pin in DATA_PINS)
+        data = [value for pin, value in found["energy"].items() if pin != clock]
+        energy = sum(data) / len(data)
+        clock_delay = pair(found["arcs"][clock]) if clock else "-"
+        clock_energy = f"{found['energy'][clock]:.2f}" if clock else "-"
+        period = "-" if row.period is None else f"{row.period:.1f}"
+        lines.append(f"| {row.corner} | {row.cell} | {delays} | {clock_delay} | {energy:.2f} | {clock_energy} | "
+                     f"{found['leakage']:.1f} | {row.area:.2f} | {period} |")
     return "\n".join(lines) + "\n"
+
+
+def read_result(path):
+    try:
+        return json.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise ComparisonError(f"no characterisation at {path}") from None
+    except json.JSONDecodeError as error:
+        raise ComparisonError(f"{path} cannot be read: {error}") from None
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m wuvote.comparison")
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--build", default=str(ROOT / "build"))
+    parser.add_argument("--periods", help="values.csv of signoff sim signoff/wuvote.toml npperiod "
+                                          "(default: BUILD/signoff/wuvote.sim.npperiod/spec/values.csv)")
     parser.add_argument("--jobs", type=int, default=0)
     args = parser.parse_args(argv)
     build = Path(args.build)
+    periods_path = Path(args.periods or build / "signoff" / f"wuvote.sim.{PERIOD_BENCH}" / "spec" / "values.csv")
     try:
         corners = read_corners()
         kit_sizes = sizes(kit_lef())
@@ -112,19 +326,35 @@ def main(argv=None):
             if gates != source["kit_composition"]:
                 raise ComparisonError(f"cells/{cell}.toml gives the composition {source['kit_composition']}, "
                                       f"and {name} wires {gates}")
-            target = composition_netlist(name, build)
             width, height = sizes(build / "lef" / f"{cell}.lef")[cell]
             kit_area = sum(kit_sizes[gate][0] * kit_sizes[gate][1] for gate in gates)
+
+            # the cell's own figures first, so a missing input fails before any simulation
+            ours = {corner.name: read_result(build / "characterise" / corner.name / f"{cell}.json")
+                    for corner in corners}
+            found = {corner: figures(result) for corner, result in ours.items()}
+            clock = dynamic_clock(next(iter(ours.values())))
+            periods = {}
+            if clock:
+                if cell not in PERIOD_ROWS:
+                    raise ComparisonError(f"{cell} is dynamic, and no specification row gives its clock period")
+                if clock not in COMPOSITIONS[name]["inputs"]:
+                    raise ComparisonError(f"the composition {name} has no input {clock}")
+                periods = read_periods(periods_path, PERIOD_ROWS[cell], [corner.name for corner in corners])
+
+            target = composition_netlist(name, build)
             for corner in corners:
-                studies.append((target, corner, build / "characterise" / "comparison" / corner.name / name, SLEWS, LOADS))
-                labels.append((corner.name, cell, width * height, " + ".join(gates), kit_area))
+                folder = build / "characterise" / "comparison" / corner.name / name
+                studies.append((target, corner, folder, SLEWS, LOADS))
+                own = Row(corner.name, cell, found[corner.name], width * height, periods.get(corner.name),
+                          PERIOD_ROWS.get(cell, "") if clock else "")
+                labels.append((own, " + ".join(gates), kit_area, clock))
         results = characterise(studies, args.jobs or free_cores())
         rows = []
-        for (corner, cell, area, gates, kit_area), result in zip(labels, results):
-            ours = json.loads((build / "characterise" / corner / f"{cell}.json").read_text())
-            rows.append((corner, cell, figures(ours), area))
-            rows.append((corner, gates, figures(result), kit_area))
-    except (ComparisonError, CharacteriseError, AreaError, OSError, KeyError, json.JSONDecodeError) as error:
+        for (own, gates, kit_area, clock), result in zip(labels, results):
+            rows.append(own)
+            rows.append(Row(own.corner, gates, figures(result, clock=clock), kit_area))
+    except (ComparisonError, CharacteriseError, AreaError, function.FunctionError, OSError, KeyError) as error:
         print(f"comparison: {error}", file=sys.stderr)
         return 1
     text = markdown(rows)

@@ -1,12 +1,14 @@
 import argparse
+import itertools
 import math
 import re
 import sys
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import area, function, libparse, picture
+from .constraint import DISTURBED, LOAD_PF
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
@@ -19,6 +21,9 @@ DELAY_POINTS = ((0.05, 0.003), (0.14, 0.01), (0.38, 0.03))
 ENERGY_POINT = (0.05, 0.003)
 
 UNITS = {"time_unit": "1ns", "voltage_unit": "1V", "leakage_power_unit": "1pW"}
+
+# a data input of a dynamic cell is timed against the clock by these groups: (kind, timing_type, table)
+CONSTRAINTS = (("setup", "setup_rising", "fall_constraint"), ("hold", "hold_falling", "rise_constraint"))
 
 
 class DatasheetError(Exception):
@@ -33,11 +38,12 @@ class Corner:
     functions: dict     # output -> Liberty function text
     directions: dict    # pin -> direction
     capacitance: dict   # input -> fF
-    delays: dict        # (input, output) -> [(rise ps, fall ps) at each of DELAY_POINTS]
+    delays: dict        # (input, output) -> [(rise ps, fall ps) at each of DELAY_POINTS], None for no such edge
     energy: dict        # input -> fJ
     leakage: float      # pW
     least: tuple        # (when, pW)
     greatest: tuple
+    constraints: dict = field(default_factory=dict)    # (kind, input) -> (data slews, clock slews, rows of ps)
 
 
 def liberty_path(build, corner):
@@ -80,6 +86,73 @@ def related(groups, pin, what, owner):
     return found[0]
 
 
+def clock_of(source, cell):
+    """The clock of a cell precharged while it is low, or "" for a static cell."""
+    text = source.get("precharge", "")
+    if not text:
+        return ""
+    name = text.replace(" ", "")[1:]
+    if not text.replace(" ", "").startswith("!") or name not in source["inputs"]:
+        raise DatasheetError(f"cells/{cell}.toml: precharge {text!r} is not '!' and an input")
+    return name
+
+
+def precharged_level(parsed, clock):
+    """The output level while the clock is low, or None if the data inputs can move it."""
+    others = [name for name in parsed.names if name != clock]
+    levels = {parsed.evaluate({clock: 0, **dict(zip(others, bits))})
+              for bits in itertools.product((0, 1), repeat=len(others))}
+    return levels.pop() if len(levels) == 1 else None
+
+
+def evaluated(parsed, clock):
+    """The function during evaluate, for a function written as the clock AND the rest."""
+    tree = parsed.tree
+    rest = [node for node in tree[1:] if node != ("name", clock)]
+    if tree[0] != "and" or len(rest) != len(tree) - 2:
+        raise DatasheetError(f"'{parsed.text}' is not written as {clock} & (the evaluated function)")
+    return rest[0] if len(rest) == 1 else ("and", *rest)
+
+
+def edges(parsed, clock, pin):
+    """The delay tables of an arc: both, but one for a data input of a dynamic cell, which can only move
+    the output away from its precharged level."""
+    if not clock or pin == clock:
+        return ("cell_rise", "cell_fall")
+    level = precharged_level(parsed, clock)
+    if level is None:
+        raise DatasheetError(f"'{parsed.text}' does not hold one level while {clock} is low")
+    return ("cell_fall",) if level else ("cell_rise",)
+
+
+def constraint_table(table, library):
+    data, clock, values = table.table(library)
+    if not data or not clock:
+        raise DatasheetError(f"{table.label()} at line {table.line} is not a table of data by clock slew")
+    return data, clock, [[value * 1e3 for value in row] for row in values]
+
+
+def constraints(pin, clock, library):
+    """The setup and hold tables of a data input against the clock."""
+    found = {}
+    groups = [timing for timing in pin.find("timing") if timing.attrs.get("related_pin") == clock]
+    for kind, timing_type, key in CONSTRAINTS:
+        chosen = [timing for timing in groups if timing.attrs.get("timing_type") == timing_type]
+        if len(chosen) > 1:
+            raise DatasheetError(f"{pin.label()} at line {pin.line} has {len(chosen)} {timing_type} "
+                                 f"groups related to {clock}, expected one")
+        if chosen:
+            if not chosen[0].find(key):
+                raise DatasheetError(f"{timing_type} of {pin.label()} at line {chosen[0].line} has no {key}")
+            found[kind] = constraint_table(chosen[0].one(key), library)
+    if len(found) != len(CONSTRAINTS):
+        have = " and ".join(f"a {timing_type} group" for kind, timing_type, _ in CONSTRAINTS if kind in found)
+        lack = " and ".join(timing_type for kind, timing_type, _ in CONSTRAINTS if kind not in found)
+        raise DatasheetError(f"{pin.label()} at line {pin.line} has {have or 'no constraint group'} "
+                             f"related to {clock} but no {lack}")
+    return found
+
+
 def check_units(library):
     for attr, unit in UNITS.items():
         if library.attrs.get(attr, "").replace(" ", "") != unit:
@@ -90,7 +163,7 @@ def check_units(library):
         raise DatasheetError(f"capacitive_load_unit is {load_unit}, not (1, pf)")
 
 
-def read_corner(path, cell, corner, inputs, outputs):
+def read_corner(path, cell, corner, inputs, outputs, clock=""):
     path = Path(path)
     if not path.is_file():
         raise DatasheetError(f"no Liberty file at {path}")
@@ -99,12 +172,12 @@ def read_corner(path, cell, corner, inputs, outputs):
     except libparse.LibertyError as error:
         raise DatasheetError(str(error)) from None
     try:
-        return corner_figures(library, cell, corner, inputs, outputs)
+        return corner_figures(library, cell, corner, inputs, outputs, clock)
     except (DatasheetError, libparse.LibertyError, function.FunctionError) as error:
         raise DatasheetError(f"{path}: {error}") from None
 
 
-def corner_figures(library, cell, corner, inputs, outputs):
+def corner_figures(library, cell, corner, inputs, outputs, clock=""):
     check_units(library)
     if not library.find("cell", cell):
         raise DatasheetError(f"no cell {cell}")
@@ -121,18 +194,35 @@ def corner_figures(library, cell, corner, inputs, outputs):
         if "function" not in pin.attrs:
             raise DatasheetError(f"{pin.label()} at line {pin.line} has no function")
         functions[name] = pin.attrs["function"]
+    if clock:
+        pin = group.one("pin", clock)
+        if pin.attrs.get("clock") != "true":
+            raise DatasheetError(f"{pin.label()} at line {pin.line} is not marked clock : true")
 
     # delay and energy
     delays, energy = {}, {}
     for output in outputs:
         pin = group.one("pin", output)
-        for name in inputs:
-            if name not in function.parse(functions[output]).names:
+        parsed = function.parse(functions[output])
+        # the clock's arc comes first, as it times every data arc
+        for name in sorted(inputs, key=lambda name: name != clock):
+            if name not in parsed.names:
                 continue
             timing = related(pin.find("timing"), name, "timing", pin)
+            wanted = edges(parsed, clock, name)
+            tables = []
+            for key in ("cell_rise", "cell_fall"):
+                if key in wanted:
+                    if not timing.find(key):
+                        raise DatasheetError(f"the {name} to {output} timing at line {timing.line} has no {key}")
+                    tables.append(timing.one(key))
+                elif timing.find(key):
+                    raise DatasheetError(f"the {name} to {output} timing at line {timing.line} has a {key}, "
+                                         "which a data input of a dynamic cell cannot cause")
+                else:
+                    tables.append(None)
             delays[name, output] = [
-                (lookup(timing.one("cell_rise"), library, slew, load) * 1e3,
-                 lookup(timing.one("cell_fall"), library, slew, load) * 1e3)
+                tuple(None if table is None else lookup(table, library, slew, load) * 1e3 for table in tables)
                 for slew, load in DELAY_POINTS]
     for name in inputs:
         powers = [power for output in outputs
@@ -141,19 +231,30 @@ def corner_figures(library, cell, corner, inputs, outputs):
         energy[name] = sum(lookup(power.one(kind), library, *ENERGY_POINT)
                            for kind in ("rise_power", "fall_power")) * 1e3
 
+    # setup and hold
+    timed = {}
+    for name in inputs:
+        if clock and name != clock:
+            for kind, table in constraints(group.one("pin", name), clock, library).items():
+                timed[kind, name] = table
+
     # leakage
     states = [(state.attrs.get("when", ""), number(state, "value"))
               for state in group.find("leakage_power")]
     if not states:
         raise DatasheetError(f"{group.label()} at line {group.line} has no leakage_power state")
+    for when, value in states:
+        # a net flow back into the supplies means a node had not settled when the state was read
+        if value < 0:
+            raise DatasheetError(f"leakage_power of {when or 'no state'} is negative ({value:g} pW)")
+    states.sort(key=lambda state: (state[1], state[0]))
     return Corner(name=corner,
                   voltage=number(library, "nom_voltage"),
                   temperature=number(library, "nom_temperature"),
                   functions=functions, directions=directions, capacitance=capacitance,
                   delays=delays, energy=energy,
                   leakage=number(group, "cell_leakage_power"),
-                  least=min(states, key=lambda state: state[1]),
-                  greatest=max(states, key=lambda state: state[1]))
+                  least=states[0], greatest=states[-1], constraints=timed)
 
 
 def read_source(cell, root):
@@ -262,12 +363,44 @@ def cell_text(text):
     return f"`{text}`".replace("|", "\\|") if text else ""
 
 
+def article(text):
+    """a or an before a form such as static mirror or np-dynamic, the latter read letter by letter."""
+    first = re.split(r"[\s-]", text, maxsplit=1)[0].lower()
+    spelled = first.isalpha() and not re.search(r"[aeiouy]", first)
+    if first[:1] in "aeiou" or (spelled and first[0] in "fhlmnrsx"):
+        return "an"
+    return "a"
+
+
+def phases(cell, source, clock, parsed):
+    """The precharge and evaluate phases of a dynamic cell, in words."""
+    output = source["outputs"][0]
+    level = precharged_level(parsed, clock)
+    if level is None:
+        raise DatasheetError(f"cells/{cell}.toml: {output} does not hold one level while {clock} is low")
+    data = [name for name in source["inputs"] if name != clock]
+    senses = {function.unateness(parsed, name, source["inputs"]) for name in data}
+    if senses not in ({"positive_unate"}, {"negative_unate"}):
+        raise DatasheetError(f"cells/{cell}.toml: the data inputs of '{parsed.text}' are not all of one sense")
+    held, moved = ("high", "falls") if level else ("low", "rises")
+    away, back = ("rise", "fall") if senses == {"positive_unate"} else ("fall", "rise")
+    condition = textbook(evaluated(parsed, clock))
+    return (f"{clock} is the clock, and the cell works in two phases. While {clock} is low (precharge), "
+            f"{output} is held {held} whatever {listed(data)} are. When {clock} rises (evaluate), {output} "
+            f"{moved} if {condition} is true and otherwise stays {held}, and it keeps its level until {clock} "
+            f"falls. A data input may {back} only in precharge, at least the setup time before {clock} rises, "
+            f"because an evaluated {output} cannot return until the next precharge. It may {away} in precharge "
+            f"once the hold time after {clock} falls has passed, or during evaluate, where it moves {output} "
+            "after the delay of its arc.")
+
+
 def markdown(cell, source, form_text, size, corners):
     width, height, sites = size
     names = [corner.name for corner in corners]
     labels = [label(name, names) for name in names]
     inputs, outputs = source["inputs"], source["outputs"]
     first = corners[0]
+    clock = clock_of(source, cell)
     equations = " and ".join(f"{output} = {textbook(function.parse(first.functions[output]).tree)}"
                              for output in outputs)
     drive = re.search(r"_(\d+)$", cell)
@@ -275,12 +408,14 @@ def markdown(cell, source, form_text, size, corners):
     strength = f" of drive strength X{drive[1]}" if drive else ""
 
     lines = [f"# {cell}", "",
-             f"{cell} is a {kind}{strength} with {equations}. "
+             f"{cell} is {article(kind)} {kind}{strength} with {equations}. "
              f"The cell is {width:.2f} um wide ({sites} sites of {SITE_WIDTH:.2f} um) by "
              f"{height:.2f} um high, an area of {width * height:.2f} um2."]
     composition = source.get("kit_composition")
     if composition:
         lines[-1] += f" The nearest composition of kit cells is {listed(composition)}."
+    if clock:
+        lines += ["", phases(cell, source, clock, function.parse(first.functions[outputs[0]]))]
     lines += ["",
               f"![Layout of {cell}](../../build/doc/datasheets/{cell}.png)", "",
               f"The layout picture is drawn by the build from build/gds/{cell}.gds "
@@ -307,21 +442,60 @@ def markdown(cell, source, form_text, size, corners):
         for point, (slew, load) in enumerate(DELAY_POINTS):
             figures = [corner.delays[arc][point][edge] for edge in (0, 1) for corner in corners]
             rows.append([f"{arc[0]} to {arc[1]}", f"{slew:g}", f"{load * 1e3:g}"]
-                        + [f"{figure:.1f}" for figure in figures])
+                        + ["-" if figure is None else f"{figure:.1f}" for figure in figures])
     lines += ["## Delay", "",
               "Delays are read at three points of the characterisation grid and are never "
-              "interpolated. Rise and fall refer to the output edge.", ""]
-    lines += table(header, rows) + [""]
+              "interpolated. Rise and fall refer to the output edge."]
+    if clock:
+        output = outputs[0]
+        (missing,) = {"cell_rise", "cell_fall"} - set(edges(function.parse(first.functions[output]), clock,
+                                                           next(name for name in inputs if name != clock)))
+        lines[-1] += (f" {clock} to {output} is timed with the data inputs set up before {clock} rises, "
+                      f"and the data arcs with {clock} already high. A data input can only move {output} "
+                      f"away from its precharged level, so its {missing[5:]} delay is shown as -.")
+    lines += [""] + table(header, rows) + [""]
 
     # energy
     slew, load = ENERGY_POINT
-    rows = [[name] + [f"{corner.energy[name]:.2f}" for corner in corners] for name in inputs]
-    lines += ["## Energy", "",
-              "The internal energy of an input is the sum of rise_power and fall_power of its "
-              f"internal_power group at an input slew of {slew:g} ns and a load of {load * 1e3:g} fF. "
-              "It covers one rising and one falling output edge and excludes the switching "
-              "energy of the load (CV2).", ""]
+    rows = [[name] + [f"{corner.energy[name]:.2f}" for corner in corners]
+            for name in sorted(inputs, key=lambda name: name != clock)]
+    lines += ["## Energy", ""]
+    if clock:
+        data = listed([name for name in inputs if name != clock])
+        lines += ["The internal energy of an input is the sum of rise_power and fall_power of its "
+                  f"internal_power group at an input slew of {slew:g} ns and a load of {load * 1e3:g} fF. "
+                  f"For {clock} it covers one evaluate and one precharge edge of {outputs[0]}. For {data} it "
+                  f"covers the input moving {outputs[0]} during evaluate and returning in the next precharge, "
+                  "which moves no output. Neither includes the switching energy of the load (CV2).", ""]
+    else:
+        lines += ["The internal energy of an input is the sum of rise_power and fall_power of its "
+                  f"internal_power group at an input slew of {slew:g} ns and a load of {load * 1e3:g} fF. "
+                  "It covers one rising and one falling output edge and excludes the switching "
+                  "energy of the load (CV2).", ""]
     lines += table(["pin"] + [f"{text} (fJ)" for text in labels], rows) + [""]
+
+    # setup and hold
+    if clock:
+        data_slews, clock_slews, _ = next(iter(first.constraints.values()))
+        lines += ["## Setup and hold", "",
+                  f"Setup is the time by which a falling data input must precede the rising edge of {clock}, "
+                  f"and hold the time by which a rising data input must follow the falling edge of {clock}. "
+                  f"Both are taken between the 50% points, and a negative figure lets the data edge come "
+                  f"that much after {clock} rises (setup) or before {clock} falls (hold). A constraint holds "
+                  f"when {outputs[0]} moves by less than {DISTURBED:.0%} of VDD into {LOAD_PF * 1e3:g} fF in "
+                  "every side state. Rows are the data slew and columns the clock slew.", ""]
+        header = (["pin", "data slew (ns)"]
+                  + [f"{text}, {clock} slew {value:g} ns (ps)" for text in labels for value in clock_slews])
+        for kind in ("setup", "hold"):
+            rows = []
+            for name in inputs:
+                if name == clock:
+                    continue
+                for row, value in enumerate(data_slews):
+                    rows.append([name, f"{value:g}"] + [f"{corner.constraints[kind, name][2][row][column]:.1f}"
+                                                        for corner in corners
+                                                        for column in range(len(clock_slews))])
+            lines += [f"### {kind.capitalize()}", ""] + table(header, rows) + [""]
 
     # leakage
     rows = [["cell_leakage_power"] + [f"{corner.leakage:.1f}" for corner in corners]]
@@ -330,8 +504,10 @@ def markdown(cell, source, form_text, size, corners):
                               for corner in corners])
     lines += ["## Leakage", "",
               "The figure cell_leakage_power is the mean over all input states. The least and "
-              "greatest leakage_power states are given with their condition.", ""]
-    lines += table(["leakage"] + [f"{text} (pW)" for text in labels], rows) + [""]
+              "greatest leakage_power states are given with their condition."]
+    if clock:
+        lines[-1] += f" A state with {clock} high is read in evaluate, after {clock} has risen from precharge."
+    lines += [""] + table(["leakage"] + [f"{text} (pW)" for text in labels], rows) + [""]
 
     lines += ["## Source", "",
               "The figures come from `python -m wuvote.characterise`, which simulates the netlist of "
@@ -347,8 +523,11 @@ def sheet(cell, build=BUILD, corners=CORNERS, root=ROOT):
     build = Path(build)
     source = read_source(cell, root)
     inputs, outputs = list(source["inputs"]), list(source["outputs"])
+    clock = clock_of(source, cell)
+    if clock and len(outputs) != 1:
+        raise DatasheetError(f"cells/{cell}.toml: a dynamic cell is described with one output, not {len(outputs)}")
     size = size_of(cell, build / "lef" / f"{cell}.lef")
-    figures = [read_corner(liberty_path(build, corner), cell, corner, inputs, outputs)
+    figures = [read_corner(liberty_path(build, corner), cell, corner, inputs, outputs, clock)
                for corner in corners]
 
     # the generator source and every corner must agree on the function
@@ -362,6 +541,15 @@ def sheet(cell, build=BUILD, corners=CORNERS, root=ROOT):
     arcs = [list(corner.delays) for corner in figures]
     if any(found != arcs[0] for found in arcs):
         raise DatasheetError(f"{cell}: the corners give different timing arcs")
+
+    # one table of each constraint shows every data input at every corner, so they must share a grid
+    grids = {(corner.name, kind, name): tuple(map(tuple, found[:2]))
+             for corner in figures for (kind, name), found in corner.constraints.items()}
+    if len(set(grids.values())) > 1:
+        first, *others = grids.items()
+        other = next(item for item in others if item[1] != first[1])
+        raise DatasheetError(f"{cell}: the {first[0][1]} of {first[0][2]} at {first[0][0]} and the "
+                             f"{other[0][1]} of {other[0][2]} at {other[0][0]} are on different grids")
     return markdown(cell, source, form(cell, source, root), size, figures)
 
 

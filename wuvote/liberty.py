@@ -48,11 +48,48 @@ def check_grid(results):
         if result["slews"] != slews or result["loads"] != loads:
             raise LibertyWriteError(f"{result['cell']} was characterised on another grid than {results[0]['cell']}")
         for arc in result["arcs"]:
-            for key in TABLES + ENERGIES:
+            if not any(key in arc for key in TABLES):
+                raise LibertyWriteError(f"{result['cell']} {arc['pin']} has no delay table")
+            for key in [key for key in TABLES if key in arc] + list(ENERGIES):
                 rows = arc[key]
                 if len(rows) != len(slews) or any(len(row) != len(loads) for row in rows):
                     raise LibertyWriteError(f"{result['cell']} {arc['pin']} {key} is not {len(slews)} by {len(loads)}")
     return slews, loads
+
+
+def clock_of(result):
+    text = result.get("precharge", "")
+    return text.replace(" ", "").lstrip("!") if text else ""
+
+
+def constraint_lines(result, pin):
+    """Setup of a data pin's fall to the rising clock and hold of its rise to the falling clock."""
+    clock = clock_of(result)
+    if not clock or pin == clock:
+        return []
+    found = result.get("constraints", {}).get("pins", {}).get(pin)
+    if not found or set(found) != {"setup", "hold"}:
+        raise LibertyWriteError(f"{result['cell']} has no setup and hold of {pin} to {clock}")
+    lines = []
+    for kind, timing_type, key in (("setup", "setup_rising", "fall_constraint"),
+                                   ("hold", "hold_falling", "rise_constraint")):
+        lines += ["      timing () {", f'        related_pin : "{clock}";', f"        timing_type : {timing_type};"]
+        lines += table(key, "constraint_template", found[kind], 8)
+        lines.append("      }")
+    return lines
+
+
+def constraint_template(results):
+    found = [result["constraints"] for result in results if result.get("constraints")]
+    if not found:
+        return []
+    data, clock = found[0]["data_slews"], found[0]["clock_slews"]
+    if any(item["data_slews"] != data or item["clock_slews"] != clock for item in found):
+        raise LibertyWriteError("constraints were searched on two grids")
+    return ["  lu_table_template (constraint_template) {", "    variable_1 : constrained_pin_transition;",
+            "    variable_2 : related_pin_transition;",
+            f'    index_1 ("{", ".join(f"{value:g}" for value in data)}");',
+            f'    index_2 ("{", ".join(f"{value:g}" for value in clock)}");', "  }"]
 
 
 def cell_lines(result, area):
@@ -76,7 +113,11 @@ def cell_lines(result, area):
                   f"      rise_capacitance_range ({figure(found['rise_range'][0])}, {figure(found['rise_range'][1])});",
                   f"      fall_capacitance : {figure(fall)};",
                   f"      fall_capacitance_range ({figure(found['fall_range'][0])}, {figure(found['fall_range'][1])});",
-                  f"      max_transition : {figure(max(result['slews']))};", "    }"]
+                  f"      max_transition : {figure(max(result['slews']))};"]
+        if pin == clock_of(result):
+            lines.append("      clock : true;")
+        lines += constraint_lines(result, pin)
+        lines.append("    }")
     for output, text in result["functions"].items():
         lines += [f"    pin ({output}) {{", "      direction : output;", f'      function : "{text}";',
                   f"      max_capacitance : {figure(max(result['loads']))};"]
@@ -85,7 +126,8 @@ def cell_lines(result, area):
             lines += ["      timing () {", f'        related_pin : "{arc["pin"]}";',
                       f"        timing_sense : {arc['sense']};", "        timing_type : combinational;"]
             for key in TABLES:
-                lines += table(key, "delay_template", arc[key], 8)
+                if key in arc:
+                    lines += table(key, "delay_template", arc[key], 8)
             lines.append("      }")
         for arc in arcs:
             lines += ["      internal_power () {", f'        related_pin : "{arc["pin"]}";']
@@ -124,6 +166,7 @@ def library(corner, results, areas):
              "  power_lut_template (energy_template) {", "    variable_1 : input_transition_time;",
              "    variable_2 : total_output_net_capacitance;",
              f'    index_1 ("{slew_index}");', f'    index_2 ("{load_index}");', "  }"]
+    lines += constraint_template(results)
     for result in results:
         if result["corner"] != corner.name:
             raise LibertyWriteError(f"{result['cell']} was characterised at {result['corner']}, not {corner.name}")

@@ -7,6 +7,8 @@ from .characterise import ROOT
 
 # specify delays are read at this point of each table: the middle slew and the middle load
 POINT = (2, 2)
+# timing checks at the middle data slew and the middle clock slew
+CONSTRAINT_POINT = (1, 1)
 TYPICAL = "typ_1p20V_25C"
 
 
@@ -34,6 +36,26 @@ def delay_at(timing, kind, library, point=POINT):
     return values[i][j]
 
 
+CHECKS = {"setup_rising": ("fall_constraint", "$setup(negedge {data}, posedge {clock}, {value:.4f});"),
+          "hold_falling": ("rise_constraint", "$hold(negedge {clock}, posedge {data}, {value:.4f});")}
+
+
+def checks(library, pins, point):
+    """Timing checks of the data inputs, read from their constraint tables."""
+    found = []
+    for pin in pins:
+        for timing in pin.find("timing"):
+            kind = timing.attrs.get("timing_type")
+            if kind not in CHECKS and kind not in (None, "combinational"):
+                raise VerilogError(f"pin {pin.args[0]} has a {kind} timing, which is written nowhere yet")
+            if kind not in CHECKS:
+                continue
+            table_name, text = CHECKS[kind]
+            value = delay_at(timing, table_name, library, point)
+            found.append("    " + text.format(data=pin.args[0], clock=timing.attrs.get("related_pin"), value=value))
+    return found
+
+
 def module(library, cell_name, point=POINT):
     cell = library.one("cell", cell_name)
     pins = cell.find("pin")
@@ -59,11 +81,16 @@ def module(library, cell_name, point=POINT):
         lines.append(f"  assign {pin.args[0]} = {expression(parsed.tree)};")
         for timing in pin.find("timing"):
             related = timing.attrs.get("related_pin")
+            # a data input of a dynamic cell only raises the output, so its one delay serves both edges
             rise = delay_at(timing, "cell_rise", library, point)
-            fall = delay_at(timing, "cell_fall", library, point)
-            arcs.append(f"    ({related} => {pin.args[0]}) = ({rise:.4f}, {fall:.4f});")
+            if timing.find("cell_fall"):
+                fall = delay_at(timing, "cell_fall", library, point)
+                arcs.append(f"    ({related} => {pin.args[0]}) = ({rise:.4f}, {fall:.4f});")
+            else:
+                arcs.append(f"    ({related} => {pin.args[0]}) = {rise:.4f};")
     if not arcs:
         raise VerilogError(f"{cell_name} has no timing arc")
+    arcs += checks(library, pins, CONSTRAINT_POINT)
     lines += ["", "  specify"] + arcs + ["  endspecify", "endmodule", "`endcelldefine", ""]
     return "\n".join(lines)
 

@@ -1,0 +1,226 @@
+Benches of wv_majnp_1
+=====================
+
+The rows np_cases, np_race, np_period and np_retention of ``signoff/wuvote.limits.toml`` are
+judged on four ngspice decks under ``benches/``. Each deck instantiates wv_majnp_1 by name, so
+``signoff`` simulates the netlist it extracts from the layout, and feeds the cell from ``{vdd}``
+at each corner. The decks are listed as ``[[bench]]`` entries in ``signoff/wuvote.toml``, and
+each is followed by ``benches/npreduce.py``, which reads the run's ``run.log`` and prints the
+judged figure.
+
+Stimulus and levels
+-------------------
+
+Clock and inputs come from ideal sources with straight 50 ps edges (0 to 100%, so 30 ps from
+20% to 80%, inside the 20 ps to 1 ns range of the characterisation tables). The clock has a 50%
+duty cycle at its 50% points. Except in npcases, A, B and C change in the middle of precharge,
+where they meet both the setup to the rising CLK and the hold to the falling CLK. Every Y that
+is not an input of another cell carries 1 fF, the least load of the tables.
+
+A level is read as the clock edge that ends its phase crosses 90% of the supply (falling, end of
+evaluate) or 10% (rising, end of precharge). At these points the foot MN5 is still on, or not
+yet on, and CLKB has not moved. A level is right when it lies within 10% of its rail, so Y = 1
+needs at least 0.9 VDD and Y = 0 at most 0.1 VDD. A low Y below ground counts as right. The
+floating low Y is pulled about 0.15 V below ground by the gate-to-drain coupling of MN6 when
+CLKB falls, which the y_low_max figures below show.
+
+Every transient runs with a maximum step of 0.987 ps (0.987 ns in npretention), which divides
+no edge time. In a scan of trial periods on the npperiod deck with a maximum step of 1 ps,
+ngspice 45 stopped with "Timestep too small" at a source's edge at 1075, 2050 and 3025 ps, and
+with 0.987 ps it ran these periods through.
+
+npcases
+-------
+
+One cell is clocked at 1 ns for 18 cycles. Every cycle starts from code 000, and inputs rise
+50, 150 and 250 ps after the clock's 50% rise and fall again in mid precharge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - cycles
+     - Y
+   * - no input rises
+     - 0
+     - 0
+   * - one input rises (A, B, C alone)
+     - 2, 4, 6
+     - 0
+   * - two inputs rise together (AB, BC, CA)
+     - 7, 8, 9
+     - 1
+   * - two inputs rise one after another (A then B, B then A, B then C, C then B, C then A,
+       A then C)
+     - 10 to 15
+     - 1
+   * - three inputs rise together
+     - 1, 3, 5
+     - 1
+   * - three inputs rise one after another (A, B, C and C, B, A)
+     - 16, 17
+     - 1
+
+Each single input follows a cycle in which all three rose, because that cycle leaves n1 and n2
+discharged. A or C alone then shares X with the discharged n1 or n2, which is the worst droop of
+X for the floating P stage. The deck prints, per cycle, the inputs and Y at the end of evaluate and
+Y at the end of precharge. The reduction counts wrong levels against the majority of the inputs
+it reads, and fails when a count of rising inputs (0 to 3) is missing.
+
+npcascade
+---------
+
+Four cells are chained, Y of each into A of the next, with B and C shared by all four. Stage k
+must give maj(Y of stage k-1, B, C), which equals the first stage's Y when B and C differ, so A
+travels the whole chain in codes 101, 110, 001 and 010. The inputs walk the 25 codes 0 4 0 2 6 2
+0 1 5 1 3 7 5 7 6 4 5 4 6 7 3 2 3 1 0 (A is the high bit), which take each of the 24 one-bit
+changes once and evaluate every code. Each stage is read at the end of evaluate and of
+precharge, and the reduction checks the walk from the inputs it reads.
+
+All four stages evaluate in one phase, so the clock runs at 4 ns, four times the 1 ns bound of
+np_period, and each stage has the 500 ps of evaluate that the bound grants one cell. At 1 ns
+the chain does not settle (see the figures below), so an np chain needs an evaluate phase of its
+depth times the stage delay.
+
+npperiod
+--------
+
+One cell runs the codes 0 7 0 3 1 5 2 6 4 7 0, so every code is evaluated, every Y = 1 is
+followed by a Y = 0, and 111 is followed by 000 twice. A run at 4 ns measures the delays at each
+rising Y, and 20 bisection steps then halve the interval from 100 ps to 4 ns through
+``alterparam``. A step passes when every level of its 11 cycles is right. The deck steers the
+bisection by its own count and prints a verdict, and the reduction counts again, fails if the
+two differ, and prints the least passing period.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - measured
+   * - min_period_ps
+     - least passing period of the 21 runs
+   * - evaluate_delay_ps
+     - CLK rising 50% to Y rising 50%, slowest code, at 4 ns
+   * - precharge_delay_ps
+     - CLK falling 50% to Y falling 50%, slowest code, at 4 ns
+   * - precharge_x_ps
+     - CLK falling 50% to X back at 90% of VDD, slowest code, at 4 ns
+
+npretention
+-----------
+
+Eight cells, one per code, have their inputs tied to the rails. CLK is low for 1 ns and then
+held high. For each code the deck reads Y 1 ns after the clock's 50% rise, the first time after
+that at which Y crosses VDD/2 away from its evaluated level, and Y at the end of a 5000 ns
+window. hold_ns is that crossing time less the clock's 50% rise, and a level that no copy loses
+in the window is reported as 5000 ns. Such a figure is a lower bound. The reduction prints the
+least hold of the Y = 1 codes and then that of the Y = 0 codes, each under ``hold_ns``, so the
+row holds only if both do.
+
+Y = 1 is held statically, because X is tied low through the on NMOS network and Y is driven
+through MP1 and MP2. Y = 0 floats, and it is lost when X has leaked low enough to turn MP2 on.
+A code with one input high loses Y = 0 first, because X then leaks through paths with a single
+off device, while at 000 every path has two in series.
+
+Figures
+-------
+
+The figures were made by ``signoff run signoff/wuvote.toml --only spec -j 1 -v``, which ran every
+bench at both corners on the extracted netlist (466 s). np_cases, np_race, np_period and
+np_retention were met at both corners. Each run's output is in
+``build/signoff/wuvote/spec/BENCH/CORNER/``. One bench at one corner is run by
+``signoff sim signoff/wuvote.toml BENCH --corner CORNER``, and each gave the same figures there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+     - limit
+   * - npcases.wrong
+     - 0
+     - 0
+     - at most 0
+   * - npcases y_high_min, y_low_max, y_pre_max (V)
+     - 1.194, -0.160, 0.003
+     - 1.074, -0.149, 0.004
+     -
+   * - npcascade.wrong
+     - 0
+     - 0
+     - at most 0
+   * - npcascade y_high_min, y_low_max, y_pre_max (V)
+     - 1.191, -0.116, 0.006
+     - 1.072, -0.106, 0.006
+     -
+   * - npperiod.min_period_ps
+     - 303.2
+     - 455.5
+     - at most 1000
+   * - npperiod evaluate_delay_ps
+     - 106.2
+     - 168.4
+     -
+   * - npperiod precharge_delay_ps
+     - 49.9
+     - 73.0
+     -
+   * - npperiod precharge_x_ps
+     - 68.1
+     - 97.7
+     -
+   * - npretention.hold_ns, Y = 1
+     - 5000 (lower bound)
+     - 5000 (lower bound)
+     - at least 100
+   * - npretention.hold_ns, Y = 0
+     - 5000 (lower bound)
+     - 4050.3 (code 010)
+     - at least 100
+
+At slow_1p08V_125C, Y = 0 was lost after 4050 ns at code 010, 4291 ns at 100 and 4402 ns at 001,
+and code 000 still held at the end of the window. Both typ_1p20V_25C figures and the Y = 1
+figure at slow_1p08V_125C are lower bounds only, because the level was still held when the
+window ended.
+
+``signoff sim signoff/wuvote.toml npcascade --corner CORNER --at per=1e-9`` ran the cascade at a
+1 ns clock. It gave 5 wrong levels at typ_1p20V_25C, all at stage 4 (in codes 101 and 110), and
+15 at slow_1p08V_125C, at stages 2 to 4. Crossing times read from the deck of the 1 ns
+typ_1p20V_25C run, with added ``.meas`` lines, give 116 to 121 ps from the clock to Y of stage 1.
+A late A then takes 134 ps to Y in code 101, where it drives the bottom device MN3, and 119 ps
+in code 110, where it drives the top device MN0.
+
+Least period against the delays
+-------------------------------
+
+The sum of the evaluate delay and the time X takes to come back is 174.3 ps at typ_1p20V_25C
+and 266.1 ps at slow_1p08V_125C. The least period is 1.74 and 1.71 times that sum (1.94 and
+1.89 times the sum with the precharge delay of Y instead). With a 50% duty cycle both phases are
+half the period, so the period is twice the longer of the two phase requirements, and the
+shorter phase idles for the difference. Evaluate is the longer one here. The failing step just
+under the least period has a single wrong level at both corners, Y of code 101 just under
+0.9 VDD at the end of evaluate, and 101 is also the code with the slowest evaluate delay at
+4 ns. At 303.2 ps the high phase lasts 151.6 ps, and Y is read 20 ps before its end, where the
+falling clock crosses 90%. This leaves 131.6 ps for Y to reach 0.9 VDD, about 25 ps more than
+the 50% delay of 106.2 ps. The low phase of 151.6 ps is then more than twice the 68.1 ps that
+X needs. The same holds at
+slow_1p08V_125C, where 455.5 ps gives 207.8 ps to the read point against 168.4 ps to 50% and
+97.7 ps for X.
+
+Reduction and tests
+-------------------
+
+``benches/npreduce.py`` takes the bench's name (npcases, npcascade, npperiod or npretention)
+and reads ``$SIGNOFF_DIR/run.log``. The decks print their figures between the lines
+``npbench begin`` and ``npbench end``, and inside them every line must be a figure of the
+expected name, printed once where it belongs, or, in npretention only, the failed crossing
+measure ``lost``. An empty output, a missing block or end, a line it cannot parse, a value that is
+no number, a failed measure and a missing figure make it exit with 1 and a message on stderr,
+and it prints no figure then. An input between 10% and 90% of the supply is refused too.
+
+``tests/test_benches.py`` runs the reductions on the outputs in ``tests/cases/benches/`` and
+needs no ngspice. It covers wrong counts of 0 and 1 with levels a hair either side of 0.9 and
+0.1 VDD, least periods of 999.99 and 1000.01 ps, holds of 99.9 and 100.1 ns for each level,
+unequal stages, steps, edges, codes and levels in both orders, and each broken output above for
+every bench. ``build/venv/bin/python -m pytest -q tests/test_benches.py`` passed its 83 tests.

@@ -1,0 +1,295 @@
+import importlib.util
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "benches"
+SCRIPT = ROOT / "benches" / "npreduce.py"
+RIGHT = {"npcases": "cases_right.txt", "npcascade": "cascade_right.txt", "npperiod": "period_below.txt",
+         "npretention": "retention_held.txt"}
+
+_spec = importlib.util.spec_from_file_location("npreduce", SCRIPT)
+npreduce = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(npreduce)
+
+
+def figures(output):
+    """{name: [values]} of the lines 'name = number', as signoff reads them."""
+    found = {}
+    for line in output.splitlines():
+        if match := re.fullmatch(r"(\w+) = (\S+)", line):
+            found.setdefault(match[1], []).append(float(match[2]))
+    return found
+
+
+def reduce(kind, text):
+    return figures(npreduce.REDUCTIONS[kind](text))
+
+
+def case(name):
+    return (CASES / name).read_text()
+
+
+def without(text, name):
+    """The text less the first line that prints name."""
+    return re.sub(rf"(?m)^{name}\s*=.*\n", "", text, count=1)
+
+
+def reordered(text):
+    """The npperiod output with its bisection steps in reverse order; the relaxed run stays first."""
+    blocks = re.findall(r"(?ms)^npbench begin$.*?^npbench end$\n", text)
+    return blocks[0] + "".join(reversed(blocks[1:]))
+
+
+# npcases
+
+def test_cases_at_the_limit_have_no_wrong_level():
+    result = reduce("npcases", case("cases_right.txt"))
+    assert result["wrong"] == [0]
+    assert result["cycles"] == [4]
+    assert result["y_high_min"] == [1.081]
+
+
+def test_cases_one_level_past_the_limit_is_one_wrong():
+    assert reduce("npcases", case("cases_wrong.txt"))["wrong"] == [1]
+
+
+def test_cases_need_every_count_of_rising_inputs():
+    text = case("cases_right.txt").replace("in_a                =  1.200000e+00\nin_b                =  1.200000e+00\n"
+                                           "in_c                =  1.200000e+00",
+                                           "in_a                =  1.200000e+00\nin_b                =  1.200000e+00\n"
+                                           "in_c                =  0.000000e+00")
+    with pytest.raises(npreduce.ReduceError, match="no cycle ends with 3 inputs high"):
+        npreduce.cases(text)
+
+
+def test_an_input_between_levels_fails():
+    text = case("cases_right.txt").replace("in_a                =  1.200000e+00", "in_a                =  6.000000e-01", 1)
+    with pytest.raises(npreduce.ReduceError, match="input A is 0.6 V, at no level"):
+        npreduce.cases(text)
+
+
+# npcascade
+
+def test_cascade_over_the_walk_has_no_wrong_level():
+    result = reduce("npcascade", case("cascade_right.txt"))
+    assert result["wrong"] == [0]
+    assert result["cycles"] == [25]
+
+
+def test_cascade_one_stage_past_the_limit_is_one_wrong():
+    result = reduce("npcascade", case("cascade_wrong.txt"))
+    assert result["wrong"] == [1]
+    assert result["y_high_min"] == [1.079]
+
+
+@pytest.mark.parametrize("name", ["cascade_right.txt", "cascade_swapped.txt"])
+def test_cascade_takes_the_least_high_of_any_stage(name):
+    assert reduce("npcascade", case(name))["y_high_min"] == [1.1]
+
+
+def test_cascade_walk_missing_a_change_fails():
+    with pytest.raises(npreduce.ReduceError, match="never goes from 001 to 000"):
+        npreduce.cascade(case("cascade_short_walk.txt"))
+
+
+def test_cascade_judges_each_stage_by_the_primary_inputs():
+    # stage 1 evaluates 110 as 0 while the later stages hold the levels that 110 calls for
+    text = case("cascade_right.txt").replace("y1_eval             =  1.190000e+00", "y1_eval             =  -2.000000e-01", 1)
+    assert reduce("npcascade", text)["wrong"] == [1]
+
+
+# npperiod
+
+def test_period_just_below_the_limit():
+    result = reduce("npperiod", case("period_below.txt"))
+    assert result["min_period_ps"] == [999.992]
+    assert result["min_period_ps"][0] < 1000
+
+
+def test_period_just_above_the_limit():
+    result = reduce("npperiod", case("period_above.txt"))
+    assert result["min_period_ps"] == [1000.01]
+    assert result["min_period_ps"][0] > 1000
+
+
+@pytest.mark.parametrize("name, least", [("period_below.txt", 999.992), ("period_above.txt", 1000.01)])
+def test_period_takes_the_least_passing_step_in_either_order(name, least):
+    assert reduce("npperiod", reordered(case(name)))["min_period_ps"] == [least]
+
+
+@pytest.mark.parametrize("name", ["period_below.txt", "period_above.txt"])
+def test_period_takes_the_slowest_edge_in_either_order(name):
+    result = reduce("npperiod", case(name))
+    assert result["evaluate_delay_ps"] == [106]
+    assert result["precharge_delay_ps"] == [53]
+    assert result["precharge_x_ps"] == [pytest.approx(68.9)]
+    assert result["relaxed_period_ps"] == [4000]
+
+
+def test_period_verdict_that_disagrees_with_the_levels_fails():
+    with pytest.raises(npreduce.ReduceError, match="run 5 at 953.125 ps: the deck's verdict 1 disagrees"):
+        npreduce.period(case("period_disagree.txt"))
+
+
+def test_period_with_no_passing_run_fails():
+    with pytest.raises(npreduce.ReduceError, match="no period evaluated every code right"):
+        npreduce.period(case("period_none.txt"))
+
+
+def test_period_with_a_step_short_fails():
+    with pytest.raises(npreduce.ReduceError, match="20 runs where the bench makes a relaxed one and 20 steps"):
+        npreduce.period(case("period_short.txt"))
+
+
+def test_period_edges_only_in_the_relaxed_run():
+    text = case("period_below.txt")
+    blocks = re.findall(r"(?ms)^npbench begin$.*?^npbench end$\n", text)
+    edge = re.search(r"(?ms)^edge = 0\n.*?(?=^cycle = 1$)", blocks[0])[0]
+    moved = blocks[0] + blocks[1].replace("cycle = 1\n", edge + "cycle = 1\n") + "".join(blocks[2:])
+    with pytest.raises(npreduce.ReduceError, match="edges belong to the relaxed run"):
+        npreduce.period(moved)
+
+
+# npretention
+
+def test_retention_prints_one_hold_per_level():
+    result = reduce("npretention", case("retention_held.txt"))
+    assert result["hold_ns"] == [5000, 3600]
+    assert result["hold_high_ns"] == [5000]
+    assert result["hold_low_ns"] == [3600]
+
+
+def test_retention_held_to_the_window_is_called_a_lower_bound():
+    output = npreduce.retention(case("retention_held.txt"))
+    assert "level 1: least hold 5000 ns at code 011, held to the end of the window, so this is a lower bound" in output
+    assert "level 0: least hold 3600 ns at code 001\n" in output
+
+
+@pytest.mark.parametrize("name", ["retention_held.txt", "retention_reversed.txt"])
+def test_retention_takes_the_least_code_of_a_level_in_either_order(name):
+    assert reduce("npretention", case(name))["hold_ns"] == [5000, 3600]
+
+
+@pytest.mark.parametrize("name", ["retention_high_lost.txt", "retention_high_lost_reversed.txt"])
+def test_retention_keeps_the_levels_apart_in_either_order(name):
+    result = reduce("npretention", case(name))
+    assert result["hold_ns"] == [150, 3600]
+    assert result["hold_high_ns"] == [150]
+
+
+@pytest.mark.parametrize("name, level, hold", [
+    ("retention_low_above.txt", "hold_low_ns", 100.1),
+    ("retention_low_below.txt", "hold_low_ns", 99.9),
+    ("retention_high_above.txt", "hold_high_ns", 100.1),
+    ("retention_high_below.txt", "hold_high_ns", 99.9),
+])
+def test_retention_just_past_the_limit(name, level, hold):
+    result = reduce("npretention", case(name))
+    assert result[level] == [pytest.approx(hold, abs=1e-6)]
+    assert pytest.approx(hold, abs=1e-6) in result["hold_ns"]
+
+
+def test_retention_level_never_reached_holds_for_no_time():
+    result = reduce("npretention", case("retention_not_evaluated.txt"))
+    assert result["hold_high_ns"] == [0]
+
+
+def test_retention_crossing_without_its_measure_fails():
+    with pytest.raises(npreduce.ReduceError, match="code 011: Y crossed VDD/2 but no crossing was measured"):
+        npreduce.retention(case("retention_contradiction.txt"))
+
+
+def test_retention_only_excuses_the_crossing_measure():
+    text = case("retention_held.txt").replace("y_end               =  1.079000e+00\n",
+                                              "Error: measure  y_end  find(AT) : out of interval\n", 1)
+    with pytest.raises(npreduce.ReduceError, match="the measure y_end failed"):
+        npreduce.retention(text)
+
+
+# outputs that every reduction refuses
+
+@pytest.mark.parametrize("kind", sorted(npreduce.REDUCTIONS))
+@pytest.mark.parametrize("name, message", [
+    ("empty.txt", "no block of figures"),
+    ("no_block.txt", "no block of figures"),
+    ("truncated.txt", "the last block has no end"),
+    ("garbled_number.txt", "unparsed: y_eval              =  1.08.1000e"),
+    ("nan_value.txt", "unparsed: y_pre               =  nan"),
+    ("unparsed_line.txt", "unparsed: Warning: vector y is not available"),
+    ("failed_measure.txt", r"the measure y_eval failed \(out of interval\)"),
+])
+def test_broken_output_fails(kind, name, message):
+    with pytest.raises(npreduce.ReduceError, match=message):
+        npreduce.REDUCTIONS[kind](case(name))
+
+
+@pytest.mark.parametrize("kind, name", [
+    ("npcases", "y_pre"), ("npcases", "supply"),
+    ("npcascade", "y3_eval"), ("npcascade", "in_b"),
+    ("npperiod", "evaluate_delay"), ("npperiod", "precharge_end"),
+    ("npretention", "y_end"), ("npretention", "window_ns"), ("npretention", "clock_rise"),
+])
+def test_missing_measure_fails(kind, name):
+    with pytest.raises(npreduce.ReduceError, match=f"missing {name}"):
+        npreduce.REDUCTIONS[kind](without(case(RIGHT[kind]), name))
+
+
+def test_missing_verdict_fails():
+    with pytest.raises(npreduce.ReduceError, match="0 verdicts"):
+        npreduce.period(without(case("period_below.txt"), "verdict"))
+
+
+def test_figure_printed_twice_fails():
+    text = case("cases_right.txt").replace("y_pre               =  1.190000e-01\n",
+                                           "y_pre               =  1.190000e-01\ny_pre               =  1.190000e-01\n", 1)
+    with pytest.raises(npreduce.ReduceError, match="cycle 0: y_pre is printed twice"):
+        npreduce.cases(text)
+
+
+# as signoff runs it
+
+def run_post(kind, folder, text=None):
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    if folder is not None:
+        environment["SIGNOFF_DIR"] = str(folder)
+        if text is not None:
+            (folder / "run.log").write_text(text)
+    return subprocess.run([sys.executable, str(SCRIPT), kind], env=environment, cwd=ROOT,
+                          capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("kind", sorted(npreduce.REDUCTIONS))
+def test_post_prints_figures(kind, tmp_path):
+    done = run_post(kind, tmp_path, case(RIGHT[kind]))
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)
+
+
+@pytest.mark.parametrize("kind", sorted(npreduce.REDUCTIONS))
+def test_post_fails_on_empty_output(kind, tmp_path):
+    done = run_post(kind, tmp_path, "")
+    assert done.returncode == 1
+    assert "no block of figures" in done.stderr
+    assert not figures(done.stdout)
+
+
+def test_post_fails_without_its_log(tmp_path):
+    done = run_post("npcases", tmp_path)
+    assert done.returncode == 1
+    assert "run.log" in done.stderr
+
+
+def test_post_fails_without_its_folder():
+    done = run_post("npcases", None)
+    assert done.returncode == 1
+    assert "SIGNOFF_DIR is not set" in done.stderr
+
+
+def test_post_refuses_an_unknown_bench(tmp_path):
+    assert run_post("npother", tmp_path, case("cases_right.txt")).returncode == 2

@@ -41,14 +41,15 @@ Python packages: klayout, ortools, z3-solver, networkx, numpy and pytest, pinned
 | Verilog | `python -m wuvote.verilog CELL` | `build/verilog/CELL.v` |
 | datasheet | `python -m wuvote.datasheet CELL` | `build/doc/datasheets/CELL.md` and a layout picture |
 | characteriser check | `python -m wuvote.kitcheck` | `build/doc/characteriser_check.md` |
-| comparison | `python -m wuvote.comparison CELL` | `build/doc/comparison.md` |
+| least clock period | `signoff sim signoff/wuvote.toml npperiod --out build/signoff/wuvote.sim.npperiod` | `build/signoff/wuvote.sim.npperiod/spec/values.csv` |
+| comparison | `python -m wuvote.comparison CELL --periods VALUES.csv` | `build/doc/comparison.md` |
+| benches | run by `signoff run` from the `[[bench]]` entries | figures of the specification rows, `doc/benches.rst` |
 | sign-off | `signoff run signoff/wuvote.toml` | `build/signoff/wuvote/report.json` |
 
 `make cells`, `make probes`, `make extract`, `make views` and `make studies` each run their steps
 for every listed cell and read what the target before them built. `make library` runs the five in
-order and then `signoff`. wv_majnp_1 is drawn by `make cells` and is not characterised yet, so
-`make extract`, `make views` and `make studies` leave it out. The generator, its probes and the
-figures of its last run are described in `doc/generator.md`.
+order and then `signoff`. The generator, its probes and the figures of its last run are described
+in `doc/generator.md`.
 
 The characteriser runs ngspice on the netlist that `signoff extract` writes, at both corners of the
 specification (typ_1p20V_25C and slow_1p08V_125C). A table of 5 input slews (0.02 to 1.0 ns,
@@ -62,6 +63,24 @@ charge delivered during the input ramp over VDD, the mean over the grid and side
 is the power of every source, inputs held high included, in each input state. Each ngspice run
 has one thread and its own folder, and a pool as large as the free cores runs them
 (`--jobs N` sets it).
+
+The dynamic cell wv_majnp_1 is precharged while CLK is low (`precharge = "!CLK"` in its source
+and in `signoff/wuvote.toml`), and its inputs may only rise while CLK is high. Its CLK arc is
+characterised like a static arc (Y rises with CLK and falls with it). A data input is timed
+during evaluate: CLK rises first, then the input rises and raises Y, and it falls again during
+the next precharge, where it moves no output and gives only its charge and energy. The rise
+energy of a data input is the charge from VDD times VDD, less leakage and the load's CV2, since
+the load is charged from VDD on that edge. Leakage in an evaluate state is measured 8 to 10 ns
+after CLK rises from precharge, once the floating nodes have settled.
+
+Setup of A, B and C is the time by which a falling input must lead the rising CLK, and hold the
+time by which a rising input must trail the falling CLK, both between 50% points. They are found
+for 3 data slews by 3 clock slews (0.02, 0.14 and 1.0 ns) by `wuvote/constraint.py`: a first run
+tries 7 offsets from -1.2 to 1.2 ns, and 3 more runs try 4 offsets evenly inside each grid
+point's bracket, so that the bracket ends 3.2 ps wide. Y is disturbed when it ends an evaluate of
+2 ns more than 10% of VDD above ground (setup), or rises more than 10% of VDD at any time (hold).
+The least offset at which Y is not disturbed is published, the worse of the two side states
+that let the input decide Y.
 
 The committed views `lef/`, `lib/`, `verilog/` and the documents `doc/area.md`,
 `doc/datasheets/`, `doc/characteriser_check.md` and `doc/comparison.md` are copies of the built

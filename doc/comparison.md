@@ -7,12 +7,24 @@ Both are characterised by `wuvote/characterise.py` on the netlists of `signoff e
 is the kit cells' extracted netlists wired together with no wiring capacitance between them, which
 favours the kit side slightly.
 Delays are at an input slew of 0.14 ns and a load of 10 fF, the
-worst side state of each input. The energy is the internal energy per output transition (the mean of
-rise and fall), averaged over the inputs, at the same point. Leakage is the mean over all input states.
+worst side state of each input. The energy is the internal energy per input edge (the mean of
+rise_power and fall_power), averaged over A, B and C, at the same point, and the CLK energy is that
+of CLK alone. Leakage is the mean over all input states.
 
-| corner | cell | delay A rise/fall (ps) | delay B rise/fall (ps) | delay C rise/fall (ps) | energy per transition (fJ) | leakage (pW) | area (um2) |
-|---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | wv_maj3i_1 | 159.9 / 133.4 | 155.8 / 130.8 | 149.7 / 126.2 | 3.17 | 129.3 | 12.70 |
-| typ_1p20V_25C | sg13g2_o21ai_1 + sg13g2_nand2_1 + sg13g2_and2_1 | 218.0 / 172.7 | 217.1 / 165.8 | 176.0 / 167.5 | 11.08 | 331.1 | 25.40 |
-| slow_1p08V_125C | wv_maj3i_1 | 225.0 / 186.7 | 224.1 / 186.7 | 208.6 / 174.4 | 2.63 | 503.7 | 12.70 |
-| slow_1p08V_125C | sg13g2_o21ai_1 + sg13g2_nand2_1 + sg13g2_and2_1 | 322.5 / 257.7 | 314.2 / 245.2 | 254.1 / 245.1 | 8.92 | 1504.6 | 25.40 |
+A cell without a clock has no CLK arc and shows - in the CLK columns. The minimum clock period applies to
+dynamic cells only, and a static cell or composition, which has no precharge phase, shows - there. The
+data inputs of wv_majnp_1 can only raise Y during evaluate, because Y is held low while CLK is low, so
+their fall delay is shown as -. The minimum clock period is the figure `npperiod.min_period_ps` of
+`signoff sim signoff/wuvote.toml npperiod`, row np_period (wv_majnp_1) of the specification, the least
+clock period of 50% duty at which every input code evaluates correctly on the extracted netlist.
+
+| corner | cell | delay A rise/fall (ps) | delay B rise/fall (ps) | delay C rise/fall (ps) | delay CLK rise/fall (ps) | energy per transition (fJ) | CLK energy per transition (fJ) | leakage (pW) | area (um2) | min clock period (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| typ_1p20V_25C | wv_maj3i_1 | 159.9 / 133.4 | 155.8 / 130.8 | 149.7 / 126.2 | - | 3.17 | - | 129.3 | 12.70 | - |
+| typ_1p20V_25C | sg13g2_o21ai_1 + sg13g2_nand2_1 + sg13g2_and2_1 | 218.0 / 172.7 | 217.1 / 165.8 | 176.0 / 167.5 | - | 11.08 | - | 331.1 | 25.40 | - |
+| slow_1p08V_125C | wv_maj3i_1 | 225.0 / 186.7 | 224.1 / 186.7 | 208.6 / 174.4 | - | 2.63 | - | 503.7 | 12.70 | - |
+| slow_1p08V_125C | sg13g2_o21ai_1 + sg13g2_nand2_1 + sg13g2_and2_1 | 322.5 / 257.7 | 314.2 / 245.2 | 254.1 / 245.1 | - | 8.92 | - | 1504.6 | 25.40 | - |
+| typ_1p20V_25C | wv_majnp_1 | 222.8 / - | 211.6 / - | 199.2 / - | 219.0 / 112.4 | 1.27 | 10.92 | 133.9 | 19.96 | 303.2 |
+| typ_1p20V_25C | sg13g2_o21ai_1 + sg13g2_nand2_1 + sg13g2_nand2_1 + sg13g2_and2_1 | 218.0 / 248.9 | 209.8 / 248.0 | 212.8 / 205.7 | 136.5 / 128.2 | 15.66 | 6.36 | 420.3 | 32.66 | - |
+| slow_1p08V_125C | wv_majnp_1 | 333.4 / - | 316.6 / - | 295.7 / - | 331.4 / 160.7 | 0.71 | 8.73 | 611.3 | 19.96 | 455.5 |
+| slow_1p08V_125C | sg13g2_o21ai_1 + sg13g2_nand2_1 + sg13g2_nand2_1 + sg13g2_and2_1 | 329.8 / 372.9 | 317.4 / 364.6 | 317.3 / 302.3 | 197.5 / 177.4 | 12.61 | 5.18 | 1957.3 | 32.66 | - |
