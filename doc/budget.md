@@ -27,7 +27,7 @@ and runs the setup and hold search of wv_majnp_1 at one grid point against a pla
 The characterise stage is now mostly the setup and hold searches of wv_majnp_1: 3 data inputs,
 each with setup and hold, 4 runs of 9 grid points by 2 side states, at 7 offsets in the first run
 and 4 in each later one, at both corners. That is 48 ngspice runs of 72 to 126 cell copies, each
-copy a transient of about 5 to 8 ns, against 30 table and leakage runs for both cells. A run's
+copy a transient of about 5 to 8 ns, against 36 table and leakage runs for both cells. A run's
 cost grows with its copies, so the copies are not merged into fewer runs. The studies stage
 characterises the kit's inv_1 and nand2_1 twice (schematic and extracted netlists) and the kit
 compositions of both cells at both corners, and runs the npperiod bench once per corner for the
