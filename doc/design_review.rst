@@ -127,7 +127,11 @@ Each rule below is carried in ``doc/cells.rst`` with the cell it binds, and each
        ``lib/`` publishes them as ``setup_rising`` and ``hold_falling`` on A, B and C.
        ``signoff`` notes that no allowed input sequence shows these checks and does not simulate
        them, so ``tests/test_constraint.py`` compares the search at one grid point with a plain
-       12-step bisection of single-copy decks, within the search's 3.2 ps bracket.
+       12-step bisection of single-copy decks: the search's figure must be at most 1 ps earlier
+       than the bisection's and less than 4 ps later, which allows its 3.2 ps bracket and the
+       bisection's last step of 0.5 ps. The published holds are negative (32 to 349 ps before
+       CLK falls, by slews and corner, in ``doc/datasheets/wv_majnp_1.md``), because an input
+       that rises that late moves Y by less than 10% of VDD before precharge pulls it back.
    * - S3
      - npretention watches the dynamic node. At the slow corner the P stage starts to conduct
        after a fall of about 0.35 V, so Y can be lost well before the node reaches VDD/2.
