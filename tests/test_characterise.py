@@ -127,6 +127,12 @@ def test_worst_side_state_in_both_orders(order):
     assert ch.worst(tables) == [[0.3, 0.2], [0.2, 0.4]]
 
 
+def collect_with_leakage(target, decks, found, grid):
+    """collect() on the given runs and a clean leakage run."""
+    leakage = ch.leakage_deck(target, TYP)
+    return ch.collect(target, TYP, decks + [leakage], found + [{name: -1e-10 for name in leakage.measures}], *grid)
+
+
 @pytest.mark.parametrize("order", [0, 1])
 def test_collect_publishes_the_slower_side_state(order):
     target = majority()
@@ -139,10 +145,7 @@ def test_collect_publishes_the_slower_side_state(order):
         deck = ch.table_deck(target, TYP, pin, {"A": 1, **({"B": 0} if pin == "C" else {"C": 0})}, *grid)
         decks.append(deck)
         found.append(synthetic_values(deck, {(0, 0): 0.1}))
-    leakage = ch.leakage_deck(target, TYP)
-    decks.append(leakage)
-    found.append({name: -1e-10 for name in leakage.measures})
-    result = ch.collect(target, TYP, decks, found, *grid)
+    result = collect_with_leakage(target, decks, found, grid)
     arc = next(arc for arc in result["arcs"] if arc["pin"] == "A")
     assert arc["states"] == 2
     assert arc["cell_rise"][0][0] == pytest.approx(0.150)
@@ -389,10 +392,7 @@ def test_collect_publishes_the_slower_evaluate_state(order):
     clock = ch.table_deck(target, TYP, "CLK", {"A": 1, "B": 1, "C": 0}, *grid)
     decks.append(clock)
     found.append(synthetic_values(clock, {(0, 0): 0.2}))
-    leakage = ch.leakage_deck(target, TYP)
-    decks.append(leakage)
-    found.append({name: -1e-10 for name in leakage.measures})
-    result = ch.collect(target, TYP, decks, found, *grid)
+    result = collect_with_leakage(target, decks, found, grid)
     arcs = {arc["pin"]: arc for arc in result["arcs"]}
     assert arcs["A"]["cell_rise"][0][0] == pytest.approx(0.150)
     assert "cell_fall" not in arcs["A"]

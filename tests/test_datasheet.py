@@ -329,31 +329,18 @@ def test_dynamic_data_arc_with_a_fall_raises(tmp_path):
         datasheet.sheet(NP, build)
 
 
-def test_missing_rise_of_a_data_arc_raises(tmp_path):
+@pytest.mark.parametrize("corner, pin, key", [(SLOW, "A", "cell_rise"), (TYP, "CLK", "cell_fall")])
+def test_missing_table_of_a_dynamic_arc_raises(tmp_path, corner, pin, key):
     build = copy_build(tmp_path)
 
-    def drop_rise(lines):
-        start = next(number for number, line in enumerate(lines) if line.strip() == 'related_pin : "A";'
+    def drop_table(lines):
+        start = next(number for number, line in enumerate(lines) if line.strip() == f'related_pin : "{pin}";'
                      and "combinational" in lines[number + 2])
-        index = next(number for number in range(start, len(lines)) if "cell_rise" in lines[number])
+        index = next(number for number in range(start, len(lines)) if key in lines[number])
         first, last = group_at(lines, index)
         return lines[:first] + lines[last + 1:]
-    edit_cell(build / "lib" / f"wuvote_{SLOW}.lib", NP, drop_rise)
-    with pytest.raises(datasheet.DatasheetError, match="the A to Y timing at line \\d+ has no cell_rise"):
-        datasheet.sheet(NP, build)
-
-
-def test_missing_fall_of_the_clock_arc_raises(tmp_path):
-    build = copy_build(tmp_path)
-
-    def drop_fall(lines):
-        start = next(number for number, line in enumerate(lines) if line.strip() == 'related_pin : "CLK";'
-                     and "combinational" in lines[number + 2])
-        index = next(number for number in range(start, len(lines)) if "cell_fall" in lines[number])
-        first, last = group_at(lines, index)
-        return lines[:first] + lines[last + 1:]
-    edit_cell(build / "lib" / f"wuvote_{TYP}.lib", NP, drop_fall)
-    with pytest.raises(datasheet.DatasheetError, match="the CLK to Y timing at line \\d+ has no cell_fall"):
+    edit_cell(build / "lib" / f"wuvote_{corner}.lib", NP, drop_table)
+    with pytest.raises(datasheet.DatasheetError, match=f"the {pin} to Y timing at line \\d+ has no {key}"):
         datasheet.sheet(NP, build)
 
 

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from wuvote import libparse
+from wuvote import function, libparse
 from wuvote.function import FunctionError, parse, sensitising, unateness, when
 
 KIT_LIB = (Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
@@ -167,3 +167,19 @@ def test_kit_functions_and_timing_senses():
                 assert sense == timing.attrs["timing_sense"], (cell.args, pin.args)
                 checked += 1
     assert checked > 100
+
+
+@pytest.mark.parametrize("text, clock", [("!CLK", "CLK"), (" ! CLK ", "CLK"), ("", "")])
+def test_precharge_clock(text, clock):
+    assert function.precharge_clock(text, ["A", "CLK"]) == clock
+
+
+@pytest.mark.parametrize("text", ["CLK", "!D", "!CLK&A", "!"])
+def test_other_precharge_conditions_refused(text):
+    with pytest.raises(function.FunctionError, match="precharge"):
+        function.precharge_clock(text, ["A", "CLK"])
+
+
+@pytest.mark.parametrize("text, level", [("CLK&(A&B | B&C | C&A)", 0), ("!(CLK&A)", 1), ("CLK&A | B", None)])
+def test_precharged_level(text, level):
+    assert function.precharged_level(text, "CLK") == level

@@ -65,13 +65,10 @@ class Target:
     @property
     def clock(self):
         """The clock of a dynamic cell, precharged while it is low; "" for a static cell."""
-        if not self.precharge:
-            return ""
-        words = self.precharge.replace(" ", "")
-        if not (words.startswith("!") and words[1:] in self.inputs):
-            raise CharacteriseError(f"{self.name}: precharge {self.precharge!r} is not '!' and an input; "
-                                    "only a cell precharged while its clock is low is characterised")
-        return words[1:]
+        try:
+            return function.precharge_clock(self.precharge, self.inputs)
+        except function.FunctionError as error:
+            raise CharacteriseError(f"{self.name}: {error}") from None
 
 
 @dataclass
@@ -189,6 +186,18 @@ def arc_events(target, pin, state):
     return events
 
 
+def copy_lines(target, copy, vdd, edges, inputs, load):
+    """One copy of a table: its own supplies, its input rising and falling again, and its loads."""
+    rise_at, fall_at, ramp = edges
+    outputs = {output: f"out{copy}_{output}" for output in target.outputs}
+    lines = [f"vdd{copy} vdd{copy} 0 {number(vdd)}", f"vss{copy} vss{copy} 0 0",
+             f"vin{copy} in{copy} 0 pwl(0 0 {number(rise_at)}n 0 {number(rise_at + ramp)}n {number(vdd)} "
+             f"{number(fall_at)}n {number(vdd)} {number(fall_at + ramp)}n 0)",
+             f"x{copy} {' '.join(node_map(target, copy, inputs, outputs))} {target.name}"]
+    lines += [f"c{copy}_{output} out{copy}_{output} 0 {number(load * 1000)}f" for output in target.outputs]
+    return lines
+
+
 def table_deck(target, corner, pin, state, slews=SLEWS, loads=LOADS):
     events = arc_events(target, pin, state)
     if not events:
@@ -210,15 +219,8 @@ def table_deck(target, corner, pin, state, slews=SLEWS, loads=LOADS):
         for j, load in enumerate(loads):
             copy = f"_{i}_{j}"
             ramp = ramp_ns(slew)
-            lines.append(f"vdd{copy} vdd{copy} 0 {number(vdd)}")
-            lines.append(f"vss{copy} vss{copy} 0 0")
-            lines.append(f"vin{copy} in{copy} 0 pwl(0 0 {number(rise_at)}n 0 {number(rise_at + ramp)}n {number(vdd)} "
-                         f"{number(fall_at)}n {number(vdd)} {number(fall_at + ramp)}n 0)")
-            inputs = {**side_nodes(state), pin: f"in{copy}"}
-            outputs = {output: f"out{copy}_{output}" for output in target.outputs}
-            lines.append(f"x{copy} {' '.join(node_map(target, copy, inputs, outputs))} {target.name}")
-            for output in target.outputs:
-                lines.append(f"c{copy}_{output} out{copy}_{output} 0 {number(load * 1000)}f")
+            lines += copy_lines(target, copy, vdd, (rise_at, fall_at, ramp), {**side_nodes(state), pin: f"in{copy}"},
+                                load)
             for edge, start in (("r", rise_at), ("f", fall_at)):
                 end = start + window
                 for output in events:
@@ -276,15 +278,8 @@ def evaluate_deck(target, corner, pin, state, slews=SLEWS, loads=LOADS):
         for j, load in enumerate(loads):
             copy = f"_{i}_{j}"
             ramp = ramp_ns(slew)
-            lines.append(f"vdd{copy} vdd{copy} 0 {number(vdd)}")
-            lines.append(f"vss{copy} vss{copy} 0 0")
-            lines.append(f"vin{copy} in{copy} 0 pwl(0 0 {number(rise_at)}n 0 {number(rise_at + ramp)}n {number(vdd)} "
-                         f"{number(fall_at)}n {number(vdd)} {number(fall_at + ramp)}n 0)")
-            inputs = {**side_nodes(sides), clock: "clk", pin: f"in{copy}"}
-            outputs = {name: f"out{copy}_{name}" for name in target.outputs}
-            lines.append(f"x{copy} {' '.join(node_map(target, copy, inputs, outputs))} {target.name}")
-            for name in target.outputs:
-                lines.append(f"c{copy}_{name} out{copy}_{name} 0 {number(load * 1000)}f")
+            lines += copy_lines(target, copy, vdd, (rise_at, fall_at, ramp),
+                                {**side_nodes(sides), clock: "clk", pin: f"in{copy}"}, load)
             node = f"v(out{copy}_{output})"
             for share, tag in ((0.5, "m"), (LOW, "l"), (HIGH, "h")):
                 name = f"t{tag}r{copy}"

@@ -1,6 +1,5 @@
 import argparse
 import csv
-import itertools
 import json
 import math
 import sys
@@ -84,22 +83,10 @@ def composition_netlist(name, build):
 
 def dynamic_clock(result):
     """The clock of a dynamic cell's characterisation, or "" for a static one."""
-    text = result.get("precharge") or ""
-    words = text.replace(" ", "")
-    if not words:
-        return ""
-    if not (words.startswith("!") and words[1:] in result.get("inputs", [])):
-        raise ComparisonError(f"{result.get('cell', '?')}: precharge {text!r} is not '!' and an input")
-    return words[1:]
-
-
-def precharged_level(text, clock, inputs):
-    """The output level while the clock is low, or None if the data inputs can move it."""
-    parsed = function.parse(text)
-    others = [name for name in inputs if name != clock]
-    levels = {parsed.evaluate({clock: 0, **dict(zip(others, bits))})
-              for bits in itertools.product((0, 1), repeat=len(others))}
-    return levels.pop() if len(levels) == 1 else None
+    try:
+        return function.precharge_clock(result.get("precharge") or "", result.get("inputs", []))
+    except function.FunctionError as error:
+        raise ComparisonError(f"{result.get('cell', '?')}: {error}") from None
 
 
 def entry(table, point, where):
@@ -133,7 +120,7 @@ def figures(result, point=POINT, clock=None):
         if len(functions) != 1:
             raise ComparisonError(f"{where}: a dynamic cell is compared with one output, not {len(functions)}")
         (text,) = functions.values()
-        level = precharged_level(text, own, item(result, "inputs", where))
+        level = function.precharged_level(text, own)
         if level is None:
             raise ComparisonError(f"{where}: '{text}' does not hold one level while {own} is low")
         # a data input can only move the output away from its precharged level

@@ -4,6 +4,9 @@ from . import function
 from .characterise import (SLEWS, CharacteriseError, Deck, header, node_map, number, ramp_ns, run_all,
                            side_nodes)
 
+# each search as Liberty publishes it: (kind, timing_type, table)
+KINDS = (("setup", "setup_rising", "fall_constraint"), ("hold", "hold_falling", "rise_constraint"))
+
 # data slew by clock slew, both 20% to 80%
 DATA_SLEWS = (SLEWS[0], SLEWS[2], SLEWS[4])
 CLOCK_SLEWS = (SLEWS[0], SLEWS[2], SLEWS[4])
@@ -51,7 +54,7 @@ def searches(target, corner):
                                                          pin, target.inputs) if state.get(clock) == 1]
         if not states:
             raise CharacteriseError(f"{target.name}: {pin} moves no output during evaluate")
-        for kind in ("setup", "hold"):
+        for kind, _, _ in KINDS:
             found.append(Search(target, corner, pin, kind, states))
     return found
 

@@ -1,5 +1,4 @@
 import argparse
-import itertools
 import math
 import re
 import sys
@@ -8,7 +7,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import area, function, libparse, picture
-from .constraint import DISTURBED, LOAD_PF
+from .constraint import DISTURBED, KINDS, LOAD_PF
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
@@ -22,8 +21,6 @@ ENERGY_POINT = (0.05, 0.003)
 
 UNITS = {"time_unit": "1ns", "voltage_unit": "1V", "leakage_power_unit": "1pW"}
 
-# a data input of a dynamic cell is timed against the clock by these groups: (kind, timing_type, table)
-CONSTRAINTS = (("setup", "setup_rising", "fall_constraint"), ("hold", "hold_falling", "rise_constraint"))
 
 
 class DatasheetError(Exception):
@@ -88,21 +85,10 @@ def related(groups, pin, what, owner):
 
 def clock_of(source, cell):
     """The clock of a cell precharged while it is low, or "" for a static cell."""
-    text = source.get("precharge", "")
-    if not text:
-        return ""
-    name = text.replace(" ", "")[1:]
-    if not text.replace(" ", "").startswith("!") or name not in source["inputs"]:
-        raise DatasheetError(f"cells/{cell}.toml: precharge {text!r} is not '!' and an input")
-    return name
-
-
-def precharged_level(parsed, clock):
-    """The output level while the clock is low, or None if the data inputs can move it."""
-    others = [name for name in parsed.names if name != clock]
-    levels = {parsed.evaluate({clock: 0, **dict(zip(others, bits))})
-              for bits in itertools.product((0, 1), repeat=len(others))}
-    return levels.pop() if len(levels) == 1 else None
+    try:
+        return function.precharge_clock(source.get("precharge", ""), source["inputs"])
+    except function.FunctionError as error:
+        raise DatasheetError(f"cells/{cell}.toml: {error}") from None
 
 
 def evaluated(parsed, clock):
@@ -119,7 +105,7 @@ def edges(parsed, clock, pin):
     the output away from its precharged level."""
     if not clock or pin == clock:
         return ("cell_rise", "cell_fall")
-    level = precharged_level(parsed, clock)
+    level = function.precharged_level(parsed, clock)
     if level is None:
         raise DatasheetError(f"'{parsed.text}' does not hold one level while {clock} is low")
     return ("cell_fall",) if level else ("cell_rise",)
@@ -136,7 +122,7 @@ def constraints(pin, clock, library):
     """The setup and hold tables of a data input against the clock."""
     found = {}
     groups = [timing for timing in pin.find("timing") if timing.attrs.get("related_pin") == clock]
-    for kind, timing_type, key in CONSTRAINTS:
+    for kind, timing_type, key in KINDS:
         chosen = [timing for timing in groups if timing.attrs.get("timing_type") == timing_type]
         if len(chosen) > 1:
             raise DatasheetError(f"{pin.label()} at line {pin.line} has {len(chosen)} {timing_type} "
@@ -145,9 +131,9 @@ def constraints(pin, clock, library):
             if not chosen[0].find(key):
                 raise DatasheetError(f"{timing_type} of {pin.label()} at line {chosen[0].line} has no {key}")
             found[kind] = constraint_table(chosen[0].one(key), library)
-    if len(found) != len(CONSTRAINTS):
-        have = " and ".join(f"a {timing_type} group" for kind, timing_type, _ in CONSTRAINTS if kind in found)
-        lack = " and ".join(timing_type for kind, timing_type, _ in CONSTRAINTS if kind not in found)
+    if len(found) != len(KINDS):
+        have = " and ".join(f"a {timing_type} group" for kind, timing_type, _ in KINDS if kind in found)
+        lack = " and ".join(timing_type for kind, timing_type, _ in KINDS if kind not in found)
         raise DatasheetError(f"{pin.label()} at line {pin.line} has {have or 'no constraint group'} "
                              f"related to {clock} but no {lack}")
     return found
@@ -375,7 +361,7 @@ def article(text):
 def phases(cell, source, clock, parsed):
     """The precharge and evaluate phases of a dynamic cell, in words."""
     output = source["outputs"][0]
-    level = precharged_level(parsed, clock)
+    level = function.precharged_level(parsed, clock)
     if level is None:
         raise DatasheetError(f"cells/{cell}.toml: {output} does not hold one level while {clock} is low")
     data = [name for name in source["inputs"] if name != clock]

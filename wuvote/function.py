@@ -1,3 +1,4 @@
+import itertools
 import re
 from dataclasses import dataclass, field
 
@@ -219,3 +220,24 @@ def when(state: dict) -> str:
             raise FunctionError(f"{name}={value!r} is not 0 or 1")
         terms.append(name if value else "!" + name)
     return "&".join(terms)
+
+
+def precharge_clock(text, inputs) -> str:
+    """The clock of a dynamic cell from its precharge condition, "" for none; only a cell precharged
+    while its clock is low ("!CLK") is served."""
+    if not text:
+        return ""
+    words = text.replace(" ", "")
+    if not (words.startswith("!") and words[1:] in inputs):
+        raise FunctionError(f"precharge {text!r} is not '!' and an input")
+    return words[1:]
+
+
+def precharged_level(function, clock):
+    """The output level while the clock is low, or None if the other inputs can move it."""
+    if isinstance(function, str):
+        function = parse(function)
+    others = [name for name in function.names if name != clock]
+    levels = {function.evaluate({clock: 0, **dict(zip(others, bits))})
+              for bits in itertools.product((0, 1), repeat=len(others))}
+    return levels.pop() if len(levels) == 1 else None

@@ -4,8 +4,10 @@ import math
 import sys
 from pathlib import Path
 
+from . import function
 from .area import AreaError, sizes
 from .characterise import ROOT, CharacteriseError, corner_named, read_corners
+from .constraint import KINDS
 
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 ENERGIES = ("rise_power", "fall_power")
@@ -58,8 +60,10 @@ def check_grid(results):
 
 
 def clock_of(result):
-    text = result.get("precharge", "")
-    return text.replace(" ", "").lstrip("!") if text else ""
+    try:
+        return function.precharge_clock(result.get("precharge", ""), result["inputs"])
+    except function.FunctionError as error:
+        raise LibertyWriteError(f"{result['cell']}: {error}") from None
 
 
 def constraint_lines(result, pin):
@@ -68,11 +72,10 @@ def constraint_lines(result, pin):
     if not clock or pin == clock:
         return []
     found = result.get("constraints", {}).get("pins", {}).get(pin)
-    if not found or set(found) != {"setup", "hold"}:
+    if not found or set(found) != {kind for kind, _, _ in KINDS}:
         raise LibertyWriteError(f"{result['cell']} has no setup and hold of {pin} to {clock}")
     lines = []
-    for kind, timing_type, key in (("setup", "setup_rising", "fall_constraint"),
-                                   ("hold", "hold_falling", "rise_constraint")):
+    for kind, timing_type, key in KINDS:
         lines += ["      timing () {", f'        related_pin : "{clock}";', f"        timing_type : {timing_type};"]
         lines += table(key, "constraint_template", found[kind], 8)
         lines.append("      }")

@@ -4,6 +4,7 @@ from pathlib import Path
 
 from . import function, libparse
 from .characterise import ROOT
+from .constraint import KINDS
 
 # specify delays are read at this point of each table: the middle slew and the middle load
 POINT = (2, 2)
@@ -36,8 +37,9 @@ def delay_at(timing, kind, library, point=POINT):
     return values[i][j]
 
 
-CHECKS = {"setup_rising": ("fall_constraint", "$setup(negedge {data}, posedge {clock}, {value:.4f});"),
-          "hold_falling": ("rise_constraint", "$hold(negedge {clock}, posedge {data}, {value:.4f});")}
+TEXTS = {"setup": "$setup(negedge {data}, posedge {clock}, {value:.4f});",
+         "hold": "$hold(negedge {clock}, posedge {data}, {value:.4f});"}
+CHECKS = {timing_type: (table, TEXTS[kind]) for kind, timing_type, table in KINDS}
 
 
 def checks(library, pins, point):
