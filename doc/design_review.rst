@@ -67,9 +67,14 @@ First review
      - ``wuvote/characterise.py`` puts a whole 5 by 5 table of one input and side state into one
        ngspice run, with one copy of the cell per grid point, and runs every deck of every cell and
        corner on one pool. ``.ci/run`` prints the wall time and core-minutes of the characterise
-       stage, and ``doc/budget.md`` records them. The constraint search is not built yet, because
-       no sequential cell is built; the TMR flip-flops that the finding is about keep their
-       ``library:cell`` rows.
+       stage, and ``doc/budget.md`` records them. The first constraint search is that of
+       wv_majnp_1 (``wuvote/constraint.py``): every grid point and side state of one pin's setup
+       or hold moves together in one deck, over 4 runs at most. It narrows each bracket by
+       trying 4 evenly spaced offsets inside it rather than by a secant step. Its searches took
+       most of the 43.9 core-minutes of the characterise stage in the run that
+       ``doc/budget.md`` records, so the TMR flip-flops, three times the devices and three copies
+       to judge, will need a coarser first run or fewer side states to stay within budget. They
+       are not built yet and keep their ``library:cell`` rows.
    * - R8
      - One fault entry per voter is needed, or the first caught cell hides the others.
      - minor
