@@ -16,26 +16,26 @@ library: cells probes extract views studies
 	signoff run signoff/wuvote.toml
 
 cells: $(VENV)/ready
-	$(PYTHON) -m wuvote.build $(CELLS) --exact-misses
-	$(PYTHON) -m wuvote.area $(CELLS) --out build/doc/area.md
+	$(PYTHON) -m wuvote.generator.build $(CELLS) --exact-misses
+	$(PYTHON) -m wuvote.studies.area $(CELLS) --out build/doc/area.md
 
 probes: $(VENV)/ready
-	$(PYTHON) -m wuvote.build $(PROBES) --sources tests/cases/generator --out build/probes --exact-misses
+	$(PYTHON) -m wuvote.generator.build $(PROBES) --sources tests/cases/generator --out build/probes --exact-misses
 	signoff run signoff/probes.toml --only drc,lvs
 
 extract: $(VENV)/ready
 	signoff extract signoff/wuvote.toml $(MODEL_CELLS) $(KIT_CELLS)
 
 views: $(VENV)/ready
-	$(PYTHON) -m wuvote.characterise $(MODEL_CELLS)
-	$(PYTHON) -m wuvote.liberty $(MODEL_CELLS)
-	$(PYTHON) -m wuvote.verilog $(MODEL_CELLS)
-	$(PYTHON) -m wuvote.datasheet $(MODEL_CELLS)
+	$(PYTHON) -m wuvote.characteriser.characterise $(MODEL_CELLS)
+	$(PYTHON) -m wuvote.characteriser.liberty $(MODEL_CELLS)
+	$(PYTHON) -m wuvote.characteriser.verilog $(MODEL_CELLS)
+	$(PYTHON) -m wuvote.studies.datasheet $(MODEL_CELLS)
 
 studies: $(VENV)/ready
-	$(PYTHON) -m wuvote.kitcheck
+	$(PYTHON) -m wuvote.studies.kitcheck
 	signoff sim signoff/wuvote.toml npperiod --out build/signoff/wuvote.sim.npperiod
-	$(PYTHON) -m wuvote.comparison $(MODEL_CELLS) --periods build/signoff/wuvote.sim.npperiod/spec/values.csv
+	$(PYTHON) -m wuvote.studies.comparison $(MODEL_CELLS) --periods build/signoff/wuvote.sim.npperiod/spec/values.csv
 
 test: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests

@@ -22,7 +22,7 @@ First review
      - Y of the mirror gate joins an N drain to a P drain and splits the channel between the strips,
        so a router with tracks between the strips alone cannot route wv_maj3i_1 in any order.
      - serious
-     - The router (``wuvote/route.py``) has Metal1 rows in the bottom channel, over both strips,
+     - The router (``wuvote/generator/route.py``) has Metal1 rows in the bottom channel, over both strips,
        between the strips and above the P strip, and a GatPoly jumper track outside Activ below the
        N strip and above the P strip. An order that z3 proves unroutable goes back to CP-SAT as a
        cut on its net sequence and on its mirror image.
@@ -64,11 +64,11 @@ First review
      - Characterisation of the TMR flip-flops is far over its share of the CI budget.
      - serious
      - One deck per table, a bracketing secant search of at most six runs.
-     - ``wuvote/characterise.py`` puts a whole 5 by 5 table of one input and side state into one
+     - ``wuvote/characteriser/characterise.py`` puts a whole 5 by 5 table of one input and side state into one
        ngspice run, with one copy of the cell per grid point, and runs every deck of every cell and
        corner on one pool. ``.ci/run`` prints the wall time and core-minutes of the characterise
        stage, and ``doc/budget.md`` records them. The first constraint search is that of
-       wv_majnp_1 (``wuvote/constraint.py``): every grid point and side state of one pin's setup
+       wv_majnp_1 (``wuvote/characteriser/constraint.py``): every grid point and side state of one pin's setup
        or hold moves together in one deck, over 4 runs at most. It narrows each bracket by
        trying 4 evenly spaced offsets inside it rather than by a secant step. Its searches took
        most of the 43.9 core-minutes of the characterise stage in the run that
@@ -127,7 +127,7 @@ Each rule below is carried in ``doc/cells.rst`` with the cell it binds, and each
      - serious
      - Setup of A, B and C stays to the rising CLK, and hold is characterised and published to
        the falling CLK, so any change during evaluate is a hold violation.
-     - Met and its row dropped. ``wuvote/constraint.py`` searches setup (input falling before
+     - Met and its row dropped. ``wuvote/characteriser/constraint.py`` searches setup (input falling before
        the rising CLK) and hold (input rising after the falling CLK) at 3 by 3 slews, and
        ``lib/`` publishes them as ``setup_rising`` and ``hold_falling`` on A, B and C.
        ``signoff`` notes that no allowed input sequence shows these checks and does not simulate
@@ -159,8 +159,8 @@ Review of the generator change
 
 The Generator section of the plan was rewritten after the first generator was tried on the next
 cells, and a reviewer read the change against the kit's rules without running the solvers. The
-generator of ``wuvote/cellmodel.py``, ``wuvote/place.py``, ``wuvote/geometry.py``,
-``wuvote/route.py`` and ``wuvote/draw.py`` carries the fixes below. ``doc/generator.md`` describes
+generator of ``wuvote/generator/cellmodel.py``, ``wuvote/generator/place.py``, ``wuvote/generator/geometry.py``,
+``wuvote/generator/route.py`` and ``wuvote/generator/draw.py`` carries the fixes below. ``doc/generator.md`` describes
 it and records the run of every cell and probe.
 
 .. list-table::
@@ -228,7 +228,7 @@ it and records the run of every cell and probe.
    * - G7
      - Drawing and LEF left out Via1, Metal2 and their OBS.
      - minor
-     - ``wuvote/draw.py`` draws Metal2 per net and ``wuvote/lef.py`` writes OBS over every Metal2
+     - ``wuvote/generator/draw.py`` draws Metal2 per net and ``wuvote/generator/lef.py`` writes OBS over every Metal2
        shape. No cell uses Metal2 yet.
      - ``tests/test_lef.py``; ``signoff`` lef on both cells.
    * - G8

@@ -1,6 +1,7 @@
 import pytest
 
-from wuvote import build, template
+from wuvote.generator import build
+from wuvote.generator import template
 
 CELL = "wv_maj3i_1"
 

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from wuvote import area
+from wuvote.studies import area
 
 ROOT = Path(__file__).resolve().parent.parent
 

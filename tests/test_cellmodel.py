@@ -1,8 +1,8 @@
 import pytest
 
-from wuvote.cellmodel import (BREAK, CONTACTED, UNCONTACTED, Cell, CellError, Column, Finger, Stage, end,
+from wuvote.generator.cellmodel import (BREAK, CONTACTED, UNCONTACTED, Cell, CellError, Column, Finger, Stage, end,
                               fold, gap_kind, pitch)
-from wuvote.netlist import Device
+from wuvote.checks.netlist import Device
 
 
 def device(w, l=0.13, model="sg13_lv_nmos", bulk="VSS", **params):

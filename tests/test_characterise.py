@@ -4,8 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from wuvote import characterise as ch
-from wuvote import kit
+from wuvote.characteriser import characterise as ch
+from wuvote.studies import kit
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "characterise"

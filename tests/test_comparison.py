@@ -5,9 +5,10 @@ from pathlib import Path
 
 import pytest
 
-from wuvote import comparison, function
-from wuvote.characterise import CharacteriseError
-from wuvote.comparison import ComparisonError, Row, composition_netlist, figures, read_periods
+from wuvote.studies import comparison
+from wuvote.characteriser import function
+from wuvote.characteriser.characterise import CharacteriseError
+from wuvote.studies.comparison import ComparisonError, Row, composition_netlist, figures, read_periods
 
 CASES = Path(__file__).parent / "cases" / "comparison"
 TYP, SLOW = "typ_1p20V_25C", "slow_1p08V_125C"

@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from wuvote.connect import InputError, check
+from wuvote.checks.connect import InputError, check
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
@@ -79,7 +79,7 @@ def cdl_with(tmp_path, old, new):
 
 
 def run(*args):
-    return subprocess.run([sys.executable, "-m", "wuvote.connect", *map(str, args)],
+    return subprocess.run([sys.executable, "-m", "wuvote.checks.connect", *map(str, args)],
                           cwd=ROOT, capture_output=True, text=True)
 
 

@@ -2,8 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from wuvote import constraint as co
-from wuvote import characterise as ch
+from wuvote.characteriser import constraint as co
+from wuvote.characteriser import characterise as ch
 
 TYP = ch.Corner("typ_1p20V_25C", "tt", 1.2, 25)
 

@@ -4,8 +4,9 @@ from pathlib import Path
 
 import pytest
 
-from wuvote import function, libparse
-from wuvote.function import FunctionError, parse, sensitising, unateness, when
+from wuvote.characteriser import function
+from wuvote.characteriser import libparse
+from wuvote.characteriser.function import FunctionError, parse, sensitising, unateness, when
 
 KIT_LIB = (Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
            / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib")

@@ -3,8 +3,9 @@ from pathlib import Path
 
 import pytest
 
-from wuvote import build, pending
-from wuvote.connect import check
+from wuvote.generator import build
+from wuvote import pending
+from wuvote.checks.connect import check
 
 ROOT = Path(__file__).resolve().parent.parent
 GENERATOR = ROOT / "tests" / "cases" / "generator"

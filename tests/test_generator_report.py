@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from wuvote.generator_report import ReportError, drawn_checks, row, table
+from wuvote.studies.generator_report import ReportError, drawn_checks, row, table
 
 RECORD = {"cell": "nokit_cell", "devices": 2, "fingers": 2, "sites": 5,
           "stages": [{"stage": "inverter", "status": "OPTIMAL", "cp_sat": ["OPTIMAL", "OPTIMAL"]}],

@@ -1,6 +1,6 @@
 import pytest
 
-from wuvote.geometry import CONT, M1, POLY, Box, Feature, clash
+from wuvote.generator.geometry import CONT, M1, POLY, Box, Feature, clash
 
 
 def feature(net, layer, *boxes, name=None):

@@ -2,9 +2,9 @@ from pathlib import Path
 
 import pytest
 
-from wuvote import libparse
-from wuvote.characterise import CharacteriseError
-from wuvote.kitcheck import errors, kit_state, misses, pending_misses, summary
+from wuvote.characteriser import libparse
+from wuvote.characteriser.characterise import CharacteriseError
+from wuvote.studies.kitcheck import errors, kit_state, misses, pending_misses, summary
 from wuvote.pending import PendingError
 
 CASES = Path(__file__).parent / "cases" / "characterise"

@@ -1,7 +1,7 @@
 import re
 
-from wuvote.draw import Drawing
-from wuvote.lef import write_lef
+from wuvote.generator.draw import Drawing
+from wuvote.generator.lef import write_lef
 
 
 def drawing(grid):

@@ -2,9 +2,9 @@ import copy
 
 import pytest
 
-from wuvote import libparse
-from wuvote.characterise import Corner
-from wuvote.liberty import ENERGIES, TABLES, LibertyWriteError, check_grid, figure, library
+from wuvote.characteriser import libparse
+from wuvote.characteriser.characterise import Corner
+from wuvote.characteriser.liberty import ENERGIES, TABLES, LibertyWriteError, check_grid, figure, library
 
 TYPICAL = Corner("typ_1p20V_25C", "tt", 1.2, 25.0)
 SLEWS = [0.02, 0.05, 0.14, 0.38, 1.0]

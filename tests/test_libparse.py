@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from wuvote.libparse import Group, LibertyError, parse, read
+from wuvote.characteriser.libparse import Group, LibertyError, parse, read
 
 CASES = Path(__file__).parent / "cases" / "liberty"
 KIT_LIB = (Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"

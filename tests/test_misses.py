@@ -1,7 +1,7 @@
 import os
 from pathlib import Path
 
-from wuvote import connect
+from wuvote.checks import connect
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from wuvote.netlist import NetlistError, parse_value, read_all, read_subckt
+from wuvote.checks.netlist import NetlistError, parse_value, read_all, read_subckt
 
 CASES = Path(__file__).parent / "cases" / "netlist"
 KIT_CDL = (Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"

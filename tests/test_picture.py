@@ -3,7 +3,7 @@ import struct
 import klayout.db as db
 import pytest
 
-from wuvote import picture
+from wuvote.studies import picture
 
 
 def write_gds(path, tops=("wv_probe",)):

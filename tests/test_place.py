@@ -3,9 +3,9 @@ from pathlib import Path
 
 import pytest
 
-from wuvote import build
-from wuvote.cellmodel import BREAK, SUPPLIES, Column, end, gap_kind, pitch
-from wuvote.place import Placement, Placer, candidates, facing, joined
+from wuvote.generator import build
+from wuvote.generator.cellmodel import BREAK, SUPPLIES, Column, end, gap_kind, pitch
+from wuvote.generator.place import Placement, Placer, candidates, facing, joined
 
 ROOT = Path(__file__).resolve().parent.parent
 GENERATOR = "tests/cases/generator"

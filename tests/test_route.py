@@ -5,11 +5,11 @@ import klayout.db as db
 import pytest
 import z3
 
-from wuvote import build
-from wuvote.draw import draw
-from wuvote.geometry import Geometry
-from wuvote.place import Placer, joined
-from wuvote.route import Extent, Negations, Route, Router, least_gap
+from wuvote.generator import build
+from wuvote.generator.draw import draw
+from wuvote.generator.geometry import Geometry
+from wuvote.generator.place import Placer, joined
+from wuvote.generator.route import Extent, Negations, Route, Router, least_gap
 
 ROOT = Path(__file__).resolve().parent.parent
 GENERATOR = "tests/cases/generator"

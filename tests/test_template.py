@@ -3,7 +3,7 @@ import re
 
 import pytest
 
-from wuvote import template
+from wuvote.generator import template
 
 
 def test_recorded_template_loads():

@@ -3,8 +3,10 @@ from pathlib import Path
 
 import pytest
 
-from wuvote import function, libparse, verilog
-from wuvote.verilog import VerilogError, expression, module
+from wuvote.characteriser import function
+from wuvote.characteriser import libparse
+from wuvote.characteriser import verilog
+from wuvote.characteriser.verilog import VerilogError, expression, module
 
 CASES = Path(__file__).parent / "cases" / "characterise"
 SPECIFY = re.compile(r"^\s*\((\w+) => (\w+)\) = \(([-\d.]+), ([-\d.]+)\);$")
@@ -99,8 +101,8 @@ def test_cell_not_in_library_refused(cases):
 # dynamic cells
 
 def dynamic_library(hold_type="hold_falling"):
-    from wuvote.characterise import Corner
-    from wuvote.liberty import library
+    from wuvote.characteriser.characterise import Corner
+    from wuvote.characteriser.liberty import library
     slews, loads = [0.02, 0.05, 0.14, 0.38, 1.0], [0.001, 0.003, 0.01, 0.03, 0.1]
 
     def grid(offset):

@@ -11,9 +11,9 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import function
-from .pdk import kit_path
+from ..pdk import kit_path
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "wuvote.limits.toml"
 
 # input slew (20% to 80%, ns) by output load (pF)
@@ -568,7 +568,7 @@ def free_cores():
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m wuvote.characterise")
+    parser = argparse.ArgumentParser(prog="python -m wuvote.characteriser.characterise")
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--corner", action="append", help="default: every corner of the specification")
     parser.add_argument("--jobs", type=int, default=0, help="ngspice runs at once (default: the free cores)")

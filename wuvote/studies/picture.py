@@ -7,7 +7,7 @@ from pathlib import Path
 
 import klayout.lay as lay
 
-from .pdk import kit_path
+from ..pdk import kit_path
 
 PNG_SIGNATURE = b"\x89PNG\r\n\x1a\n"
 MARGIN = 0.03
@@ -103,7 +103,7 @@ def draw(gds: Path, out: Path, width_px: int = 800) -> None:
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m wuvote.picture")
+    parser = argparse.ArgumentParser(prog="python -m wuvote.studies.picture")
     parser.add_argument("gds")
     parser.add_argument("out")
     parser.add_argument("--width", type=int, default=800)

@@ -6,7 +6,9 @@ import time
 import tomllib
 from pathlib import Path
 
-from . import connect, netlist, pending, template
+from ..checks import connect, netlist
+from .. import pending
+from . import template
 from .cellmodel import Cell, CellError, Stage, fold
 from .draw import DrawError, draw, write_gds
 from .geometry import Geometry
@@ -14,7 +16,7 @@ from .lef import write_lef
 from .place import PlaceError, Placer, joined
 from .route import LANDINGS, RouteError, Router
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 LOOP_LIMIT = 40
 PROGRESS = False
 MORE_ORDERS = 3     # attempts after a route that leaves pins with one landing, for one with fewer
@@ -222,7 +224,7 @@ def unlisted(summary, misses, exact=True):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m wuvote.build")
+    parser = argparse.ArgumentParser(prog="python -m wuvote.generator.build")
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--out", default=str(ROOT / "build"))
     parser.add_argument("--root", default=str(ROOT))

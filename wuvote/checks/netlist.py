@@ -2,7 +2,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .text import read_text
+from ..text import read_text
 
 
 class NetlistError(Exception):

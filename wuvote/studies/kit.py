@@ -1,7 +1,7 @@
 from pathlib import Path
 
-from . import libparse
-from .characterise import ROOT, CharacteriseError, Target, kit_folder, subckt_ports
+from ..characteriser import libparse
+from ..characteriser.characterise import ROOT, CharacteriseError, Target, kit_folder, subckt_ports
 
 
 def stdcell():

@@ -1,7 +1,7 @@
 import re
 from dataclasses import dataclass, field
 
-from .text import read_text
+from ..text import read_text
 
 
 class LibertyError(Exception):

@@ -8,7 +8,7 @@ import klayout.db as db
 import networkx as nx
 from networkx.algorithms.isomorphism import GraphMatcher
 
-from wuvote.netlist import NetlistError, read_subckt
+from .netlist import NetlistError, read_subckt
 
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
@@ -806,7 +806,7 @@ def check(gds_path, cdl_path, cell) -> Report:
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
-        prog="python -m wuvote.connect",
+        prog="python -m wuvote.checks.connect",
         description="Check the connectivity of a cell layout against its CDL subcircuit.")
     parser.add_argument("gds")
     parser.add_argument("cdl")

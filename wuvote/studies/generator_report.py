@@ -3,9 +3,9 @@ import json
 import sys
 from pathlib import Path
 
-from .text import read_text
+from ..text import read_text
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 
 
 class ReportError(Exception):
@@ -72,7 +72,7 @@ def table(groups):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m wuvote.generator_report")
+    parser = argparse.ArgumentParser(prog="python -m wuvote.studies.generator_report")
     parser.add_argument("--cells", nargs="+", required=True)
     parser.add_argument("--probes", nargs="+", required=True)
     parser.add_argument("--out", default=str(ROOT / "build" / "doc" / "generator_table.md"))

@@ -31,18 +31,18 @@ Python packages: klayout, ortools, z3-solver, networkx, numpy and pytest, pinned
 | step | command | output |
 |---|---|---|
 | template | `make template` | `template/sg13g2.json` (generated, committed) |
-| place, route, draw | `python -m wuvote.build CELL` | `build/gds/CELL.gds`, `build/lef/CELL.lef`, `build/place/status.txt` |
+| place, route, draw | `python -m wuvote.generator.build CELL` | `build/gds/CELL.gds`, `build/lef/CELL.lef`, `build/place/status.txt` |
 | connectivity | run by the build | `build/connect/CELL.txt` |
 | probes | `make probes` | the generator's probe cells in `build/probes/`, then `signoff run signoff/probes.toml --only drc,lvs` |
-| area | `python -m wuvote.area CELL` | `build/doc/area.md` |
+| area | `python -m wuvote.studies.area CELL` | `build/doc/area.md` |
 | extract | `signoff extract signoff/wuvote.toml CELL` | `build/extracted/CELL.spice` |
-| characterise | `python -m wuvote.characterise CELL` | `build/characterise/CORNER/CELL.json` |
-| Liberty | `python -m wuvote.liberty CELL` | `build/lib/wuvote_CORNER.lib` |
-| Verilog | `python -m wuvote.verilog CELL` | `build/verilog/CELL.v` |
-| datasheet | `python -m wuvote.datasheet CELL` | `build/doc/datasheets/CELL.md` and a layout picture |
-| characteriser check | `python -m wuvote.kitcheck` | `build/doc/characteriser_check.md` |
+| characterise | `python -m wuvote.characteriser.characterise CELL` | `build/characterise/CORNER/CELL.json` |
+| Liberty | `python -m wuvote.characteriser.liberty CELL` | `build/lib/wuvote_CORNER.lib` |
+| Verilog | `python -m wuvote.characteriser.verilog CELL` | `build/verilog/CELL.v` |
+| datasheet | `python -m wuvote.studies.datasheet CELL` | `build/doc/datasheets/CELL.md` and a layout picture |
+| characteriser check | `python -m wuvote.studies.kitcheck` | `build/doc/characteriser_check.md` |
 | least clock period | `signoff sim signoff/wuvote.toml npperiod --out build/signoff/wuvote.sim.npperiod` | `build/signoff/wuvote.sim.npperiod/spec/values.csv` |
-| comparison | `python -m wuvote.comparison CELL --periods VALUES.csv` | `build/doc/comparison.md` |
+| comparison | `python -m wuvote.studies.comparison CELL --periods VALUES.csv` | `build/doc/comparison.md` |
 | benches | run by `signoff run` from the `[[bench]]` entries | figures of the specification rows, `doc/benches.rst` |
 | sign-off | `signoff run signoff/wuvote.toml` | `build/signoff/wuvote/report.json` |
 
@@ -75,7 +75,7 @@ after CLK rises from precharge, once the floating nodes have settled.
 
 Setup of A, B and C is the time by which a falling input must lead the rising CLK, and hold the
 time by which a rising input must trail the falling CLK, both between 50% points. They are found
-for 3 data slews by 3 clock slews (0.02, 0.14 and 1.0 ns) by `wuvote/constraint.py`: a first run
+for 3 data slews by 3 clock slews (0.02, 0.14 and 1.0 ns) by `wuvote/characteriser/constraint.py`: a first run
 tries 7 offsets from -1.2 to 1.2 ns, and 3 more runs try 4 offsets evenly inside each grid
 point's bracket, so that the bracket ends 3.2 ps wide. Y is disturbed when it ends an evaluate of
 2 ns more than 10% of VDD above ground (setup), or rises more than 10% of VDD at any time (hold).

@@ -1,16 +1,16 @@
 # Generator
 
-The generator turns a hand-written CDL and a generator source (`cells/CELL.toml`) into a GDS and a LEF. It is run as `python -m wuvote.build CELL`, and its probes, which are inputs of the tests and not library cells, as `python -m wuvote.build PROBE --sources tests/cases/generator --out build/probes`.
+The generator turns a hand-written CDL and a generator source (`cells/CELL.toml`) into a GDS and a LEF. It is run as `python -m wuvote.generator.build CELL`, and its probes, which are inputs of the tests and not library cells, as `python -m wuvote.generator.build PROBE --sources tests/cases/generator --out build/probes`.
 
 ## Cell model
 
-`wuvote/cellmodel.py` reads the devices of each stage of the source. A device is drawn as one finger when it fits its strip (N 0.64 um, P 0.94 um), against the strip's edge on the side of the middle channel when it is narrower, and as equal fingers when it is wider or gives `ng`. A width that does not fold into fingers on the 5 nm grid, a finger narrower than a contacted diffusion (0.30 um), a length under 0.13 um or with gate edges off the grid, `m` other than 1, a thick-oxide model and a bulk other than the tapped supply are refused with the device's name.
+`wuvote/generator/cellmodel.py` reads the devices of each stage of the source. A device is drawn as one finger when it fits its strip (N 0.64 um, P 0.94 um), against the strip's edge on the side of the middle channel when it is narrower, and as equal fingers when it is wider or gives `ng`. A width that does not fold into fingers on the 5 nm grid, a finger narrower than a contacted diffusion (0.30 um), a length under 0.13 um or with gate edges off the grid, `m` other than 1, a thick-oxide model and a bulk other than the tapped supply are refused with the device's name.
 
 A column holds a P and an N finger on one gate net, a P and an N finger on the two gate nets of a declared split pair (`split = [["CLK", "CLKB"]]` in the stage, N on the first), or one finger alone. Neighbouring columns share a diffusion where the facing nets agree in both strips. The gate pitch is 0.51 um across a contacted diffusion, 0.31 um across one whose net joins only the two facing terminals, and 1.02 um across a diffusion break, plus half the excess length of each gate over 0.13 um.
 
 ## Placement
 
-`wuvote/place.py` places each stage with CP-SAT as a circuit (AddCircuit) through a depot, with one node per column and orientation and a self-loop on every node not used. Which columns are used decides the pairing of P and N fingers, and every finger is covered exactly once. An arc costs the true gate pitch between its two columns. The objective is the stage width, then the summed span of its signal nets, and a last series of solves fixes the lexicographically least order among the optimal ones, so a stage and its mirror image give one answer. CP-SAT runs with one worker, seed 1 and a deterministic time limit of 20 per solve (2 for each tie-break solve).
+`wuvote/generator/place.py` places each stage with CP-SAT as a circuit (AddCircuit) through a depot, with one node per column and orientation and a self-loop on every node not used. Which columns are used decides the pairing of P and N fingers, and every finger is covered exactly once. An arc costs the true gate pitch between its two columns. The objective is the stage width, then the summed span of its signal nets, and a last series of solves fixes the lexicographically least order among the optimal ones, so a stage and its mirror image give one answer. CP-SAT runs with one worker, seed 1 and a deterministic time limit of 20 per solve (2 for each tie-break solve).
 
 Stages are joined in the source's order. Each stage may be mirrored, and the choice that makes the cell narrowest, then mirrors fewest stages, is taken. Where the cell has room left in its last site, uncontacted gaps are widened to the contacted pitch from the left, so the gates beside them can take a contact.
 
@@ -18,7 +18,7 @@ A stage that ends short of OPTIMAL fails `make cells` unless `signoff/pending` l
 
 ## Routing
 
-`wuvote/geometry.py` computes, for the placed cell, every shape the router may draw, in nm, and which pairs of shapes may not be drawn together. `wuvote/route.py` holds the z3 model, which chooses among them and knows no geometry beyond the clashes and the trunk extents.
+`wuvote/generator/geometry.py` computes, for the placed cell, every shape the router may draw, in nm, and which pairs of shapes may not be drawn together. `wuvote/generator/route.py` holds the z3 model, which chooses among them and knows no geometry beyond the clashes and the trunk extents.
 
 Metal1 runs on nine tracks: b0 between the VSS rail and the N strip, n0 and n1 over the N strip, m0 and m1 between the strips, p0 and p1 over the P strip, t0 and t1 above it. b0 keeps 0.22 um from the VSS rail, and a trunk on t1, 0.18 um from the VDD rail, is at most 1.0 um long (M1.e). Every signal net that has two terminals or is a pin gets one trunk, a track with two ends. Each diffusion takes its contacts on both rows of its strip or on one, and reaches its trunk on a row it holds or by a vertical branch, either straight or after a jog along its contact row over the gate beside it. Each gate takes one contact or is joined by a GatPoly runner outside the strips to a gate of its net that has one. A contact sits on the gate column between the strips, on a stub whose pad runs from the gate to the next diffusion, shifted until its pad is flush with the gate's far edge, below the N strip or above the P strip, with its Metal1 wide (0.26 by 0.16 um) or tall (0.16 by 0.26 um). Two shapes of different nets must keep the kit's space on Metal1, GatPoly and Cont, and two shapes of one net must touch without a notch or keep the space. Every clash is a clause and the trunk extents are order-encoded Booleans, so the model holds only Boolean and pseudo-Boolean constraints.
 
@@ -28,11 +28,11 @@ Every constraint is added under the stages whose order its shapes depend on (tho
 
 ## Drawing and LEF
 
-`wuvote/draw.py` draws the rails, taps, wells, Activ, the gates and the chosen shapes with the kit's layer numbers, and Metal2 per net where a cell has it (none does yet). `wuvote/lef.py` writes the pins as the merged Metal1 of their nets, OBS over every other Metal1 and every Metal2 shape, ANTENNAGATEAREA on inputs (gate width times length of every finger on the pin) and ANTENNADIFFAREA on outputs (the Activ of the pin's diffusions between gates).
+`wuvote/generator/draw.py` draws the rails, taps, wells, Activ, the gates and the chosen shapes with the kit's layer numbers, and Metal2 per net where a cell has it (none does yet). `wuvote/generator/lef.py` writes the pins as the merged Metal1 of their nets, OBS over every other Metal1 and every Metal2 shape, ANTENNAGATEAREA on inputs (gate width times length of every finger on the pin) and ANTENNADIFFAREA on outputs (the Activ of the pin's diffusions between gates).
 
 ## Results
 
-The table below was written by `python -m wuvote.generator_report` from the build of `make cells probes` on main at 1270bfc and `signoff run signoff/wuvote.toml --only drc,lvs` on that build, on the 8-core development machine while a CI run shared it. The stages column gives the CP-SAT solves of the placement that was drawn (for a probe that did not route, the stages in the unsat cores of its attempts), the attempts column the routes tried by the loop, and the rlimit count is z3's own count of work over every round of the drawn route, or over every attempt of one that was not drawn. The CPU time covers reading, placing, routing and drawing the cell and its connectivity check. drc and lvs are `signoff`'s, from `signoff/wuvote.toml` for the library cells and `signoff/probes.toml --only drc,lvs` for the probes.
+The table below was written by `python -m wuvote.studies.generator_report` from the build of `make cells probes` on main at 1270bfc and `signoff run signoff/wuvote.toml --only drc,lvs` on that build, on the 8-core development machine while a CI run shared it. The stages column gives the CP-SAT solves of the placement that was drawn (for a probe that did not route, the stages in the unsat cores of its attempts), the attempts column the routes tried by the loop, and the rlimit count is z3's own count of work over every round of the drawn route, or over every attempt of one that was not drawn. The CPU time covers reading, placing, routing and drawing the cell and its connectivity check. drc and lvs are `signoff`'s, from `signoff/wuvote.toml` for the library cells and `signoff/probes.toml --only drc,lvs` for the probes.
 
 | cell | devices | fingers | sites | stages (CP-SAT) | attempts | z3 rounds, end, rlimit count | CPU s | landings per pin | drc | lvs |
 |---|---|---|---|---|---|---|---|---|---|---|
