@@ -1,20 +1,21 @@
 import math
-import shutil
+import time
 from pathlib import Path
 
 import pytest
 
 from wuvote.characteriser import characterise as ch
+from wuvote.characteriser import decks as dk
 from wuvote.studies import kit
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "characterise"
-TYP = ch.Corner("typ_1p20V_25C", "tt", 1.2, 25)
+TYP = dk.Corner("typ_1p20V_25C", "tt", 1.2, 25)
 
 
 def linear():
     netlist = CASES / "linear.spice"
-    return ch.Target("lin_rc", netlist, ch.subckt_ports(netlist, "lin_rc"), ["A"], {"Y": "A"})
+    return ch.Target("lin_rc", netlist, dk.subckt_ports(netlist, "lin_rc"), ["A"], {"Y": "A"})
 
 
 def majority(netlist=Path("unused.spice")):
@@ -40,7 +41,7 @@ def synthetic_values(deck, delays, transition=0.05):
     plan, values = deck.plan, {}
     ((_, (before, after)),) = plan["events"].items()
     for i, j, copy in plan["copies"]:
-        ramp = ch.ramp_ns(plan["slews"][i])
+        ramp = dk.ramp_ns(plan["slews"][i])
         values[f"s{copy}"] = -1e-10
         for edge, start, level in (("r", plan["rise_at"], after), ("f", plan["fall_at"], before)):
             middle = start + ramp / 2 + delays[(i, j)]
@@ -60,7 +61,7 @@ def synthetic_values(deck, delays, transition=0.05):
 
 def test_measures_are_read():
     text = "tmr_0_0             =   5.33087e-10\nqr_0_0  = -4.49e-15 from= 5.0e-10 to= 9.5e-09\n"
-    assert ch.parse_measures(text, ["tmr_0_0", "qr_0_0"], "out") == {"tmr_0_0": 5.33087e-10, "qr_0_0": -4.49e-15}
+    assert dk.parse_measures(text, ["tmr_0_0", "qr_0_0"], "out") == {"tmr_0_0": 5.33087e-10, "qr_0_0": -4.49e-15}
 
 
 @pytest.mark.parametrize("text, message", [
@@ -73,16 +74,16 @@ def test_measures_are_read():
     ("a = 1e-9\nb = failed\n", "not a number"),
 ])
 def test_missing_or_garbled_measure_fails(text, message):
-    with pytest.raises(ch.CharacteriseError, match=message):
-        ch.parse_measures(text, ["a", "b"], "out")
+    with pytest.raises(dk.CharacteriseError, match=message):
+        dk.parse_measures(text, ["a", "b"], "out")
 
 
 def test_crossing_just_past_its_window_fails():
-    assert ch.crossing({"t": 10.999e-9}, "t", 1.0, 11.0) == pytest.approx(10.999)
-    with pytest.raises(ch.CharacteriseError, match="outside its window"):
-        ch.crossing({"t": 11.001e-9}, "t", 1.0, 11.0)
-    with pytest.raises(ch.CharacteriseError, match="outside its window"):
-        ch.crossing({"t": 0.999e-9}, "t", 1.0, 11.0)
+    assert dk.crossing({"t": 10.999e-9}, "t", 1.0, 11.0) == pytest.approx(10.999)
+    with pytest.raises(dk.CharacteriseError, match="outside its window"):
+        dk.crossing({"t": 11.001e-9}, "t", 1.0, 11.0)
+    with pytest.raises(dk.CharacteriseError, match="outside its window"):
+        dk.crossing({"t": 0.999e-9}, "t", 1.0, 11.0)
 
 
 # reduction of one table deck
@@ -91,7 +92,7 @@ def test_output_that_does_not_settle_fails():
     deck = ch.table_deck(majority(), TYP, "A", {"B": 1, "C": 0}, (0.05,), (0.01,))
     values = synthetic_values(deck, {(0, 0): 0.1})
     values["vr_0_0"] = 0.121  # rising input, falling output: 0.1 VDD is the limit
-    with pytest.raises(ch.CharacteriseError, match="ends at 0.121 V"):
+    with pytest.raises(dk.CharacteriseError, match="ends at 0.121 V"):
         ch.reduce_table(deck, values)
     values["vr_0_0"] = 0.119
     ch.reduce_table(deck, values)
@@ -113,7 +114,7 @@ def test_20_and_80_percent_in_the_wrong_order_fail():
     deck = ch.table_deck(majority(), TYP, "A", {"B": 1, "C": 0}, (0.05,), (0.01,))
     values = synthetic_values(deck, {(0, 0): 0.1})
     values["thr_0_0"], values["tlr_0_0"] = values["tlr_0_0"], values["thr_0_0"]
-    with pytest.raises(ch.CharacteriseError, match="wrong order"):
+    with pytest.raises(dk.CharacteriseError, match="wrong order"):
         ch.reduce_table(deck, values)
 
 
@@ -155,30 +156,30 @@ def test_collect_publishes_the_slower_side_state(order):
 def test_a_run_without_leakage_fails():
     target = majority()
     deck = ch.table_deck(target, TYP, "A", {"B": 1, "C": 0}, (0.05,), (0.01,))
-    with pytest.raises(ch.CharacteriseError, match="no leakage run"):
+    with pytest.raises(dk.CharacteriseError, match="no leakage run"):
         ch.collect(target, TYP, [deck], [synthetic_values(deck, {(0, 0): 0.1})], (0.05,), (0.01,))
 
 
 def test_pin_that_moves_no_output_fails():
     target = majority()
-    with pytest.raises(ch.CharacteriseError, match="moves no output"):
+    with pytest.raises(dk.CharacteriseError, match="moves no output"):
         ch.table_deck(target, TYP, "A", {"B": 1, "C": 1})
 
 
 # corners
 
 def test_corners_come_from_the_specification():
-    corners = ch.read_corners()
+    corners = dk.read_corners()
     assert [corner.name for corner in corners] == ["typ_1p20V_25C", "slow_1p08V_125C"]
     assert corners[1].process == "ss" and corners[1].vdd == 1.08 and corners[1].temp == 125
 
 
 def test_missing_or_garbled_limits_fail(tmp_path):
-    with pytest.raises(ch.CharacteriseError, match="cannot read the corners"):
-        ch.read_corners(tmp_path / "none.toml")
+    with pytest.raises(dk.CharacteriseError, match="cannot read the corners"):
+        dk.read_corners(tmp_path / "none.toml")
     (tmp_path / "bad.toml").write_text("[[corner]]\nname = \"typ\"\nvdd = 1.2\n")
-    with pytest.raises(ch.CharacteriseError, match="has no process"):
-        ch.read_corners(tmp_path / "bad.toml")
+    with pytest.raises(dk.CharacteriseError, match="has no process"):
+        dk.read_corners(tmp_path / "bad.toml")
 
 
 # runs of ngspice
@@ -186,15 +187,15 @@ def test_missing_or_garbled_limits_fail(tmp_path):
 def test_ngspice_missing_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     deck = ch.leakage_deck(linear(), TYP)
-    with pytest.raises(ch.CharacteriseError, match="ngspice is not on PATH"):
-        ch.run_deck(deck, tmp_path / "run")
+    with pytest.raises(dk.CharacteriseError, match="ngspice is not on PATH"):
+        dk.run_deck(deck, tmp_path / "run")
 
 
 def test_deck_that_ngspice_cannot_read_fails(tmp_path):
     deck = ch.leakage_deck(linear(), TYP)
     deck.text = deck.text.replace("lin_rc\n", "no_such_cell\n")
-    with pytest.raises(ch.CharacteriseError):
-        ch.run_deck(deck, tmp_path / "run")
+    with pytest.raises(dk.CharacteriseError):
+        dk.run_deck(deck, tmp_path / "run")
 
 
 @pytest.fixture(scope="module")
@@ -208,7 +209,7 @@ def test_linear_delay_and_slew_match_the_rc_response(linear_result):
     arc = linear_result["arcs"][0]
     assert arc["sense"] == "positive_unate"
     for i, slew in enumerate(linear_result["slews"]):
-        ramp = ch.ramp_ns(slew)
+        ramp = dk.ramp_ns(slew)
         for j, load in enumerate(linear_result["loads"]):
             rc = 10e3 * load * 1e-12 * 1e9
             delay = rc_crossing(0.5, ramp, rc) - ramp / 2
@@ -243,14 +244,14 @@ def test_linear_energy_is_minus_half_cv2_per_edge(linear_result):
 def test_inverter_delay_slew_and_energy_against_a_second_simulation(tmp_path):
     # the kit's inverter by the characteriser, then by one plain deck with trig and targ
     netlist = kit.schematic()
-    target = ch.Target("sg13g2_inv_1", netlist, ch.subckt_ports(netlist, "sg13g2_inv_1"), ["A"], {"Y": "!A"})
+    target = ch.Target("sg13g2_inv_1", netlist, dk.subckt_ports(netlist, "sg13g2_inv_1"), ["A"], {"Y": "!A"})
     (result,) = ch.characterise([(target, TYP, tmp_path / "table", (0.14,), (0.01,))], 1)
     arc = result["arcs"][0]
 
-    ramp = ch.ramp_ns(0.14)
+    ramp = dk.ramp_ns(0.14)
     deck = "\n".join([
         "* sg13g2_inv_1 once, measured by trig and targ",
-        *ch.header(TYP, target),
+        *dk.header(TYP, target),
         "vdd vdd 0 1.2",
         f"vin a 0 pwl(0 0 1n 0 {1 + ramp}n 1.2 11n 1.2 {11 + ramp}n 0)",
         "x1 y a vdd 0 sg13g2_inv_1",
@@ -262,7 +263,7 @@ def test_inverter_delay_slew_and_energy_against_a_second_simulation(tmp_path):
         ".meas tran cycle integ i(vdd) from=1n to=21n",
         ".meas tran quiet avg i(vdd) from=0.5n to=1n",
         ".tran 1p 21n 0 5p", ".end", ""])
-    values = ch.run_deck(ch.Deck("once", deck, ["fall", "rise", "fslew", "rslew", "cycle", "quiet"]), tmp_path / "once")
+    values = dk.run_deck(dk.Deck("once", deck, ["fall", "rise", "fslew", "rslew", "cycle", "quiet"]), tmp_path / "once")
 
     assert arc["cell_fall"][0][0] == pytest.approx(values["fall"] * 1e9, rel=0.01)
     assert arc["cell_rise"][0][0] == pytest.approx(values["rise"] * 1e9, rel=0.01)
@@ -289,7 +290,7 @@ def test_clock_is_read_from_precharge(precharge, clock):
 
 @pytest.mark.parametrize("precharge", ["CLK", "!D", "!CLK&A", "!"])
 def test_other_precharge_conditions_refused(precharge):
-    with pytest.raises(ch.CharacteriseError, match="precharge"):
+    with pytest.raises(dk.CharacteriseError, match="precharge"):
         clocked(precharge=precharge).clock
 
 
@@ -302,14 +303,14 @@ def test_data_inputs_are_timed_during_evaluate():
 
 
 def test_data_input_with_the_clock_low_refused():
-    with pytest.raises(ch.CharacteriseError, match="during evaluate"):
+    with pytest.raises(dk.CharacteriseError, match="during evaluate"):
         ch.evaluate_deck(clocked(), TYP, "A", {"B": 1, "C": 0, "CLK": 0}, (0.05,), (0.01,))
 
 
 def evaluate_values(deck, delay, transition=0.05, load_charge=0.0):
     plan, values = deck.plan, {}
     for i, j, copy in plan["copies"]:
-        middle = plan["rise_at"] + ch.ramp_ns(plan["slews"][i]) / 2 + delay
+        middle = plan["rise_at"] + dk.ramp_ns(plan["slews"][i]) / 2 + delay
         values[f"tmr{copy}"] = middle * 1e-9
         values[f"tlr{copy}"] = (middle - transition / 2) * 1e-9
         values[f"thr{copy}"] = (middle + transition / 2) * 1e-9
@@ -353,7 +354,7 @@ def test_evaluate_output_that_does_not_settle_fails(name, level, fails):
     values = evaluate_values(deck, 0.1)
     values[name] = level
     if fails:
-        with pytest.raises(ch.CharacteriseError, match=f"ends at {level:.3f} V"):
+        with pytest.raises(dk.CharacteriseError, match=f"ends at {level:.3f} V"):
             ch.reduce_evaluate(deck, values)
     else:
         ch.reduce_evaluate(deck, values)
@@ -363,7 +364,7 @@ def test_evaluate_crossing_past_its_window_fails():
     deck = ch.evaluate_deck(clocked(), TYP, "A", {"B": 1, "C": 0, "CLK": 1}, (0.05,), (0.01,))
     values = evaluate_values(deck, 0.1)
     values["tmr_0_0"] = (deck.plan["rise_at"] + deck.plan["window"] + 0.001) * 1e-9
-    with pytest.raises(ch.CharacteriseError, match="outside its window"):
+    with pytest.raises(dk.CharacteriseError, match="outside its window"):
         ch.reduce_evaluate(deck, values)
 
 
@@ -398,3 +399,56 @@ def test_collect_publishes_the_slower_evaluate_state(order):
     assert "cell_fall" not in arcs["A"]
     assert arcs["CLK"]["cell_fall"][0][0] == pytest.approx(0.2)
     assert result["precharge"] == "!CLK"
+
+
+# the run pool against make's job count
+
+def test_pool_ignores_the_load_of_the_moment(monkeypatch):
+    monkeypatch.delenv("MAKEFLAGS", raising=False)
+    monkeypatch.setattr(dk.os, "getloadavg", lambda: (64.0, 64.0, 64.0))
+    monkeypatch.setattr(dk.os, "sched_getaffinity", lambda pid: {0, 1, 2})
+    assert dk.Tokens().workers == 3
+    assert dk.Tokens(5).workers == 5
+
+
+@pytest.mark.parametrize("flags, fifo", [
+    ("-j8 --jobserver-auth=fifo:/tmp/GMfifo1", "/tmp/GMfifo1"),
+    ("--jobserver-auth=3,4 -j2", None),
+    ("", None)])
+def test_jobserver_read_from_makeflags(flags, fifo):
+    assert dk.jobserver_fifo(flags) == fifo
+
+
+def test_runs_share_the_jobserver_tokens(tmp_path, monkeypatch):
+    fifo = tmp_path / "jobserver"
+    dk.os.mkfifo(fifo)
+    keep = dk.os.open(fifo, dk.os.O_RDWR)
+    dk.os.write(keep, b"++")
+    monkeypatch.setenv("MAKEFLAGS", f"-j3 --jobserver-auth=fifo:{fifo}")
+    monkeypatch.setattr(dk.os, "sched_getaffinity", lambda pid: set(range(8)))
+    lock = dk.threading.Lock()
+    running, most = [0], [0]
+
+    def fake_run(deck, folder):
+        with lock:
+            running[0] += 1
+            most[0] = max(most[0], running[0])
+        time.sleep(0.05)
+        with lock:
+            running[0] -= 1
+        return {"n": deck}
+
+    monkeypatch.setattr(dk, "run_deck", fake_run)
+    results = dk.run_all([(n, tmp_path) for n in range(12)])
+    assert [item["n"] for item in results] == list(range(12))
+    # two tokens in the fifo and the one that make gave this process
+    assert most[0] == 3
+    dk.os.set_blocking(keep, False)
+    assert len(dk.os.read(keep, 8)) == 2
+    dk.os.close(keep)
+
+
+def test_closed_jobserver_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("MAKEFLAGS", f"--jobserver-auth=fifo:{tmp_path / 'none'}")
+    with pytest.raises(dk.CharacteriseError, match="cannot open make's jobserver"):
+        dk.Tokens()

@@ -7,7 +7,7 @@ import pytest
 
 from wuvote.studies import comparison
 from wuvote.characteriser import function
-from wuvote.characteriser.characterise import CharacteriseError
+from wuvote.characteriser.decks import CharacteriseError
 from wuvote.studies.comparison import ComparisonError, Row, composition_netlist, figures, read_periods
 
 CASES = Path(__file__).parent / "cases" / "comparison"

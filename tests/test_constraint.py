@@ -4,8 +4,9 @@ import pytest
 
 from wuvote.characteriser import constraint as co
 from wuvote.characteriser import characterise as ch
+from wuvote.characteriser import decks as dk
 
-TYP = ch.Corner("typ_1p20V_25C", "tt", 1.2, 25)
+TYP = dk.Corner("typ_1p20V_25C", "tt", 1.2, 25)
 
 
 def clocked():
@@ -58,7 +59,7 @@ def test_disturbed_is_just_past_a_tenth_of_vdd():
 def test_no_bracket_in_the_first_run_fails(level, edge):
     item = search()
     deck = co.constraint_deck(item, 0)
-    with pytest.raises(ch.CharacteriseError, match=f"every first offset {edge}"):
+    with pytest.raises(dk.CharacteriseError, match=f"every first offset {edge}"):
         co.update(item, deck, {name: level for name in deck.measures})
 
 
@@ -68,7 +69,7 @@ def test_failing_above_a_working_offset_fails():
     values = run_values(deck, {point: 0.0 for point in item.points()})
     point, offset, copy = deck.plan["copies"][-1]
     values[f"y{copy}"] = 1.2
-    with pytest.raises(ch.CharacteriseError, match="fails at 1.2 ns but works"):
+    with pytest.raises(dk.CharacteriseError, match="fails at 1.2 ns but works"):
         co.update(item, deck, values)
 
 
@@ -93,13 +94,13 @@ def test_table_with_a_missing_point_fails():
     item = search()
     for point in item.points()[:-1]:
         item.brackets[point] = (-0.1, 0.0)
-    with pytest.raises(ch.CharacteriseError, match="misses a grid point"):
+    with pytest.raises(dk.CharacteriseError, match="misses a grid point"):
         co.table(item)
 
 
 def test_offsets_that_start_the_data_too_early_refused(monkeypatch):
     monkeypatch.setattr(co, "FIRST_OFFSETS", (-0.4, 2.5))
-    with pytest.raises(ch.CharacteriseError, match="too early"):
+    with pytest.raises(dk.CharacteriseError, match="too early"):
         co.constraint_deck(search(), 0)
 
 
@@ -123,13 +124,13 @@ def schematic(path):
             line = "X" + line.replace(" m=1", "").replace(" ng=1", "")
         lines.append(line)
     path.write_text("\n".join(lines) + "\n")
-    return ch.Target("wv_majnp_1", path, ch.subckt_ports(path, "wv_majnp_1"), ["A", "B", "C", "CLK"],
+    return ch.Target("wv_majnp_1", path, dk.subckt_ports(path, "wv_majnp_1"), ["A", "B", "C", "CLK"],
                      {"Y": "CLK&(A&B | B&C | C&A)"}, "!CLK")
 
 
 def plain_run(target, folder, kind, offset, state, slew=0.14):
     """One copy: A falls offset ns before CLK rises (setup), or rises offset ns after CLK falls (hold)."""
-    ramp = ch.ramp_ns(slew)
+    ramp = dk.ramp_ns(slew)
     if kind == "setup":
         clock = f"pwl(0 0 {2 - ramp / 2}n 0 {2 + ramp / 2}n 1.2)"
         data = f"pwl(0 1.2 {2 - offset - ramp / 2}n 1.2 {2 - offset + ramp / 2}n 0)"
@@ -141,10 +142,10 @@ def plain_run(target, folder, kind, offset, state, slew=0.14):
         measure = f".meas tran y max v(y) from={0.5 + ramp}n to=6n"
         stop = 6.01
     deck = "\n".join([
-        f"* {kind} of A at {offset:.4f} ns", *ch.header(TYP, target), "vdd vdd 0 1.2", f"vclk clk 0 {clock}",
+        f"* {kind} of A at {offset:.4f} ns", *dk.header(TYP, target), "vdd vdd 0 1.2", f"vclk clk 0 {clock}",
         f"va a 0 {data}", f"vb b 0 {1.2 * state['B']}", f"vc c 0 {1.2 * state['C']}",
         "x1 y a b c clk vdd 0 wv_majnp_1", "cload y 0 1f", measure, f".tran 1p {stop}n 0 10p", ".end", ""])
-    return ch.run_deck(ch.Deck("plain", deck, ["y"]), folder)["y"] > 0.12
+    return dk.run_deck(dk.Deck("plain", deck, ["y"]), folder)["y"] > 0.12
 
 
 def bisected(target, folder, kind, state, steps=12):
@@ -176,13 +177,13 @@ def test_data_input_energy_against_a_plain_deck(tmp_path):
     (result,) = ch.characterise([(target, TYP, tmp_path / "table", (0.14,), (0.01,))], 2)
     arc = next(arc for arc in result["arcs"] if arc["pin"] == "C")
     deck = "\n".join([
-        "* C rising once during evaluate", *ch.header(TYP, target), "vdd vdd 0 1.2",
+        "* C rising once during evaluate", *dk.header(TYP, target), "vdd vdd 0 1.2",
         "vclk clk 0 pwl(0 0 1n 0 1.03n 1.2)", "va a 0 1.2", "vb b 0 0",
-        f"vc c 0 pwl(0 0 3n 0 {3 + ch.ramp_ns(0.14)}n 1.2)",
+        f"vc c 0 pwl(0 0 3n 0 {3 + dk.ramp_ns(0.14)}n 1.2)",
         "x1 y a b c clk vdd 0 wv_majnp_1", "cload y 0 10f",
         ".meas tran charge integ i(vdd) from=3n to=12n", ".meas tran quiet avg i(vdd) from=2.5n to=3n",
         ".tran 1p 12n 0 10p", ".end", ""])
-    values = ch.run_deck(ch.Deck("plain", deck, ["charge", "quiet"]), tmp_path / "plain")
+    values = dk.run_deck(dk.Deck("plain", deck, ["charge", "quiet"]), tmp_path / "plain")
     # the supply charges the 10 fF load and the cell's own nodes; the load's CV2 is not internal
     internal = 1.2 * (-values["charge"] + values["quiet"] * 9e-9) * 1e12 - 0.01 * 1.2 ** 2
     assert arc["rise_power"][0][0] == pytest.approx(internal, rel=0.05)

@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from wuvote.characteriser import libparse
-from wuvote.characteriser.characterise import CharacteriseError
+from wuvote.characteriser.decks import CharacteriseError
 from wuvote.studies.kitcheck import errors, kit_state, misses, pending_misses, summary
 from wuvote.pending import PendingError
 

@@ -3,7 +3,7 @@ import copy
 import pytest
 
 from wuvote.characteriser import libparse
-from wuvote.characteriser.characterise import Corner
+from wuvote.characteriser.decks import Corner
 from wuvote.characteriser.liberty import ENERGIES, TABLES, LibertyWriteError, check_grid, figure, library
 
 TYPICAL = Corner("typ_1p20V_25C", "tt", 1.2, 25.0)

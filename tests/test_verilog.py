@@ -101,7 +101,7 @@ def test_cell_not_in_library_refused(cases):
 # dynamic cells
 
 def dynamic_library(hold_type="hold_falling"):
-    from wuvote.characteriser.characterise import Corner
+    from wuvote.characteriser.decks import Corner
     from wuvote.characteriser.liberty import library
     slews, loads = [0.02, 0.05, 0.14, 0.38, 1.0], [0.001, 0.003, 0.01, 0.03, 0.1]
 

@@ -1,51 +1,19 @@
 import argparse
 import json
-import math
-import os
-import re
-import subprocess
 import sys
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import function
-from ..pdk import kit_path
+from .constraint import characterise_constraints
+from .decks import (HIGH, LOADS, LOW, ROOT, SLEWS, CharacteriseError, Deck, Tokens, corner_named, crossing, header,
+                    node_map, number, ramp_ns, read_corners, run_all, side_nodes, subckt_ports)
 
-ROOT = Path(__file__).resolve().parents[2]
-LIMITS = ROOT / "signoff" / "wuvote.limits.toml"
-
-# input slew (20% to 80%, ns) by output load (pF)
-SLEWS = (0.02, 0.05, 0.14, 0.38, 1.0)
-LOADS = (0.001, 0.003, 0.01, 0.03, 0.1)
-
-LOW, HIGH = 0.2, 0.8
 START_NS = 0.5
 SETTLE_NS = 8.0
 QUIET_NS = 0.2
 CLOCK_SETTLE_NS = 1.0
-SUPPLIES = ("VDD", "VSS")
-RUN_LIMIT_S = 900
-
-OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
-MEASURE = re.compile(r"^(\w+)\s*=\s*(\S+)")
-NUMBER = re.compile(r"^[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?$")
-
-
-class CharacteriseError(Exception):
-    pass
-
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-    res: str = "typ"
-    cap: str = "typ"
-    hbt: str = "typ"
 
 
 @dataclass
@@ -71,48 +39,6 @@ class Target:
             raise CharacteriseError(f"{self.name}: {error}") from None
 
 
-@dataclass
-class Deck:
-    name: str
-    text: str
-    measures: list
-    plan: dict = field(default_factory=dict)
-
-
-def read_corners(path=LIMITS):
-    try:
-        config = tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise CharacteriseError(f"cannot read the corners from {path}: {error}")
-    corners = []
-    for entry in config.get("corner", []):
-        try:
-            corners.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
-                                  entry.get("res", "typ"), entry.get("cap", "typ"), entry.get("hbt", "typ")))
-        except KeyError as error:
-            raise CharacteriseError(f"{path}: corner {entry.get('name', '?')} has no {error.args[0]}")
-    if not corners:
-        raise CharacteriseError(f"{path} names no corner")
-    return corners
-
-
-def corner_named(name, path=LIMITS):
-    for corner in read_corners(path):
-        if corner.name == name:
-            return corner
-    raise CharacteriseError(f"{path} has no corner {name}")
-
-
-def subckt_ports(path, name):
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise CharacteriseError(f"cannot read {path}: {error}")
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
-            return words[2:]
-    raise CharacteriseError(f"{path} holds no .subckt {name}")
 
 
 def own_target(cell, root=ROOT, netlist=None):
@@ -126,52 +52,6 @@ def own_target(cell, root=ROOT, netlist=None):
         raise CharacteriseError(f"{cell}: one output is characterised so far, and the source gives {len(outputs)}")
     return Target(cell, netlist, subckt_ports(netlist, cell), list(source["inputs"]),
                   {outputs[0]: source["function"]}, source.get("precharge", ""))
-
-
-def kit_folder(*parts):
-    return kit_path(*parts, error=CharacteriseError)
-
-
-def spiceinit():
-    # the kit's own .spiceinit finds the OSDI files through $PDK, which is not ihp-sg13g2 here
-    kit = kit_folder("libs.tech", "ngspice")
-    lines = ["set num_threads=1"]
-    lines += [f"osdi '{kit / 'osdi' / name}'" for name in OSDI]
-    return "\n".join(lines) + "\n"
-
-
-def header(corner, target):
-    kit = kit_folder("libs.tech", "ngspice", "models")
-    return [f".lib '{kit / 'cornerMOSlv.lib'}' mos_{corner.process}",
-            f".include '{Path(target.netlist).resolve()}'",
-            f".temp {corner.temp:g}",
-            ".options reltol=1e-4"]
-
-
-def number(value):
-    return f"{value:.6g}"
-
-
-def ramp_ns(slew):
-    return slew / (HIGH - LOW)
-
-
-def node_map(target, copy, inputs, outputs):
-    nodes = []
-    for port in target.ports:
-        if port in SUPPLIES:
-            nodes.append(f"{port.lower()}{copy}")
-        elif port in inputs:
-            nodes.append(inputs[port])
-        elif port in outputs:
-            nodes.append(outputs[port])
-        else:
-            raise CharacteriseError(f"{target.name}: port {port} is neither input, output nor supply")
-    return nodes
-
-
-def side_nodes(state):
-    return {pin: ("hi" if level else "0") for pin, level in state.items()}
 
 
 def arc_events(target, pin, state):
@@ -372,51 +252,6 @@ def leakage_deck(target, corner):
     return Deck("leakage", "\n".join(lines) + "\n", measures, {"states": states, "vdd": vdd})
 
 
-def parse_measures(text, wanted, where):
-    found = {}
-    for line in text.splitlines():
-        match = MEASURE.match(line.strip())
-        if not match or match[1] not in wanted:
-            continue
-        if not NUMBER.match(match[2]):
-            raise CharacteriseError(f"{where}: measure {match[1]} reads {match[2]!r}, not a number")
-        value = float(match[2])
-        if not math.isfinite(value):
-            raise CharacteriseError(f"{where}: measure {match[1]} is {match[2]}")
-        found[match[1]] = value
-    missing = [name for name in wanted if name not in found]
-    if missing:
-        failed = [line.strip() for line in text.splitlines() if "failed" in line or line.startswith("Error")]
-        detail = f" ({failed[0]})" if failed else ""
-        raise CharacteriseError(f"{where}: {len(missing)} of {len(wanted)} measures missing, first {missing[0]}{detail}")
-    return found
-
-
-def run_deck(deck, folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit())
-    (folder / "deck.sp").write_text(deck.text)
-    try:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                                timeout=RUN_LIMIT_S, env={**os.environ, "OMP_NUM_THREADS": "1"})
-    except FileNotFoundError:
-        raise CharacteriseError("ngspice is not on PATH")
-    except subprocess.TimeoutExpired:
-        raise CharacteriseError(f"{folder}: ngspice ran past {RUN_LIMIT_S} s")
-    output = result.stdout + result.stderr
-    (folder / "ngspice.out").write_text(output)
-    if result.returncode != 0:
-        raise CharacteriseError(f"{folder}: ngspice exited {result.returncode}")
-    return parse_measures(output, deck.measures, folder / "ngspice.out")
-
-
-def crossing(values, name, start, end):
-    time = values[name] * 1e9
-    if not start <= time < end:
-        raise CharacteriseError(f"measure {name} at {time:.4f} ns lies outside its window {start:g} to {end:g} ns")
-    return time
-
-
 def reduce_table(deck, values):
     """Delay, transition, energy and input charge of each copy, per output edge."""
     plan = deck.plan
@@ -496,13 +331,6 @@ def plan_runs(target, corner, slews=SLEWS, loads=LOADS):
     return decks
 
 
-def run_all(runs, jobs):
-    """Run (deck, folder) pairs on a pool of jobs workers, each ngspice on one thread."""
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(run_deck, deck, folder) for deck, folder in runs]
-        return [future.result() for future in futures]
-
-
 def collect(target, corner, decks, results, slews=SLEWS, loads=LOADS):
     arcs, charges = {}, {}
     leakage = None
@@ -549,7 +377,7 @@ def collect(target, corner, decks, results, slews=SLEWS, loads=LOADS):
     return result
 
 
-def characterise(studies, jobs):
+def characterise(studies, jobs=0):
     """Characterise (target, corner, folder, slews, loads) studies together on one pool."""
     plans = [(study, plan_runs(*study[:2], *study[3:])) for study in studies]
     runs = [(deck, study[2] / deck.name) for study, decks in plans for deck in decks]
@@ -561,22 +389,17 @@ def characterise(studies, jobs):
     return results
 
 
-def free_cores():
-    cores = len(os.sched_getaffinity(0))
-    busy = round(os.getloadavg()[0])
-    return max(1, cores - busy)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m wuvote.characteriser.characterise")
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--corner", action="append", help="default: every corner of the specification")
-    parser.add_argument("--jobs", type=int, default=0, help="ngspice runs at once (default: the free cores)")
+    parser.add_argument("--jobs", type=int, default=0,
+                        help="ngspice runs at once (default: make's jobserver, or every core this process may use)")
     parser.add_argument("--out", default=str(ROOT / "build"))
     args = parser.parse_args(argv)
     out = Path(args.out)
-    jobs = args.jobs or free_cores()
-    print(f"characterise: {jobs} workers")
+    jobs = args.jobs
+    print(f"characterise: {Tokens(jobs).describe()}")
     try:
         corners = [corner_named(name) for name in args.corner] if args.corner else read_corners()
         studies = [(own_target(cell, netlist=out / "extracted" / f"{cell}.spice"), corner,
@@ -585,7 +408,6 @@ def main(argv=None):
         results = characterise(studies, jobs)
         dynamic = [(target, corner, folder) for target, corner, folder, _, _ in studies if target.clock]
         if dynamic:
-            from .constraint import characterise_constraints
             found = {(item["cell"], item["corner"]): item for item in characterise_constraints(dynamic, jobs)}
             for result in results:
                 if (result["cell"], result["corner"]) in found:

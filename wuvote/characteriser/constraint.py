@@ -1,8 +1,7 @@
 from dataclasses import dataclass, field
 
 from . import function
-from .characterise import (SLEWS, CharacteriseError, Deck, header, node_map, number, ramp_ns, run_all,
-                           side_nodes)
+from .decks import SLEWS, CharacteriseError, Deck, header, node_map, number, ramp_ns, run_all, side_nodes
 
 # each search as Liberty publishes it: (kind, timing_type, table)
 KINDS = (("setup", "setup_rising", "fall_constraint"), ("hold", "hold_falling", "rise_constraint"))
@@ -150,7 +149,7 @@ def table(search):
     return rows
 
 
-def characterise_constraints(studies, jobs):
+def characterise_constraints(studies, jobs=0):
     """studies: (target, corner, folder); every search moves one run at a time, all on one pool."""
     found = [(study, searches(*study[:2])) for study in studies]
     for run in range(RUNS):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from . import function
 from ..studies.area import AreaError, sizes
-from .characterise import ROOT, CharacteriseError, corner_named, read_corners
+from .decks import ROOT, CharacteriseError, corner_named, read_corners
 from .constraint import KINDS
 
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")

@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from . import function, libparse
-from .characterise import ROOT
+from .decks import ROOT
 from .constraint import KINDS
 
 # specify delays are read at this point of each table: the middle slew and the middle load

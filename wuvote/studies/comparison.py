@@ -9,8 +9,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..characteriser import function
-from ..characteriser.characterise import (LOADS, ROOT, SLEWS, CharacteriseError, Target, characterise, free_cores,
-                                          read_corners, subckt_ports)
+from ..characteriser.characterise import Target, characterise
+from ..characteriser.decks import LOADS, ROOT, SLEWS, CharacteriseError, read_corners, subckt_ports
 from ..text import read_text
 from . import kit
 from .area import AreaError, kit_lef, sizes
@@ -337,7 +337,7 @@ def main(argv=None):
                 own = Row(corner.name, cell, found[corner.name], width * height, periods.get(corner.name),
                           PERIOD_ROWS.get(cell, "") if clock else "")
                 labels.append((own, " + ".join(gates), kit_area, clock))
-        results = characterise(studies, args.jobs or free_cores())
+        results = characterise(studies, args.jobs)
         rows = []
         for (own, gates, kit_area, clock), result in zip(labels, results):
             rows.append(own)

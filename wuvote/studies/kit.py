@@ -1,7 +1,8 @@
 from pathlib import Path
 
 from ..characteriser import libparse
-from ..characteriser.characterise import ROOT, CharacteriseError, Target, kit_folder, subckt_ports
+from ..characteriser.characterise import Target
+from ..characteriser.decks import ROOT, CharacteriseError, kit_folder, subckt_ports
 
 
 def stdcell():

@@ -7,7 +7,8 @@ from pathlib import Path
 from ..characteriser import function, libparse
 from . import kit
 from .. import pending
-from ..characteriser.characterise import ROOT, CharacteriseError, characterise, corner_named, free_cores
+from ..characteriser.characterise import characterise
+from ..characteriser.decks import ROOT, CharacteriseError, corner_named
 
 CELLS = ("sg13g2_inv_1", "sg13g2_nand2_1")
 CORNER = "typ_1p20V_25C"
@@ -162,7 +163,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     build = Path(args.build)
     try:
-        tables, slews, loads = run(build, args.jobs or free_cores())
+        tables, slews, loads = run(build, args.jobs)
     except (CharacteriseError, libparse.LibertyError, function.FunctionError) as error:
         print(f"kitcheck: {error}", file=sys.stderr)
         return 1
