@@ -14,6 +14,7 @@ FAILED_CARD = re.compile(r"\.?meas\w*\s+tran\s+(\w+)\s.*failed!")
 HIGH, LOW = 0.9, 0.1
 STAGES = 4
 STEPS = 20
+PERIOD_CYCLES = 11
 
 CYCLE = ("evaluate_end", "precharge_end", "in_a", "in_b", "in_c", "y_eval", "y_pre")
 STAGE_CYCLE = ("evaluate_end", "precharge_end", "in_a", "in_b", "in_c",
@@ -109,6 +110,11 @@ def numbered(found, kind):
     return [figures for _, figures in chosen]
 
 
+def every_code(codes, label=""):
+    if missing := sorted(set(range(8)) - set(codes)):
+        raise ReduceError(f"{label}no cycle evaluates code {missing[0]:03b}")
+
+
 def inputs(figures, supply, label):
     return [bit(figures[f"in_{pin}"], supply, f"{label} input {pin.upper()}") for pin in "abc"]
 
@@ -165,8 +171,7 @@ def cases(text):
 def cascade(text):
     head, found = groups(one_block(text), {"cycle": STAGE_CYCLE}, ("supply",))
     wrong, notes, codes, worst = judge(numbered(found, "cycle"), head["supply"], STAGES)
-    if missing := sorted(set(range(8)) - set(codes)):
-        raise ReduceError(f"no cycle evaluates code {missing[0]:03b}")
+    every_code(codes)
     changes = {(before, after) for before, after in zip(codes, codes[1:])}
     for code in range(8):
         for flip in (4, 2, 1):
@@ -183,7 +188,11 @@ def period(text):
     for number, records in enumerate(runs):
         head, found = groups(records, {"cycle": PERIOD_CYCLE, "edge": EDGE, "verdict": ()}, ("period_ps", "supply"))
         label = f"run {number} at {head['period_ps']:g} ps"
-        wrong, _, _, _ = judge(numbered(found, "cycle"), head["supply"])
+        cycles = numbered(found, "cycle")
+        if len(cycles) != PERIOD_CYCLES:
+            raise ReduceError(f"{label}: {len(cycles)} cycles where the bench prints {PERIOD_CYCLES}")
+        wrong, _, codes, _ = judge(cycles, head["supply"])
+        every_code(codes, f"{label}: ")
         verdicts = [value for kind, value, _ in found if kind == "verdict"]
         if len(verdicts) != 1:
             raise ReduceError(f"{label}: {len(verdicts)} verdicts")
@@ -193,8 +202,11 @@ def period(text):
             passing.append(head["period_ps"])
         if number == 0:
             edges = [figures for kind, _, figures in found if kind == "edge"]
-            if not edges:
-                raise ReduceError(f"{label}: no edge was measured")
+            measured = " ".join(f"{value:g}" for kind, value, _ in found if kind == "edge")
+            rising = " ".join(str(cycle) for cycle, code in enumerate(codes) if bin(code).count("1") >= 2)
+            if measured != rising:
+                raise ReduceError(f"{label}: edges measured at cycles {measured or 'none'}"
+                                  f" where Y rises in cycles {rising}")
             relaxed = head["period_ps"]
             if wrong:
                 notes.append(f"the relaxed run at {relaxed:g} ps has {wrong} wrong levels")
@@ -213,9 +225,15 @@ def retention(text):
     head, found = groups(one_block(text, may_fail=("lost",)), {"code": CODE}, ("supply", "window_ns", "clock_rise"))
     supply, window, start = head["supply"], head["window_ns"], head["clock_rise"]
     least, notes = {}, []
-    for _, value, figures in found:
+    printed = [value for _, value, _ in found]
+    for value in printed:
         if value not in range(8):
             raise ReduceError(f"code {value:g} is no code of three inputs")
+        if printed.count(value) > 1:
+            raise ReduceError(f"code {int(value):03b} is printed more than once")
+    if missing := sorted(set(range(8)) - set(printed)):
+        raise ReduceError(f"no code {missing[0]:03b} was printed")
+    for _, value, figures in found:
         code = f"{int(value):03b}"
         level = majority(*map(int, code))
         if not right(figures["y_start"], level, supply):

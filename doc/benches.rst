@@ -90,7 +90,9 @@ followed by a Y = 0, and 111 is followed by 000 twice. A run at 4 ns measures th
 rising Y, and 20 bisection steps then halve the interval from 100 ps to 4 ns through
 ``alterparam``. A step passes when every level of its 11 cycles is right. The deck steers the
 bisection by its own count and prints a verdict, and the reduction counts again, fails if the
-two differ, and prints the least passing period.
+two differ, and prints the least passing period. A run must print all 11 cycles and evaluate all
+eight codes, and the run at 4 ns must measure an edge in each of the five cycles in which Y
+rises, or the reduction fails.
 
 .. list-table::
    :header-rows: 1
@@ -115,12 +117,19 @@ that at which Y crosses VDD/2 away from its evaluated level, and Y at the end of
 window. hold_ns is that crossing time less the clock's 50% rise, and a level that no copy loses
 in the window is reported as 5000 ns. Such a figure is a lower bound. The reduction prints the
 least hold of the Y = 1 codes and then that of the Y = 0 codes, each under ``hold_ns``, so the
-row holds only if both do.
+row holds only if both do. The reduction fails if a code is missing or printed twice.
 
 Y = 1 is held statically, because X is tied low through the on NMOS network and Y is driven
-through MP1 and MP2. Y = 0 floats, and it is lost when X has leaked low enough to turn MP2 on.
-A code with one input high loses Y = 0 first, because X then leaks through paths with a single
-off device, while at 000 every path has two in series.
+through MP1 and MP2. Y = 0 floats, and it is lost because the off MP2 leaks more current into Y
+than the off MN6 draws from it. MP2 is still off when Y crosses VDD/2, because X is then at 1.034
+to 1.037 V at slow_1p08V_125C, within 46 mV of the 1.08 V supply. A code with one input high
+loses Y = 0 first, because X then leaks through paths with a single off device and sits lower,
+which raises the leakage of MP2. At 000 every path has two off devices in series, and X was
+still at 1.075 V at the end of the window. These voltages of X were read from a copy of the deck
+of ``signoff sim signoff/wuvote.toml npretention --corner slow_1p08V_125C`` (working tree on top
+of ab7a133, on the extracted netlist, this machine), with added ``.meas`` lines that read X of
+codes 000, 001, 010 and 100, run by ngspice 45 in batch mode. The Y crossings of that run
+matched the figures below.
 
 Figures
 -------
@@ -217,10 +226,19 @@ and reads ``$SIGNOFF_DIR/run.log``. The decks print their figures between the li
 expected name, printed once where it belongs, or, in npretention only, the failed crossing
 measure ``lost``. An empty output, a missing block or end, a line it cannot parse, a value that is
 no number, a failed measure and a missing figure make it exit with 1 and a message on stderr,
-and it prints no figure then. An input between 10% and 90% of the supply is refused too.
+and it prints no figure then. An input between 10% and 90% of the supply is refused too, as is
+an npperiod run short of a cycle, a code or an edge, and an npretention output that lacks a code
+or prints one twice.
 
 ``tests/test_benches.py`` runs the reductions on the outputs in ``tests/cases/benches/`` and
 needs no ngspice. It covers wrong counts of 0 and 1 with levels a hair either side of 0.9 and
 0.1 VDD, least periods of 999.99 and 1000.01 ps, holds of 99.9 and 100.1 ns for each level,
-unequal stages, steps, edges, codes and levels in both orders, and each broken output above for
-every bench. ``build/venv/bin/python -m pytest -q tests/test_benches.py`` passed its 83 tests.
+unequal stages, steps, edges and codes in both orders, and each broken output above for every
+bench. For npcases and npcascade, y_high_min, y_low_max and y_pre_max are each checked on two
+outputs that hold the same unequal levels in opposite orders, so that a reduction taking the
+wrong extreme, or the first or last level, fails. The npperiod cases carry the deck's 11 cycles
+in each of their 21 runs and are written by ``tests/cases/benches/period_cases.py``, and a test
+holds the reduction's cycle count to the loop in ``benches/npperiod.sp``. The reductions are
+also run on the ``run.log`` of one real run of each of npperiod and npretention, kept in
+``tests/fixtures/benches/``. ``build/venv/bin/python -m pytest -q -n 2 tests/test_benches.py``
+passed its 104 tests on the working tree on top of ab7a133.

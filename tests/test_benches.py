@@ -9,6 +9,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "benches"
+FIXTURES = ROOT / "tests" / "fixtures" / "benches"
 SCRIPT = ROOT / "benches" / "npreduce.py"
 RIGHT = {"npcases": "cases_right.txt", "npcascade": "cascade_right.txt", "npperiod": "period_below.txt",
          "npretention": "retention_held.txt"}
@@ -57,6 +58,18 @@ def test_cases_at_the_limit_have_no_wrong_level():
 
 def test_cases_one_level_past_the_limit_is_one_wrong():
     assert reduce("npcases", case("cases_wrong.txt"))["wrong"] == [1]
+
+
+# the two files of each bench hold the same unequal levels in opposite orders
+@pytest.mark.parametrize("kind, name", [
+    ("npcases", "cases_levels.txt"), ("npcases", "cases_levels_swapped.txt"),
+    ("npcascade", "cascade_levels.txt"), ("npcascade", "cascade_levels_swapped.txt"),
+])
+@pytest.mark.parametrize("figure, worst", [("y_high_min", 1.1), ("y_low_max", 0.05), ("y_pre_max", 0.09)])
+def test_worst_level_in_either_order(kind, name, figure, worst):
+    result = reduce(kind, case(name))
+    assert result["wrong"] == [0]
+    assert result[figure] == [worst]
 
 
 def test_cases_need_every_count_of_rising_inputs():
@@ -147,13 +160,44 @@ def test_period_with_a_step_short_fails():
         npreduce.period(case("period_short.txt"))
 
 
+def test_period_counts_the_cycles_of_its_deck():
+    deck = (ROOT / "benches" / "npperiod.sp").read_text()
+    assert re.findall(r"(?m)^\s*while cycle < (\d+)$", deck) == [str(npreduce.PERIOD_CYCLES)]
+
+
+def test_period_run_with_a_cycle_missing_fails():
+    with pytest.raises(npreduce.ReduceError, match="run 20 at 999.992 ps: 10 cycles where the bench prints 11"):
+        npreduce.period(case("period_cycle_missing.txt"))
+
+
+def test_period_run_with_a_code_missing_fails():
+    with pytest.raises(npreduce.ReduceError, match="run 20 at 999.992 ps: no cycle evaluates code 100"):
+        npreduce.period(case("period_code_missing.txt"))
+
+
+def test_period_needs_an_edge_at_every_rising_y():
+    text = re.sub(r"(?ms)^edge = 5\n.*?(?=^cycle = 6$)", "", case("period_below.txt"), count=1)
+    with pytest.raises(npreduce.ReduceError, match="run 0 at 4000 ps: edges measured at cycles 1 3 7 9 where Y rises "
+                                                   "in cycles 1 3 5 7 9"):
+        npreduce.period(text)
+
+
 def test_period_edges_only_in_the_relaxed_run():
     text = case("period_below.txt")
     blocks = re.findall(r"(?ms)^npbench begin$.*?^npbench end$\n", text)
-    edge = re.search(r"(?ms)^edge = 0\n.*?(?=^cycle = 1$)", blocks[0])[0]
-    moved = blocks[0] + blocks[1].replace("cycle = 1\n", edge + "cycle = 1\n") + "".join(blocks[2:])
+    edge = re.search(r"(?ms)^edge = 1\n.*?(?=^cycle = 2$)", blocks[0])[0]
+    copied = blocks[0] + blocks[1].replace("cycle = 2\n", edge + "cycle = 2\n") + "".join(blocks[2:])
     with pytest.raises(npreduce.ReduceError, match="edges belong to the relaxed run"):
-        npreduce.period(moved)
+        npreduce.period(copied)
+
+
+def test_period_of_a_run_of_the_deck():
+    # run.log of signoff sim signoff/wuvote.toml npperiod --corner typ_1p20V_25C on the extracted netlist
+    text = (FIXTURES / "npperiod_typ_1p20V_25C.txt").read_text()
+    assert text.count("\ncycle = ") == (npreduce.STEPS + 1) * npreduce.PERIOD_CYCLES
+    result = reduce("npperiod", text)
+    assert result["min_period_ps"] == [303.235]
+    assert result["evaluate_delay_ps"] == [106.154]
 
 
 # npretention
@@ -198,6 +242,23 @@ def test_retention_just_past_the_limit(name, level, hold):
 def test_retention_level_never_reached_holds_for_no_time():
     result = reduce("npretention", case("retention_not_evaluated.txt"))
     assert result["hold_high_ns"] == [0]
+
+
+@pytest.mark.parametrize("name, message", [
+    ("retention_code_missing.txt", "no code 001 was printed"),
+    ("retention_two_codes.txt", "no code 001 was printed"),
+    ("retention_code_twice.txt", "code 010 is printed more than once"),
+])
+def test_retention_needs_every_code_once(name, message):
+    with pytest.raises(npreduce.ReduceError, match=message):
+        npreduce.retention(case(name))
+
+
+def test_retention_of_a_run_of_the_deck():
+    # run.log of signoff sim signoff/wuvote.toml npretention --corner slow_1p08V_125C on the extracted netlist
+    output = npreduce.retention((FIXTURES / "npretention_slow_1p08V_125C.txt").read_text())
+    assert figures(output)["hold_ns"] == [5000, 4050.31]
+    assert "level 0: least hold 4050.31 ns at code 010\n" in output
 
 
 def test_retention_crossing_without_its_measure_fails():
