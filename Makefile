@@ -8,37 +8,62 @@ PROBES := probe_inv probe_tgate probe_invchain probe_dfrbq
 # kit cells of the characteriser check and of the comparison
 KIT_CELLS := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_o21ai_1 sg13g2_and2_1
 
-.NOTPARALLEL:
-.PHONY: library cells probes extract views studies test template clean
+# one job count for make and for the ngspice pools, which take make's jobserver tokens
+JOBS ?= $(shell nproc)
+MAKEFLAGS += -j$(JOBS) --output-sync=target
+
+.PHONY: library cells probes extract views studies test template clean kitcheck npperiod comparison \
+	$(CELLS:%=cell-%) $(PROBES:%=probe-%) $(MODEL_CELLS:%=extract-%) $(KIT_CELLS:%=extract-%) \
+	$(MODEL_CELLS:%=characterise-%)
 
 # each step reads what the one before it built, so library runs them in this order
-library: cells probes extract views studies
+library: $(VENV)/ready
+	$(MAKE) cells probes
+	$(MAKE) extract
+	$(MAKE) views
+	$(MAKE) studies
 	signoff run signoff/wuvote.toml
 
-cells: $(VENV)/ready
-	$(PYTHON) -m wuvote.generator.build $(CELLS) --exact-misses
+cells: $(CELLS:%=cell-%)
+	cat $(CELLS:%=build/place/%.status) > build/place/status.txt
 	$(PYTHON) -m wuvote.studies.area $(CELLS) --out build/doc/area.md
 
-probes: $(VENV)/ready
-	$(PYTHON) -m wuvote.generator.build $(PROBES) --sources tests/cases/generator --out build/probes --exact-misses
+$(CELLS:%=cell-%): cell-%: $(VENV)/ready
+	$(PYTHON) -m wuvote.generator.build $* --exact-misses
+
+probes: $(PROBES:%=probe-%)
+	cat $(PROBES:%=build/probes/place/%.status) > build/probes/place/status.txt
 	signoff run signoff/probes.toml --only drc,lvs
 
-extract: $(VENV)/ready
-	signoff extract signoff/wuvote.toml $(MODEL_CELLS) $(KIT_CELLS)
+$(PROBES:%=probe-%): probe-%: $(VENV)/ready
+	$(PYTHON) -m wuvote.generator.build $* --sources tests/cases/generator --out build/probes --exact-misses
 
-views: $(VENV)/ready
-	$(PYTHON) -m wuvote.characteriser.characterise $(MODEL_CELLS)
+extract: $(MODEL_CELLS:%=extract-%) $(KIT_CELLS:%=extract-%)
+
+$(MODEL_CELLS:%=extract-%) $(KIT_CELLS:%=extract-%): extract-%: $(VENV)/ready
+	signoff extract signoff/wuvote.toml $* -j 1 --out build/signoff/extract/$*
+
+views: $(MODEL_CELLS:%=characterise-%)
 	$(PYTHON) -m wuvote.characteriser.liberty $(MODEL_CELLS)
 	$(PYTHON) -m wuvote.characteriser.verilog $(MODEL_CELLS)
 	$(PYTHON) -m wuvote.studies.datasheet $(MODEL_CELLS)
 
-studies: $(VENV)/ready
+$(MODEL_CELLS:%=characterise-%): characterise-%: $(VENV)/ready
+	$(PYTHON) -m wuvote.characteriser.characterise $*
+
+studies: kitcheck comparison
+
+kitcheck: $(VENV)/ready
 	$(PYTHON) -m wuvote.studies.kitcheck
-	signoff sim signoff/wuvote.toml npperiod --out build/signoff/wuvote.sim.npperiod
+
+npperiod: $(VENV)/ready
+	signoff sim signoff/wuvote.toml npperiod -j 1 --out build/signoff/wuvote.sim.npperiod
+
+comparison: npperiod
 	$(PYTHON) -m wuvote.studies.comparison $(MODEL_CELLS) --periods build/signoff/wuvote.sim.npperiod/spec/values.csv
 
 test: $(VENV)/ready
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n $(JOBS) tests
 
 template: $(VENV)/ready
 	$(PYTHON) template/read_kit.py

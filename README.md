@@ -24,7 +24,8 @@ same as CI, prints the elapsed time of each stage and ends by printing `signoff/
 | KLayout, Magic, Netgen, ngspice | run by `signoff` |
 | Python 3.11 or newer, GNU make | the generator and the tests |
 
-Python packages: klayout, ortools, z3-solver, networkx, numpy and pytest, pinned in `requirements.txt`.
+Python packages: klayout, ortools, z3-solver, networkx, numpy, pytest and pytest-xdist, pinned in
+`requirements.txt`.
 
 ## Flow
 
@@ -48,8 +49,12 @@ Python packages: klayout, ortools, z3-solver, networkx, numpy and pytest, pinned
 
 `make cells`, `make probes`, `make extract`, `make views` and `make studies` each run their steps
 for every listed cell and read what the target before them built. `make library` runs the five in
-order and then `signoff`. The generator, its probes and the figures of its last run are described
-in `doc/generator.md`.
+order and then `signoff`. Within a target, each cell is a job of its own. The job count is set once,
+as `JOBS` (default: the cores that `nproc` gives), and make runs with `-j$(JOBS)`. The ngspice pools
+of the characteriser and the studies take their slots from make's jobserver, so make's jobs and the
+simulations share the same count; run outside make, a pool takes every core the process may use,
+or `--jobs N`. `make test` runs pytest with `-n $(JOBS)`. The generator, its probes and the figures
+of its last run are described in `doc/generator.md`.
 
 The characteriser runs ngspice on the netlist that `signoff extract` writes, at both corners of the
 specification (typ_1p20V_25C and slow_1p08V_125C). A table of 5 input slews (0.02 to 1.0 ns,
@@ -61,8 +66,7 @@ the charge drawn from VDD and half the charge sunk into VSS, times VDD, less lea
 load's CV2, so rise plus fall is the cycle's supply energy less CV2. Input capacitance is the
 charge delivered during the input ramp over VDD, the mean over the grid and side states. Leakage
 is the power of every source, inputs held high included, in each input state. Each ngspice run
-has one thread and its own folder, and a pool as large as the free cores runs them
-(`--jobs N` sets it).
+has one thread and its own folder.
 
 The dynamic cell wv_majnp_1 is precharged while CLK is low (`precharge = "!CLK"` in its source
 and in `signoff/wuvote.toml`), and its inputs may only rise while CLK is high. Its CLK arc is
