@@ -138,8 +138,10 @@ Each rule below is carried in ``doc/cells.rst`` with the cell it binds, and each
        CLK falls, by slews and corner, in ``doc/datasheets/wv_majnp_1.md``), because an input
        that rises that late moves Y by less than 10% of VDD before precharge pulls it back.
    * - S3
-     - npretention watches the dynamic node. At the slow corner the P stage starts to conduct
-       after a fall of about 0.35 V, so Y can be lost well before the node reaches VDD/2.
+     - npretention watches the dynamic node, but Y can be lost long before that node reaches
+       VDD/2. At the slow corner a low Y is lost while the N-stage node is still at 1.03 to 1.04 V
+       and the P-stage PMOS is still off, because its off-state leakage into Y outpaces the off
+       predischarge NMOS (``doc/benches.rst``).
      - serious
      - hold_ns is measured at Y, as the first time Y crosses VDD/2 away from its evaluated level,
        for both levels and with the least load.
@@ -239,3 +241,108 @@ it and records the run of every cell and probe.
      - ``tests/test_place.py`` (split column of the transmission-gate probe, the 2.86 um optimum
        of wv_maj3i_1 with one uncontacted gap). The reset flip-flop probe places at 23 sites
        against the 27 of sg13g2_dfrbpq_1 (``doc/generator.md``), but does not route yet.
+
+Review of the router and budget change
+--------------------------------------
+
+The In-cell routing, Characterisation and Budget parts of the plan were rewritten after the reset
+flip-flop probe failed to route and CI took 102 core-minutes for two cells. A reviewer read the
+change against the kit's rules and the kit's flip-flop without running the solvers. V3 and V4
+are taken up with the budget repairs; the router findings wait for the flip-flop router and keep
+the rows of the parts they bind.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - An Activ supply tie cuts the GatPoly runner of its outer channel: a runner across the tie
+       forms a device with both sides on the supply, so a channel that mixes straps and ties has
+       no through path.
+     - serious
+     - Not built yet. A tie is a candidate Activ shape that clashes with GatPoly within 0.07 um
+       (Gat.d), a strap clashes with the Metal1 track, and the passing nets of a TMR copy go on
+       Metal2 under OBS.
+     - Not built yet: the router has no Activ ties. ``library:miss:build_probe_dfrbq`` and
+       ``library:cell:wv_tmrdfrq_1`` stay listed.
+   * - V2
+     - Cuts kept across widths remove the orders that route once the cell is widened (probe_inv
+       routes at 5 sites only, wv_maj3i_1 at 7 in sequences that fail at 6).
+     - serious
+     - Not built yet in the form the plan gives. The loop makes new placers, and so clears every
+       cut, each time it widens the cell, but a cut still removes one exact order and its mirror,
+       not every order of the same gate sequence and gaps.
+     - ``tests/test_route.py`` routes probe_inv at 5 sites after 3 and 4 fail; wv_maj3i_1 is
+       drawn at 7 sites by ``make cells``.
+   * - V3
+     - The generator's budget rested on a round cap that the measured runs already hit, and the
+       fault rebuilds had no budget line of their own.
+     - serious
+     - The router's rounds after its first answer are bounded by count, and each cell's CPU time
+       is recorded by the build. ``.ci/run`` prints the fault rebuilds apart from the rest of
+       ``signoff run``.
+     - ``doc/generator.md`` and ``doc/budget.md``, from the CI run they name.
+   * - V4
+     - The characterisation budget could not hold the TMR constraint searches, and the plan gave
+       two run limits.
+     - serious
+     - One limit of four runs per constraint search. The TMR tables are 2 by 2.
+     - ``wuvote/characteriser/constraint.py`` runs at most four runs per search, tested in
+       ``tests/test_constraint.py``. The characterise stage's core-minutes for the two current
+       cells are in ``doc/budget.md``. The TMR figure waits for the TMR characterisation and
+       keeps ``library:cell:wv_tmrdfrq_1``.
+   * - V5
+     - Two narrow devices cannot be stacked in the N strip, which is 0.64 um high where two
+       contacted devices need 0.81 um.
+     - minor
+     - Not built yet. Stacking is allowed in the P strip only.
+     - Not built yet: the generator does not stack devices. ``library:miss:build_probe_dfrbq``
+       stays listed.
+
+Review of the TMR composition
+-----------------------------
+
+The TMR flip-flop was then planned as a composition of three routed copies and a voter. None of
+its parts is built yet, so every finding keeps ``library:cell:wv_tmrdfrq_1`` and, for W2,
+``library:fault:d_reset_swap``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - W1
+     - The connectivity check reads labels from every level and ``signoff`` reads ports from the
+       top cell only, so a label in a copy splits Q into four pieces, and a label missing from the
+       top cell leaves D without a port.
+     - serious
+     - Port labels in the top cell only; the check flattens X lines and names inner nets x1_n.
+     - Not built yet: the CDL reader refuses X lines.
+   * - W2
+     - A D and RESET_B swap patched into a flat CDL leaves the layout's joins unchanged, so the
+       build stops in its connectivity check and ``signoff`` counts no catch.
+     - serious
+     - The TMR CDL calls the copy on X lines, the composition takes its joins from them, and the
+       patch swaps D and RESET_B on those lines.
+     - Not built yet: ``library:fault:d_reset_swap``.
+   * - W3
+     - A copy cannot keep a Metal1 or GatPoly path free for passing nets, because the kit's
+       flip-flop uses both layers of both outer channels for its own nets.
+     - serious
+     - The four passing nets run on Metal2 at 0.41 um pitch under OBS, and each copy offers a Via1
+       landing under each of its pins' tracks.
+     - Not built yet: ``library:cell:wv_tmrdfrq_1``.
+   * - W4
+     - Subcells of two TMR cells with the same name would merge when the block's GDS is merged.
+     - minor
+     - Each subcell is named after its cell, and no subcell name repeats across the library.
+     - Not built yet: ``library:cell:wv_tmrdfrq_1`` and ``wuvote:routed:*``.
