@@ -15,6 +15,10 @@ HIGH, LOW = 0.9, 0.1
 STAGES = 4
 STEPS = 20
 PERIOD_CYCLES = 11
+CASCADE_CYCLES = 25
+
+# code of each npcases cycle, A the high bit
+CASE_CODES = (0, 7, 4, 7, 2, 7, 1, 6, 3, 5, 6, 6, 3, 3, 5, 5, 7, 7)
 
 CYCLE = ("evaluate_end", "precharge_end", "in_a", "in_b", "in_c", "y_eval", "y_pre")
 STAGE_CYCLE = ("evaluate_end", "precharge_end", "in_a", "in_b", "in_c",
@@ -110,6 +114,13 @@ def numbered(found, kind):
     return [figures for _, figures in chosen]
 
 
+def counted(found, count, label=""):
+    cycles = numbered(found, "cycle")
+    if len(cycles) != count:
+        raise ReduceError(f"{label}{len(cycles)} cycles where the bench prints {count}")
+    return cycles
+
+
 def every_code(codes, label=""):
     if missing := sorted(set(range(8)) - set(codes)):
         raise ReduceError(f"{label}no cycle evaluates code {missing[0]:03b}")
@@ -161,16 +172,16 @@ def one_block(text, may_fail=()):
 
 def cases(text):
     head, found = groups(one_block(text), {"cycle": CYCLE}, ("supply",))
-    wrong, notes, codes, worst = judge(numbered(found, "cycle"), head["supply"])
-    for ones in range(4):
-        if not any(bin(code).count("1") == ones for code in codes):
-            raise ReduceError(f"no cycle ends with {ones} inputs high")
+    wrong, notes, codes, worst = judge(counted(found, len(CASE_CODES)), head["supply"])
+    for number, (code, applied) in enumerate(zip(codes, CASE_CODES)):
+        if code != applied:
+            raise ReduceError(f"cycle {number} evaluates {code:03b} where the deck applies {applied:03b}")
     return report({"cycles": len(codes), "wrong": wrong, **worst}, notes)
 
 
 def cascade(text):
     head, found = groups(one_block(text), {"cycle": STAGE_CYCLE}, ("supply",))
-    wrong, notes, codes, worst = judge(numbered(found, "cycle"), head["supply"], STAGES)
+    wrong, notes, codes, worst = judge(counted(found, CASCADE_CYCLES), head["supply"], STAGES)
     every_code(codes)
     changes = {(before, after) for before, after in zip(codes, codes[1:])}
     for code in range(8):
@@ -188,10 +199,7 @@ def period(text):
     for number, records in enumerate(runs):
         head, found = groups(records, {"cycle": PERIOD_CYCLE, "edge": EDGE, "verdict": ()}, ("period_ps", "supply"))
         label = f"run {number} at {head['period_ps']:g} ps"
-        cycles = numbered(found, "cycle")
-        if len(cycles) != PERIOD_CYCLES:
-            raise ReduceError(f"{label}: {len(cycles)} cycles where the bench prints {PERIOD_CYCLES}")
-        wrong, _, codes, _ = judge(cycles, head["supply"])
+        wrong, _, codes, _ = judge(counted(found, PERIOD_CYCLES, f"{label}: "), head["supply"])
         every_code(codes, f"{label}: ")
         verdicts = [value for kind, value, _ in found if kind == "verdict"]
         if len(verdicts) != 1:

@@ -65,7 +65,8 @@ Each single input follows a cycle in which all three rose, because that cycle le
 discharged. A or C alone then shares X with the discharged n1 or n2, which is the worst droop of
 X for the floating P stage. The deck prints, per cycle, the inputs and Y at the end of evaluate and
 Y at the end of precharge. The reduction counts wrong levels against the majority of the inputs
-it reads, and fails when a count of rising inputs (0 to 3) is missing.
+it reads. It fails unless the run prints exactly the 18 cycles and the inputs of each cycle give
+the code of its case in the table above.
 
 npcascade
 ---------
@@ -75,7 +76,8 @@ must give maj(Y of stage k-1, B, C), which equals the first stage's Y when B and
 travels the whole chain in codes 101, 110, 001 and 010. The inputs walk the 25 codes 0 4 0 2 6 2
 0 1 5 1 3 7 5 7 6 4 5 4 6 7 3 2 3 1 0 (A is the high bit), which take each of the 24 one-bit
 changes once and evaluate every code. Each stage is read at the end of evaluate and of
-precharge, and the reduction checks the walk from the inputs it reads.
+precharge. The reduction fails unless the run prints exactly the 25 cycles and the inputs it
+reads take each of the 24 changes.
 
 All four stages evaluate in one phase, so the clock runs at 4 ns, four times the 1 ns bound of
 np_period, and each stage has the 500 ps of evaluate that the bound grants one cell. At 1 ns
@@ -227,8 +229,9 @@ expected name, printed once where it belongs, or, in npretention only, the faile
 measure ``lost``. An empty output, a missing block or end, a line it cannot parse, a value that is
 no number, a failed measure and a missing figure make it exit with 1 and a message on stderr,
 and it prints no figure then. An input between 10% and 90% of the supply is refused too, as is
-an npperiod run short of a cycle, a code or an edge, and an npretention output that lacks a code
-or prints one twice.
+a run with more or fewer cycles than its deck prints, an npcases cycle that reads another code
+than its case, an npcascade walk that misses a change, an npperiod run short of a code or an
+edge, and an npretention output that lacks a code or prints one twice.
 
 ``tests/test_benches.py`` runs the reductions on the outputs in ``tests/cases/benches/`` and
 needs no ngspice. It covers wrong counts of 0 and 1 with levels a hair either side of 0.9 and
@@ -236,9 +239,16 @@ needs no ngspice. It covers wrong counts of 0 and 1 with levels a hair either si
 unequal stages, steps, edges and codes in both orders, and each broken output above for every
 bench. For npcases and npcascade, y_high_min, y_low_max and y_pre_max are each checked on two
 outputs that hold the same unequal levels in opposite orders, so that a reduction taking the
-wrong extreme, or the first or last level, fails. The npperiod cases carry the deck's 11 cycles
-in each of their 21 runs and are written by ``tests/cases/benches/period_cases.py``, and a test
-holds the reduction's cycle count to the loop in ``benches/npperiod.sp``. The reductions are
-also run on the ``run.log`` of one real run of each of npperiod and npretention, kept in
-``tests/fixtures/benches/``. ``build/venv/bin/python -m pytest -q -n 2 tests/test_benches.py``
-passed its 104 tests on the working tree on top of ab7a133.
+wrong extreme, or the first or last level, fails. Apart from the broken outputs, the cases carry
+their deck's cycles, 18 for npcases, 25 for npcascade and 11 in each of the 21 npperiod runs.
+For npcases and npcascade, a case with one cycle missing and one with an extra cycle must fail.
+The npcases and npcascade cases are written by ``tests/cases/benches/cycle_cases.py`` and the
+npperiod cases by ``tests/cases/benches/period_cases.py``. Tests hold each reduction's cycle
+count to the loop in its deck, the npcases codes to the deck's clock and input sources, and the
+npcascade count to the 24 input changes of its deck. The reductions are also run on the
+``run.log`` of one real run of each bench, kept in ``tests/fixtures/benches/``. The npcases and
+npcascade logs were made by
+``signoff sim signoff/wuvote.toml npcases npcascade --corner typ_1p20V_25C -j 1`` on the
+extracted netlist, and they reduce to the typ_1p20V_25C figures in the table above.
+``build/venv/bin/python -m pytest -q -n 2 tests/test_benches.py`` passed its 116 tests on the
+working tree on top of 7941392.

@@ -47,17 +47,71 @@ def reordered(text):
     return blocks[0] + "".join(reversed(blocks[1:]))
 
 
+def deck(name):
+    return (ROOT / "benches" / name).read_text()
+
+
+def loop_count(text):
+    """The bound of the deck's one cycle loop."""
+    bounds = re.findall(r"(?m)^\s*while cycle < (\d+)$", text)
+    assert len(bounds) == 1
+    return int(bounds[0])
+
+
+def seconds(token):
+    scale = {"p": 1e-12, "n": 1e-9}.get(token[-1])
+    return float(token[:-1]) * scale if scale else float(token)
+
+
+def piecewise(points, time):
+    for (start, low), (end, high) in zip(points, points[1:]):
+        if start <= time <= end:
+            return low + (high - low) * (time - start) / (end - start)
+    return points[-1][1]
+
+
+def applied_codes(text, cycles):
+    """The code npcases.sp drives at the end of each cycle's evaluate, from its clock and input sources."""
+    delay, rise, fall, width, period = map(seconds, re.search(
+        r"(?m)^vclk clk 0 pulse\(0 \{vdd\} (\S+) (\S+) (\S+) (\S+) (\S+)\)$", text).groups())
+    codes = [0] * cycles
+    for pin, weight in zip("abc", (4, 2, 1)):
+        source = re.search(rf"(?ms)^v{pin} {pin} 0 pwl\((.*?)^\+ \)$", text)[1]
+        tokens = re.sub(r"\$.*", "", source).replace("+", " ").split()
+        points = [(seconds(time), 1.0 if value == "{vdd}" else float(value))
+                  for time, value in zip(tokens[::2], tokens[1::2])]
+        for cycle in range(cycles):
+            # the falling clock passes 90% at the end of evaluate
+            level = piecewise(points, delay + rise + width + 0.1 * fall + cycle * period)
+            assert level in (0.0, 1.0)
+            codes[cycle] += weight * int(level)
+    return tuple(codes)
+
+
 # npcases
 
 def test_cases_at_the_limit_have_no_wrong_level():
     result = reduce("npcases", case("cases_right.txt"))
     assert result["wrong"] == [0]
-    assert result["cycles"] == [4]
+    assert result["cycles"] == [18]
     assert result["y_high_min"] == [1.081]
 
 
 def test_cases_one_level_past_the_limit_is_one_wrong():
-    assert reduce("npcases", case("cases_wrong.txt"))["wrong"] == [1]
+    result = reduce("npcases", case("cases_wrong.txt"))
+    assert result["wrong"] == [1]
+    assert result["y_high_min"] == [1.079]
+
+
+def test_cases_of_a_run_of_the_deck():
+    # run.log of signoff sim signoff/wuvote.toml npcases --corner typ_1p20V_25C on the extracted netlist
+    text = (FIXTURES / "npcases_typ_1p20V_25C.txt").read_text()
+    assert text.count("\ncycle = ") == len(npreduce.CASE_CODES)
+    result = reduce("npcases", text)
+    assert result["wrong"] == [0]
+    assert result["cycles"] == [18]
+    assert result["y_high_min"] == [1.19422]
+    assert result["y_low_max"] == [-0.159527]
 
 
 # the two files of each bench hold the same unequal levels in opposite orders
@@ -72,12 +126,30 @@ def test_worst_level_in_either_order(kind, name, figure, worst):
     assert result[figure] == [worst]
 
 
-def test_cases_need_every_count_of_rising_inputs():
+def test_cases_count_the_cycles_of_their_deck():
+    assert loop_count(deck("npcases.sp")) == len(npreduce.CASE_CODES)
+
+
+def test_cases_codes_are_those_of_their_deck():
+    assert applied_codes(deck("npcases.sp"), len(npreduce.CASE_CODES)) == npreduce.CASE_CODES
+
+
+@pytest.mark.parametrize("name, message", [
+    ("cases_cycle_missing.txt", "17 cycles where the bench prints 18"),
+    ("cases_cycle_extra.txt", "19 cycles where the bench prints 18"),
+    ("cases_other_code.txt", "cycle 2 evaluates 010 where the deck applies 100"),
+])
+def test_cases_need_the_cycles_of_their_deck(name, message):
+    with pytest.raises(npreduce.ReduceError, match=message):
+        npreduce.cases(case(name))
+
+
+def test_cases_input_left_low_fails():
     text = case("cases_right.txt").replace("in_a                =  1.200000e+00\nin_b                =  1.200000e+00\n"
                                            "in_c                =  1.200000e+00",
                                            "in_a                =  1.200000e+00\nin_b                =  1.200000e+00\n"
-                                           "in_c                =  0.000000e+00")
-    with pytest.raises(npreduce.ReduceError, match="no cycle ends with 3 inputs high"):
+                                           "in_c                =  0.000000e+00", 1)
+    with pytest.raises(npreduce.ReduceError, match="cycle 1 evaluates 110 where the deck applies 111"):
         npreduce.cases(text)
 
 
@@ -111,10 +183,47 @@ def test_cascade_walk_missing_a_change_fails():
         npreduce.cascade(case("cascade_short_walk.txt"))
 
 
+def test_cascade_counts_the_cycles_of_its_deck():
+    text = deck("npcascade.sp")
+    assert loop_count(text) == npreduce.CASCADE_CYCLES
+
+    # one input changes before each cycle after the first
+    changes = sorted(int(cycle) for cycle in re.findall(r"\{(\d+)\*per\+per/4\}", text))
+    assert changes == list(range(1, npreduce.CASCADE_CYCLES))
+
+
+@pytest.mark.parametrize("name, message", [
+    ("cascade_cycle_missing.txt", "24 cycles where the bench prints 25"),
+    ("cascade_cycle_extra.txt", "26 cycles where the bench prints 25"),
+])
+def test_cascade_needs_the_cycles_of_its_deck(name, message):
+    with pytest.raises(npreduce.ReduceError, match=message):
+        npreduce.cascade(case(name))
+
+
+def test_cascade_of_a_run_of_the_deck():
+    # run.log of signoff sim signoff/wuvote.toml npcascade --corner typ_1p20V_25C on the extracted netlist
+    text = (FIXTURES / "npcascade_typ_1p20V_25C.txt").read_text()
+    assert text.count("\ncycle = ") == npreduce.CASCADE_CYCLES
+    result = reduce("npcascade", text)
+    assert result["wrong"] == [0]
+    assert result["cycles"] == [25]
+    assert result["y_high_min"] == [1.19115]
+    assert result["y_low_max"] == [-0.115701]
+
+
 def test_cascade_judges_each_stage_by_the_primary_inputs():
     # stage 1 evaluates 110 as 0 while the later stages hold the levels that 110 calls for
     text = case("cascade_right.txt").replace("y1_eval             =  1.190000e+00", "y1_eval             =  -2.000000e-01", 1)
     assert reduce("npcascade", text)["wrong"] == [1]
+
+
+@pytest.mark.parametrize("kind", ["npcases", "npcascade"])
+def test_run_of_the_deck_less_its_last_cycle_fails(kind):
+    text = (FIXTURES / f"{kind}_typ_1p20V_25C.txt").read_text()
+    short = re.sub(r"(?ms)^cycle = \d+\n(?:(?!^cycle = ).)*?(?=^npbench end$)", "", text)
+    with pytest.raises(npreduce.ReduceError, match="cycles where the bench prints"):
+        npreduce.REDUCTIONS[kind](short)
 
 
 # npperiod
@@ -161,8 +270,7 @@ def test_period_with_a_step_short_fails():
 
 
 def test_period_counts_the_cycles_of_its_deck():
-    deck = (ROOT / "benches" / "npperiod.sp").read_text()
-    assert re.findall(r"(?m)^\s*while cycle < (\d+)$", deck) == [str(npreduce.PERIOD_CYCLES)]
+    assert loop_count(deck("npperiod.sp")) == npreduce.PERIOD_CYCLES
 
 
 def test_period_run_with_a_cycle_missing_fails():
