@@ -82,7 +82,7 @@ def test_figures_at_the_point():
     # cell_rise of A at slew 1, load 3 is 0.001 * 24 ns
     assert row["arcs"]["A"] == pytest.approx((24.0, 48.0))
     assert row["arcs"]["C"] == pytest.approx((72.0, 144.0))
-    assert row["energy"]["B"] == pytest.approx((0.0002 + 0.0006) * 24 * 1000 / 2)
+    assert row["energy"]["B"] == pytest.approx((0.0002 * 24 * 1000, 0.0006 * 24 * 1000))
 
 
 def test_figures_at_the_default_point():
@@ -181,9 +181,12 @@ def table_rows(text):
 def test_markdown_rows():
     found = figures(result((10.0, 20.0, 60.0)))
     text = comparison.markdown([Row(TYP, "wv_test_maj3i", found, 12.3456)])
+    # a static cell spends one data edge per cycle: (0.0001 + 0.0003) * 33 * 1000 / 2 * n, averaged over n = 1, 2, 3
     assert table_rows(text) == ["| typ_1p20V_25C | wv_test_maj3i | 33.0 / 66.0 | 66.0 / 132.0 | 99.0 / 198.0 | - | "
-                                "13.20 | - | 30.0 | 12.35 | - |"]
-    assert "can only raise" not in text and "min_period_ps" not in text
+                                "13.20 | - | 13.20 | 30.0 | 12.35 | - |"]
+    assert "can only raise" not in text and "min_period_ps" not in text and "A dynamic cell" not in text
+    assert "One data transition per cycle means that in every clock cycle exactly one data input rises or falls " \
+           "once." in " ".join(text.split())
 
 
 def test_dynamic_data_arcs_have_no_fall():
@@ -199,15 +202,79 @@ def test_dynamic_markdown_rows():
     rows = [Row(TYP, "wv_test_np", figures(dynamic_result()), 19.9584, 303.25, "np_period"),
             Row(TYP, "kit", figures(kit_result("maj3clk", TYP), clock="CLK"), 30.0)]
     text = comparison.markdown(rows)
-    # energies of A, B and C are (0.0002 * n - 0.0001) * 33 * 1000 / 2 for n = 1, 2, 3: 1.65, 4.95 and 8.25
+    # data edges of A, B and C are (0.0002 * n - 0.0001) * 33 * 1000 / 2 for n = 1, 2, 3: 1.65, 4.95 and 8.25,
+    # and CLK's rise plus fall is (0.0004 + 0.0006) * 33 * 1000; the composition's CLK pair stays out of its cycle
     assert table_rows(text) == [
-        "| typ_1p20V_25C | wv_test_np | 33.0 / - | 66.0 / - | 99.0 / - | 49.5 / 16.5 | 4.95 | 16.50 | 175.0 | "
-        "19.96 | 303.2 |",
-        "| typ_1p20V_25C | kit | 33.0 / 66.0 | 66.0 / 132.0 | 99.0 / 198.0 | 16.5 / 23.1 | 13.20 | 19.80 | 30.0 | "
-        "30.00 | - |"]
+        "| typ_1p20V_25C | wv_test_np | 33.0 / - | 66.0 / - | 99.0 / - | 49.5 / 16.5 | 4.95 | 33.00 | 37.95 | "
+        "175.0 | 19.96 | 303.2 |",
+        "| typ_1p20V_25C | kit | 33.0 / 66.0 | 66.0 / 132.0 | 99.0 / 198.0 | 16.5 / 23.1 | 13.20 | 39.60 | 13.20 | "
+        "30.0 | 30.00 | - |"]
     words = " ".join(text.split())
     assert "The data inputs of wv_test_np can only raise Y during evaluate" in words
     assert "row np_period (wv_test_np) of the specification" in words
+    assert "A dynamic cell (wv_test_np) is precharged while CLK is low" in words
+    assert "Its energy per cycle is therefore the rise_power plus fall_power of CLK" in words
+
+
+def cycle_figure(found):
+    (line,) = table_rows(comparison.markdown([Row(TYP, "wv_test_np", found, 20.0)]))
+    return line.split(" | ")[6:9]
+
+
+def test_dynamic_energy_per_cycle_adds_the_clock_pair_and_one_data_edge():
+    found = figures(dynamic_result())
+    assert found["energy"]["CLK"] == pytest.approx((13.2, 19.8))
+    assert cycle_figure(found) == ["4.95", "33.00", "37.95"]
+    # the CLK and data shares swapped, the CLK part dropped, and the data part dropped all print otherwise
+    edge, clock_pair = 4.95, 33.0
+    for wrong in (2 * edge + clock_pair / 2, edge, clock_pair, edge + clock_pair / 2):
+        assert f"{wrong:.2f}" != "37.95"
+
+
+@pytest.mark.parametrize("rise, fall, expected", [(0.0004, 0.0010, "51.15"), (0.0010, 0.0004, "51.15"),
+                                                  (0.0001, 0.0001, "11.55")])
+def test_dynamic_energy_per_cycle_follows_the_clock(rise, fall, expected):
+    found = dynamic_result()
+    found["arcs"][3]["rise_power"] = grid(rise)
+    found["arcs"][3]["fall_power"] = grid(fall)
+    # 4.95 fJ of data plus (rise + fall) * 33 * 1000
+    assert cycle_figure(figures(found))[2] == expected
+
+
+def test_dynamic_energy_per_cycle_follows_the_data():
+    found = dynamic_result()
+    for arc in found["arcs"][:3]:
+        arc["rise_power"] = grid(0.0003)
+        arc["fall_power"] = grid(0.0001)
+    # one data edge is (0.0003 + 0.0001) * 33 * 1000 / 2 = 6.6 fJ, beside 33 fJ of CLK
+    assert cycle_figure(figures(found)) == ["6.60", "33.00", "39.60"]
+
+
+def test_static_energy_per_cycle_leaves_out_a_clock_pair():
+    found = figures(kit_result("maj3clk", TYP), clock="CLK")
+    assert comparison.energies(found) == pytest.approx((13.2, 39.6, 13.2))
+    found["precharged"] = 0
+    assert comparison.energies(found) == pytest.approx((13.2, 39.6, 52.8))
+
+
+def test_grid_point_finds_the_printed_point():
+    found = result((10.0, 20.0, 60.0))
+    found.update(slews=list(comparison.SLEWS), loads=list(comparison.LOADS))
+    assert comparison.grid_point(found) == (2, 2)
+    found.update(slews=[0.14], loads=[0.01])
+    assert comparison.grid_point(found) == (0, 0)
+    assert comparison.grid_point({**found, "slews": [0.05, 0.14]}) == (1, 0)
+
+
+@pytest.mark.parametrize("slews, loads, message", [([0.05], [0.01], "at 0.14 ns"), ([0.14], [0.03], "at 10 fF"),
+                                                   ([0.14, 0.14], [0.01], "at 0.14 ns"), ([0.14], None, "has no loads"),
+                                                   (["0.14"], [0.01], "at 0.14 ns")])
+def test_grid_point_off_the_grid_refused(slews, loads, message):
+    found = {**result((10.0, 20.0, 60.0)), "slews": slews, "loads": loads}
+    if loads is None:
+        del found["loads"]
+    with pytest.raises(ComparisonError, match=message):
+        comparison.grid_point(found)
 
 
 def test_static_arc_without_a_fall_refused():
@@ -343,13 +410,21 @@ def test_periods_binary_file_refused(tmp_path):
         read_periods(path, "np_period", (TYP, SLOW))
 
 
-def kit_result(name, corner):
+def kit_result(name, corner, slews=comparison.SLEWS, loads=comparison.LOADS):
+    """A composition's characterisation on a grid of the characteriser's slews and loads."""
     spec = comparison.COMPOSITIONS[name]
     found = copy.deepcopy(result((10.0, 20.0, 60.0)))
-    found.update(cell=f"kit_{name}", corner=corner, inputs=list(spec["inputs"]), functions={"Y": spec["function"]})
+    found.update(cell=f"kit_{name}", corner=corner, inputs=list(spec["inputs"]), functions={"Y": spec["function"]},
+                 slews=list(slews), loads=list(loads))
     if "CLK" in spec["inputs"]:
         found["arcs"].append({**found["arcs"][0], "pin": "CLK", "cell_rise": grid(0.0005), "cell_fall": grid(0.0007),
                               "rise_power": grid(0.0006), "fall_power": grid(0.0006)})
+    rows = [comparison.SLEWS.index(slew) for slew in slews]
+    columns = [comparison.LOADS.index(load) for load in loads]
+    for arc in found["arcs"]:
+        for key, table in arc.items():
+            if isinstance(table, list):
+                arc[key] = [[table[i][j] for j in columns] for i in rows]
     return found
 
 
@@ -369,13 +444,14 @@ def project(tmp_path, monkeypatch):
     for corner in (TYP, SLOW):
         (build / "characterise" / corner).mkdir(parents=True)
         (build / "characterise" / corner / "wv_test_np.json").write_text(
-            json.dumps({**dynamic_result(), "corner": corner}))
+            json.dumps({**dynamic_result(), "corner": corner, "slews": list(comparison.SLEWS),
+                        "loads": list(comparison.LOADS)}))
     write_extracted(build)
     simulated = []
 
     def characterise(studies, jobs):
         simulated.extend(studies)
-        return [kit_result(target.name[4:], corner.name) for target, corner, _, _, _ in studies]
+        return [kit_result(target.name[4:], corner.name, slews, loads) for target, corner, _, slews, loads in studies]
 
     monkeypatch.setattr(comparison, "ROOT", root)
     monkeypatch.setattr(comparison, "characterise", characterise)
@@ -389,8 +465,9 @@ def test_command_line_reads_the_period(project, capsys):
     periods.parent.mkdir(parents=True)
     periods.write_text((CASES / "values.csv").read_text())
     assert comparison.main(["wv_test_np", "--build", str(build), "--jobs", "1"]) == 0
-    assert [(target.name, corner.name) for target, corner, _, _, _ in simulated] == [
-        ("kit_maj3clk", TYP), ("kit_maj3clk", SLOW)]
+    # the composition is simulated at the printed point only
+    assert [(target.name, corner.name, slews, loads) for target, corner, _, slews, loads in simulated] == [
+        ("kit_maj3clk", TYP, (0.14,), (0.01,)), ("kit_maj3clk", SLOW, (0.14,), (0.01,))]
     text = (build / "doc" / "comparison.md").read_text()
     assert text == capsys.readouterr().out
     rows = table_rows(text)
@@ -398,6 +475,7 @@ def test_command_line_reads_the_period(project, capsys):
         [f"| {TYP}", "wv_test_np"], [f"| {TYP}", "sg13g2_o21ai_1 + sg13g2_nand2_1 + sg13g2_nand2_1 + sg13g2_and2_1"],
         [f"| {SLOW}", "wv_test_np"], [f"| {SLOW}", "sg13g2_o21ai_1 + sg13g2_nand2_1 + sg13g2_nand2_1 + sg13g2_and2_1"]]
     assert [row.split(" | ")[-1] for row in rows] == ["303.2 |", "- |", "417.9 |", "- |"]
+    assert [row.split(" | ")[6:9] for row in rows] == [["4.95", "33.00", "37.95"], ["13.20", "39.60", "13.20"]] * 2
     assert "row np_period (wv_test_np) of the specification" in " ".join(text.split())
 
 

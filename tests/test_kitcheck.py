@@ -1,9 +1,11 @@
+import itertools
 from pathlib import Path
 
 import pytest
 
-from wuvote.characteriser import libparse
+from wuvote.characteriser import function, libparse
 from wuvote.characteriser.decks import CharacteriseError
+from wuvote.studies import kit, kitcheck
 from wuvote.studies.kitcheck import errors, kit_state, misses, pending_misses, summary
 from wuvote.pending import PendingError
 
@@ -163,3 +165,118 @@ def test_misses_at_the_limit():
                             "leakage": {"median_abs": 10.0}, "energy": {"median_abs": 42.0}},
               "extracted": {"capacitance": {"median_abs": 30.0}, "transition": {"median_abs": 12.0}}}
     assert misses(tables) == {"delay", "energy"}
+
+
+@pytest.fixture(scope="module")
+def kit_library():
+    return kit.read(kitcheck.CORNER)
+
+
+def kit_result(library, target, slews, loads, scale):
+    """What the characteriser would report if it found the kit's own figures times scale[quantity]."""
+    cell = library.one("cell", target.name)
+    shape = len(slews), len(loads)
+
+    def scaled(group, key, factor):
+        values = group.one(key).table(library)[2]
+        return [[values[i][j] * factor for j in range(shape[1])] for i in range(shape[0])]
+
+    arcs = []
+    for pin in target.inputs:
+        for output in target.functions:
+            timing = kitcheck.kit_timing(cell, output, pin, "timing")
+            power = kitcheck.kit_timing(cell, output, pin, "internal_power")
+            arc = {"pin": pin, "output": output}
+            for quantity, group in (("delay", timing), ("transition", timing), ("energy", power)):
+                for key in kitcheck.QUANTITIES[quantity]:
+                    arc[key] = scaled(group, key, scale.get(quantity, 1.0))
+            arcs.append(arc)
+    pins = {pin: {key: float(cell.one("pin", pin).attrs[key]) * scale.get("capacitance", 1.0)
+                  for key in kitcheck.QUANTITIES["capacitance"]} for pin in target.inputs}
+    leakage = []
+    for bits in itertools.product((0, 1), repeat=len(target.inputs)):
+        state = dict(zip(target.inputs, bits))
+        leakage.append({"when": function.when(state), "state": state,
+                        "power": kit_state(cell, state, target.functions) * scale.get("leakage", 1.0)})
+    return {"cell": target.name, "slews": list(slews), "loads": list(loads), "functions": target.functions,
+            "arcs": arcs, "pins": pins, "leakage": leakage}
+
+
+@pytest.fixture
+def check(tmp_path, monkeypatch, kit_library):
+    """kitcheck.main on a build of stub netlists, with the simulation replaced by the kit's figures
+    scaled per netlist; returns a runner taking the scales and the pending rows."""
+    build = tmp_path / "build"
+    (build / "extracted").mkdir(parents=True)
+    (build / "extracted" / "sg13g2_inv_1.spice").write_text(".subckt sg13g2_inv_1 Y A VDD VSS\n.ends\n")
+    (build / "extracted" / "sg13g2_nand2_1.spice").write_text(".subckt sg13g2_nand2_1 Y A B VDD VSS\n.ends\n")
+    simulated, scales = [], {}
+
+    def characterise(studies, jobs):
+        simulated.extend(studies)
+        return [kit_result(kit_library, target, slews, loads, scales.get(folder.parent.name, {}))
+                for target, _, folder, slews, loads in studies]
+
+    monkeypatch.setattr(kitcheck.kit, "read", lambda corner: kit_library)
+    monkeypatch.setattr(kitcheck, "characterise", characterise)
+
+    def run(given, rows):
+        scales.clear()
+        scales.update(given)
+        pending = tmp_path / "pending"
+        pending.write_text("# rows that are not met yet\n" + "".join(f"{row}  reason\n" for row in rows))
+        return kitcheck.main(["--build", str(build), "--jobs", "1", "--pending", str(pending)])
+
+    return run, build, simulated
+
+
+def test_main_passes_when_the_pending_list_matches(check, capsys):
+    run, build, simulated = check
+    # the extracted rows are shown and never decide
+    scales = {"schematic": {"delay": 1.2}, "extracted": {"delay": 1.3, "leakage": 0.5}}
+    assert run(scales, ["library:miss:characteriser_delay", "library:miss:connect_diodes"]) == 0
+    assert capsys.readouterr().err == ""
+    assert [(target.name, folder.parent.name, len(slews), len(loads)) for target, _, folder, slews, loads
+            in simulated] == [("sg13g2_inv_1", "schematic", 5, 5), ("sg13g2_nand2_1", "schematic", 5, 5),
+                              ("sg13g2_inv_1", "extracted", 5, 5), ("sg13g2_nand2_1", "extracted", 5, 5)]
+    text = (build / "doc" / "characteriser_check.md").read_text()
+    assert "| delay | schematic | 150 | +20.0 | 20.0 | +20.0 |" in text
+    assert "| leakage | extracted | 6 | -50.0 | 50.0 | -50.0 |" in text
+
+
+def test_main_fails_on_a_listed_miss_that_is_met(check, capsys):
+    run, _, _ = check
+    rows = ["library:miss:characteriser_delay", "library:miss:characteriser_leakage"]
+    assert run({"schematic": {"delay": 1.2}}, rows) == 1
+    error = capsys.readouterr().err
+    assert "lists library:miss:characteriser_leakage, which is within 10% now, so the row must go" in error
+    assert "characteriser_delay" not in error
+
+
+def test_main_fails_on_an_unlisted_miss(check, capsys):
+    run, _, _ = check
+    assert run({"schematic": {"delay": 1.2, "transition": 0.85}}, ["library:miss:characteriser_delay"]) == 1
+    error = capsys.readouterr().err
+    assert "transition is over 10% on the schematic netlist" in error
+    assert "does not list library:miss:characteriser_transition" in error
+    assert "delay" not in error
+
+
+def test_main_fails_on_a_row_of_no_quantity(check, capsys):
+    run, _, _ = check
+    assert run({}, ["library:miss:characteriser_delays"]) == 1
+    assert "characteriser_delays, which is no quantity of the check" in capsys.readouterr().err
+
+
+def test_main_just_past_the_limit(check, capsys):
+    run, _, _ = check
+    assert run({"schematic": {"capacitance": 1.1002}}, []) == 1
+    assert "capacitance is over 10%" in capsys.readouterr().err
+    assert run({"schematic": {"capacitance": 1.0998}}, []) == 0
+
+
+def test_main_without_a_pending_list_fails_before_simulating(check, tmp_path, capsys):
+    _, build, simulated = check
+    assert kitcheck.main(["--build", str(build), "--pending", str(tmp_path / "absent")]) == 1
+    assert "does not exist" in capsys.readouterr().err
+    assert simulated == []

@@ -163,23 +163,24 @@ def main(argv=None):
     args = parser.parse_args(argv)
     build = Path(args.build)
     try:
+        listed = pending_misses(args.pending)
         tables, slews, loads = run(build, args.jobs)
-    except (CharacteriseError, libparse.LibertyError, function.FunctionError) as error:
+    except (pending.PendingError, CharacteriseError, libparse.LibertyError, function.FunctionError) as error:
         print(f"kitcheck: {error}", file=sys.stderr)
         return 1
     (build / "doc").mkdir(parents=True, exist_ok=True)
     (build / "doc" / "characteriser_check.md").write_text(markdown(tables, slews, loads))
     (build / "doc" / "characteriser_check.json").write_text(json.dumps(tables, indent=1) + "\n")
-    try:
-        listed = pending_misses(args.pending)
-    except pending.PendingError as error:
-        print(f"kitcheck: {error}", file=sys.stderr)
-        return 1
     found = misses(tables)
     print(markdown(tables, slews, loads), end="")
     if found != listed:
-        print(f"kitcheck: quantities over {LIMIT_PCT}% are {sorted(found) or 'none'}, and signoff/pending lists "
-              f"{sorted(listed) or 'none'} as library:miss:characteriser_*", file=sys.stderr)
+        for quantity in sorted(found - listed):
+            print(f"kitcheck: {quantity} is over {LIMIT_PCT}% on the schematic netlist, and {args.pending} does not "
+                  f"list library:miss:characteriser_{quantity}", file=sys.stderr)
+        for quantity in sorted(listed - found):
+            state = f"is within {LIMIT_PCT}% now" if quantity in QUANTITIES else "is no quantity of the check"
+            print(f"kitcheck: {args.pending} lists library:miss:characteriser_{quantity}, which {state}, "
+                  "so the row must go", file=sys.stderr)
         return 1
     return 0
 
