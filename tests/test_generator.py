@@ -1,9 +1,10 @@
 import json
+import shutil
 from pathlib import Path
 
 import pytest
 
-from wuvote.generator import build
+from wuvote.generator import build, template
 from wuvote import pending
 from wuvote.checks.connect import check
 
@@ -102,19 +103,26 @@ def test_missing_pending_fails(tmp_path):
     assert build.main(["nokit_cell", "--out", str(tmp_path / "out"), "--root", str(tmp_path)]) == 1
 
 
-# the reset flip-flop probe builds, or fails while it is listed
+# a cell that does not route keeps the record of its attempts; the reset flip-flop probe is
+# attempted by the probes stage alone, once per run
 
-def test_flip_flop_probe_builds_unless_listed(tmp_path):
-    listed = "build_probe_dfrbq" in build.listed_misses()
-    try:
-        summary = build.build("probe_dfrbq", tmp_path, folder="tests/cases/generator")
-    except build.BuildError as error:
-        assert listed, error
-        record = json.loads((tmp_path / "place" / "probe_dfrbq.json").read_text())
-        assert record["status"] == "FAILED" and record["devices"] == 26 and len(record["attempts"]) == 6
-        return
-    assert not listed, "probe_dfrbq builds, so library:miss:build_probe_dfrbq must be dropped"
-    assert all(stage["status"] == "OPTIMAL" for stage in summary["stages"])
+def test_failed_build_keeps_its_attempts(tmp_path):
+    folder = tmp_path / "tests" / "cases" / "generator"
+    folder.mkdir(parents=True)
+    shutil.copy(GENERATOR / "probe_inv.cdl", folder)
+    (folder / "probe_inv.toml").write_text("attempts = 1\n" + (GENERATOR / "probe_inv.toml").read_text())
+    with pytest.raises(build.BuildError, match="no routable order in 1 rounds"):
+        build.build("probe_inv", tmp_path / "out", root=tmp_path, folder="tests/cases/generator")
+    record = json.loads((tmp_path / "out" / "place" / "probe_inv.json").read_text())
+    assert record["status"] == "FAILED" and record["devices"] == 2 and record["cpu_seconds"] > 0
+    assert [attempt["z3"] for attempt in record["attempts"]] == ["UNROUTABLE"]
+
+
+def test_flip_flop_probe_is_bounded_and_listed():
+    source = build.read_source("probe_dfrbq", ROOT, "tests/cases/generator")
+    assert source["attempts"] == 2
+    assert len(build.read_cell("probe_dfrbq", template.load(), ROOT, "tests/cases/generator")[1].devices) == 26
+    assert "build_probe_dfrbq" in build.listed_misses()
 
 
 def failing(cell, out, root, folder="cells"):

@@ -1,6 +1,6 @@
 import pytest
 
-from wuvote.generator.geometry import CONT, M1, POLY, Box, Feature, clash
+from wuvote.generator.geometry import CONT, M1, POLY, Box, Clashes, Feature, clash
 
 
 def feature(net, layer, *boxes, name=None):
@@ -70,3 +70,57 @@ def test_poly_space(grid):
 
 def test_layers_do_not_clash_with_each_other(grid):
     assert not clash(feature("A", POLY, (0, 0, 130, 1000)), feature("B", M1, (0, 0, 160, 1000)), grid.rules)
+
+
+# the clash step's short cuts give clash()'s answers
+
+def layout_of_features():
+    found = []
+    for index, net in enumerate(["A", "B", "A", "C"]):
+        x = index * 170
+        found.append(feature(net, M1, (x, 0, x + 160, 1000), name=f"bar {index}"))
+        found.append(feature(net, M1, (x, 1100, x + 400, 1260), name=f"pad {index}"))
+        poly = feature(net, POLY, (x, 1400, x + 130, 2000), name=f"poly {index}")
+        poly.add(CONT, Box(x, 1500, x + 160, 1660))
+        found.append(poly)
+    found.append(feature("B", M1, (2000, 0, 2160, 400), name="far"))
+    return found
+
+
+def spans_of(features):
+    return {f.name: (min(b.left for shapes in f.shapes.values() for b in shapes),
+                     max(b.right for shapes in f.shapes.values() for b in shapes)) for f in features}
+
+
+def test_near_pairs_hold_every_clash_of_the_window(grid):
+    features = layout_of_features()
+    spans = spans_of(features)
+    ordered = sorted(features, key=lambda f: spans[f.name][0])
+    space = grid.m1_space
+    window = {(i, j) for i in range(len(ordered)) for j in range(i + 1, len(ordered))
+              if spans[ordered[j].name][0] <= spans[ordered[i].name][1] + space}
+    near = list(Clashes(grid.rules).near(ordered, spans, space))
+    assert near == sorted(near) and set(near) <= window
+    assert {(i, j) for i, j in window if clash(ordered[i], ordered[j], grid.rules)} <= set(near)
+    assert any(not clash(ordered[i], ordered[j], grid.rules) for i, j in window)
+
+
+def test_remembered_verdicts_agree_with_clash(grid):
+    features = layout_of_features()
+    judge = Clashes(grid.rules)
+    for first in features:
+        for second in features:
+            if first is not second:
+                assert judge(first, second) is clash(first, second, grid.rules), (first.name, second.name)
+
+
+@pytest.mark.parametrize("gap, clashes", [(179, True), (180, False)])
+def test_a_verdict_is_reused_only_at_the_same_offset(grid, gap, clashes):
+    judge = Clashes(grid.rules)
+    for shift in (0, 480, 960):
+        first = feature("A", M1, (shift, 0, shift + 160, 1000))
+        second = feature("B", M1, (shift + 160 + gap, 0, shift + 320 + gap, 1000))
+        assert judge(first, second) is clashes
+        assert judge(second, first) is clashes
+    other = feature("B", M1, (160 + 359 - gap, 0, 320 + 359 - gap, 1000))
+    assert judge(feature("A", M1, (0, 0, 160, 1000)), other) is not clashes

@@ -1,6 +1,7 @@
 import itertools
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from wuvote.generator import build
@@ -12,7 +13,8 @@ GENERATOR = "tests/cases/generator"
 
 
 def orders(stage):
-    """Every pairing, order and flip of a stage whose fingers all pair."""
+    """Every pairing and order of a stage whose fingers all pair, with the four flips of each
+    column: the pairs in order and, per column, its oriented columns."""
     pmos = [f for f in stage.fingers if f.kind == "pmos"]
     nmos = [f for f in stage.fingers if f.kind == "nmos"]
     for partners in itertools.permutations(nmos):
@@ -20,33 +22,50 @@ def orders(stage):
             continue
         pairs = list(zip(partners, pmos))
         for order in itertools.permutations(pairs):
-            for flips in itertools.product((False, True), repeat=2 * len(order)):
-                yield [Column(n, p, flips[2 * i], flips[2 * i + 1]) for i, (n, p) in enumerate(order)]
+            yield [[Column(n, p, n_flip, p_flip) for n_flip in (False, True) for p_flip in (False, True)]
+                   for n, p in order]
 
 
-def measure(columns, inner, grid):
-    gaps = [gap_kind(a, b, inner) for a, b in zip(columns, columns[1:])]
-    xs = [end(columns[0], grid)]
-    for gap, a, b in zip(gaps, columns, columns[1:]):
-        xs.append(xs[-1] + pitch(gap, a, b, grid))
-    width = xs[-1] + end(columns[-1], grid)
+def measure(choices, inner, grid):
+    """Width and summed net span of every flip of one order, as the placer counts them, and
+    the flips as indices into each column's choices. A flip changes the pitches, not which
+    nets a column touches."""
+    count = len(choices)
+    picks = np.array(list(itertools.product(range(4), repeat=count)))
+    xs = np.zeros(picks.shape, dtype=np.int64)
+    first = np.array([end(column, grid) for column in choices[0]])
+    xs[:, 0] = first[picks[:, 0]]
+    for k in range(1, count):
+        step = np.array([[pitch(gap_kind(a, b, inner), a, b, grid) for b in choices[k]] for a in choices[k - 1]])
+        xs[:, k] = xs[:, k - 1] + step[picks[:, k - 1], picks[:, k]]
+    last = np.array([end(column, grid) for column in choices[-1]])
+    width = xs[:, -1] + last[picks[:, -1]]
     where = {}
-    for x, column in zip(xs, columns):
-        for finger in column.fingers:
-            for net in {finger.drain, finger.gate, finger.source}:
-                where.setdefault(net, set()).add(x)
-    span = sum(max(found) - min(found) for net, found in where.items() if net not in SUPPLIES and len(found) > 1)
-    return width, span
+    for k, options in enumerate(choices):
+        for finger in options[0].fingers:
+            for net in {finger.drain, finger.gate, finger.source} - set(SUPPLIES):
+                where.setdefault(net, set()).add(k)
+    span = sum(xs[:, sorted(found)].max(axis=1) - xs[:, sorted(found)].min(axis=1)
+               for found in where.values() if len(found) > 1)
+    return picks, width, span
 
 
 @pytest.fixture(scope="module")
 def enumerated(grid, maj3i):
+    """The count of orders, the least width and span, and the keys of the orders that reach it."""
     inner = maj3i.inner_nets()
-    found = {}
-    for columns in orders(maj3i.stages[0]):
-        key = tuple(column.key() for column in columns)
-        found[key] = measure(columns, inner, grid)
-    return found
+    count, best, keys = 0, None, []
+    for choices in orders(maj3i.stages[0]):
+        picks, width, span = measure(choices, inner, grid)
+        count += len(picks)
+        cost = width * 10 ** 6 + span
+        least = int(cost.min())
+        least_cost = (least // 10 ** 6, least % 10 ** 6)
+        if best is None or least_cost < best:
+            best, keys = least_cost, []
+        if least_cost == best:
+            keys += [tuple(choices[k][index].key() for k, index in enumerate(pick)) for pick in picks[cost == least]]
+    return count, best, keys
 
 
 @pytest.fixture(scope="module")
@@ -55,19 +74,19 @@ def placed(grid, maj3i):
 
 
 def test_enumeration_agrees_with_the_placer(enumerated, placed):
+    count, best, keys = enumerated
+    assert count == 4 * 120 * 4 ** 5            # pairings, orders of the five columns, flips
     placement, statuses = placed
     assert set(statuses) == {"OPTIMAL"}
-    best = min(enumerated.values())
     assert (placement.width, placement.span) == best
     assert best[0] == 2860        # one uncontacted gap: 6 sites of 480 nm
 
 
 def test_tie_break_returns_the_least_optimal_order(enumerated, placed):
     placement, _ = placed
-    best = min(enumerated.values())
-    least = min(key for key, cost in enumerated.items() if cost == best)
-    assert placement.key() == least
-    assert sum(cost == best for cost in enumerated.values()) >= 2     # the order and its mirror at least
+    count, best, keys = enumerated
+    assert placement.key() == min(keys)
+    assert len(keys) >= 2       # the order and its mirror at least
 
 
 def test_placer_is_repeatable(grid, maj3i, placed):
@@ -75,7 +94,7 @@ def test_placer_is_repeatable(grid, maj3i, placed):
     assert again.key() == placed[0].key()
 
 
-def test_a_cut_order_comes_back_neither_way(grid, maj3i, placed):
+def test_a_cut_order_comes_back_neither_way(grid, maj3i, enumerated):
     placer = Placer(maj3i.stages[0], grid, maj3i.inner_nets())
     first, _ = placer.solve()
     placer.cut(first)
@@ -83,7 +102,11 @@ def test_a_cut_order_comes_back_neither_way(grid, maj3i, placed):
     assert statuses[0] == "OPTIMAL"
     mirror = tuple(column.mirrored().key() for column in reversed(first.columns))
     assert second.key() not in (first.key(), mirror)
-    assert (second.width, second.span) >= (first.width, first.span)
+    # more orders than the one cut and its mirror reach the optimum, so the bound the cut
+    # leaves behind must still let one of them through
+    count, best, keys = enumerated
+    assert len(set(keys) - {first.key(), mirror}) > 0
+    assert (second.width, second.span) == best
 
 
 def test_a_short_limit_is_not_optimal(grid, maj3i):

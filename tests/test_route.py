@@ -9,7 +9,8 @@ from wuvote.generator import build
 from wuvote.generator.draw import draw
 from wuvote.generator.geometry import Geometry
 from wuvote.generator.place import Placer, joined
-from wuvote.generator.route import Extent, Negations, Route, Router, least_gap
+from wuvote.generator.cellmodel import CellError
+from wuvote.generator.route import ROUNDS, Extent, Negations, Route, Router, least_gap
 
 ROOT = Path(__file__).resolve().parent.parent
 GENERATOR = "tests/cases/generator"
@@ -53,11 +54,22 @@ def test_unroutable_answer_names_the_steps_of_its_core(grid):
     assert "trunk A" in route.core and all(isinstance(label, str) for label in route.core)
 
 
-def test_one_round_ends_at_the_round_cap(inverter):
-    route = Router(inverter, rounds=1).solve()
+def test_first_answer_alone_ends_at_the_round_cap(inverter):
+    route = Router(inverter, rounds=0).solve()
     assert route.status == "ROUTED"
     assert route.stopped == "round cap"
-    assert route.rounds == 1
+    assert route.rounds == 0
+    assert [step["goal"] for step in route.trace] == ["route"]
+
+
+# the inverter's shortest route is proven in its fourth round after the first answer
+@pytest.mark.parametrize("rounds, stopped", [(3, "round cap"), (4, "proven")])
+def test_rounds_after_the_first_answer_are_counted(inverter, rounds, stopped):
+    route = Router(inverter, rounds=rounds).solve()
+    assert (route.status, route.stopped, route.rounds) == ("ROUTED", stopped, rounds)
+    assert len(route.trace) == rounds + 1
+    lengths = [step["length"] for step in route.trace if step["goal"] == "length" and step["answer"] == "sat"]
+    assert lengths == sorted(lengths, reverse=True) and len(set(lengths)) == len(lengths)
 
 
 def test_tiny_rlimit_is_undecided(inverter):
@@ -65,9 +77,28 @@ def test_tiny_rlimit_is_undecided(inverter):
     assert route.status == "UNKNOWN"
 
 
+def test_tiny_rounds_rlimit_keeps_the_first_answer(inverter):
+    route = Router(inverter, rounds_rlimit=1).solve()
+    assert (route.status, route.stopped, route.rounds) == ("ROUTED", "rlimit", 1)
+    assert [step["answer"] for step in route.trace] == ["sat", "unknown"]
+    assert route.chosen and route.landings
+
+
+def test_rounds_share_their_rlimit(inverter, routed):
+    # with room for the first round after the answer and half the second, the second runs out
+    steps = routed.trace
+    assert len(steps) >= 3
+    route = Router(inverter, rounds_rlimit=steps[1]["work"] + steps[2]["work"] // 2).solve()
+    assert (route.status, route.stopped, route.rounds) == ("ROUTED", "rlimit", 2)
+    assert route.trace[:2] == steps[:2]
+    assert route.trace[2]["answer"] == "unknown"
+
+
 def test_rounds_end_proven_or_at_a_limit(routed):
     assert routed.stopped in ("proven", "round cap", "rlimit")
     assert routed.work > 0
+    assert routed.rounds <= ROUNDS
+    assert sum(step["work"] for step in routed.trace) == routed.work
 
 
 def test_route_is_repeatable(inverter, routed):
@@ -182,7 +213,45 @@ def test_core_names_the_stages(grid):
 def test_empty_core_ends_the_width(grid, monkeypatch):
     model = build.read_cell("probe_inv", grid, ROOT, GENERATOR)[2]
     monkeypatch.setattr(Router, "solve", lambda self: Route("UNROUTABLE"))
+    solves = []
+    placer_solve = Placer.solve
+    monkeypatch.setattr(Placer, "solve", lambda self: solves.append(list(self.cuts)) or placer_solve(self))
     log = []
     with pytest.raises(build.BuildError, match="no order routes within 2 sites"):
         build.place_and_route(model, grid, log)
     assert [entry["sites"] for entry in log] == [3, 4, 5]
+    # the wider passes take the uncut order from the first
+    assert solves == [[]]
+
+
+# further orders after a route short of landings
+
+def short_then(shorts):
+    answers = iter(shorts)
+
+    def solve(self):
+        return Route("ROUTED", short=next(answers))
+    return solve
+
+
+@pytest.mark.parametrize("more, shorts, attempts, kept", [
+    (0, [1, 0], 1, 1),          # no further order is tried
+    (1, [1, 0], 2, 0),          # the next order serves every pin
+    (1, [1, 2], 2, 1),          # a worse next order is not kept
+])
+def test_further_orders_are_bounded_by_count(grid, monkeypatch, more, shorts, attempts, kept):
+    model = build.read_cell("probe_tgate", grid, ROOT, GENERATOR)[2]
+    monkeypatch.setattr(Router, "solve", short_then(shorts))
+    monkeypatch.setattr(build, "MORE_ORDERS", more)
+    log = []
+    placements, geometry, route = build.place_and_route(model, grid, log)
+    assert len(log) == attempts
+    assert route.short == kept
+
+
+# a gate that nothing drives
+
+def test_geometry_refuses_a_lone_gate(grid, monkeypatch):
+    monkeypatch.setattr(build, "unserved_nets", lambda subckt: [])
+    with pytest.raises(CellError, match="net CLKB_cut reaches one gate column"):
+        geometry_of(grid, "cut_majnp")

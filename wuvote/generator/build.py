@@ -9,7 +9,7 @@ from pathlib import Path
 from ..checks import connect, netlist
 from .. import pending
 from . import template
-from .cellmodel import Cell, CellError, Stage, fold
+from .cellmodel import SUPPLIES, Cell, CellError, Stage, fold
 from .draw import DrawError, draw, write_gds
 from .geometry import Geometry
 from .lef import write_lef
@@ -47,6 +47,9 @@ def read_cell(cell, grid, root=ROOT, folder="cells"):
     inputs, outputs = list(source["inputs"]), list(source["outputs"])
     if set(subckt.ports) != set(inputs) | set(outputs) | {"VDD", "VSS"}:
         raise BuildError(f"{cell}: the source's pins {sorted(inputs + outputs)} differ from the schematic's ports")
+    problems = unserved_nets(subckt)
+    if problems:
+        raise BuildError(f"{cell}: " + "; ".join(problems))
     devices = {device.name: device for device in subckt.devices}
     stages, seen = [], set()
     for entry in source.get("stage", []):
@@ -71,6 +74,29 @@ def read_cell(cell, grid, root=ROOT, folder="cells"):
     return source, subckt, Cell(cell, list(subckt.ports), inputs, outputs, stages)
 
 
+def unserved_nets(subckt):
+    """Nets that the generator cannot serve: a pin that reaches no device, and an inner net
+    of gates alone, which nothing drives and which has no trunk when it is one gate. A lone
+    drain or source is drawn as a bare diffusion, as the planted cut faults need."""
+    terminals = {}
+    for device in subckt.devices:
+        for role, net in (("drain", device.drain), ("gate", device.gate), ("source", device.source)):
+            terminals.setdefault(net, []).append((role, device.name))
+    found = []
+    for net in subckt.ports:
+        if net not in SUPPLIES and net not in terminals:
+            found.append(f"pin {net} reaches no device")
+    for net, where in sorted(terminals.items()):
+        if net in SUPPLIES or net in subckt.ports or any(role != "gate" for role, _ in where):
+            continue
+        devices = ", ".join(name for _, name in where)
+        if len(where) == 1:
+            found.append(f"net {net} reaches only the gate of {devices}, so nothing drives it")
+        else:
+            found.append(f"net {net} reaches only the gates of {devices}, so nothing drives it")
+    return found
+
+
 def place_and_route(cell, grid, log, limit=LOOP_LIMIT):
     """The narrowest order that routes. Each width from the narrowest placement up to SLACK
     sites more is tried with the orders that fit it. z3 takes the order of each stage as an
@@ -81,12 +107,22 @@ def place_and_route(cell, grid, log, limit=LOOP_LIMIT):
     inner = cell.inner_nets()
     widest = max(range(len(cell.stages)), key=lambda index: len(cell.stages[index].fingers))
     attempts, narrowest, best, extra = 0, None, None, 0
+    # CP-SAT answers a stage with the same cuts the same way, so a wider pass that walks
+    # through the orders of the last one takes its answers from here
+    solved = {}
+
+    def solve(index, placer):
+        key = (index, tuple(placer.cuts))
+        if key not in solved:
+            solved[key] = placer.solve()
+        return solved[key]
+
     for slack in range(SLACK + 1):
         placers = [Placer(stage, grid, inner) for stage in cell.stages]
         exhausted = [False] * len(placers)
         placements = []
-        for placer in placers:
-            placement, statuses = placer.solve()
+        for index, placer in enumerate(placers):
+            placement, statuses = solve(index, placer)
             if placement is None:
                 raise BuildError(f"{cell.name}: CP-SAT ended {statuses[-1]} on stage {placer.stage.name}")
             placements.append(placement)
@@ -112,7 +148,8 @@ def place_and_route(cell, grid, log, limit=LOOP_LIMIT):
             log.append({"attempt": attempts, "sites": sites, "order": order, "gaps": gaps,
                         "cp_sat": [p.solves for p in placements], "z3": route.status,
                         "z3_rounds": route.rounds, "z3_work": route.work, "z3_stopped": route.stopped,
-                        "z3_core": route.core, "seconds": round(seconds, 2)})
+                        "z3_core": route.core, "z3_short": route.short, "z3_length": route.length,
+                        "seconds": round(seconds, 2)})
             if route.status == "UNKNOWN":
                 raise BuildError(f"{cell.name}: z3 undecided at its rlimit of {route.rlimit} on order {order}")
             if best is not None:
@@ -132,7 +169,7 @@ def place_and_route(cell, grid, log, limit=LOOP_LIMIT):
                 if exhausted[index]:
                     continue
                 placers[index].cut(placements[index])
-                placement, statuses = placers[index].solve()
+                placement, statuses = solve(index, placers[index])
                 if placement is None:
                     exhausted[index] = True
                     continue
@@ -180,8 +217,9 @@ def build(cell, out, root=ROOT, grid=None, folder="cells"):
                               for finger, flip in ((column.n, column.n_flip), (column.p, column.p_flip))]}
                    for p in placements],
         "z3": {"status": route.status, "rounds": route.rounds, "stopped": route.stopped,
-               "work": route.work, "rlimit": route.rlimit},
+               "work": route.work, "rlimit": route.rlimit, "rounds_rlimit": route.rounds_rlimit, "trace": route.trace},
         "landings": route.landings,
+        "trunk_nm": sum(right - left for track, left, right in route.trunks.values()),
         "attempts": log, "cpu_seconds": round(seconds, 2),
     }
     (out / "place" / f"{cell}.json").write_text(json.dumps(summary, indent=1) + "\n")

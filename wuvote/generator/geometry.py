@@ -2,6 +2,7 @@ import math
 from dataclasses import dataclass, field
 
 import klayout.db as db
+import numpy as np
 
 from .cellmodel import SUPPLIES, UNCONTACTED, BREAK, CellError
 
@@ -372,6 +373,10 @@ class Geometry:
         gate_supplies = sorted({t.net for t in self.terminals if t.kind == "gate" and t.net in SUPPLIES})
         if gate_supplies:
             raise CellError(f"gates tied to {', '.join(gate_supplies)} are not drawn by the generator")
+        # a gate must reach a trunk or a runner, so a lone gate has nothing to join
+        alone = sorted({t.net for t in self.terminals if t.kind == "gate" and t.net not in nets})
+        if alone:
+            raise CellError("; ".join(f"net {net} reaches one gate column and nothing else" for net in alone))
         return sorted(nets - set(SUPPLIES))
 
     def stages_near(self, left, right):
@@ -403,6 +408,74 @@ class Geometry:
 def span(feature):
     boxes = [shape for shapes in feature.shapes.values() for shape in shapes]
     return min(b.left for b in boxes), max(b.right for b in boxes)
+
+
+class Clashes:
+    """clash() over every pair of a cell's features that lie within a space of each other in x,
+    with two short cuts that give the same answers. Features whose boxes on every spaced layer
+    keep the space cannot clash, and a pair already judged at another x (the same shapes, nets
+    alike or not, one offset) is not judged again. Judged pairs are kept across attempts, because
+    the orders of one cell repeat most of their shapes."""
+
+    LIMIT = 1_000_000
+    remembered = {}
+
+    def __init__(self, rules):
+        self.rules = rules
+        self.spaces = {layer: rules[rule] for layer, rule in SPACE_RULES.items()}
+        self.outlines, self.known = Clashes.remembered.setdefault(tuple(sorted(self.spaces.items())), ({}, {}))
+        if len(self.known) > self.LIMIT:
+            self.outlines.clear()
+            self.known.clear()
+        self.seen = {}
+
+    def outline(self, feature):
+        """Anchor x and a number for the feature's shapes relative to it."""
+        found = self.seen.get(id(feature))
+        if found is None:
+            boxes = [shape for layer in SPACE_RULES for shape in feature.shapes.get(layer, [])]
+            anchor = min(shape.left for shape in boxes) if boxes else 0
+            shapes = tuple((layer, tuple((b.left - anchor, b.bottom, b.right - anchor, b.top)
+                                         for b in feature.shapes[layer]))
+                           for layer in SPACE_RULES if feature.shapes.get(layer))
+            found = self.seen[id(feature)] = (anchor, self.outlines.setdefault(shapes, len(self.outlines)), feature)
+        return found
+
+    def near(self, ordered, spans, reach):
+        """Pairs (i, j), i < j, of features in x order whose left edges lie within reach of the
+        right edge of the first, and whose boxes come closer than a space on some layer."""
+        count = len(ordered)
+        lefts = np.array([spans[f.name][0] for f in ordered], dtype=np.int64)
+        rights = np.array([spans[f.name][1] for f in ordered], dtype=np.int64)
+        ends = np.searchsorted(lefts, rights + reach, side="right")
+        sizes = np.maximum(ends - np.arange(1, count + 1), 0)
+        first = np.repeat(np.arange(count), sizes)
+        starts = np.cumsum(sizes) - sizes
+        second = first + 1 + np.arange(len(first)) - np.repeat(starts, sizes)
+        close = np.zeros(len(first), dtype=bool)
+        for layer, space in self.spaces.items():
+            bounds = np.full((count, 4), 0, dtype=np.int64)
+            present = np.zeros(count, dtype=bool)
+            for index, feature in enumerate(ordered):
+                items = feature.shapes.get(layer)
+                if items:
+                    present[index] = True
+                    bounds[index] = (min(b.left for b in items), min(b.bottom for b in items),
+                                     max(b.right for b in items), max(b.top for b in items))
+            a, b = bounds[first], bounds[second]
+            dx = np.maximum(np.maximum(b[:, 0] - a[:, 2], a[:, 0] - b[:, 2]), 0)
+            dy = np.maximum(np.maximum(b[:, 1] - a[:, 3], a[:, 1] - b[:, 3]), 0)
+            close |= present[first] & present[second] & (dx * dx + dy * dy < space * space)
+        return zip(first[close].tolist(), second[close].tolist())
+
+    def __call__(self, first, second):
+        anchor, shapes, _ = self.outline(first)
+        other_anchor, other_shapes, _ = self.outline(second)
+        key = (first.net == second.net, shapes, other_shapes, other_anchor - anchor)
+        found = self.known.get(key)
+        if found is None:
+            found = self.known[key] = clash(first, second, self.rules)
+        return found
 
 
 def clash(first, second, rules):

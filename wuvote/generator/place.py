@@ -127,16 +127,21 @@ class Placer:
                 model.Add(high >= self.x[index]).OnlyEnforceIf(self.used[index])
             spans.append(high - low)
         self.span = sum(spans)
+        self.weight = 1 + 4 * self.grid.half_pitch * len(self.nodes) * max(1, len(self.stage.fingers))
         self.model = model
 
     def cut(self, placement):
-        """Forbid an order and its mirror image."""
+        """Forbid an order and its mirror image. A cut only removes orders, so the cost of an
+        optimal order that is cut bounds every later answer from below, which shortens CP-SAT's
+        proof."""
         index = {column.key(): number for number, column in enumerate(self.nodes)}
         for columns in (placement.columns, [column.mirrored() for column in reversed(placement.columns)]):
             path = [index[column.key()] for column in columns]
             literals = [self.arc[len(self.nodes), path[0]]]
             literals += [self.arc[a, b] for a, b in zip(path, path[1:])]
             self.model.AddBoolOr([literal.Not() for literal in literals])
+        if placement.status == "OPTIMAL":
+            self.model.Add(self.width * self.weight + self.span >= placement.width * self.weight + placement.span)
         self.cuts.append(placement.key())
 
     def _solver(self, limit):
@@ -144,6 +149,9 @@ class Placer:
         solver.parameters.num_workers = 1
         solver.parameters.random_seed = SEED
         solver.parameters.max_deterministic_time = limit
+        # probing takes longer than the search on these small circuits, and the optimum it
+        # proves is the same
+        solver.parameters.cp_model_probing_level = 0
         return solver
 
     def _order(self, solver):
@@ -160,8 +168,7 @@ class Placer:
         """Width first, then the summed net spans, then the lexicographically least order."""
         statuses = []
         solver = self._solver(self.time_limit)
-        weight = 1 + 4 * self.grid.half_pitch * len(self.nodes) * max(1, len(self.stage.fingers))
-        self.model.Minimize(self.width * weight + self.span)
+        self.model.Minimize(self.width * self.weight + self.span)
         status = solver.Solve(self.model)
         statuses.append(solver.StatusName(status))
         if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):

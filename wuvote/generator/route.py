@@ -1,12 +1,20 @@
+import bisect
 import math
 from dataclasses import dataclass, field
 
 import z3
 
-from .geometry import M1, clash, span
+from .geometry import M1, Clashes, span
 
-RLIMIT = 50_000_000
-ROUNDS = 10
+# the ctypes functions under three of z3's C API wrappers; each wrapper checks the error code
+# after the call, which costs as much as the call itself on the clauses of the clash steps
+MK_OR = z3.Z3_mk_or.__defaults__[0].f
+SOLVER_ASSERT = z3.Z3_solver_assert.__defaults__[0].f
+MK_NOT = z3.Z3_mk_not.__defaults__[0].f
+
+RLIMIT = 50_000_000          # the first answer
+ROUNDS = 20                  # rounds after the first answer
+ROUNDS_RLIMIT = 4_000_000    # the rounds after the first answer, together
 LANDINGS = 2
 
 
@@ -19,10 +27,12 @@ class Route:
     status: str                                     # ROUTED, UNROUTABLE or UNKNOWN
     chosen: list = field(default_factory=list)      # names of the features drawn
     trunks: dict = field(default_factory=dict)      # net -> (track, left x, right x)
-    rounds: int = 0
+    rounds: int = 0                                 # rounds run after the first answer
     stopped: str = ""                               # why the shortening rounds ended
     rlimit: int = RLIMIT
+    rounds_rlimit: int = ROUNDS_RLIMIT
     work: int = 0                                   # z3's rlimit count over every round
+    trace: list = field(default_factory=list)       # goal, answer, short pins, length and count per check
     length: int = 0
     core: list = field(default_factory=list)        # stages (or with explain, steps) in the unsat core
     landings: dict = field(default_factory=dict)    # pin -> site columns of its landings
@@ -85,8 +95,8 @@ class Extent:
 
     def index_below(self, x):
         """Last place strictly left of x, or None."""
-        found = [k for k, place in enumerate(self.places) if place < x]
-        return found[-1] if found else None
+        k = bisect.bisect_left(self.places, x) - 1
+        return k if k >= 0 else None
 
     def below(self, x):
         """The end lies strictly left of x."""
@@ -110,10 +120,12 @@ class Labelled:
     def __init__(self, context, explain):
         self.solver = z3.Solver(ctx=context)
         self.solver.set("core.minimize", True)
+        # relevancy filtering costs more than it saves on these flat Boolean models
+        self.solver.set("smt.relevancy", 0)
         self.context, self.explain = context, explain
         self.label = "setup"
         self.tags = ()
-        self.literals, self.guards = {}, {}
+        self.literals, self.guards, self.guard_asts = {}, {}, {}
 
     def guard(self, tag):
         if tag not in self.literals:
@@ -127,6 +139,32 @@ class Labelled:
             constraint = any_of(self.context, [self.guard(tag) for tag in tags] + [constraint])
         z3.Z3_solver_assert(self.context.ref(), self.solver.solver, constraint.as_ast())
 
+    def add_any(self, literals):
+        """add(any_of(literals)) for literals given as z3 terms (the .ast of a BoolRef)."""
+        self.add_unless(literals, [])
+
+    def add_unless(self, literals, others):
+        """One of the literals holds, or none of the others does. The clash steps add some ten
+        thousand of these, so each is built through the C API without a Python object or an
+        error check: the terms are Booleans of this context, and only a failed allocation,
+        which returns no term, can go wrong. z3 keeps the last term it made alive until it
+        makes the next, and each term here is held by the next one, so nothing may call z3
+        between them."""
+        key = self.label if self.explain else self.tags
+        guards = self.guard_asts.get(key)
+        if guards is None:
+            tags = [self.label] if self.explain else [tag for tag in self.tags if tag]
+            guards = self.guard_asts[key] = [self.guard(tag).ast for tag in tags]
+        context = self.context.ref()
+        items = guards + literals
+        if others:
+            inner = others[0] if len(others) == 1 else MK_OR(context, len(others), (z3.Ast * len(others))(*others))
+            items.append(MK_NOT(context, inner) if inner else None)
+        constraint = items[0] if len(items) == 1 else MK_OR(context, len(items), (z3.Ast * len(items))(*items))
+        if not constraint or not all(items):
+            raise RouteError(f"z3 made no clause for {self.label}")
+        SOLVER_ASSERT(context, self.solver.solver, constraint)
+
     def check(self):
         return self.solver.check(*self.literals.values())
 
@@ -139,8 +177,10 @@ class Router:
     diffusion, a contact or runner for each gate and the pins' landings. The shapes and
     which of them clash come from the geometry."""
 
-    def __init__(self, geometry, rlimit=RLIMIT, rounds=ROUNDS, explain=False, landings=LANDINGS):
+    def __init__(self, geometry, rlimit=RLIMIT, rounds=ROUNDS, explain=False, landings=LANDINGS,
+                 rounds_rlimit=ROUNDS_RLIMIT):
         self.geometry, self.rlimit, self.rounds, self.explain = geometry, rlimit, rounds, explain
+        self.rounds_rlimit = rounds_rlimit
         self.landings = landings
         self.space = geometry.grid.m1_space
         self.half = geometry.grid.m1_width // 2
@@ -295,15 +335,19 @@ class Router:
         # pins: a landing or more on distinct site columns, each on its net's Metal1; a pin with
         # fewer than the landings asked for costs dear in the shortening rounds
         served = {}
+        metal = {}
+        for feature in self.features:
+            if feature.kind != "landing" and feature.shapes.get(M1):
+                metal.setdefault(feature.net, []).append(feature)
         for net in geometry.pins:
             solver.label, solver.tags = f"pin {net}", ()
             landings = [f for f in by_kind.get("landing", []) if f.net == net]
             for landing in landings:
                 # a landing off a track that allows one sits on other Metal1 of its net
                 pad = landing.shapes[M1][0]
-                under = [literal[f.name] for f in self.features
-                         if f.net == net and f.kind != "landing"
-                         and any(overlap_area(shape, pad) > 0 for shape in f.shapes.get(M1, []))]
+                under = [literal[f.name] for f in metal.get(net, [])
+                         if spans[f.name][0] < pad.right and spans[f.name][1] > pad.left
+                         and any(overlap_area(shape, pad) > 0 for shape in f.shapes[M1])]
                 track = next(t for t in tracks if t.name == landing.track)
                 trunk = [z3.And(on[net][landing.track], covers(net, landing.x))] if track.landing else []
                 solver.add(z3.Implies(literal[landing.name], z3.Or(trunk + under) if trunk + under else false))
@@ -313,41 +357,62 @@ class Router:
             served[net] = z3.Bool(f"served {net}", context)
             solver.add(z3.Implies(served[net], z3.PbGe([(literal[l.name], 1) for l in landings], self.landings)))
 
-        # clashes between shapes of fixed extent
+        # clashes between shapes of fixed extent; a feature is kept apart from every later one
+        # it clashes with in one constraint, which z3 takes in far less time than a clause a pair
         solver.label = "clashes"
+        clash = Clashes(geometry.rules)
         ordered = sorted(self.features, key=lambda feature: spans[feature.name][0])
-        for index, first in enumerate(ordered):
-            high = spans[first.name][1]
-            for second in ordered[index + 1:]:
-                if spans[second.name][0] > high + self.space:
-                    break
-                if first.fixed and second.fixed:
-                    if clash(first, second, geometry.rules):
-                        raise RouteError(f"{first.name} and {second.name} clash in the fixed layout")
-                    continue
-                if first.terminal and first.terminal == second.terminal and first.kind == second.kind:
-                    continue
-                if clash(first, second, geometry.rules):
-                    solver.label = "clash " + "/".join(sorted((first.net, second.net)))
-                    solver.tags = tuple(sorted(set(first.stages) | set(second.stages)))
-                    solver.add(any_of(context, [negate(literal[f.name]) for f in (first, second) if not f.fixed]))
+        joint, apart = {}, {}
+        for index, other in clash.near(ordered, spans, self.space):
+            first, second = ordered[index], ordered[other]
+            if first.fixed and second.fixed:
+                if clash(first, second):
+                    raise RouteError(f"{first.name} and {second.name} clash in the fixed layout")
+                continue
+            if first.terminal and first.terminal == second.terminal and first.kind == second.kind:
+                continue
+            if not clash(first, second):
+                continue
+            stages = (first.stages, second.stages)
+            if stages not in joint:
+                joint[stages] = tuple(sorted(set(first.stages) | set(second.stages)))
+            label = "clash " + "/".join(sorted((first.net, second.net))) if self.explain else "clashes"
+            if first.fixed or second.fixed:
+                solver.label, solver.tags = label, joint[stages]
+                solver.add_any([negate(literal[f.name]).ast for f in (first, second) if not f.fixed])
+            else:
+                apart.setdefault((index, joint[stages], label), []).append(literal[second.name].ast)
+        for (index, tags, label), others in apart.items():
+            solver.label, solver.tags = label, tags
+            solver.add_unless([negate(literal[ordered[index].name]).ast], others)
 
         # trunks against shapes of fixed extent
+        near = {}
+        for track in tracks:
+            band = (track.y - self.half, track.y + self.half)
+            near[track.name] = [(feature, shape) for feature in self.features for shape in feature.shapes.get(M1, [])
+                                if max(shape.bottom - band[1], band[0] - shape.top, 0) < self.space]
         for net in nets:
             solver.label = f"trunk clashes {net}"
             for track in tracks:
                 band = (track.y - self.half, track.y + self.half)
-                seen = set()
-                for feature in self.features:
-                    solver.tags = feature.stages
-                    for shape in feature.shapes.get(M1, []):
-                        for condition in self._trunk_clash(net, feature.net, left[net], right[net], band, shape):
-                            key = (feature.name, tuple(item.get_id() for item in condition))
-                            if key in seen or any(is_false(item) for item in condition):
-                                continue
-                            seen.add(key)
-                            items = [on[net][track.name], literal[feature.name]] + condition
-                            solver.add(any_of(context, [negate(item) for item in items if not is_true(item)]))
+                # the shapes that one position of the trunk's ends would clash with go together;
+                # the literals of an extent live as long as the model, so their ids stand for them
+                grouped = {}
+                for feature, shape in near[track.name]:
+                    for condition in self._trunk_clash(net, feature.net, left[net], right[net], band, shape):
+                        if any(is_false(item) for item in condition):
+                            continue
+                        key = (tuple(id(item) for item in condition), feature.stages)
+                        grouped.setdefault(key, (condition, {}))[1][feature.name] = feature
+                for (_, stages), (condition, features) in grouped.items():
+                    solver.tags = stages
+                    items = [negate(on[net][track.name]).ast] + [negate(item).ast for item in condition
+                                                                 if not is_true(item)]
+                    if any(feature.fixed for feature in features.values()):
+                        solver.add_any(items)
+                    else:
+                        solver.add_unless(items, [literal[name].ast for name in features])
 
         # trunks on one track keep a space apart
         solver.label, solver.tags = "trunks apart", ()
@@ -363,10 +428,10 @@ class Router:
                                      right[p].below(x), negate(left[q].below(x + reach))]
                             items = [item for item in items if not is_false(item)]
                             if not any(is_true(item) for item in items):
-                                solver.add(any_of(context, items))
+                                solver.add_any([item.ast for item in items])
 
         # solve, then serve more pins with a second landing, then shorten trunks and
-        # branches, for a bounded number of rounds in all
+        # branches, for a bounded number of rounds after the first answer
         solver.label, solver.tags = "setup", ()
         terms = []
         for net in nets:
@@ -374,29 +439,38 @@ class Router:
             terms += [(negate(item), weight) for item, weight in right[net].weights()]
         terms += [(literal[f.name], branch_length(f)) for f in by_kind.get("branch", []) if not f.fixed]
         short = [(negate(item), 1) for item in served.values()]
-        route = Route("UNKNOWN", rlimit=self.rlimit)
-        best, goal = None, "route"
-        for round_number in range(1, self.rounds + 1):
-            solver.solver.set("rlimit", self.rlimit)
+        route = Route("UNKNOWN", rlimit=self.rlimit, rounds_rlimit=self.rounds_rlimit)
+        best, goal, count, spent = None, "route", 0, 0
+        for round_number in range(self.rounds + 1):
+            # the first answer has an rlimit of its own, and the rounds after it share one
+            first = best is None
+            if not first and spent >= self.rounds_rlimit:
+                route.stopped = "rlimit"
+                break
+            solver.solver.set("rlimit", self.rlimit if first else self.rounds_rlimit - spent)
             result = solver.check()
             route.rounds = round_number
             statistics = solver.solver.statistics()
             # z3 keeps one running count for the solver, so the last one covers every round
             if "rlimit count" in statistics.keys():
                 route.work = int(statistics.get_key_value("rlimit count"))
-            if result == z3.unknown and best is not None:
-                route.stopped = "rlimit"
-                break
             if result == z3.sat:
                 best = solver.solver.model()
                 route.length = sum(w for item, w in terms if z3.is_true(best.eval(item, model_completion=True)))
                 route.short = sum(1 for item, _ in short if z3.is_true(best.eval(item, model_completion=True)))
-            elif best is None:
-                route.status = "UNROUTABLE" if result == z3.unsat else "UNKNOWN"
-                if result == z3.unsat:
-                    route.core = solver.core()
-                return route
-            else:
+            route.trace.append({"goal": goal, "answer": str(result), "short": route.short, "length": route.length,
+                                "work": route.work - count})
+            spent += 0 if first else route.work - count
+            count = route.work
+            if result == z3.unknown and best is not None:
+                route.stopped = "rlimit"
+                break
+            if result != z3.sat:
+                if best is None:
+                    route.status = "UNROUTABLE" if result == z3.unsat else "UNKNOWN"
+                    if result == z3.unsat:
+                        route.core = solver.core()
+                    return route
                 solver.solver.pop()
                 if goal == "length":
                     route.stopped = "proven"

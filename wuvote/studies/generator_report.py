@@ -41,9 +41,10 @@ def failed_row(record):
     verdicts = sorted({attempt["z3"] for attempt in attempts})
     statuses = {status for attempt in attempts for solves in attempt.get("cp_sat", []) for status in solves}
     placed = "every stage OPTIMAL" if statuses == {"OPTIMAL"} else f"CP-SAT {', '.join(sorted(statuses)) or 'not run'}"
-    return (f"| {record['cell']} | {record['devices']} | {record['fingers']} | {sites[0]} to {sites[-1]}, none routed "
+    widths = f"{sites[0]}" if len(sites) == 1 else f"{sites[0]} to {sites[-1]}"
+    return (f"| {record['cell']} | {record['devices']} | {record['fingers']} | {widths}, none routed "
             f"| {placed}; unsat core: {', '.join(cores) or 'empty'} | {len(attempts)} | {', '.join(verdicts)}, {work:,} | "
-            f"{record['cpu_seconds']:.1f} | | not drawn | not drawn |")
+            f"{record['cpu_seconds']:.1f} | | | not drawn | not drawn |")
 
 
 def row(record, checks):
@@ -53,21 +54,26 @@ def row(record, checks):
     landings = ", ".join(f"{pin} {len(columns)}" for pin, columns in sorted(record.get("landings", {}).items()))
     return (f"| {record['cell']} | {record['devices']} | {record['fingers']} | {record['sites']} | {stages} | "
             f"{len(record['attempts'])} | {z3['rounds']}, {z3['stopped']}, {z3['work']:,} | "
-            f"{record['cpu_seconds']:.1f} | {landings} | {checks['drc']} | {checks['lvs']} |")
+            f"{record['cpu_seconds']:.1f} | {landings} | {record['trunk_nm'] / 1000:.3f} | "
+            f"{checks['drc']} | {checks['lvs']} |")
 
 
 def table(groups):
-    lines = ["| cell | devices | fingers | sites | stages (CP-SAT) | attempts | z3 rounds, end, rlimit count "
-             "| CPU s | landings per pin | drc | lvs |",
-             "|---|---|---|---|---|---|---|---|---|---|---|"]
+    lines = ["| cell | devices | fingers | sites | stages (CP-SAT) | attempts | z3 rounds after the first answer, "
+             "end, rlimit count | CPU s | landings per pin | trunks, um | drc | lvs |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for place, report_path, cells in groups:
         report = read_json(report_path, "signoff report")
         for cell in cells:
-            record = read_json(place / f"{cell}.json", "placement record")
-            if record.get("status") == "FAILED":
-                lines.append(failed_row(record))
-                continue
-            lines.append(row(record, drawn_checks(report, cell)))
+            path = place / f"{cell}.json"
+            record = read_json(path, "placement record")
+            try:
+                if record.get("status") == "FAILED":
+                    lines.append(failed_row(record))
+                    continue
+                lines.append(row(record, drawn_checks(report, cell)))
+            except (KeyError, TypeError, IndexError) as error:
+                raise ReportError(f"placement record {path} lacks a field or has a garbled one: {error!r}")
     return "\n".join(lines) + "\n"
 
 
@@ -75,9 +81,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m wuvote.studies.generator_report")
     parser.add_argument("--cells", nargs="+", required=True)
     parser.add_argument("--probes", nargs="+", required=True)
+    parser.add_argument("--build", default=str(ROOT / "build"), help="build folder of make cells probes and its signoff reports")
     parser.add_argument("--out", default=str(ROOT / "build" / "doc" / "generator_table.md"))
     args = parser.parse_args(argv)
-    build = ROOT / "build"
+    build = Path(args.build)
     try:
         text = table([(build / "place", build / "signoff" / "wuvote" / "report.json", args.cells),
                       (build / "probes" / "place", build / "signoff" / "probes" / "report.json", args.probes)])

@@ -3,8 +3,9 @@ schematic = "tests/cases/generator/probe_dfrbq.cdl"
 inputs = ["D", "RESET_B", "CLK"]
 outputs = ["Q"]
 
-# each attempt of the loop takes about half a minute here, so the probe is given six
-attempts = 6
+# every attempt so far has been unroutable with the master or the clock stage alone in the
+# unsat core, so two attempts show the failure; the probes stage makes them once per run
+attempts = 2
 
 # the clock inverters, the master latch, the slave latch and the output inverter, in signal order;
 # the transmission gates put their two clock phases on one split column
