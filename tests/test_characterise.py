@@ -110,6 +110,30 @@ def test_delay_is_taken_from_the_input_midpoint():
         assert tables["rise_charge"][i][j] == pytest.approx(0.004)
 
 
+@pytest.mark.parametrize("function, first", [("!(A&B | B&C | C&A)", "fall"), ("A&B | B&C | C&A", "rise")])
+def test_energy_of_each_edge_against_a_hand_figure(function, first):
+    # the two edges draw unequal charges, so energy written to the other edge's table shows
+    target = ch.Target("maj", Path("unused.spice"), ["Y", "A", "B", "C", "VDD", "VSS"], ["A", "B", "C"],
+                       {"Y": function})
+    deck = ch.table_deck(target, TYP, "A", {"B": 1, "C": 0}, (0.05,), (0.01,))
+    values = synthetic_values(deck, {(0, 0): 0.1})
+    values.update({"er_0_0": -2e-15, "gr_0_0": 14e-15, "ef_0_0": -16e-15, "gf_0_0": 3e-15,
+                   "sr_0_0": -1e-10, "sf_0_0": -2e-10, "s_0_0": -3e-10})
+    _, tables = ch.reduce_table(deck, values)
+
+    # the window is the 83 ps ramp of the slowest slew and 8 ns to settle, and leakage the mean of the
+    # rest currents either side
+    window = (0.05 / 0.6 + 8) * 1e-9
+    half_load = 10e-15 * 1.2 ** 2 / 2 * 1e12
+    input_rising = 1.2 * ((2e-15 + 14e-15) / 2 - (1e-10 + 2e-10) / 2 * window) * 1e12 - half_load
+    input_falling = 1.2 * ((16e-15 + 3e-15) / 2 - (2e-10 + 3e-10) / 2 * window) * 1e12 - half_load
+    assert input_rising == pytest.approx(0.0023985, rel=1e-4)
+    assert input_falling == pytest.approx(0.0041976, rel=1e-4)
+    second = "rise" if first == "fall" else "fall"
+    assert tables[f"{first}_power"][0][0] == pytest.approx(input_rising, rel=1e-6)
+    assert tables[f"{second}_power"][0][0] == pytest.approx(input_falling, rel=1e-6)
+
+
 def test_20_and_80_percent_in_the_wrong_order_fail():
     deck = ch.table_deck(majority(), TYP, "A", {"B": 1, "C": 0}, (0.05,), (0.01,))
     values = synthetic_values(deck, {(0, 0): 0.1})
@@ -201,7 +225,7 @@ def test_deck_that_ngspice_cannot_read_fails(tmp_path):
 @pytest.fixture(scope="module")
 def linear_result(tmp_path_factory):
     folder = tmp_path_factory.mktemp("linear")
-    (result,) = ch.characterise([(linear(), TYP, folder, (0.02, 0.38), (0.01, 0.1))], 2)
+    (result,) = ch.characterise([(linear(), TYP, folder, (0.02, 0.38), (0.001, 0.01, 0.1))], 2)
     return result
 
 
@@ -219,11 +243,22 @@ def test_linear_delay_and_slew_match_the_rc_response(linear_result):
                 assert arc[f"{edge}_transition"][i][j] == pytest.approx(slew_out, rel=0.01, abs=0.001)
 
 
+def test_fastest_linear_edge_within_half_a_percent(linear_result):
+    # 20% to 80% takes 22.8 ps at 0.02 ns and 1 fF, which a 10 ps step limit read 1.2% slow
+    arc = linear_result["arcs"][0]
+    ramp, rc = dk.ramp_ns(0.02), 10e3 * 1e-15 * 1e9
+    delay = rc_crossing(0.5, ramp, rc) - ramp / 2
+    slew_out = rc_crossing(0.8, ramp, rc) - rc_crossing(0.2, ramp, rc)
+    for edge in ("rise", "fall"):
+        assert arc[f"cell_{edge}"][0][0] == pytest.approx(delay, rel=0.005)
+        assert arc[f"{edge}_transition"][0][0] == pytest.approx(slew_out, rel=0.005)
+
+
 def test_linear_capacitance_is_its_capacitor(linear_result):
-    # ngspice's integral over the 33 ps ramp of the fastest slew reads 1.3% low, so 2% is allowed
+    # ngspice's integral over the 33 ps ramp of the fastest slew reads 0.3% low, so 1% is allowed
     found = linear_result["pins"]["A"]
-    assert found["rise_capacitance"] == pytest.approx(0.005, rel=0.02)
-    assert found["fall_capacitance"] == pytest.approx(0.005, rel=0.02)
+    assert found["rise_capacitance"] == pytest.approx(0.005, rel=0.01)
+    assert found["fall_capacitance"] == pytest.approx(0.005, rel=0.01)
     assert found["rise_range"][1] == pytest.approx(0.005, rel=0.002)
 
 
@@ -242,7 +277,8 @@ def test_linear_energy_is_minus_half_cv2_per_edge(linear_result):
 
 
 def test_inverter_delay_slew_and_energy_against_a_second_simulation(tmp_path):
-    # the kit's inverter by the characteriser, then by one plain deck with trig and targ
+    # the kit's inverter by the characteriser, then by one plain deck with trig and targ and its own
+    # supply charges over each input edge
     netlist = kit.schematic()
     target = ch.Target("sg13g2_inv_1", netlist, dk.subckt_ports(netlist, "sg13g2_inv_1"), ["A"], {"Y": "!A"})
     (result,) = ch.characterise([(target, TYP, tmp_path / "table", (0.14,), (0.01,))], 1)
@@ -253,27 +289,46 @@ def test_inverter_delay_slew_and_energy_against_a_second_simulation(tmp_path):
         "* sg13g2_inv_1 once, measured by trig and targ",
         *dk.header(TYP, target),
         "vdd vdd 0 1.2",
+        "vss vss 0 0",
         f"vin a 0 pwl(0 0 1n 0 {1 + ramp}n 1.2 11n 1.2 {11 + ramp}n 0)",
-        "x1 y a vdd 0 sg13g2_inv_1",
+        "x1 y a vdd vss sg13g2_inv_1",
         "cload y 0 10f",
         ".meas tran fall trig v(a) val=0.6 rise=1 targ v(y) val=0.6 fall=1",
         ".meas tran rise trig v(a) val=0.6 fall=1 targ v(y) val=0.6 rise=1",
         ".meas tran fslew trig v(y) val=0.96 fall=1 targ v(y) val=0.24 fall=1",
         ".meas tran rslew trig v(y) val=0.24 rise=1 targ v(y) val=0.96 rise=1",
-        ".meas tran cycle integ i(vdd) from=1n to=21n",
-        ".meas tran quiet avg i(vdd) from=0.5n to=1n",
-        ".tran 1p 21n 0 5p", ".end", ""])
-    values = dk.run_deck(dk.Deck("once", deck, ["fall", "rise", "fslew", "rslew", "cycle", "quiet"]), tmp_path / "once")
+        ".meas tran vdd_up integ i(vdd) from=1n to=11n",
+        ".meas tran vss_up integ i(vss) from=1n to=11n",
+        ".meas tran vdd_down integ i(vdd) from=11n to=21n",
+        ".meas tran vss_down integ i(vss) from=11n to=21n",
+        ".meas tran rest_low avg i(vdd) from=0.5n to=1n",
+        ".meas tran rest_high avg i(vdd) from=10.5n to=11n",
+        ".meas tran rest_end avg i(vdd) from=20.5n to=21n",
+        ".tran 1p 21n 0 2p", ".end", ""])
+    names = ["fall", "rise", "fslew", "rslew", "vdd_up", "vss_up", "vdd_down", "vss_down",
+             "rest_low", "rest_high", "rest_end"]
+    values = dk.run_deck(dk.Deck("once", deck, names), tmp_path / "once")
 
     assert arc["cell_fall"][0][0] == pytest.approx(values["fall"] * 1e9, rel=0.01)
     assert arc["cell_rise"][0][0] == pytest.approx(values["rise"] * 1e9, rel=0.01)
     assert arc["fall_transition"][0][0] == pytest.approx(values["fslew"] * 1e9, rel=0.01)
     assert arc["rise_transition"][0][0] == pytest.approx(values["rslew"] * 1e9, rel=0.01)
 
-    # over a whole cycle the supply gives the internal energy of both edges and the load's CV2
-    supplied = 1.2 * (-values["cycle"] + values["quiet"] * 20e-9) * 1e12
-    internal = supplied - 0.01 * 1.2 ** 2
-    assert arc["rise_power"][0][0] + arc["fall_power"][0][0] == pytest.approx(internal, rel=0.03)
+    # the rising input discharges the load into VSS, and the falling input charges it from VDD
+    load_charge = 10e-15 * 1.2
+    assert values["vss_up"] + values["vdd_up"] > 0.9 * load_charge
+    assert -values["vdd_down"] - values["vss_down"] > 0.9 * load_charge
+
+    # each edge: half of each supply's charge, less leakage over the 10 ns and half the load's CV2
+    half_load = load_charge * 1.2 / 2 * 1e12
+    up = 1.2 * ((-values["vdd_up"] + values["vss_up"]) / 2
+                + (values["rest_low"] + values["rest_high"]) / 2 * 10e-9) * 1e12 - half_load
+    down = 1.2 * ((-values["vdd_down"] + values["vss_down"]) / 2
+                  + (values["rest_high"] + values["rest_end"]) / 2 * 10e-9) * 1e12 - half_load
+    # the two edges differ by some 10%, well past the 1% that each is held to
+    assert abs(up - down) > 0.05 * (up + down) / 2
+    assert arc["fall_power"][0][0] == pytest.approx(up, rel=0.01)
+    assert arc["rise_power"][0][0] == pytest.approx(down, rel=0.01)
 
 
 # dynamic cells
@@ -345,6 +400,22 @@ def test_evaluate_energy_takes_the_load_off_the_rising_edge():
     assert tables["fall_power"][0][0] == pytest.approx(0.0, abs=1e-9)
     _, tables = ch.reduce_evaluate(deck, evaluate_values(deck, 0.1, load_charge=12e-15 * 1.2))
     assert tables["rise_power"][0][0] == pytest.approx(2e-3 * 1.2 * 1.2)
+
+
+def test_evaluate_energy_of_each_edge_against_a_hand_figure():
+    deck = ch.evaluate_deck(clocked(), TYP, "A", {"B": 1, "C": 0, "CLK": 1}, (0.05,), (0.01,))
+    values = evaluate_values(deck, 0.1)
+    values.update({"er_0_0": -20e-15, "ef_0_0": -4e-15, "sr_0_0": -1e-10, "sf_0_0": -3e-10})
+    _, tables = ch.reduce_evaluate(deck, values)
+
+    # only VDD is counted, and the load is charged on the rising edge
+    window = (0.05 / 0.6 + 8) * 1e-9
+    rising = 1.2 * (20e-15 - 1e-10 * window) * 1e12 - 10e-15 * 1.2 ** 2 * 1e12
+    falling = 1.2 * (4e-15 - 3e-10 * window) * 1e12
+    assert rising == pytest.approx(0.0095990, rel=1e-4)
+    assert falling == pytest.approx(0.0047971, rel=1e-4)
+    assert tables["rise_power"][0][0] == pytest.approx(rising, rel=1e-6)
+    assert tables["fall_power"][0][0] == pytest.approx(falling, rel=1e-6)
 
 
 @pytest.mark.parametrize("name, level, fails", [("vr_0_0", 1.079, True), ("vr_0_0", 1.081, False),
@@ -452,3 +523,10 @@ def test_closed_jobserver_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("MAKEFLAGS", f"--jobserver-auth=fifo:{tmp_path / 'none'}")
     with pytest.raises(dk.CharacteriseError, match="cannot open make's jobserver"):
         dk.Tokens()
+
+
+def test_measures_printed_to_a_hundredth_of_a_femtosecond(tmp_path):
+    deck = dk.Deck("digits", "* one crossing near 10 ns\nv1 a 0 pwl(0 0 10.00001234n 0 10.00002234n 1)\nr1 a 0 1k\n"
+                   ".meas tran t when v(a)=0.5 cross=1\n.tran 1p 10.1n 0 1p\n.end\n", ["t"])
+    found = dk.run_deck(deck, tmp_path)
+    assert found["t"] == pytest.approx(10.00001734e-9, abs=1e-17)

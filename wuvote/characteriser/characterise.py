@@ -14,6 +14,9 @@ START_NS = 0.5
 SETTLE_NS = 8.0
 QUIET_NS = 0.2
 CLOCK_SETTLE_NS = 1.0
+# a 10 ps step limit read output edges of 12 to 16 ps (20% to 80%) up to 17% slow against 0.5 ps,
+# and 2 ps keeps every delay and slew within 1% (doc/budget.md)
+STEP_LIMIT_PS = 2
 
 
 @dataclass
@@ -119,10 +122,14 @@ def table_deck(target, corner, pin, state, slews=SLEWS, loads=LOADS):
             lines.append(f".meas tran s{copy} avg i(vdd{copy}) from={number(stop - QUIET_NS)}n to={number(stop)}n")
             measures.append(f"s{copy}")
             copies.append((i, j, copy))
-    lines += [f".tran 1p {number(stop)}n 0 10p", ".end"]
+    lines += [transient(stop), ".end"]
     plan = {"pin": pin, "state": state, "events": events, "rise_at": rise_at, "fall_at": fall_at,
             "window": window, "slews": list(slews), "loads": list(loads), "copies": copies, "vdd": vdd}
     return Deck(f"{pin}_{label.replace('&', '_').replace('!', 'n')}", "\n".join(lines) + "\n", measures, plan)
+
+
+def transient(stop):
+    return f".tran 1p {number(stop)}n 0 {number(STEP_LIMIT_PS)}p"
 
 
 def clock_ramp_ns():
@@ -175,7 +182,7 @@ def evaluate_deck(target, corner, pin, state, slews=SLEWS, loads=LOADS):
                              f"to={number(start)}n")
                 measures += [f"v{edge_name}{copy}", f"e{edge_name}{copy}", f"q{edge_name}{copy}", f"s{edge_name}{copy}"]
             copies.append((i, j, copy))
-    lines += [f".tran 1p {number(stop)}n 0 10p", ".end"]
+    lines += [transient(stop), ".end"]
     plan = {"kind": "evaluate", "pin": pin, "state": state, "events": events, "rise_at": rise_at,
             "fall_at": fall_at, "window": window, "slews": list(slews), "loads": list(loads), "copies": copies,
             "vdd": vdd}

@@ -20,6 +20,8 @@ LOADS = (0.001, 0.003, 0.01, 0.03, 0.1)
 LOW, HIGH = 0.2, 0.8
 SUPPLIES = ("VDD", "VSS")
 RUN_LIMIT_S = 900
+# ngspice prints 6 digits by default, which resolves a crossing near 10 ns only to 0.1 ps
+RUN_ENVIRONMENT = {"OMP_NUM_THREADS": "1", "NGSPICE_MEAS_PRECISION": "9"}
 
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 MEASURE = re.compile(r"^(\w+)\s*=\s*(\S+)")
@@ -157,7 +159,7 @@ def run_deck(deck, folder):
     (folder / "deck.sp").write_text(deck.text)
     try:
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                                timeout=RUN_LIMIT_S, env={**os.environ, "OMP_NUM_THREADS": "1"})
+                                timeout=RUN_LIMIT_S, env={**os.environ, **RUN_ENVIRONMENT})
     except FileNotFoundError:
         raise CharacteriseError("ngspice is not on PATH")
     except subprocess.TimeoutExpired:

@@ -66,7 +66,9 @@ the charge drawn from VDD and half the charge sunk into VSS, times VDD, less lea
 load's CV2, so rise plus fall is the cycle's supply energy less CV2. Input capacitance is the
 charge delivered during the input ramp over VDD, the mean over the grid and side states. Leakage
 is the power of every source, inputs held high included, in each input state. Each ngspice run
-has one thread and its own folder.
+has one thread and its own folder, and prints its measures to 10 digits. The table decks run with
+`.options reltol=1e-4` and a step limit of 2 ps, because a 10 ps limit read the fastest output
+edges (12 to 16 ps from 20% to 80%) up to 17% slow; `doc/budget.md` gives the study.
 
 The dynamic cell wv_majnp_1 is precharged while CLK is low (`precharge = "!CLK"` in its source
 and in `signoff/wuvote.toml`), and its inputs may only rise while CLK is high. Its CLK arc is
