@@ -60,6 +60,25 @@ wv_majnp_1
    the falling CLK, because an input change at any time during evaluate can discharge the N stage
    for the rest of the phase.
 
+   Setup and hold are searched from the state that real operation leaves, not from DC precharge.
+   Each copy of the cell first runs one clock cycle, with CLK high for 2.5 ns and low for 2.5 ns
+   between 50% points. It evaluates a preceding code of A, B and C, the inputs take the measured
+   state with 0.02 ns edges as CLK's fall ends, and the measured edge follows the next rise of
+   CLK. After an evaluate of A=1, B=0, C=1, the inner nodes n1 and nf of the N stage start the
+   measured evaluate 0.30 and 0.24 V lower than after DC precharge, and the setup of A with B=0,
+   C=1 at data and clock slews of 0.14 ns grows from -77 to -41 ps at typ_1p20V_25C (single-copy
+   decks of ``build/extracted/wv_majnp_1.spice``, working tree on top of 00ac345).
+
+   The preceding code of each pin, kind and side state is the worst of all eight at data and
+   clock slews of 0.14 ns, and the search uses that code at every grid point. Run 1 of a search
+   tries every code at that point, run 2 narrows the codes that may still be the worst, and runs 3
+   and 4 search the other points from the worst one, so a search keeps to four runs.
+
+   The tables hold for a precharge of at least 2.5 ns with the inputs settled as it begins. A
+   shorter precharge, or side inputs that settle later in it, leave the inner nodes lower and can
+   need more setup: with B and C settling 2 ns into the precharge, the setup of A above grows by
+   up to 10 ps.
+
    The cell has no keeper. A low Y floats during evaluate, and CLKB falling at the start of
    evaluate couples it through MN6 to about 0.15 V below ground with 1 fF (``doc/benches.rst``),
    while X is lifted above VDD by CLK through MP0. Both come back by leakage over about a

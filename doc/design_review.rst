@@ -70,11 +70,9 @@ First review
        stage, and ``doc/budget.md`` records them. The first constraint search is that of
        wv_majnp_1 (``wuvote/characteriser/constraint.py``): every grid point and side state of one pin's setup
        or hold moves together in one deck, over 4 runs at most. It narrows each bracket by
-       trying 4 evenly spaced offsets inside it rather than by a secant step. Its searches took
-       most of the 43.9 core-minutes of the characterise stage in the run that
-       ``doc/budget.md`` records, so the TMR flip-flops, three times the devices and three copies
-       to judge, will need a coarser first run or fewer side states to stay within budget. They
-       are not built yet and keep their ``library:cell`` rows.
+       trying evenly spaced offsets inside it rather than by a secant step, and each copy runs
+       its own transient within the deck. The searches' figures are in ``doc/budget.md``. The TMR
+       flip-flops are not built yet and keep their ``library:cell`` rows.
    * - R8
      - One fault entry per voter is needed, or the first caught cell hides the others.
      - minor
@@ -131,12 +129,13 @@ Each rule below is carried in ``doc/cells.rst`` with the cell it binds, and each
        the rising CLK) and hold (input rising after the falling CLK) at 3 by 3 slews, and
        ``lib/`` publishes them as ``setup_rising`` and ``hold_falling`` on A, B and C.
        ``signoff`` notes that no allowed input sequence shows these checks and does not simulate
-       them, so ``tests/test_constraint.py`` compares the search at one grid point with a plain
-       12-step bisection of single-copy decks: the search's figure must be at most 1 ps earlier
-       than the bisection's and less than 4 ps later, which allows its 3.2 ps bracket and the
-       bisection's last step of 0.5 ps. The published holds are negative (32 to 349 ps before
-       CLK falls, by slews and corner, in ``doc/datasheets/wv_majnp_1.md``), because an input
-       that rises that late moves Y by less than 10% of VDD before precharge pulls it back.
+       them, so ``tests/test_constraint.py`` compares the search at two off-diagonal grid points
+       (0.02 ns data with 1.0 ns clock, and the reverse) with a plain 11-step bisection of
+       single-copy decks from the same preceding clock cycle: the search's figure must be at most
+       2 ps earlier than the bisection's and later by less than its last bracket step and 3 ps.
+       The same test shows a milder preceding code that needs more than 10 ps less. Every search
+       starts from a real clock cycle (``doc/cells.rst``). The published holds are in
+       ``doc/datasheets/wv_majnp_1.md``, by slews and corner.
    * - S3
      - npretention watches the dynamic node, but Y can be lost long before that node reaches
        VDD/2. At the slow corner a low Y is lost while the N-stage node is still at 1.03 to 1.04 V

@@ -263,3 +263,23 @@ def test_constraints_on_two_grids_refused():
     second["constraints"]["data_slews"] = [0.02, 0.14, 0.38]
     with pytest.raises(LibertyWriteError, match="two grids"):
         library(TYPICAL, [first, second], {"wv_test_np": 10.0, "wv_test_np2": 10.0})
+
+
+@pytest.mark.parametrize("data, clock", [([0.02, 0.14, 1.0], [0.05, 0.38, 1.0]), ([0.05, 0.38, 1.0], [0.02, 0.14, 1.0])])
+def test_constraint_axes_follow_their_pins(data, clock):
+    result = dynamic()
+    result["constraints"].update(data_slews=data, clock_slews=clock)
+    # a figure that names its own data and clock slew
+    rows = [[1000 * d + c for c in clock] for d in data]
+    result["constraints"]["pins"]["A"]["setup"] = rows
+    lib = written([result], {"wv_test_np": 10.0})
+    template = lib.one("lu_table_template", "constraint_template")
+    timing = next(group for group in lib.one("cell", "wv_test_np").one("pin", "A").find("timing")
+                  if group.attrs["timing_type"] == "setup_rising")
+    index_1, index_2, values = timing.one("fall_constraint").table(lib)
+    axes = {template.attrs["variable_1"]: index_1, template.attrs["variable_2"]: index_2}
+    assert axes == {"constrained_pin_transition": data, "related_pin_transition": clock}
+    for n, first in enumerate(index_1):
+        for m, second in enumerate(index_2):
+            at = {template.attrs["variable_1"]: first, template.attrs["variable_2"]: second}
+            assert values[n][m] == pytest.approx(1000 * at["constrained_pin_transition"] + at["related_pin_transition"])

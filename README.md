@@ -81,12 +81,19 @@ after CLK rises from precharge, once the floating nodes have settled.
 
 Setup of A, B and C is the time by which a falling input must lead the rising CLK, and hold the
 time by which a rising input must trail the falling CLK, both between 50% points. They are found
-for 3 data slews by 3 clock slews (0.02, 0.14 and 1.0 ns) by `wuvote/characteriser/constraint.py`: a first run
-tries 7 offsets from -1.2 to 1.2 ns, and 3 more runs try 4 offsets evenly inside each grid
-point's bracket, so that the bracket ends 3.2 ps wide. Y is disturbed when it ends an evaluate of
-2 ns more than 10% of VDD above ground (setup), or rises more than 10% of VDD at any time (hold).
-The least offset at which Y is not disturbed is published, the worse of the two side states
-that let the input decide Y.
+for 3 data slews by 3 clock slews (0.02, 0.14 and 1.0 ns) by `wuvote/characteriser/constraint.py`,
+from the state that real operation leaves rather than from DC precharge: each copy of the cell
+evaluates a preceding code of A, B and C with CLK high for 2.5 ns, precharges for 2.5 ns while the
+inputs take the measured state, and then meets the measured edge. Run 1 of a search tries all
+eight preceding codes at data and clock slews of 0.14 ns with 9 offsets over 0.53 ns either side,
+and run 2 tries 9 offsets inside the bracket of each code that may still be the worst. The worst
+code of each side state is used at every grid point: run 3 tries 17 offsets over 0.3 ns plus half
+the sum of both full ramps either side at the other points, and run 4 tries 9 inside each bracket,
+so that the bracket ends under 1 ps wide at 0.14/0.14 ns, 4 to 6 ps wide where both slews are
+0.14 ns or less, and 14 to 18 ps wide where one is 1.0 ns. Y is disturbed when it ends an evaluate
+of 2 ns more than 10% of VDD above ground (setup), or rises more than 10% of VDD at any time
+(hold). The least offset at which Y is not disturbed is published, the worse of the two side
+states that let the input decide Y.
 
 The committed views `lef/`, `lib/`, `verilog/` and the documents `doc/area.md`,
 `doc/datasheets/`, `doc/characteriser_check.md` and `doc/comparison.md` are copies of the built
