@@ -10,9 +10,9 @@ module wv_maj3i_1 (Y, A, B, C);
   assign Y = ~((A & B) | (B & C) | (C & A));
 
   specify
-    (A => Y) = (0.1599, 0.1334);
-    (B => Y) = (0.1558, 0.1308);
-    (C => Y) = (0.1497, 0.1262);
+    (A => Y) = (0.1602, 0.1337);
+    (B => Y) = (0.1553, 0.1317);
+    (C => Y) = (0.1501, 0.1263);
   endspecify
 endmodule
 `endcelldefine

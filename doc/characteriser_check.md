@@ -14,15 +14,15 @@ listed in `signoff/pending` as `library:miss:characteriser_QUANTITY` with its re
 
 | quantity | netlist | points | median error (%) | median of magnitude (%) | worst error (%) | worst at | verdict |
 |---|---|---|---|---|---|---|---|
-| delay | schematic | 150 | -4.2 | 5.2 | -12.2 | A cell_fall at 0.0966 ns, 23.4 fF | within |
-| delay | extracted | 150 | -5.4 | 5.6 | -13.0 | A cell_fall at 0.0186 ns, 1 fF | shown |
-| transition | schematic | 150 | -2.1 | 4.2 | -19.0 | A fall_transition at 0.174 ns, 23.4 fF | within |
-| transition | extracted | 150 | -2.1 | 5.4 | -18.2 | A fall_transition at 0.6408 ns, 108 fF | shown |
-| capacitance | schematic | 6 | +7.4 | 7.4 | +10.1 | A fall_capacitance | within |
-| capacitance | extracted | 6 | -8.9 | 8.9 | -11.0 | A rise_capacitance | shown |
-| energy per edge | schematic | 150 | +4.9 | 14.2 | +93.9 | B rise_power at 0.0186 ns, 108 fF | miss |
-| energy per edge | extracted | 150 | +5.6 | 15.9 | +63.6 | B rise_power at 0.0186 ns, 108 fF | shown |
-| energy, rise plus fall | schematic | 75 | +10.6 | 10.6 | +21.9 | A at 0.6408 ns, 108 fF | miss |
-| energy, rise plus fall | extracted | 75 | +6.1 | 6.1 | +20.8 | A at 0.6408 ns, 108 fF | shown |
+| delay | schematic | 150 | -4.1 | 5.2 | -12.1 | A cell_fall at 0.0966 ns, 23.4 fF | within |
+| delay | extracted | 150 | -5.4 | 5.6 | -12.6 | A cell_fall at 0.0966 ns, 23.4 fF | shown |
+| transition | schematic | 150 | -3.2 | 4.3 | -20.1 | A fall_transition at 0.0186 ns, 1 fF | within |
+| transition | extracted | 150 | -2.5 | 4.8 | -18.3 | A fall_transition at 0.174 ns, 23.4 fF | shown |
+| capacitance | schematic | 6 | +7.6 | 7.6 | +10.4 | A fall_capacitance | within |
+| capacitance | extracted | 6 | -8.7 | 8.7 | -10.7 | A rise_capacitance | shown |
+| energy per edge | schematic | 150 | +5.3 | 14.2 | +93.4 | B rise_power at 0.0186 ns, 108 fF | miss |
+| energy per edge | extracted | 150 | +5.7 | 15.9 | +63.2 | B rise_power at 0.0186 ns, 108 fF | shown |
+| energy, rise plus fall | schematic | 75 | +10.9 | 10.9 | +21.9 | A at 0.6408 ns, 108 fF | miss |
+| energy, rise plus fall | extracted | 75 | +6.2 | 6.2 | +20.8 | A at 0.6408 ns, 108 fF | shown |
 | leakage | schematic | 6 | -4.0 | 4.0 | -11.6 | leakage A&!B | within |
 | leakage | extracted | 6 | -11.8 | 11.8 | -18.6 | leakage A&!B | shown |

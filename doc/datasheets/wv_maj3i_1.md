@@ -12,9 +12,9 @@ Figures are given at the corners typ (typ_1p20V_25C, 1.20 V, 25 C) and slow (slo
 
 | pin | direction | capacitance typ (fF) | capacitance slow (fF) | function |
 |---|---|---|---|---|
-| A | input | 4.40 | 4.12 |  |
-| B | input | 4.51 | 4.28 |  |
-| C | input | 2.29 | 2.13 |  |
+| A | input | 4.43 | 4.16 |  |
+| B | input | 4.55 | 4.31 |  |
+| C | input | 2.29 | 2.14 |  |
 | Y | output |  |  | `!(A&B \| B&C \| C&A)` |
 
 ## Delay
@@ -23,15 +23,15 @@ Delays are read at three points of the characterisation grid and are never inter
 
 | arc | input slew (ns) | load (fF) | rise typ (ps) | rise slow (ps) | fall typ (ps) | fall slow (ps) |
 |---|---|---|---|---|---|---|
-| A to Y | 0.05 | 3 | 77.8 | 113.6 | 62.6 | 92.1 |
-| A to Y | 0.14 | 10 | 159.9 | 225.0 | 133.4 | 186.7 |
-| A to Y | 0.38 | 30 | 387.2 | 535.1 | 327.2 | 447.1 |
-| B to Y | 0.05 | 3 | 77.8 | 113.6 | 63.3 | 93.5 |
-| B to Y | 0.14 | 10 | 155.8 | 224.1 | 130.8 | 186.7 |
-| B to Y | 0.38 | 30 | 368.8 | 523.8 | 315.2 | 442.1 |
-| C to Y | 0.05 | 3 | 68.0 | 97.8 | 55.9 | 80.7 |
-| C to Y | 0.14 | 10 | 149.7 | 208.6 | 126.2 | 174.4 |
-| C to Y | 0.38 | 30 | 376.4 | 517.7 | 319.4 | 433.7 |
+| A to Y | 0.05 | 3 | 78.2 | 114.2 | 63.0 | 92.6 |
+| A to Y | 0.14 | 10 | 160.2 | 225.5 | 133.7 | 187.1 |
+| A to Y | 0.38 | 30 | 387.5 | 535.6 | 327.4 | 447.5 |
+| B to Y | 0.05 | 3 | 77.9 | 114.9 | 64.0 | 94.2 |
+| B to Y | 0.14 | 10 | 155.3 | 223.7 | 131.7 | 188.0 |
+| B to Y | 0.38 | 30 | 368.7 | 523.2 | 316.0 | 443.0 |
+| C to Y | 0.05 | 3 | 68.5 | 98.7 | 56.1 | 81.0 |
+| C to Y | 0.14 | 10 | 150.1 | 209.3 | 126.3 | 174.6 |
+| C to Y | 0.38 | 30 | 376.9 | 518.4 | 319.5 | 433.9 |
 
 ## Energy
 
@@ -39,9 +39,9 @@ The internal energy of an input is the sum of rise_power and fall_power of its i
 
 | pin | typ (fJ) | slow (fJ) |
 |---|---|---|
-| A | 6.62 | 5.56 |
-| B | 7.40 | 6.12 |
-| C | 5.10 | 4.26 |
+| A | 6.70 | 5.62 |
+| B | 7.47 | 6.18 |
+| C | 5.18 | 4.32 |
 
 ## Leakage
 
