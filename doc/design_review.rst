@@ -26,11 +26,13 @@ First review
        between the strips and above the P strip, and a GatPoly jumper track outside Activ below the
        N strip and above the P strip. An order that z3 proves unroutable goes back to CP-SAT as a
        cut on its net sequence and on its mirror image.
-     - ``tests/test_place.py``: every pairing, order and flip of wv_maj3i_1 is enumerated (14
-       distinct net sequences without a diffusion break, all 7 sites wide), routed in order of cost,
-       and the first routable one equals the placer's result. A refused order comes back as a cut.
-       ``signoff`` drc, lvs, abutment and lef pass on wv_maj3i_1 in ``make library``. A run that
-       routes between the strips alone was not made.
+     - ``tests/test_place.py``: every pairing, order and flip of wv_maj3i_1 is enumerated
+       (491,520 orders), and the placer's optimum and least order agree with the enumeration; a
+       cut order comes back neither way. The test routes none of them: that the loop returns the
+       narrowest routable order is shown by ``make cells``, where no 6-site order of wv_maj3i_1
+       routes and it is drawn at 7 sites (``doc/generator.md``), and by ``tests/test_route.py``
+       on the inverter probe. ``signoff`` drc, lvs, abutment and lef pass on wv_maj3i_1 in
+       ``.ci/run``. A run that routes between the strips alone was not made.
    * - R2
      - The low level of YN of wv_majbicmos sits near V_BE of the npn13G2 and never crosses the
        thresholds that characterisation and the logic check use.
@@ -285,16 +287,21 @@ the rows of the parts they bind.
      - The router's rounds after its first answer are bounded by count, and each cell's CPU time
        is recorded by the build. ``.ci/run`` prints the fault rebuilds apart from the rest of
        ``signoff run``.
-     - ``doc/generator.md`` and ``doc/budget.md``, from the CI run they name.
+     - ``.ci/run`` at 92f0847 on 8 cores: the fault rebuilds took 9.4 to 12.0 CPU-seconds each
+       in the generator and 0.5 core-minutes together, and each cell builds in under 30
+       CPU-seconds (``doc/budget.md``, ``doc/generator.md``). The generator's bound is tested in
+       ``tests/test_route.py`` (round cap and shared rlimit of the rounds after the first answer).
    * - V4
      - The characterisation budget could not hold the TMR constraint searches, and the plan gave
        two run limits.
      - serious
      - One limit of four runs per constraint search. The TMR tables are 2 by 2.
      - ``wuvote/characteriser/constraint.py`` runs at most four runs per search, tested in
-       ``tests/test_constraint.py``. The characterise stage's core-minutes for the two current
-       cells are in ``doc/budget.md``. The TMR figure waits for the TMR characterisation and
-       keeps ``library:cell:wv_tmrdfrq_1``.
+       ``tests/test_constraint.py`` (test_every_search_takes_at_most_four_runs). In ``.ci/run``
+       at 92f0847 the characterise stage took 42.7 core-minutes for the two current cells, of
+       which the searches of wv_majnp_1 take about 11, so it is listed as
+       ``library:miss:budget_characterise`` (``doc/budget.md``). The TMR figure waits for the TMR
+       characterisation and keeps ``library:cell:wv_tmrdfrq_1``.
    * - V5
      - Two narrow devices cannot be stacked in the N strip, which is 0.64 um high where two
        contacted devices need 0.81 um.
