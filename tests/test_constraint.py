@@ -45,6 +45,12 @@ def search_through(item, edge, levels=None):
     return co.table(item)
 
 
+def steady(search, k):
+    """The code that leaves every input where the measured edge finds it."""
+    state = {**search.states[k], search.pin: 1 if search.kind == "setup" else 0}
+    return sum(state[pin] << (len(search.pins) - 1 - bit) for bit, pin in enumerate(search.pins))
+
+
 def test_every_data_pin_gets_setup_and_hold_with_both_side_states():
     found = co.searches(clocked(), TYP)
     assert sorted((item.pin, item.kind) for item in found) == sorted(
@@ -103,8 +109,8 @@ def test_tied_codes_go_to_the_lowest():
 
 def test_steady_code_leaves_the_inputs_where_the_edge_finds_them():
     setup, hold = search("setup"), search("hold")
-    assert [setup.code(setup.steady(k)) for k in range(2)] == [{"A": 1, "B": 0, "C": 1}, {"A": 1, "B": 1, "C": 0}]
-    assert [hold.code(hold.steady(k)) for k in range(2)] == [{"A": 0, "B": 0, "C": 1}, {"A": 0, "B": 1, "C": 0}]
+    assert [setup.code(steady(setup, k)) for k in range(2)] == [{"A": 1, "B": 0, "C": 1}, {"A": 1, "B": 1, "C": 0}]
+    assert [hold.code(steady(hold, k)) for k in range(2)] == [{"A": 0, "B": 0, "C": 1}, {"A": 0, "B": 1, "C": 0}]
 
 
 def test_code_failing_at_every_first_offset_fails():
@@ -221,7 +227,7 @@ def test_offsets_that_start_the_data_too_early_refused():
 def test_setup_data_falls_and_hold_data_rises():
     for kind, before in (("setup", 1.2), ("hold", 0.0)):
         item = search(kind)
-        clock, inputs, _, _ = co.waves(item, (0, 1, 1, item.steady(0)), 0.0)
+        clock, inputs, _, _ = co.waves(item, (0, 1, 1, steady(item, 0)), 0.0)
         assert [volts for _, volts in inputs["A"]] == [before, before, 1.2 - before]
         assert inputs["C"] == [(0, 1.2)] and inputs["B"] == [(0, 0.0)]
     deck = co.constraint_deck(search("setup"), 0).text
@@ -249,12 +255,12 @@ def test_each_copy_runs_a_clock_cycle_from_its_code(kind):
 @pytest.mark.parametrize("point, data, clock", [((0, 2), 0.02, 1.0), ((2, 0), 1.0, 0.02)])
 def test_off_diagonal_point_takes_its_own_slews(kind, point, data, clock):
     item = search(kind)
-    clock_wave, inputs, _, (begin, _) = co.waves(item, (0, *point, item.steady(0)), 0.0)
+    clock_wave, inputs, _, (begin, _) = co.waves(item, (0, *point, steady(item, 0)), 0.0)
     edge = inputs["A"][-2:]
     assert edge[1][0] - edge[0][0] == pytest.approx(dk.ramp_ns(data))
     measured = clock_wave[-2:]
     assert measured[1][0] - measured[0][0] == pytest.approx(dk.ramp_ns(clock))
-    lane = (0, *point, item.steady(0))
+    lane = (0, *point, steady(item, 0))
     lines = co.constraint_deck(item, 2, {lane: [0.0]}).text.splitlines()
     assert f"alter @vclk[pwl] = {co.vector(clock_wave)}" in lines
     assert f"alter @va[pwl] = {co.vector(inputs['A'])}" in lines

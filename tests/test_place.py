@@ -6,7 +6,7 @@ import pytest
 
 from wuvote.generator import build
 from wuvote.generator.cellmodel import BREAK, SUPPLIES, Column, end, gap_kind, pitch
-from wuvote.generator.place import Placement, Placer, candidates, facing, joined
+from wuvote.generator.place import Placer, candidates, facing, joined
 
 ROOT = Path(__file__).resolve().parent.parent
 GENERATOR = "tests/cases/generator"

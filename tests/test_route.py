@@ -1,7 +1,6 @@
 import math
 from pathlib import Path
 
-import klayout.db as db
 import pytest
 import z3
 

@@ -42,8 +42,6 @@ class Target:
             raise CharacteriseError(f"{self.name}: {error}") from None
 
 
-
-
 def own_target(cell, root=ROOT, netlist=None):
     try:
         source = tomllib.loads((root / "cells" / f"{cell}.toml").read_text())
@@ -406,7 +404,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
     out = Path(args.out)
     jobs = args.jobs
-    print(f"characterise: {Tokens(jobs).describe()}")
+    tokens = Tokens(jobs)
+    print(f"characterise: {tokens.describe()}")
+    tokens.close()
     try:
         corners = [corner_named(name) for name in args.corner] if args.corner else read_corners()
         studies = [(own_target(cell, netlist=out / "extracted" / f"{cell}.spice"), corner,

@@ -65,20 +65,15 @@ class Search:
     def points(self):
         return [(i, j) for i in range(len(DATA_SLEWS)) for j in range(len(CLOCK_SLEWS))]
 
-    def code(self, number):
-        return {pin: (number >> (len(self.pins) - 1 - bit)) & 1 for bit, pin in enumerate(self.pins)}
+    def code(self, code_number):
+        return {pin: (code_number >> (len(self.pins) - 1 - bit)) & 1 for bit, pin in enumerate(self.pins)}
 
     def codes(self):
         return range(2 ** len(self.pins))
 
-    def steady(self, k):
-        """The code that leaves every input where the measured edge finds it."""
-        state = {**self.states[k], self.pin: 1 if self.kind == "setup" else 0}
-        return sum(state[pin] << (len(self.pins) - 1 - bit) for bit, pin in enumerate(self.pins))
-
     def describe(self, lane):
-        k, i, j, number = lane
-        code = " ".join(f"{pin}={level}" for pin, level in self.code(number).items())
+        k, i, j, code_number = lane
+        code = " ".join(f"{pin}={level}" for pin, level in self.code(code_number).items())
         return (f"{self.target.name} {self.kind} of {self.pin} at data {DATA_SLEWS[i]:g} ns, "
                 f"clock {CLOCK_SLEWS[j]:g} ns, {function.when(self.sides(k)) or 'alone'}, after {code}")
 
@@ -153,21 +148,21 @@ def leader(search, k, numbers):
     """The code whose copy needs the greatest offset, by its least working offset and then by the
     estimate between its bracket's ends; the lowest code wins a tie."""
     best, key = None, None
-    for number in numbers:
-        lane = (k, *CODE_POINT, number)
+    for code_number in numbers:
+        lane = (k, *CODE_POINT, code_number)
         bad, good = bracket(search, lane)
         rank = (good, estimate(search, lane) if bad is not None else float("-inf"))
         if key is None or rank > key:
-            best, key = number, rank
+            best, key = code_number, rank
     return best
 
 
 def contenders(search, k):
     """The codes that may still be the worst: those whose least working offset lies above every
     other code's greatest failing one."""
-    brackets = {number: bracket(search, (k, *CODE_POINT, number)) for number in search.codes()}
-    return [number for number, (low, good) in brackets.items() if low is not None
-            and all(other == number or bad is None or good > bad for other, (bad, _) in brackets.items())]
+    brackets = {code_number: bracket(search, (k, *CODE_POINT, code_number)) for code_number in search.codes()}
+    return [code_number for code_number, (low, good) in brackets.items() if low is not None
+            and all(other == code_number or bad is None or good > bad for other, (bad, _) in brackets.items())]
 
 
 def plan(search, run):
@@ -175,11 +170,11 @@ def plan(search, run):
     lanes = {}
     for k in range(len(search.states)):
         if run == 0:
-            for number in search.codes():
-                lanes[(k, *CODE_POINT, number)] = first_offsets(search, CODE_POINT, CODE_FIRST)
+            for code_number in search.codes():
+                lanes[(k, *CODE_POINT, code_number)] = first_offsets(search, CODE_POINT, CODE_FIRST)
         elif run == CODE_RUN:
-            for number in contenders(search, k):
-                lane = (k, *CODE_POINT, number)
+            for code_number in contenders(search, k):
+                lane = (k, *CODE_POINT, code_number)
                 lanes[lane] = inside(*bracket(search, lane), CODE_OFFSETS)
         else:
             for point in search.points():
@@ -214,7 +209,7 @@ def dominated(search, lane):
 def waves(search, lane, offset):
     """Clock and input waveforms of one copy as (time ns, volts) lists, the span of the race between
     data and clock, and the window in which the output is watched."""
-    k, i, j, number = lane
+    k, i, j, code_number = lane
     vdd = search.corner.vdd
     data, clock = ramps((i, j))
     move = ramp_ns(MOVE_SLEW)
@@ -225,7 +220,7 @@ def waves(search, lane, offset):
                   (again - clock / 2, 0), (again + clock / 2, vdd)]
     moved = fall + clock / 2
     state = {**search.sides(k), search.pin: 1 if search.kind == "setup" else 0}
-    code = search.code(number)
+    code = search.code(code_number)
     inputs = {}
     for pin in search.pins:
         wave = [(0, code[pin] * vdd)]

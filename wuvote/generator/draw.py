@@ -1,6 +1,6 @@
 import klayout.db as db
 
-from .geometry import CONT, M1, POLY
+from .geometry import CONT, M1
 
 # layers a cell uses only where its router puts them
 UPPER = {"Via1": (19, 0), "Metal2": (10, 0)}

@@ -2,7 +2,7 @@ from dataclasses import dataclass, field
 
 from ortools.sat.python import cp_model
 
-from .cellmodel import BREAK, CONTACTED, SUPPLIES, UNCONTACTED, Column, end, gap_kind, pitch
+from .cellmodel import CONTACTED, SUPPLIES, UNCONTACTED, Column, end, gap_kind, pitch
 
 SEED = 1
 DETERMINISTIC_TIME = 20.0
