@@ -278,8 +278,10 @@ the rows of the parts they bind.
      - Not built yet in the form the plan gives. The loop makes new placers, and so clears every
        cut, each time it widens the cell, but a cut still removes one exact order and its mirror,
        not every order of the same gate sequence and gaps.
-     - ``tests/test_route.py`` routes probe_inv at 5 sites after 3 and 4 fail; wv_maj3i_1 is
-       drawn at 7 sites by ``make cells``.
+     - ``tests/test_route.py``: probe_inv is unroutable at 3 sites and routes at 5, and
+       test_empty_core_ends_the_width shows the loop widening from 3 to 5 sites with new placers
+       that start from the uncut order. wv_maj3i_1 is drawn at 7 sites by ``make cells`` after
+       its 6-site orders fail (``doc/generator.md``).
    * - V3
      - The generator's budget rested on a round cap that the measured runs already hit, and the
        fault rebuilds had no budget line of their own.
