@@ -15,7 +15,7 @@ Pins are Metal1, and each signal pin has at least one Via1 landing at an x that 
      - state
    * - wv_maj3i_1
      - Y = !(AB + BC + CA)
-     - static mirror carry gate, 10 transistors, N 0.64 um and P 0.94 um, 7 sites (12.70 um2)
+     - static mirror carry gate, 10 transistors, N 0.64 um and P 0.94 um, 6 sites (10.89 um2)
      - drawn and signed off in drc, lvs, pex, lef, original and abutment; characterised at
        typ_1p20V_25C and slow_1p08V_125C, and signed off in logic, liberty and arcs
        (``doc/datasheets/wv_maj3i_1.md``)

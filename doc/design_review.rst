@@ -29,9 +29,10 @@ First review
      - ``tests/test_place.py``: every pairing, order and flip of wv_maj3i_1 is enumerated
        (491,520 orders), and the placer's optimum and least order agree with the enumeration; a
        cut order comes back neither way. The test routes none of them: that the loop returns the
-       narrowest routable order is shown by ``make cells``, where no 6-site order of wv_maj3i_1
-       routes and it is drawn at 7 sites (``doc/generator.md``), and by ``tests/test_route.py``
-       on the inverter probe. ``signoff`` drc, lvs, abutment and lef pass on wv_maj3i_1 in
+       narrowest routable order is shown by ``make cells``, where wv_maj3i_1 is drawn at 6 sites
+       after two of its 6-site orders prove unroutable (``doc/generator.md``), by
+       ``tests/test_loop.py`` with a stand-in router, and by ``tests/test_route.py`` on the
+       inverter probe. ``signoff`` drc, lvs, abutment and lef pass on wv_maj3i_1 in
        ``.ci/run``. A run that routes between the strips alone was not made.
    * - R2
      - The low level of YN of wv_majbicmos sits near V_BE of the npn13G2 and never crosses the
@@ -249,8 +250,8 @@ Review of the router and budget change
 The In-cell routing, Characterisation and Budget parts of the plan were rewritten after the reset
 flip-flop probe failed to route and CI took 102 core-minutes for two cells. A reviewer read the
 change against the kit's rules and the kit's flip-flop without running the solvers. V3 and V4
-are taken up with the budget repairs; the router findings wait for the flip-flop router and keep
-the rows of the parts they bind.
+were taken up with the budget repairs, and V1, V2 and V5 with the router that draws nets as trees
+of Metal1 runs, GatPoly runners and Activ ties.
 
 .. list-table::
    :header-rows: 1
@@ -266,22 +267,35 @@ the rows of the parts they bind.
        forms a device with both sides on the supply, so a channel that mixes straps and ties has
        no through path.
      - serious
-     - Not built yet. A tie is a candidate Activ shape that clashes with GatPoly within 0.07 um
-       (Gat.d), a strap clashes with the Metal1 track, and the passing nets of a TMR copy go on
-       Metal2 under OBS.
-     - Not built yet: the router has no Activ ties. ``library:miss:build_probe_dfrbq`` and
-       ``library:cell:wv_tmrdfrq_1`` stay listed.
+     - A supply diffusion takes a Metal1 strap or a 0.24 um Activ tie straight to its tap strip.
+       The tie is a candidate shape that clashes with any GatPoly within 0.07 um (Gat.d) and with
+       a gate contact's Cont within 0.14 um (Cnt.e), and a strap clashes with the Metal1 track it
+       crosses. The tie geometry was checked clean in the kit's DRC and LVS on drawn test cells
+       (VSS tie across the tap's pSD edge at y = 0.18 um, VDD tie across the P pSD edge at 3.6 um).
+     - ``tests/test_geometry.py`` (a tie against a runner at 69 and 70 nm and against a gate
+       contact's Cont at 139 and 140 nm, in both orders, through ``clash`` and ``Clashes``),
+       ``tests/test_connect.py`` (test_poly_across_tie_fails: a runner drawn across a VSS or VDD
+       tie, with and without a strap, fails the connectivity check naming the extra device),
+       ``tests/test_runs.py`` (no GatPoly within 0.07 um of a chosen tie in the routed inverter
+       probe). No routed probe has a runner that the clash turns away, so
+       ``library:miss:v1_route_guard`` is listed. drc and lvs of the probes and of wv_maj3i_1
+       and wv_majnp_1 in ``signoff run``, whose routes take ties.
    * - V2
      - Cuts kept across widths remove the orders that route once the cell is widened (probe_inv
-       routes at 5 sites only, wv_maj3i_1 at 7 in sequences that fail at 6).
+       routed at 5 sites only, wv_maj3i_1 at 7 in sequences that fail at 6).
      - serious
-     - Not built yet in the form the plan gives. The loop makes new placers, and so clears every
-       cut, each time it widens the cell, but a cut still removes one exact order and its mirror,
-       not every order of the same gate sequence and gaps.
-     - ``tests/test_route.py``: probe_inv is unroutable at 3 sites and routes at 5, and
-       test_empty_core_ends_the_width shows the loop widening from 3 to 5 sites with new placers
-       that start from the uncut order. wv_maj3i_1 is drawn at 7 sites by ``make cells`` after
-       its 6-site orders fail (``doc/generator.md``).
+     - A cut removes every order of the stage with the same column signatures (gate nets,
+       diffusion nets, widths and lengths, without finger names) and its mirror, and holds only at
+       the width and the stage's drawn gaps where z3 proved it. The loop makes new placers, so
+       clears every cut, when it widens the cell. A stage of the unsat core whose next order
+       would widen the cell keeps its order while another stage of the core can move.
+     - ``tests/test_loop.py`` (a stand-in router refuses an order at one width and routes it one
+       site wider, and the loop returns that order at the wider width; the same for wv_maj3i_1's
+       stage at 6 and 7 sites), ``tests/test_place.py`` (a cut removes the order with its folded
+       fingers exchanged, and holds only at its width and gaps). The routing changes of the same
+       issue draw probe_inv at 3 sites and wv_maj3i_1 at 6 (``doc/generator.md``), so the
+       widening cases of the review no longer arise in those cells. Cuts do not record the
+       neighbouring stages' orders, on which z3's proof also rests (``library:miss:cut_context``).
    * - V3
      - The generator's budget rested on a round cap that the measured runs already hit, and the
        fault rebuilds had no budget line of their own.
@@ -308,9 +322,14 @@ the rows of the parts they bind.
      - Two narrow devices cannot be stacked in the N strip, which is 0.64 um high where two
        contacted devices need 0.81 um.
      - minor
-     - Not built yet. Stacking is allowed in the P strip only.
-     - Not built yet: the generator does not stack devices. ``library:miss:build_probe_dfrbq``
-       stays listed.
+     - Stacking is allowed in the P strip only. It is not built yet: a column holds one finger per
+       strip, so the placer stacks in neither strip, and neighbours of unequal width share a
+       stepped Activ instead of a break (the wider ending 0.23 um, Act.c, past its gate).
+     - ``library:miss:router_p_stack`` stays listed. The stepped Activ is covered by
+       ``tests/test_runs.py`` (step_nor2) and ``tests/test_cellmodel.py``, and by drc of the
+       probes in ``signoff/probes.toml``. Stacked P devices under one gate were drawn by hand and
+       found clean in the kit's DRC and LVS, and read right by the connectivity check
+       (``tests/test_connect.py``).
 
 Review of the TMR composition
 -----------------------------

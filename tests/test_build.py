@@ -12,6 +12,7 @@ from wuvote.generator import build
 from wuvote.checks import netlist
 from wuvote.generator import template
 from wuvote.checks.connect import InputError, check
+from wuvote.generator.route import RUNS
 
 ROOT = Path(__file__).resolve().parent.parent
 GENERATOR = ROOT / "tests" / "cases" / "generator"
@@ -135,7 +136,18 @@ def test_place_status_and_record(out):
     assert record["z3"]["status"] == "ROUTED"
     assert record["z3"]["rounds"] + 1 == len(record["z3"]["trace"])
     route = json.loads((out / "route" / f"{CELL}.json").read_text())
-    assert record["trunk_nm"] == sum(right - left for track, left, right in route["trunks"].values())
+    runs = [run for placed in route["trunks"].values() for run in placed]
+    assert record["trunk_nm"] == sum(right - left for track, left, right in runs)
+    assert record["runs"] == len(runs) > 0
+    assert record["cuts"] in [attempt["z3_cuts"] for attempt in record["attempts"]]
+
+
+def test_runs_of_a_net_keep_to_different_tracks(out):
+    route = json.loads((out / "route" / f"{CELL}.json").read_text())
+    for net, placed in route["trunks"].items():
+        tracks = [track for track, left, right in placed]
+        assert 1 <= len(tracks) <= RUNS and len(set(tracks)) == len(tracks), (net, placed)
+        assert all(left <= right for track, left, right in placed), (net, placed)
 
 
 # GDS
@@ -171,10 +183,15 @@ def test_built_cell_passes(out):
     assert (out / "connect" / f"{CELL}.txt").read_text().splitlines()[0] == f"PASS {CELL}"
 
 
-def trunk_cut(out, net):
-    """A 100 nm slice across the middle of the net's trunk."""
+def lone_runs(out):
+    """Nets drawn with one Metal1 run, as net -> (track, left, right)."""
     route = json.loads((out / "route" / f"{CELL}.json").read_text())
-    track, left, right = route["trunks"][net]
+    return {net: tuple(placed[0]) for net, placed in route["trunks"].items() if len(placed) == 1}
+
+
+def trunk_cut(out, net):
+    """A 100 nm slice across the middle of the net's only run."""
+    track, left, right = lone_runs(out)[net]
     assert right - left >= 400, (net, left, right)
     y = next(row.y for row in template.load().rows if row.name == track)
     middle = (left + right) // 2
@@ -197,8 +214,11 @@ def cut_copy(out, box, path):
 
 
 def test_cut_trunk_is_reported(out, layout, tmp_path):
-    route = json.loads((out / "route" / f"{CELL}.json").read_text())
-    net = max(route["trunks"], key=lambda name: route["trunks"][name][2] - route["trunks"][name][1])
+    # a second run or a gate's poly could carry the net round the slice, so the cut goes
+    # across the longest lone run of a net that reaches diffusion only
+    gates = {device.gate for device in netlist.read_subckt(CDL, CELL).devices}
+    runs = {net: run for net, run in lone_runs(out).items() if net not in gates}
+    net = max(runs, key=lambda name: runs[name][2] - runs[name][1])
     box = trunk_cut(out, net)
     assert not (db.Region(shapes_on(layout, 8, 0)) & db.Region(box)).is_empty()
     report = check(cut_copy(out, box, tmp_path / "cut.gds"), CDL, CELL)

@@ -1,7 +1,7 @@
 import pytest
 
 from wuvote.generator.cellmodel import (BREAK, CONTACTED, UNCONTACTED, Cell, CellError, Column, Finger, Stage, end,
-                              fold, gap_kind, pitch)
+                                       fold, gap_kind, pitch, signature)
 from wuvote.checks.netlist import Device
 
 
@@ -84,8 +84,37 @@ def test_gap_kinds():
     assert gap_kind(a, b, set()) == CONTACTED
     assert gap_kind(b, c, inner) == BREAK
     assert gap_kind(b, d, inner) == CONTACTED
-    narrow = Column(n=finger("MN4", "nmos", "VSS", "B", "n1", width=400))
-    assert gap_kind(a, narrow, inner) == BREAK
+
+
+@pytest.mark.parametrize("left_net, width, inner, kind", [
+    ("n1", 640, {"n1"}, UNCONTACTED),       # equal widths on an inner node
+    ("n1", 635, {"n1"}, CONTACTED),         # one grid step narrower: a stepped Activ with its contact
+    ("n1", 400, set(), CONTACTED),
+    ("n2", 400, {"n1"}, BREAK),             # unequal and the facing nets differ
+    ("n2", 640, {"n1"}, BREAK),
+])
+def test_unequal_neighbours_share_a_stepped_activ(left_net, width, inner, kind):
+    wide = Column(n=finger("MN0", "nmos", "n1", "A", "Y"))
+    narrow = Column(n=finger("MN4", "nmos", "VSS", "B", left_net, width=width))
+    assert gap_kind(wide, narrow, inner) == kind
+    assert gap_kind(narrow.mirrored(), wide.mirrored(), inner) == kind
+
+
+def test_an_unequal_strip_keeps_the_contact_of_the_other():
+    inner = {"n1", "p1"}
+    left = Column(n=finger("MN0", "nmos", "n1", "A", "Y"), p=finger("MP0", "pmos", "p1", "A", "VDD", width=940))
+    right = Column(n=finger("MN1", "nmos", "VSS", "B", "n1"), p=finger("MP1", "pmos", "Y", "B", "p1", width=470))
+    assert gap_kind(left, right, inner) == CONTACTED
+
+
+def test_signature_drops_names():
+    one = Column(n=finger("MN1.1", "nmos", "Y", "A", "VSS"), p=finger("MP1.1", "pmos", "Y", "A", "VDD"))
+    other = Column(n=finger("MN1.2", "nmos", "Y", "A", "VSS"), p=finger("MP1.2", "pmos", "Y", "A", "VDD"))
+    assert signature(one) == signature(other)
+    assert signature(one) != signature(Column(one.n, one.p, n_flip=True))
+    assert signature(one) != signature(Column(n=one.n, p=finger("MP1.1", "pmos", "Y", "A", "VDD", width=470)))
+    assert signature(one) != signature(Column(n=one.n, p=finger("MP1.1", "pmos", "Y", "A", "VDD", length=500)))
+    assert signature(Column(n=one.n)) != signature(one)
 
 
 def test_gap_beside_an_empty_place_is_contacted():

@@ -1,3 +1,4 @@
+import importlib.util
 import os
 import random
 import subprocess
@@ -551,6 +552,131 @@ def test_fingers_of_other_length_stay_apart(tmp_path):
     report = check(gds, FOLD_CDL, "fold_one")
     assert report.lines[0] == ("FAIL fold_one: device count differs: layout has 2 nmos "
                                "and 0 pmos, schematic 1 nmos and 0 pmos")
+
+
+# cells drawn on the template's strips: Activ supply ties, poly wires, stepped and stacked
+# diffusion
+
+DRAWN_CDL = CASES / "drawn.cdl"
+_spec = importlib.util.spec_from_file_location("drawn", CASES / "drawn.py")
+drawn = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(drawn)
+
+
+def drawn_check(tmp_path, cell, name, mirror=False):
+    cell.name = name
+    gds = cell.write(tmp_path / f"{name}.gds")
+    if mirror:
+        gds = copy_cell(name, tmp_path / "mirrored.gds", flip, gds=gds)
+    return check(gds, DRAWN_CDL, name)
+
+
+def flip(layout, cell):
+    cell.transform(db.Trans(db.Trans.M0))
+
+
+def terminals(report):
+    return {device.name: (device.gate, sorted(device.sd), device.bulk, device.w)
+            for device in report.devices}
+
+
+@pytest.mark.parametrize("cell, name", [
+    (lambda: drawn.inverter_pair(), "tie_inv2"),
+    (lambda: drawn.inverter_pair(tie=150), "tie_inv2"),
+    (lambda: drawn.inverter_pair(vss="both", vdd="both"), "tie_inv2"),
+    (lambda: drawn.inverter_end(), "tie_inv1"),
+], ids=["between_gates", "narrow", "tie_and_strap", "cell_end"])
+def test_supply_tie_reads_as_supply(tmp_path, cell, name):
+    report = drawn_check(tmp_path, cell(), name)
+    assert report.ok, report.lines
+    found = terminals(report)
+    nmos = "MN0+MN1" if name == "tie_inv2" else "MN0"
+    pmos = "MP0+MP1" if name == "tie_inv2" else "MP0"
+    assert found[nmos][:3] == ("A", ["VSS", "Y"], "VSS")
+    assert found[pmos][:3] == ("A", ["VDD", "Y"], "VDD")
+
+
+# design review V1: GatPoly across a tie makes a device whose sides the schematic joins
+@pytest.mark.parametrize("supply, runner, strap, message", [
+    ("VSS", 300, False, "extra nmos at (0.960, 0.365) with gate A between VSS and the piece "
+                        "at (0.840, 0.430), which the schematic joins"),
+    ("VSS", 300, True, "extra nmos at (0.960, 0.365) with gate A and both sides on VSS"),
+    ("VDD", 3200, False, "extra pmos at (0.960, 3.265) with gate A between VDD and the piece "
+                         "at (0.770, 2.130), which the schematic joins"),
+    ("VDD", 3200, True, "extra pmos at (0.960, 3.265) with gate A and both sides on VDD"),
+], ids=["vss", "vss_strapped", "vdd", "vdd_strapped"])
+def test_poly_across_tie_fails(tmp_path, supply, runner, strap, message):
+    options = {"vss" if supply == "VSS" else "vdd": "both" if strap else "tie"}
+    report = drawn_check(tmp_path, drawn.inverter_pair(runner=runner, **options), "tie_inv2")
+    assert not report.ok
+    assert report.lines[0] == f"FAIL tie_inv2: {message}"
+    assert not any(line.startswith("extra ") for line in report.lines[1:])
+
+
+# the runner device comes first in one drawing and last in the other
+def test_poly_across_tie_fails_mirrored(tmp_path):
+    report = drawn_check(tmp_path, drawn.inverter_pair(runner=300, vss="both"), "tie_inv2",
+                         mirror=True)
+    assert report.lines[0] == ("FAIL tie_inv2: extra nmos at (0.960, -0.365) with gate A and "
+                               "both sides on VSS")
+
+
+def test_tie_from_drain_shorts_output(tmp_path):
+    report = drawn_check(tmp_path, drawn.inverter_pair(vss="signal", vdd="strap"), "tie_inv2")
+    assert report.lines[0] == ("FAIL tie_inv2: short between VSS and Y: their labels lie on "
+                               "one net at (0.000, -0.220)")
+
+
+def test_tie_from_inner_diffusion_shorts_inner_net(tmp_path):
+    report = drawn_check(tmp_path, drawn.stepped(tie=True), "step_shared")
+    assert report.lines[0] == "FAIL step_shared: short between VSS and inner net n1 at (0.000, -0.220)"
+
+
+@pytest.mark.parametrize("side", ["below", "above"])
+def test_poly_wire_to_distant_contact(tmp_path, side):
+    report = drawn_check(tmp_path, drawn.poly_wire(side=side), "wire_inv2")
+    assert report.ok, report.lines
+    assert {device.gate for device in report.devices} == {"A"}
+    assert len(report.devices) == 4
+
+
+def test_cut_poly_wire_splits_gate(tmp_path):
+    report = drawn_check(tmp_path, drawn.poly_wire(cut=True), "wire_inv2")
+    assert report.lines[0] == ("FAIL wire_inv2: net A is split: MN0+MN1.g MP0+MP1.g on the piece "
+                               "at (0.640, 0.300), MN0+MN1.g MP0+MP1.g on the piece labelled A")
+
+
+def test_stepped_diffusion_shares_its_net(tmp_path):
+    report = drawn_check(tmp_path, drawn.stepped(), "step_shared")
+    assert report.ok, report.lines
+    assert terminals(report) == {"MN0": ("A", ["Y", "n1"], "VSS", 0.64),
+                                 "MN1": ("B", ["VSS", "n1"], "VSS", 0.42)}
+
+
+def test_step_between_other_nets_shorts_them(tmp_path):
+    report = drawn_check(tmp_path, drawn.stepped(facing="apart"), "step_apart")
+    assert report.lines[0] == ("FAIL step_apart: short between Y and Z: their labels lie on "
+                               "one net at (0.830, 0.740)")
+
+
+def test_parted_step_passes(tmp_path):
+    report = drawn_check(tmp_path, drawn.stepped(facing="apart", gap=True), "step_apart")
+    assert report.ok, report.lines
+    assert terminals(report) == {"MN0": ("A", ["VSS", "Y"], "VSS", 0.64),
+                                 "MN1": ("B", ["VSS", "Z"], "VSS", 0.42)}
+
+
+def test_stacked_pmos_under_one_gate(tmp_path):
+    report = drawn_check(tmp_path, drawn.stacked(), "stack_p")
+    assert report.ok, report.lines
+    assert terminals(report) == {"MP0": ("A", ["VDD", "Y"], "VDD", 0.34),
+                                 "MP1": ("A", ["VDD", "Z"], "VDD", 0.39)}
+
+
+def test_touching_stack_shorts_drains(tmp_path):
+    report = drawn_check(tmp_path, drawn.stacked(touching=True), "stack_p")
+    assert report.lines[0] == ("FAIL stack_p: short between Y and Z: their labels lie on one "
+                               "net at (0.780, 2.170)")
 
 
 # sizes

@@ -1,3 +1,4 @@
+import copy
 import json
 import shutil
 from pathlib import Path
@@ -7,6 +8,7 @@ import pytest
 from wuvote.generator import build, template
 from wuvote import pending
 from wuvote.checks.connect import check
+from wuvote.generator.route import Router
 
 ROOT = Path(__file__).resolve().parent.parent
 GENERATOR = ROOT / "tests" / "cases" / "generator"
@@ -106,7 +108,17 @@ def test_missing_pending_fails(tmp_path):
 # a cell that does not route keeps the record of its attempts; the reset flip-flop probe is
 # attempted by the probes stage alone, once per run
 
-def test_failed_build_keeps_its_attempts(tmp_path):
+class Contactless(Router):
+    """A router offered no gate contact, which leaves the inverter's gate unreachable."""
+
+    def __init__(self, geometry, **options):
+        stripped = copy.copy(geometry)
+        stripped.features = [f for f in geometry.features if f.kind != "contact"]
+        super().__init__(stripped, **options)
+
+
+def test_failed_build_keeps_its_attempts(tmp_path, monkeypatch):
+    monkeypatch.setattr(build, "Router", Contactless)
     folder = tmp_path / "tests" / "cases" / "generator"
     folder.mkdir(parents=True)
     shutil.copy(GENERATOR / "probe_inv.cdl", folder)

@@ -1,6 +1,6 @@
 import pytest
 
-from wuvote.generator.geometry import CONT, M1, POLY, Box, Clashes, Feature, clash
+from wuvote.generator.geometry import ACTIV, CONT, M1, POLY, Box, Clashes, Feature, clash
 
 
 def feature(net, layer, *boxes, name=None):
@@ -124,3 +124,58 @@ def test_a_verdict_is_reused_only_at_the_same_offset(grid, gap, clashes):
         assert judge(second, first) is clashes
     other = feature("B", M1, (160 + 359 - gap, 0, 320 + 359 - gap, 1000))
     assert judge(feature("A", M1, (0, 0, 160, 1000)), other) is not clashes
+
+
+# an Activ tie keeps GatPoly Gat.d off and gate contacts Cnt.e off (design review V1)
+
+def tie():
+    return Feature("tie VSS@n120", "VSS", "tie").add(ACTIV, Box(0, 150, 240, 710))
+
+
+def beside(kind, layer, gap, along, size):
+    """A feature of net A whose box on the layer lies gap beyond the tie's right or top edge."""
+    found = Feature(f"{kind} A {along} {gap}", "A", kind)
+    if along == "x":
+        found.add(layer, Box(240 + gap, 300, 240 + gap + size, 300 + size))
+    else:
+        found.add(layer, Box(40, 710 + gap, 40 + size, 710 + gap + size))
+    return found
+
+
+def near_pairs(rules, first, second):
+    ordered = [first, second]
+    spans = {f.name: (min(b.left for shapes in f.shapes.values() for b in shapes),
+                      max(b.right for shapes in f.shapes.values() for b in shapes)) for f in ordered}
+    ordered.sort(key=lambda f: spans[f.name][0])
+    return list(Clashes(rules).near(ordered, spans, 180))
+
+
+@pytest.mark.parametrize("along", ["x", "y"])
+@pytest.mark.parametrize("gap, clashes", [(0, True), (69, True), (70, False)])
+def test_tie_and_runner_poly(grid, along, gap, clashes):
+    runner = beside("runner", POLY, gap, along, 130)
+    judge = Clashes(grid.rules)
+    for first, second in ((tie(), runner), (runner, tie())):
+        assert clash(first, second, grid.rules) is clashes
+        assert judge(first, second) is clashes
+    assert (near_pairs(grid.rules, tie(), runner) == [(0, 1)]) is clashes
+
+
+@pytest.mark.parametrize("along", ["x", "y"])
+@pytest.mark.parametrize("gap, clashes", [(69, True), (139, True), (140, False)])
+def test_tie_and_gate_contact(grid, along, gap, clashes):
+    contact = beside("contact", CONT, gap, along, 160)
+    judge = Clashes(grid.rules)
+    for first, second in ((tie(), contact), (contact, tie())):
+        assert clash(first, second, grid.rules) is clashes
+        assert judge(first, second) is clashes
+    assert (near_pairs(grid.rules, tie(), contact) == [(0, 1)]) is clashes
+
+
+def test_diffusion_contact_beside_a_tie_is_left_to_the_strap(grid):
+    # only a gate contact keeps Cnt.e from a tie, so a strap with the same shapes must not
+    # take the contact's remembered verdict
+    judge = Clashes(grid.rules)
+    assert judge(tie(), beside("contact", CONT, 100, "x", 160))
+    strap = beside("strap", CONT, 100, "x", 160)
+    assert not judge(tie(), strap) and not clash(tie(), strap, grid.rules)

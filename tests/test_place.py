@@ -5,8 +5,9 @@ import numpy as np
 import pytest
 
 from wuvote.generator import build
-from wuvote.generator.cellmodel import BREAK, SUPPLIES, Column, end, gap_kind, pitch
-from wuvote.generator.place import Placer, candidates, facing, joined
+from wuvote.generator.cellmodel import (BREAK, CONTACTED, SUPPLIES, UNCONTACTED, Column, Finger, Stage, end,
+                                       gap_kind, pitch, signature)
+from wuvote.generator.place import Placement, Placer, candidates, covered, facing, held, joined, stage_gaps
 
 ROOT = Path(__file__).resolve().parent.parent
 GENERATOR = "tests/cases/generator"
@@ -162,3 +163,133 @@ def test_widening_an_uncontacted_gap(grid, maj3i, placed):
     assert "uncontacted" in narrow[1] and "uncontacted" not in wide[1]
     assert wide[4] == narrow[4] + 200
     assert joined([placement], inner, grid, room=narrow[4] + 199)[1] == narrow[1]
+
+
+# cuts by column signature
+
+def sequences_up_to_mirror(stage):
+    """Every sequence of column signatures of a stage whose fingers all pair, one of each
+    mirror pair."""
+    found = set()
+    for choices in orders(stage):
+        for columns in itertools.product(*choices):
+            forward = tuple(signature(column) for column in columns)
+            backward = tuple(signature(column.mirrored()) for column in reversed(columns))
+            found.add(min(forward, backward))
+    return found
+
+
+@pytest.fixture(scope="module")
+def folded(grid):
+    model = build.read_cell("probe_invchain", grid, ROOT, GENERATOR)[2]
+    return model.stages[-1], model.inner_nets()
+
+
+def test_a_cut_removes_the_order_with_its_fingers_exchanged(grid, folded):
+    stage, inner = folded
+    placer = Placer(stage, grid, inner)
+    first, _ = placer.solve()
+    exchanged = [Column(b.n, b.p, a.n_flip, a.p_flip) for a, b in zip(first.columns, reversed(first.columns))]
+    assert [signature(column) for column in exchanged] == [signature(column) for column in first.columns]
+    placer.cut(first)
+    answers = []
+    while True:
+        placement, statuses = placer.solve()
+        if placement is None:
+            break
+        answers.append(placement.signatures())
+        placer.cut(placement)
+    assert statuses == ["INFEASIBLE"]
+    assert first.signatures() not in answers
+    assert len(set(answers)) == len(answers) == len(sequences_up_to_mirror(stage)) - 1
+
+
+def test_a_bound_holds_only_under_its_cuts(grid, folded):
+    stage, inner = folded
+    placer = Placer(stage, grid, inner)
+    placements = []
+    while not placements or placements[-1].width == placements[0].width:
+        placement, _ = placer.solve()
+        placements.append(placement)
+        placer.cut(placement)
+    assert placements[-1].width > placements[0].width and placements[-1].status == "OPTIMAL"
+    placer.hold([])
+    again, statuses = placer.solve()
+    assert statuses[0] == "OPTIMAL" and again.key() == placements[0].key()
+    placer.hold([placements[0].signatures()])
+    again, _ = placer.solve()
+    assert again.key() == placements[1].key()
+
+
+@pytest.fixture(scope="module")
+def beside(grid, maj3i, placed):
+    """wv_maj3i_1's stage beside an inverter column of short or long channel: at 8 sites
+    the uncontacted gap is widened beside the short one only."""
+    def inverter(length):
+        return Placement("other", [Column(Finger("MN9", "MN9", "nmos", "Z", "W", "VSS", 640, length),
+                                          Finger("MP9", "MP9", "pmos", "Z", "W", "VDD", 940, length))], [])
+    return placed[0], inverter(130), inverter(500)
+
+
+def test_widening_depends_on_the_other_stages(grid, maj3i, beside):
+    stage, short, long = beside
+    inner = maj3i.inner_nets()
+    assert stage_gaps([stage, short], inner, grid, 8 * grid.site)[0] == (CONTACTED,) * 4
+    assert stage_gaps([stage, long], inner, grid, 8 * grid.site)[0] == tuple(stage.gaps)
+    assert stage_gaps([short, stage], inner, grid)[1] == tuple(stage.gaps)
+
+
+def test_a_cut_holds_only_at_its_width_and_gaps(grid, maj3i, beside):
+    stage, short, long = beside
+    inner = maj3i.inner_nets()
+    placer = Placer(maj3i.stages[0], grid, inner)
+    drawn = stage_gaps([stage, short], inner, grid, 8 * grid.site)[0]
+    placer.cut(stage, 8, drawn)
+    mirror = tuple(signature(column.mirrored()) for column in reversed(stage.columns))
+    assert held(placer, [stage, short], 0, inner, grid, 8) == {stage.signatures(), mirror}
+    assert held(placer, [stage, short], 0, inner, grid, 9) == set()
+    assert held(placer, [stage, long], 0, inner, grid, 8) == set()
+    assert covered(placer, stage, drawn, 8)
+    assert not covered(placer, stage, stage.gaps, 8)
+    assert not covered(placer, stage, drawn, 9)
+
+    placer.hold(held(placer, [stage, long], 0, inner, grid, 8))
+    assert placer.solve()[0].key() == stage.key()
+    placer.hold(held(placer, [stage, short], 0, inner, grid, 8))
+    assert placer.solve()[0].signatures() not in (stage.signatures(), mirror)
+
+
+# stepped Activ
+
+def series_pair(width, source="n1"):
+    return Stage("pair", [Finger("MN0", "MN0", "nmos", "Y", "A", "n1", 640, 130),
+                          Finger("MN1", "MN1", "nmos", source, "B", "VSS", width, 130)])
+
+
+@pytest.mark.parametrize("width, source, gaps, extent", [
+    (640, "n1", [UNCONTACTED], 510 + 310 + 510),
+    (635, "n1", [CONTACTED], 510 + 510 + 510),      # a stepped Activ, not a break
+    (400, "n1", [CONTACTED], 510 + 510 + 510),
+    (400, "n2", [BREAK], 510 + 1020 + 510),         # nothing to share
+])
+def test_unequal_series_devices_share_diffusion(grid, width, source, gaps, extent):
+    stage = series_pair(width, source)
+    inner = {"n1"} if source == "n1" else set()
+    placement, statuses = Placer(stage, grid, inner).solve()
+    assert statuses[0] == "OPTIMAL"
+    assert placement.gaps == gaps and placement.width == extent
+
+
+def test_the_placer_never_stacks_in_the_n_strip(grid):
+    # the 0.3 um latch devices of the flip-flop probe would fit two to a column only if stacked
+    model = build.read_cell("probe_dfrq", grid, ROOT, "tests/cases/generator")[2]
+    inner = model.inner_nets()
+    for stage in model.stages:
+        narrow = [finger for finger in stage.fingers if finger.kind == "nmos" and 2 * finger.width <= 640]
+        for n, p in candidates(stage):
+            assert n is None or n.kind == "nmos"
+            assert p is None or p.kind == "pmos"
+        placement, _ = Placer(stage, grid, inner).solve()
+        columns = [column for column in placement.columns if column.n is not None]
+        assert len(columns) == len({column.n.name for column in columns})
+        assert sum(1 for column in columns if column.n in narrow) == len(narrow)

@@ -43,12 +43,16 @@ def test_inverter_routes(routed, inverter):
         assert all(column % inverter.grid.site == 0 for column in columns)
 
 
-def test_inverter_does_not_route_in_three_sites(grid):
-    assert Router(geometry_of(grid, "probe_inv", 3)).solve().status == "UNROUTABLE"
+def test_inverter_routes_in_three_sites(grid):
+    assert Router(geometry_of(grid, "probe_inv", 3)).solve().status == "ROUTED"
+
+
+def test_inverter_does_not_route_in_two_sites(grid):
+    assert Router(geometry_of(grid, "probe_inv", 2)).solve().status == "UNROUTABLE"
 
 
 def test_unroutable_answer_names_the_steps_of_its_core(grid):
-    route = Router(geometry_of(grid, "probe_inv", 3), explain=True).solve()
+    route = Router(geometry_of(grid, "probe_inv", 2), explain=True).solve()
     assert route.status == "UNROUTABLE"
     assert "trunk A" in route.core and all(isinstance(label, str) for label in route.core)
 
@@ -61,9 +65,12 @@ def test_first_answer_alone_ends_at_the_round_cap(inverter):
     assert [step["goal"] for step in route.trace] == ["route"]
 
 
-# the inverter's shortest route is proven in its fourth round after the first answer
-@pytest.mark.parametrize("rounds, stopped", [(3, "round cap"), (4, "proven")])
-def test_rounds_after_the_first_answer_are_counted(inverter, rounds, stopped):
+# the round that proves the inverter's shortest route is taken from the full run, so a
+# change to the search moves it without breaking the count
+@pytest.mark.parametrize("before, stopped", [(1, "round cap"), (0, "proven")])
+def test_rounds_after_the_first_answer_are_counted(inverter, routed, before, stopped):
+    assert routed.stopped == "proven" and routed.rounds > 1
+    rounds = routed.rounds - before
     route = Router(inverter, rounds=rounds).solve()
     assert (route.status, route.stopped, route.rounds) == ("ROUTED", stopped, rounds)
     assert len(route.trace) == rounds + 1
@@ -205,7 +212,7 @@ def test_only_the_stage_in_the_core_is_cut(grid, monkeypatch):
 
 
 def test_core_names_the_stages(grid):
-    route = Router(geometry_of(grid, "probe_inv", 3)).solve()
+    route = Router(geometry_of(grid, "probe_inv", 2)).solve()
     assert route.status == "UNROUTABLE" and route.core == ["inverter"]
 
 

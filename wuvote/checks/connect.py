@@ -564,8 +564,9 @@ class Comparison:
             return
 
         # an open between the fingers of one device also changes the count, so the
-        # count is reported only when no single open or short explains the layout
-        if not self.find_opens() and not self.find_shorts():
+        # count is reported only when no single open, short or extra device explains
+        # the layout
+        if not (self.find_opens() or self.find_shorts() or self.find_extra_devices()):
             drawn, wanted = device_counts(self.layout), device_counts(self.schematic)
             if drawn != wanted:
                 self.findings.append(f"device count differs: layout has {drawn['nmos']} nmos "
@@ -729,6 +730,58 @@ class Comparison:
             self.findings.append(f"short between {self.describe(first[1])} and "
                                  f"{self.describe(second[1])} at {where}")
         return found
+
+    def find_extra_devices(self):
+        # a gate drawn across diffusion that one net should fill, such as GatPoly over
+        # a supply tie, leaves a device between two pieces that the schematic joins
+        drawn = sum(device_counts(self.layout).values())
+        if drawn <= sum(device_counts(self.schematic).values()):
+            return False
+        devices = sorted(node for node in self.layout.nodes if node[0] == "device")
+        explained = []
+        for device in devices[:MAX_MERGE_TRIALS]:
+            candidate, sides = self.without_device(device)
+            if candidate is None:
+                continue
+            mapping = isomorphism(candidate, self.schematic)
+            if mapping is not None:
+                sized = isomorphism(candidate, self.schematic, sized_match) is not None
+                explained.append((sized, device, sides, mapping))
+        if any(sized for sized, *_ in explained):
+            explained = [entry for entry in explained if entry[0]]
+        for _, device, sides, mapping in explained:
+            if self.mapping is None:
+                self.mapping = mapping
+            gate = next(net for net in self.layout.neighbors(device)
+                        if "g" in self.layout.edges[device, net]["roles"])
+            gate_name = (self.describe(mapping[gate][1]) if gate in mapping
+                         else self.piece_name(gate))
+            net = self.describe(mapping[sides[0]][1])
+            if len(sides) == 1:
+                ends = f"and both sides on {net}"
+            else:
+                ends = f"between {net} and {self.piece_name(sides[1])}, which the schematic joins"
+            kind = self.layout.nodes[device]["kind"]
+            where = self.extraction.transistors[device[1][0]]["where"]
+            self.findings.append(f"extra {kind} at {where} with gate {gate_name} {ends}")
+        return bool(explained)
+
+    def without_device(self, device):
+        """The layout without device, its two sides made one net, or None when both are ports."""
+        sides = [net for net in self.layout.neighbors(device)
+                 if "sd" in self.layout.edges[device, net]["roles"]]
+        result = self.layout.copy()
+        result.remove_node(device)
+        if len(sides) == 2:
+            if len(self.layout.nodes[sides[0]]["port"] | self.layout.nodes[sides[1]]["port"]) > 1:
+                return None, sides
+            if not self.layout.nodes[sides[0]]["port"]:
+                sides.reverse()
+            result = merged(result, *sides)
+        result.remove_nodes_from([node for node in list(result.nodes)
+                                  if node[0] == "net" and result.degree(node) == 0
+                                  and not result.nodes[node]["port"]])
+        return fold(result, join_fingers), sides
 
 
 def transistor_records(extraction, comparison):

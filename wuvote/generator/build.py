@@ -13,7 +13,7 @@ from .cellmodel import SUPPLIES, Cell, CellError, Stage, fold
 from .draw import DrawError, draw, write_gds
 from .geometry import Geometry
 from .lef import write_lef
-from .place import PlaceError, Placer, joined
+from .place import PlaceError, Placer, covered, held, joined, stage_gaps
 from .route import LANDINGS, RouteError, Router
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -101,28 +101,40 @@ def place_and_route(cell, grid, log, limit=LOOP_LIMIT):
     """The narrowest order that routes. Each width from the narrowest placement up to SLACK
     sites more is tried with the orders that fit it. z3 takes the order of each stage as an
     assumption, and an unroutable answer cuts only the stages in its unsat core, which are
-    placed again; the width is used up when none of them has another order. A route that leaves
-    pins short of their landings is kept while up to MORE_ORDERS further orders of its width
-    are tried for fewer."""
+    placed again; the width is used up when none of them has another order. A cut holds at
+    the width and the drawn gaps of the stage where z3 proved it, and the cuts are cleared
+    when the cell is widened. A route that leaves pins short of their landings is kept while
+    up to MORE_ORDERS further orders of its width are tried for fewer."""
     inner = cell.inner_nets()
     widest = max(range(len(cell.stages)), key=lambda index: len(cell.stages[index].fingers))
-    attempts, narrowest, best, extra = 0, None, None, 0
-    # CP-SAT answers a stage with the same cuts the same way, so a wider pass that walks
-    # through the orders of the last one takes its answers from here
+    attempts, rounds, narrowest, best, extra = 0, 0, None, None, 0
+    # CP-SAT answers a stage with the same cuts in force the same way, so a wider pass that
+    # walks through the orders of the last one takes its answers from here
     solved = {}
 
-    def solve(index, placer):
-        key = (index, tuple(placer.cuts))
+    def solve(index, placer, cuts):
+        key = (index, cuts)
         if key not in solved:
+            placer.hold(cuts)
             solved[key] = placer.solve()
         return solved[key]
 
+    def move(index, sites):
+        cuts = held(placers[index], placements, index, inner, grid, sites)
+        placement, statuses = solve(index, placers[index], cuts)
+        if placement is None or placement.key() == placements[index].key():
+            return False
+        placements[index] = placement
+        return True
+
+    def fits(trial, sites):
+        return math.ceil(joined(trial, inner, grid)[4] / grid.site) <= sites
+
     for slack in range(SLACK + 1):
         placers = [Placer(stage, grid, inner) for stage in cell.stages]
-        exhausted = [False] * len(placers)
         placements = []
         for index, placer in enumerate(placers):
-            placement, statuses = solve(index, placer)
+            placement, statuses = solve(index, placer, frozenset())
             if placement is None:
                 raise BuildError(f"{cell.name}: CP-SAT ended {statuses[-1]} on stage {placer.stage.name}")
             placements.append(placement)
@@ -133,9 +145,21 @@ def place_and_route(cell, grid, log, limit=LOOP_LIMIT):
             sites = narrowest + slack
             if natural > sites:
                 break
-            attempts += 1
-            if attempts > limit:
+            rounds += 1
+            if rounds > limit:
+                if best is not None:
+                    return best
                 raise BuildError(f"{cell.name}: no routable order in {limit} rounds of the place and route loop")
+
+            # a stage placed while its cut was not in force comes back to the gaps of that cut
+            # when another stage moves, and it is moved on without asking z3 again
+            drawn = stage_gaps(placements, inner, grid, sites * grid.site)
+            stale = [index for index, placer in enumerate(placers)
+                     if covered(placer, placements[index], drawn[index], sites)]
+            if any([move(index, sites) for index in stale]):
+                continue
+
+            attempts += 1
             columns, gaps, stages, xs, extent = joined(placements, inner, grid, room=sites * grid.site)
             started = time.process_time()
             geometry = Geometry(grid, cell, columns, gaps, xs, sites, stages)
@@ -149,6 +173,7 @@ def place_and_route(cell, grid, log, limit=LOOP_LIMIT):
                         "cp_sat": [p.solves for p in placements], "z3": route.status,
                         "z3_rounds": route.rounds, "z3_work": route.work, "z3_stopped": route.stopped,
                         "z3_core": route.core, "z3_short": route.short, "z3_length": route.length,
+                        "z3_cuts": route.cuts,
                         "seconds": round(seconds, 2)})
             if route.status == "UNKNOWN":
                 raise BuildError(f"{cell.name}: z3 undecided at its rlimit of {route.rlimit} on order {order}")
@@ -158,23 +183,28 @@ def place_and_route(cell, grid, log, limit=LOOP_LIMIT):
                 best = (list(placements), geometry, route)
             if best is not None and (best[2].short == 0 or extra >= MORE_ORDERS):
                 return best
+
             # an unroutable order is cut only from the stages in z3's unsat core; a routed one
             # that is short of landings moves the widest stage on
             if route.status == "ROUTED":
                 moving = [widest]
             else:
                 moving = [index for index, stage in enumerate(cell.stages) if stage.name in route.core]
+            # a stage of the core whose next order would widen the cell keeps its order while
+            # another stage of the core can move within the width
             moved = False
             for index in moving:
-                if exhausted[index]:
+                kept = (list(placers[index].cuts), placements[index])
+                placers[index].cut(placements[index], sites, drawn[index])
+                if move(index, sites) and fits(placements, sites):
+                    moved = True
                     continue
-                placers[index].cut(placements[index])
-                placement, statuses = solve(index, placers[index])
-                if placement is None:
-                    exhausted[index] = True
-                    continue
-                placements[index] = placement
-                moved = True
+                placers[index].cuts[:] = kept[0]
+                placements[index] = kept[1]
+            if not moved:
+                for index in moving:
+                    placers[index].cut(placements[index], sites, drawn[index])
+                    moved = move(index, sites) or moved
             if not moved:
                 break
         if best is not None:
@@ -219,7 +249,9 @@ def build(cell, out, root=ROOT, grid=None, folder="cells"):
         "z3": {"status": route.status, "rounds": route.rounds, "stopped": route.stopped,
                "work": route.work, "rlimit": route.rlimit, "rounds_rlimit": route.rounds_rlimit, "trace": route.trace},
         "landings": route.landings,
-        "trunk_nm": sum(right - left for track, left, right in route.trunks.values()),
+        "trunk_nm": sum(right - left for placed in route.trunks.values() for track, left, right in placed),
+        "runs": sum(len(placed) for placed in route.trunks.values()),
+        "cuts": route.cuts,
         "attempts": log, "cpu_seconds": round(seconds, 2),
     }
     (out / "place" / f"{cell}.json").write_text(json.dumps(summary, indent=1) + "\n")

@@ -69,6 +69,16 @@ class Column:
                      for finger, flip in ((self.n, self.n_flip), (self.p, self.p_flip)))
 
 
+def signature(column):
+    """What the router sees of a column: per strip the gate net, the left and right diffusion
+    nets and the finger's width and length, without finger or device names."""
+    found = []
+    for strip in "np":
+        finger = column.finger(strip)
+        found.append((finger.gate, *column.sides(strip), finger.width, finger.length) if finger else ())
+    return tuple(found)
+
+
 @dataclass
 class Stage:
     name: str
@@ -145,9 +155,10 @@ def gap_kind(left, right, inner):
             contact = True
             continue
         facing = left.sides(strip)[1], right.sides(strip)[0]
-        if facing[0] != facing[1] or a.width != b.width:
+        if facing[0] != facing[1]:
             return BREAK
-        if facing[0] in inner:
+        # unequal widths share a stepped Activ, and the step takes the room of a contacted gap
+        if facing[0] in inner and a.width == b.width:
             shared_inner = True
         else:
             contact = True

@@ -68,9 +68,10 @@ def draw(geometry, route, name, ports):
                     drawing.wire(feature.net, shape.left, shape.bottom, shape.right, shape.top)
                 else:
                     drawing.add(layer, shape.left, shape.bottom, shape.right, shape.top)
-    for net, (track, left, right) in route.trunks.items():
-        shape = geometry.trunk_box(track, left, right)
-        drawing.wire(net, shape.left, shape.bottom, shape.right, shape.top)
+    for net, placed in route.trunks.items():
+        for track, left, right in placed:
+            shape = geometry.trunk_box(track, left, right)
+            drawing.wire(net, shape.left, shape.bottom, shape.right, shape.top)
 
     # one label per pin on its first landing, the rails at their middle
     for net in geometry.pins:

@@ -6,8 +6,13 @@ import numpy as np
 
 from .cellmodel import SUPPLIES, UNCONTACTED, BREAK, CellError
 
-M1, POLY, CONT = "Metal1", "GatPoly", "Cont"
+M1, POLY, CONT, ACTIV = "Metal1", "GatPoly", "Cont", "Activ"
 SPACE_RULES = {M1: "M1_b", POLY: "Gat_b", CONT: "Cnt_b"}
+
+# an Activ tie keeps GatPoly off (a gate across it would have the supply on both sides) and
+# gate contacts clear of it
+CROSS_RULES = {(ACTIV, POLY): "Gat_d", (ACTIV, CONT): "Cnt_e"}
+LAYERS = (M1, POLY, CONT, ACTIV)
 
 
 @dataclass(frozen=True)
@@ -123,34 +128,50 @@ class Geometry:
         return (high - finger.width, high) if finger.strip == "n" else (low, low + finger.width)
 
     def _diffusion(self):
-        reach = self.grid.half_pitch - self.grid.poly // 2       # gate edge to contact centre
+        grid = self.grid
+        reach = grid.half_pitch - grid.poly // 2       # gate edge to contact centre
+        cont_end = grid.cont // 2 + grid.cont_activ
         found = []
         for strip in "np":
-            start = None
             for index, column in enumerate(self.columns):
                 finger = column.finger(strip)
                 if finger is None:
                     continue
                 x, half = self.xs[index], column.length // 2
                 left, right = column.sides(strip)
+                extents = []
+                for side, other_index, gap_index in ((-1, index - 1, index - 1), (1, index + 1, index)):
+                    other = self.columns[other_index] if 0 <= other_index < len(self.columns) else None
+                    neighbour = other.finger(strip) if other is not None else None
+                    gap = self.gaps[gap_index] if neighbour is not None else BREAK
+                    if gap == BREAK:
+                        extents.append(reach + cont_end)
+                    elif gap == UNCONTACTED:
+                        extents.append((self.xs[max(index, other_index)] - self.xs[min(index, other_index)]
+                                        - half - other.length // 2) // 2)
+                    elif neighbour.width > finger.width:
+                        extents.append(reach + cont_end)
+                    elif neighbour.width < finger.width:
+                        # the wider diffusion ends Act.c past its gate, clear of the narrow gate's endcap
+                        extents.append(self.rules["Act_c"])
+                    else:
+                        extents.append(reach)
+                low, high = self.activ_range(finger)
+                self.activ.append(Box(x - half - extents[0], low, x + half + extents[1], high))
                 previous = self.columns[index - 1] if index else None
                 shared_left = (previous is not None and previous.finger(strip) is not None
                                and self.gaps[index - 1] != BREAK)
                 if not shared_left:
-                    start = x - half - reach
-                    found.append((strip, left, start, finger, index))
+                    found.append((strip, left, x - half - reach, finger, index))
                 elif self.gaps[index - 1] != UNCONTACTED:
                     edge = self.xs[index - 1] + previous.length // 2
-                    found.append((strip, left, edge + reach, finger, index))
+                    narrow = min((finger, previous.finger(strip)), key=lambda item: item.width)
+                    found.append((strip, left, edge + reach, narrow, index))
                 following = self.columns[index + 1] if index + 1 < len(self.columns) else None
                 shared_right = (following is not None and following.finger(strip) is not None
                                 and self.gaps[index] != BREAK)
                 if not shared_right:
-                    end = x + half + reach
-                    found.append((strip, right, end, finger, index))
-                    cont_end = self.grid.cont // 2 + self.grid.cont_activ
-                    low, high = self.activ_range(finger)
-                    self.activ.append(Box(start - cont_end, low, end + cont_end, high))
+                    found.append((strip, right, x + half + reach, finger, index))
         counts = {}
         for strip, net, x, finger, index in found:
             counts[net] = counts.get(net, 0) + 1
@@ -197,6 +218,7 @@ class Geometry:
                     strap.add(M1, Box(x - half, chosen[-1], x + half, grid.height))
                 self.features.append(strap)
             if net in SUPPLIES:
+                self.features += self._ties(strip, net, x, name)
                 continue
             # a branch rises at the diffusion, or jogs along its contact row over a gate beside it
             # and rises there, as the kit's cells do past a crowded contact
@@ -213,6 +235,22 @@ class Geometry:
                     if rise != x:
                         branch.add(M1, Box(min(x, rise) - half, start - half, max(x, rise) + half, start + half))
                     self.features.append(branch)
+
+    def _ties(self, strip, net, x, name):
+        """Activ from a supply diffusion straight to its tap, in place of a strap: as wide as
+        the diffusion between two gates less the poly space on each side."""
+        grid = self.grid
+        half = grid.half_pitch - grid.poly // 2 - self.rules["Gat_d"]
+        inside = [box for box in self.activ if box.left <= x <= box.right
+                  and (box.top <= grid.n_activ[1] if strip == "n" else box.bottom >= grid.p_activ[0])]
+        if not inside:
+            return []
+        if strip == "n":
+            shape = Box(x - half, grid.tap_p[1], x + half, min(box.bottom for box in inside))
+        else:
+            shape = Box(x - half, max(box.top for box in inside), x + half, grid.tap_n[0])
+        tie = Feature(f"tie {name}", net, "tie", x=x, terminal=name)
+        return [tie.add(ACTIV, shape)]
 
     def gate_terminals(self):
         found = []
@@ -308,24 +346,39 @@ class Geometry:
                     branches[key] = branch
                     self.features.append(branch)
 
-        # poly runners outside the strips join the gates of one net
+        # poly runners outside the strips join neighbouring gates of one net, so a net can take
+        # any run of its gates on either side; in the middle channel a runner joins two adjacent
+        # columns of one gate net
         for side, band in (("n", grid.jumper_bottom), ("p", grid.jumper_top)):
             by_net = {}
             for terminal in self.terminals:
                 if terminal.kind == "gate" and side in terminal.strip:
                     by_net.setdefault(terminal.net, []).append(terminal)
             for net, joined in sorted(by_net.items()):
-                if len(joined) < 2:
-                    continue
-                runner = Feature(f"runner {net} {side}", net, "runner")
-                lefts = [self.column_poly(t.column, t.strip) for t in joined]
-                runner.add(POLY, Box(min(b.left for b in lefts), band[0], max(b.right for b in lefts), band[1]))
-                for poly in lefts:
-                    if side == "n":
-                        runner.add(POLY, Box(poly.left, band[0], poly.right, poly.bottom))
-                    else:
-                        runner.add(POLY, Box(poly.left, poly.top, poly.right, band[1]))
-                runner.terminal = [t.name for t in joined]
+                joined.sort(key=lambda terminal: terminal.x)
+                for first, second in zip(joined, joined[1:]):
+                    runner = Feature(f"runner {net} {side} {first.x}-{second.x}", net, "runner")
+                    polys = [self.column_poly(t.column, t.strip) for t in (first, second)]
+                    runner.add(POLY, Box(polys[0].left, band[0], polys[1].right, band[1]))
+                    for poly in polys:
+                        if side == "n":
+                            runner.add(POLY, Box(poly.left, band[0], poly.right, poly.bottom))
+                        else:
+                            runner.add(POLY, Box(poly.left, poly.top, poly.right, band[1]))
+                    runner.terminal = [first.name, second.name]
+                    self.features.append(runner)
+        half_poly = grid.poly // 2
+        middle = [y for y in rows["middle"]]
+        gates = [t for t in self.terminals if t.kind == "gate"]
+        for first, second in zip(gates, gates[1:]):
+            if (first.net != second.net or first.strip != "np" or second.strip != "np"
+                    or second.column != first.column + 1):
+                continue
+            for y in middle:
+                runner = Feature(f"runner {first.net} middle{y} {first.x}-{second.x}", first.net, "runner")
+                polys = [self.column_poly(t.column, t.strip) for t in (first, second)]
+                runner.add(POLY, Box(polys[0].left, y - half_poly, polys[1].right, y + half_poly))
+                runner.terminal = [first.name, second.name]
                 self.features.append(runner)
 
     def _outer_contact(self, side):
@@ -423,7 +476,9 @@ class Clashes:
     def __init__(self, rules):
         self.rules = rules
         self.spaces = {layer: rules[rule] for layer, rule in SPACE_RULES.items()}
-        self.outlines, self.known = Clashes.remembered.setdefault(tuple(sorted(self.spaces.items())), ({}, {}))
+        self.cross = {pair: rules[rule] for pair, rule in CROSS_RULES.items()}
+        key = (tuple(sorted(self.spaces.items())), tuple(sorted(self.cross.items())))
+        self.outlines, self.known = Clashes.remembered.setdefault(key, ({}, {}))
         if len(self.known) > self.LIMIT:
             self.outlines.clear()
             self.known.clear()
@@ -433,17 +488,18 @@ class Clashes:
         """Anchor x and a number for the feature's shapes relative to it."""
         found = self.seen.get(id(feature))
         if found is None:
-            boxes = [shape for layer in SPACE_RULES for shape in feature.shapes.get(layer, [])]
+            boxes = [shape for layer in LAYERS for shape in feature.shapes.get(layer, [])]
             anchor = min(shape.left for shape in boxes) if boxes else 0
-            shapes = tuple((layer, tuple((b.left - anchor, b.bottom, b.right - anchor, b.top)
-                                         for b in feature.shapes[layer]))
-                           for layer in SPACE_RULES if feature.shapes.get(layer))
+            shapes = (feature.kind == "contact",) + tuple(
+                (layer, tuple((b.left - anchor, b.bottom, b.right - anchor, b.top) for b in feature.shapes[layer]))
+                for layer in LAYERS if feature.shapes.get(layer))
             found = self.seen[id(feature)] = (anchor, self.outlines.setdefault(shapes, len(self.outlines)), feature)
         return found
 
     def near(self, ordered, spans, reach):
         """Pairs (i, j), i < j, of features in x order whose left edges lie within reach of the
-        right edge of the first, and whose boxes come closer than a space on some layer."""
+        right edge of the first, and whose boxes come closer than a space on some layer or pair
+        of layers."""
         count = len(ordered)
         lefts = np.array([spans[f.name][0] for f in ordered], dtype=np.int64)
         rights = np.array([spans[f.name][1] for f in ordered], dtype=np.int64)
@@ -453,19 +509,24 @@ class Clashes:
         starts = np.cumsum(sizes) - sizes
         second = first + 1 + np.arange(len(first)) - np.repeat(starts, sizes)
         close = np.zeros(len(first), dtype=bool)
-        for layer, space in self.spaces.items():
-            bounds = np.full((count, 4), 0, dtype=np.int64)
-            present = np.zeros(count, dtype=bool)
+        bounds, present = {}, {}
+        for layer in LAYERS:
+            bounds[layer] = np.full((count, 4), 0, dtype=np.int64)
+            present[layer] = np.zeros(count, dtype=bool)
             for index, feature in enumerate(ordered):
                 items = feature.shapes.get(layer)
                 if items:
-                    present[index] = True
-                    bounds[index] = (min(b.left for b in items), min(b.bottom for b in items),
-                                     max(b.right for b in items), max(b.top for b in items))
-            a, b = bounds[first], bounds[second]
+                    present[layer][index] = True
+                    bounds[layer][index] = (min(b.left for b in items), min(b.bottom for b in items),
+                                            max(b.right for b in items), max(b.top for b in items))
+        pairs = [(layer, layer, space) for layer, space in self.spaces.items()]
+        pairs += [(a, b, space) for (a, b), space in self.cross.items()]
+        pairs += [(b, a, space) for (a, b), space in self.cross.items()]
+        for one, other, space in pairs:
+            a, b = bounds[one][first], bounds[other][second]
             dx = np.maximum(np.maximum(b[:, 0] - a[:, 2], a[:, 0] - b[:, 2]), 0)
             dy = np.maximum(np.maximum(b[:, 1] - a[:, 3], a[:, 1] - b[:, 3]), 0)
-            close |= present[first] & present[second] & (dx * dx + dy * dy < space * space)
+            close |= present[one][first] & present[other][second] & (dx * dx + dy * dy < space * space)
         return zip(first[close].tolist(), second[close].tolist())
 
     def __call__(self, first, second):
@@ -481,6 +542,14 @@ class Clashes:
 def clash(first, second, rules):
     """Whether two features cannot both be drawn: shapes of different nets closer than a
     space, or two features of one net that neither touch nor keep a space apart (a notch)."""
+    for (one, other), rule in CROSS_RULES.items():
+        for a_feature, b_feature in ((first, second), (second, first)):
+            if other == CONT and b_feature.kind != "contact":
+                continue
+            for a in a_feature.shapes.get(one, []):
+                for b in b_feature.shapes.get(other, []):
+                    if a.overlaps(b) or a.gap(b) < rules[rule]:
+                        return True
     same = first.net == second.net
     if same and any(a.overlaps(b) for layer in SPACE_RULES if layer != CONT
                     for a in first.shapes.get(layer, []) for b in second.shapes.get(layer, [])):

@@ -2,7 +2,7 @@ from dataclasses import dataclass, field
 
 from ortools.sat.python import cp_model
 
-from .cellmodel import CONTACTED, SUPPLIES, UNCONTACTED, Column, end, gap_kind, pitch
+from .cellmodel import CONTACTED, SUPPLIES, UNCONTACTED, Column, end, gap_kind, pitch, signature
 
 SEED = 1
 DETERMINISTIC_TIME = 20.0
@@ -23,9 +23,23 @@ class Placement:
     span: int = 0
     status: str = ""
     solves: list = field(default_factory=list)
+    held: frozenset = frozenset()       # the cut sequences in force when it was solved
 
     def key(self):
         return tuple(column.key() for column in self.columns)
+
+    def signatures(self):
+        return tuple(signature(column) for column in self.columns)
+
+
+@dataclass(frozen=True)
+class Cut:
+    """A sequence of column signatures that z3 proved unroutable, with the stage's gaps as
+    drawn and the width in sites at which it did so. Columns are one order that has it."""
+    signatures: tuple
+    gaps: tuple
+    sites: int = None
+    columns: tuple = field(default=(), compare=False)
 
 
 def candidates(stage):
@@ -69,6 +83,8 @@ class Placer:
         self.rank = {column.key(): index for index, column in
                      enumerate(sorted(self.nodes, key=lambda column: column.key()))}
         self.cuts = []
+        self.at, self.signature_at, self.forbidden = None, {}, {}
+        self.in_force = None
         self._build()
 
     def cost(self, left, right):
@@ -130,19 +146,70 @@ class Placer:
         self.weight = 1 + 4 * self.grid.half_pitch * len(self.nodes) * max(1, len(self.stage.fingers))
         self.model = model
 
-    def cut(self, placement):
-        """Forbid an order and its mirror image. A cut only removes orders, so the cost of an
-        optimal order that is cut bounds every later answer from below, which shortens CP-SAT's
-        proof."""
-        index = {column.key(): number for number, column in enumerate(self.nodes)}
-        for columns in (placement.columns, [column.mirrored() for column in reversed(placement.columns)]):
-            path = [index[column.key()] for column in columns]
-            literals = [self.arc[len(self.nodes), path[0]]]
-            literals += [self.arc[a, b] for a, b in zip(path, path[1:])]
-            self.model.AddBoolOr([literal.Not() for literal in literals])
+    def _positions(self):
+        """at[node][k] holds where a node is the k-th column; built on the first cut only, so
+        an uncut stage solves the model it always did."""
+        if self.at is not None:
+            return self.at
+        model, count = self.model, len(self.nodes)
+        self.places = len(self.stage.fingers)
+        self.at = [[model.NewBoolVar(f"at{index}_{k}") for k in range(self.places)] for index in range(count)]
+        position = [sum(k * literal for k, literal in enumerate(row)) for row in self.at]
+        for index in range(count):
+            model.Add(sum(self.at[index]) == self.used[index])
+        for (a, b), literal in self.arc.items():
+            if b == count:
+                continue
+            if a == count:
+                model.Add(position[b] == 0).OnlyEnforceIf(literal)
+            else:
+                model.Add(position[b] == position[a] + 1).OnlyEnforceIf(literal)
+        return self.at
+
+    def _signature_at(self, k, sign):
+        """True where the k-th column has the given signature."""
+        if (k, sign) not in self.signature_at:
+            literal = self.model.NewBoolVar(f"sig{k}_{len(self.signature_at)}")
+            self.model.Add(sum(self.at[index][k] for index, column in enumerate(self.nodes)
+                               if signature(column) == sign) == literal)
+            self.signature_at[k, sign] = literal
+        return self.signature_at[k, sign]
+
+    def forbid(self, signatures):
+        """The literal under which no order with this sequence of column signatures is placed.
+        The natural gaps follow from the signatures, so they need no term of their own."""
+        if signatures in self.forbidden:
+            return self.forbidden[signatures]
+        at = self._positions()
+        active = self.model.NewBoolVar(f"cut{len(self.forbidden)}")
+        self.forbidden[signatures] = active
+        if len(signatures) > self.places:
+            return active
+        clause = [self._signature_at(k, sign).Not() for k, sign in enumerate(signatures)]
+        if len(signatures) < self.places:
+            longer = self.model.NewBoolVar(f"longer{len(self.forbidden)}")
+            self.model.Add(sum(row[len(signatures)] for row in at) == longer)
+            clause.append(longer)
+        self.model.AddBoolOr(clause).OnlyEnforceIf(active)
+        return active
+
+    def cut(self, placement, sites=None, gaps=None):
+        """Forbid every order with the placement's column signatures, and its mirror image,
+        at the width and drawn gaps given (the placement's own gaps if none). A cut only
+        removes orders, so the cost of an optimal order bounds every later answer from below
+        while the cuts it was solved under stay in force, which shortens CP-SAT's proof."""
+        gaps = tuple(placement.gaps if gaps is None else gaps)
+        mirror = tuple(column.mirrored() for column in reversed(placement.columns))
+        forms = [Cut(placement.signatures(), gaps, sites, tuple(placement.columns)),
+                 Cut(tuple(signature(column) for column in mirror), tuple(reversed(gaps)), sites, mirror)]
+        for form in forms:
+            self.forbid(form.signatures)
+            if form not in self.cuts:
+                self.cuts.append(form)
         if placement.status == "OPTIMAL":
-            self.model.Add(self.width * self.weight + self.span >= placement.width * self.weight + placement.span)
-        self.cuts.append(placement.key())
+            under = [self.forbid(signatures) for signatures in sorted(placement.held)]
+            self.model.Add(self.width * self.weight + self.span
+                           >= placement.width * self.weight + placement.span).OnlyEnforceIf(under)
 
     def _solver(self, limit):
         solver = cp_model.CpSolver()
@@ -164,18 +231,29 @@ class Placer:
             current = following[0]
             order.append(current)
 
+    def hold(self, signatures):
+        """Keep only these cut sequences in force for the following solves."""
+        self.in_force = frozenset(signatures)
+
     def solve(self):
-        """Width first, then the summed net spans, then the lexicographically least order."""
+        """Width first, then the summed net spans, then the lexicographically least order,
+        with the cuts in force (every cut unless hold has chosen)."""
+        held = frozenset(form.signatures for form in self.cuts) if self.in_force is None else self.in_force
+        for signatures in held:
+            self.forbid(signatures)
+        model = self.model.Clone()
+        for signatures, literal in self.forbidden.items():
+            model.Add(model.GetBoolVarFromProtoIndex(literal.Index()) == (signatures in held))
         statuses = []
         solver = self._solver(self.time_limit)
-        self.model.Minimize(self.width * self.weight + self.span)
-        status = solver.Solve(self.model)
+        model.Minimize(self.width * self.weight + self.span)
+        status = solver.Solve(model)
         statuses.append(solver.StatusName(status))
         if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
             return None, statuses
 
         # tie-break on a copy, fixing width and span and then each position in turn
-        tied = self.model.Clone()
+        tied = model.Clone()
         tied.ClearObjective()
         tied.Add(self.width == int(solver.Value(self.width)))
         tied.Add(self.span == int(solver.Value(self.span)))
@@ -199,7 +277,7 @@ class Placer:
         placement = Placement(self.stage.name, columns, gaps, width=int(solver.Value(self.width)),
                               span=int(solver.Value(self.span)),
                               status="OPTIMAL" if all(s == "OPTIMAL" for s in statuses) else statuses[0],
-                              solves=statuses)
+                              solves=statuses, held=held)
         return placement, statuses
 
 
@@ -231,6 +309,39 @@ def joined(placements, inner, grid, room=None):
             xs.append(xs[-1] + pitch(gaps[index - 1], columns[index - 1], column, grid))
     extent = xs[-1] + end(columns[-1], grid)
     return columns, gaps, stages, xs, extent
+
+
+def stage_gaps(placements, inner, grid, room=None):
+    """The gaps inside each stage as joined draws them, in the stage's own order."""
+    gaps = joined(placements, inner, grid, room)[1]
+    found, start = [], 0
+    for placement, mirror in zip(placements, facing(placements, inner, grid)):
+        inside = gaps[start:start + len(placement.columns) - 1]
+        found.append(tuple(reversed(inside)) if mirror else tuple(inside))
+        start += len(placement.columns)
+    return found
+
+
+def held(placer, placements, index, inner, grid, sites):
+    """The cut sequences of one stage in force beside the other stages' orders: those cut at
+    this width whose order would be drawn here with the gaps it was cut at."""
+    found = set()
+    for form in placer.cuts:
+        if form.sites != sites:
+            continue
+        columns = list(form.columns)
+        trial = list(placements)
+        trial[index] = Placement(placer.stage.name, columns,
+                                 [gap_kind(a, b, inner) for a, b in zip(columns, columns[1:])])
+        if stage_gaps(trial, inner, grid, sites * grid.site)[index] == form.gaps:
+            found.add(form.signatures)
+    return frozenset(found)
+
+
+def covered(placer, placement, gaps, sites):
+    """Whether a cut at this width already holds the order as drawn."""
+    return any(form.sites == sites and form.signatures == placement.signatures() and form.gaps == tuple(gaps)
+               for form in placer.cuts)
 
 
 def facing(placements, inner, grid):

@@ -8,7 +8,9 @@ The generator turns a hand-written CDL and a generator source (`cells/CELL.toml`
 
 A source is refused before placement, with the net's name, when a pin reaches no device or when a net that is no pin reaches gates alone (one gate or several), because nothing drives such a net and a lone gate has nothing to join. A drain or source alone on a net is drawn as a bare diffusion with its contact, as the planted cut faults need.
 
-A column holds a P and an N finger on one gate net, a P and an N finger on the two gate nets of a declared split pair (`split = [["CLK", "CLKB"]]` in the stage, N on the first), or one finger alone. Neighbouring columns share a diffusion where the facing nets agree in both strips. The gate pitch is 0.51 um across a contacted diffusion, 0.31 um across one whose net joins only the two facing terminals, and 1.02 um across a diffusion break, plus half the excess length of each gate over 0.13 um.
+A column holds a P and an N finger on one gate net, a P and an N finger on the two gate nets of a declared split pair (`split = [["CLK", "CLKB"]]` in the stage, N on the first), or one finger alone. Neighbouring columns share a diffusion where the facing nets agree in every strip that holds two fingers. The gate pitch is 0.51 um across a contacted diffusion, 0.31 um across one whose net joins only the two facing terminals between fingers of equal width, and 1.02 um across a diffusion break, plus half the excess length of each gate over 0.13 um.
+
+A device narrower than its strip is drawn against the strip's edge on the side of the middle channel. Two neighbours of unequal width that share a diffusion take the contacted pitch and a stepped Activ: the narrower finger's Activ covers the shared contact with 0.07 um around it, and the wider one ends 0.23 um (Act.c) past its own gate, which leaves 0.15 um to the narrower gate's endcap. The shared contact takes only the rows that fit the narrower finger. Activ is drawn per finger, and the fingers of one diffusion merge in the GDS.
 
 ## Placement
 
@@ -16,77 +18,83 @@ A column holds a P and an N finger on one gate net, a P and an N finger on the t
 
 Stages are joined in the source's order. Each stage may be mirrored, and the choice that makes the cell narrowest, then mirrors fewest stages, is taken. Where the cell has room left in its last site, uncontacted gaps are widened to the contacted pitch from the left, so the gates beside them can take a contact.
 
+A cut removes from a stage every order with the same sequence of column signatures, where a signature is what the router sees of a column (the gate net, the left and right diffusion nets, and the width and length of each finger, without finger or device names), and its mirror image. CP-SAT holds it with one Boolean per column and position, built at the first cut, so an uncut stage solves the model it always did. A cut holds only at the width and at the drawn gaps of the stage where z3 proved the order unroutable, and the loop makes new placers, with no cuts, when it widens the cell. A stage whose order a cut already holds at the present width and gaps is placed again without asking z3.
+
 A stage that ends short of OPTIMAL fails `make cells` unless `signoff/pending` lists `library:miss:place_CELL_STAGE`, and a listed stage that is OPTIMAL fails too until its row is dropped.
 
 ## Routing
 
-`wuvote/generator/geometry.py` computes, for the placed cell, every shape the router may draw, in nm, and which pairs of shapes may not be drawn together. `wuvote/generator/route.py` holds the z3 model, which chooses among them and knows no geometry beyond the clashes and the trunk extents.
+`wuvote/generator/geometry.py` computes, for the placed cell, every shape the router may draw, in nm, and which pairs of shapes may not be drawn together. `wuvote/generator/route.py` holds the z3 model, which chooses among them and knows no geometry beyond the clashes, the run extents and which shapes touch.
 
-Metal1 runs on nine tracks: b0 between the VSS rail and the N strip, n0 and n1 over the N strip, m0 and m1 between the strips, p0 and p1 over the P strip, t0 and t1 above it. b0 keeps 0.22 um from the VSS rail, and a trunk on t1, 0.18 um from the VDD rail, is at most 1.0 um long (M1.e). Every signal net that has two terminals or is a pin gets one trunk, a track with two ends. Each diffusion takes its contacts on both rows of its strip or on one, and reaches its trunk on a row it holds or by a vertical branch, either straight or after a jog along its contact row over the gate beside it. Each gate takes one contact or is joined by a GatPoly runner outside the strips to a gate of its net that has one. A contact sits on the gate column between the strips, on a stub whose pad runs from the gate to the next diffusion, shifted until its pad is flush with the gate's far edge, below the N strip or above the P strip, with its Metal1 wide (0.26 by 0.16 um) or tall (0.16 by 0.26 um). Two shapes of different nets must keep the kit's space on Metal1, GatPoly and Cont, and two shapes of one net must touch without a notch or keep the space. A shape is kept apart from all the shapes to its right that it clashes with by one constraint (it is not drawn, or none of them is), and a trunk from all the shapes that one position of its ends would touch in the same way. Expanded, these are the clauses of one clash each, and z3 reads them in a fraction of the time. The trunk extents are order-encoded Booleans, so the model holds only Boolean and pseudo-Boolean constraints, and z3 runs with relevancy filtering off.
+Metal1 runs on nine tracks: b0 between the VSS rail and the N strip, n0 and n1 over the N strip, m0 and m1 between the strips, p0 and p1 over the P strip, t0 and t1 above it. b0 keeps 0.22 um from the VSS rail, and a run on t1, 0.18 um from the VDD rail, is at most 1.0 um long (M1.e).
 
-A pin takes at least one Via1 landing and should take two, on distinct Metal2 tracks (x on the 0.48 um site grid), each landing a Metal1 rectangle of the kit's Via1_XX (0.29 by 0.21 um) or Via1_YX (0.21 by 0.29 um) over Metal1 of its net. z3 gives its first answer within an rlimit of 50,000,000. After it, up to 20 rounds ask for fewer pins short of two landings until z3 proves none can be served, then for shorter trunks and branches, and the 20 rounds share an rlimit of 4,000,000. A route ends ROUTED, UNROUTABLE or UNKNOWN (undecided at the first rlimit, which fails the cell), and a routed answer records whether its rounds ended proven, at the round cap or at the rlimit, with the goal, answer, pins short, length and rlimit count of every check (`z3` in `build/place/CELL.json`). A pin left with one landing fails `make cells` unless `library:miss:landings_CELL` is listed.
+A signal net that has two terminals or is a pin is drawn as a tree. It takes one horizontal Metal1 run, or two on different tracks when it has three or more terminals, each run a track with two ends. Every run meets a contact, strap or branch of one of the net's terminals, and a second run meets the first through one terminal that reaches both or through two neighbouring gates joined by a runner. Each diffusion takes its contacts on both rows of its strip or on one, and reaches a run on a row it holds or by a vertical branch, either straight or after a jog along its contact row over the gate beside it. A supply diffusion takes a Metal1 strap to its rail or, since every supply diffusion faces its tap, a 0.24 um Activ tie straight to the tap strip across the implant edge of the template (a VSS tie crosses the tap's pSD edge at y = 0.18 um, a VDD tie the P strip's pSD edge at 3.6 um). A tie keeps 0.07 um (Gat.d) from every GatPoly and 0.14 um (Cnt.e) from the Cont of a gate contact, so a tie cuts its channel's GatPoly runner as a strap cuts its Metal1 track.
 
-Every constraint is added under the stages whose order its shapes depend on (those with a gate within a contacted pitch of the shapes), as z3 assumptions, and z3 minimises the unsat core of an unroutable cell. The loop tries the narrowest placement first. An unroutable order is cut, with its mirror image, only from the stages in the core, which are placed again while the others keep their order. When none of them has another order, or the core is empty, the width is used up and the loop tries one site more, up to two. It stops after 40 attempts, or after the count a source gives as `attempts`, and a cell that does not route fails `make cells` unless `library:miss:build_CELL` is listed. A route that leaves pins with one landing is kept while up to three more attempts at its width look for one with fewer such pins. CP-SAT gives a stage with the same cuts the same answer, so a wider pass takes the orders it shares with a narrower one from the loop's record instead of solving them again.
+Each gate takes one contact, or is joined to a neighbouring gate of its net by a GatPoly runner below the N strip or above the P strip, so a net may join any run of its gates on either side, or between the strips where two adjacent full columns share their gate net. A contact sits on the gate column between the strips, on a stub whose pad runs from the gate to the next diffusion, shifted until its pad is flush with the gate's far edge, below the N strip or above the P strip, with its Metal1 wide (0.26 by 0.16 um) or tall (0.16 by 0.26 um), and reaches a run on its own level or by a branch. A run that meets no diffusion's contacts may be joined to the rest through GatPoly alone, so it must be long enough to meet the Metal1 area rule (M1.d) by itself.
+
+Two shapes of different nets must keep the kit's space on Metal1, GatPoly and Cont, and two shapes of one net must touch without a notch or keep the space. A shape is kept apart from all the shapes to its right that it clashes with by one constraint (it is not drawn, or none of them is), and a run from all the shapes that one position of its ends would touch in the same way. The run extents are order-encoded Booleans, so the model holds only Boolean and pseudo-Boolean constraints, and z3 runs with relevancy filtering off.
+
+Each answer is checked for nets in pieces: the chosen Metal1 and GatPoly of each net are merged where they touch, and a net whose terminals or chosen shapes lie in more than one piece adds a cut for each piece, that one of the shapes able to touch the piece from outside be drawn (with a piece that holds no terminal, that the piece not be drawn). z3 is then asked again. A solve that needs more than 400 such cuts ends UNKNOWN. With the joins of the second run required in the model, none of the library cells and probes needs a cut, and the cut is exercised by the tests.
+
+A pin takes at least one Via1 landing and should take two, on distinct Metal2 tracks (x on the 0.48 um site grid), each landing a Metal1 rectangle of the kit's Via1_XX (0.29 by 0.21 um) or Via1_YX (0.21 by 0.29 um) over Metal1 of its net. z3 gives its first answer within an rlimit of 50,000,000. After it, up to 20 rounds ask for fewer pins short of two landings until z3 proves none can be served, then for shorter runs and branches and fewer second runs, and the 20 rounds share an rlimit of 4,000,000. Each round's bound is a z3 assumption, so the cuts found under it stay in the model. A route ends ROUTED, UNROUTABLE or UNKNOWN (undecided at the first rlimit or past the cut count, which fails the cell), and a routed answer records whether its rounds ended proven, at the round cap or at the rlimit, with the goal, answer, pins short, length and rlimit count of every check (`z3` in `build/place/CELL.json`), and its runs and cuts. A pin left with one landing fails `make cells` unless `library:miss:landings_CELL` is listed.
+
+Every constraint is added under the stages whose order its shapes depend on (those with a gate within a contacted pitch of the shapes), as z3 assumptions, and z3 minimises the unsat core of an unroutable cell. The loop tries the narrowest placement first. An unroutable order is cut only from the stages in the core, which are placed again while the others keep their order. A stage of the core whose next order would widen the cell keeps its order while another stage of the core can move within the width, and when none can, every stage of the core is cut as before. When no stage of the core has another order, or the core is empty, the width is used up and the loop tries one site more, up to two. It stops after 40 attempts, or after the count a source gives as `attempts`, and returns a route it already holds. A cell that does not route fails `make cells` unless `library:miss:build_CELL` is listed. A route that leaves pins with one landing is kept while up to three more attempts at its width look for one with fewer such pins.
 
 ## Drawing and LEF
 
-`wuvote/generator/draw.py` draws the rails, taps, wells, Activ, the gates and the chosen shapes with the kit's layer numbers, and Metal2 per net where a cell has it (none does yet). `wuvote/generator/lef.py` writes the pins as the merged Metal1 of their nets, OBS over every other Metal1 and every Metal2 shape, ANTENNAGATEAREA on inputs (gate width times length of every finger on the pin) and ANTENNADIFFAREA on outputs (the Activ of the pin's diffusions between gates).
+`wuvote/generator/draw.py` draws the rails, taps, wells, Activ, the gates and the chosen shapes (the Activ ties among them) with the kit's layer numbers, and Metal2 per net where a cell has it (none does yet). `wuvote/generator/lef.py` writes the pins as the merged Metal1 of their nets, OBS over every other Metal1 and every Metal2 shape, ANTENNAGATEAREA on inputs (gate width times length of every finger on the pin) and ANTENNADIFFAREA on outputs (the Activ of the pin's diffusions between gates).
 
 ## Results
 
-The table below was written by `python -m wuvote.studies.generator_report --cells wv_maj3i_1 wv_majnp_1 --probes probe_inv probe_tgate probe_invchain probe_dfrbq --build BUILD` from a build of the working tree on top of commit 00ac345, made as `make cells probes` makes it (`python -m wuvote.generator.build CELL --exact-misses`, one process per cell, and the probes with `--sources tests/cases/generator --out build/probes`), and from `signoff run signoff/wuvote.toml --only drc,lvs` and `signoff run signoff/probes.toml --only drc,lvs` on that build. It ran on the 8-core development machine while other jobs loaded it (load average 4 to 6). The stages column gives the CP-SAT solves of the placement that was drawn (for a probe that did not route, the stages in the unsat cores of its attempts), and the attempts column the routes tried by the loop. The rounds are those after the first answer, and the rlimit count is z3's own count over every check of the drawn route, or over every attempt of one that was not drawn. The CPU time covers reading the sources, placing and routing, and not the drawing or the connectivity check that follow. The trunks column is the summed length of the drawn trunks.
+The table below was written by `python -m wuvote.studies.generator_report --cells wv_maj3i_1 wv_majnp_1 --probes probe_inv probe_tgate probe_invchain probe_dfrbq probe_dfrq` from a build of the working tree on top of commit 035effd, made by `make cells probes JOBS=6` (`python -m wuvote.generator.build CELL --exact-misses`, one process per cell, and the probes with `--sources tests/cases/generator --out build/probes`), and from `signoff run signoff/wuvote.toml --only drc,lvs` and `signoff run signoff/probes.toml --only drc,lvs` on that build. It ran on the 8-core development machine while other jobs loaded it. The stages column gives the CP-SAT solves of the placement that was drawn (for a probe that did not route, the stages in the unsat cores of its attempts), and the attempts column the routes tried by the loop. The rounds are those after the first answer, and the rlimit count is z3's own count over every check of the drawn route, or over every attempt of one that was not drawn. The CPU time covers reading the sources, placing and routing, and not the drawing or the connectivity check that follow. The trunks column is the summed length of the drawn Metal1 runs.
 
 | cell | devices | fingers | sites | stages (CP-SAT) | attempts | z3 rounds after the first answer, end, rlimit count | CPU s | landings per pin | trunks, um | drc | lvs |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| wv_maj3i_1 | 10 | 10 | 7 | mirror OPTIMAL (6 solves) | 10 | 12, proven, 1,568,869 | 23.5 | A 2, B 1, C 1, Y 2 | 4.465 | pass | pass |
-| wv_majnp_1 | 12 | 12 | 11 | nstage OPTIMAL (7 solves); pstage OPTIMAL (4 solves) | 5 | 20, round cap, 2,779,326 | 20.7 | A 2, B 2, C 2, CLK 2, Y 2 | 12.705 | pass | pass |
-| probe_inv | 2 | 2 | 5 | inverter OPTIMAL (2 solves) | 5 | 4, proven, 145,245 | 1.6 | A 2, Y 2 | 0.930 | pass | pass |
-| probe_tgate | 4 | 4 | 5 | clock OPTIMAL (2 solves); pass OPTIMAL (2 solves) | 3 | 19, proven, 922,275 | 2.1 | A 1, CLK 2, Y 1 | 1.345 | pass | pass |
-| probe_invchain | 8 | 10 | 12 | first OPTIMAL (2 solves); second OPTIMAL (2 solves); third OPTIMAL (2 solves); last OPTIMAL (3 solves) | 1 | 20, round cap, 714,118 | 1.1 | A 2, Y 2 | 3.285 | pass | pass |
-| probe_dfrbq | 26 | 26 | 23, none routed | every stage OPTIMAL; unsat core: master | 2 | UNROUTABLE, 2,107,903 | 10.5 | | | not drawn | not drawn |
+| wv_maj3i_1 | 10 | 10 | 6 | mirror OPTIMAL (6 solves) | 4 | 15, rlimit, 4,346,960 | 16.8 | A 1, B 2, C 2, Y 1 | 4.150 | pass | pass |
+| wv_majnp_1 | 12 | 12 | 11 | nstage OPTIMAL (7 solves); pstage OPTIMAL (4 solves) | 3 | 16, rlimit, 8,634,940 | 17.5 | A 2, B 2, C 2, CLK 2, Y 2 | 14.325 | pass | pass |
+| probe_inv | 2 | 2 | 3 | inverter OPTIMAL (2 solves) | 1 | 5, proven, 137,425 | 0.6 | A 2, Y 2 | 0.990 | pass | pass |
+| probe_tgate | 4 | 4 | 5 | clock OPTIMAL (2 solves); pass OPTIMAL (2 solves) | 2 | 7, proven, 1,692,496 | 4.7 | A 2, CLK 2, Y 2 | 3.245 | pass | pass |
+| probe_invchain | 8 | 10 | 12 | first OPTIMAL (2 solves); second OPTIMAL (2 solves); third OPTIMAL (2 solves); last OPTIMAL (3 solves) | 1 | 18, rlimit, 4,403,380 | 4.3 | A 2, Y 2 | 6.430 | pass | pass |
+| probe_dfrbq | 26 | 26 | 20, none routed | every stage OPTIMAL; unsat core: master, slave | 2 | UNROUTABLE, 5,038,218 | 27.9 | | | not drawn | not drawn |
+| probe_dfrq | 26 | 26 | 21, none routed | every stage OPTIMAL; unsat core: clock, master, slave | 2 | UNROUTABLE, 7,353,112 | 30.1 | | | not drawn | not drawn |
 
-wv_maj3i_1 is placed at 6 sites with one uncontacted gap, but none of its 6-site orders routes, so it is drawn at 7 sites with every gap contacted, as before. The inverter probe takes 5 sites against the 3 of the kit's sg13g2_inv_1, because the kit's cell offers its input a single Via1 landing and the probe gives each pin two. The inverter chain takes 12 sites for its five columns of 0.5 um gates. Its stages are mirrored so that the first and second, and the third and last, share their supplies, and one diffusion break is left between the second and third.
+wv_maj3i_1 is now drawn at 6 sites, one fewer than before, with Activ ties on two of its VSS diffusions and one VDD diffusion, and pins A and Y keep one landing each. wv_majnp_1 stays at 11 sites with two landings on every pin and Activ ties on two VSS diffusions. The inverter probe takes 3 sites, as the kit's sg13g2_inv_1 does, with an Activ tie on each supply and two landings on each pin. The transmission-gate probe now has two landings on every pin. The inverter chain keeps its 12 sites and takes a second run on three of its nets.
 
 ## CPU time
 
-A cell of up to 12 devices must build in 30 CPU-seconds or less. The generator of commit ab7a133 took 93 and 124 CPU-seconds for the two library cells. In the routed attempt of wv_maj3i_1, building the z3 model took 7.9 CPU-seconds (122,696 clauses, one for each pair of clashing shapes, made one z3 call at a time), z3's first answer 3.3 and the nine rounds after it 3.3. In each of the three routed attempts of wv_majnp_1 the same parts took 15.3, 5.9 and 15.7, and one round, the proof that no further pin could take a second landing, took 11.4 of them. Each CP-SAT placement took about 2 CPU-seconds.
+The cells were built one process each with `python -m wuvote.generator.build CELL` (the probes with `--sources tests/cases/generator`) on the 8-core development machine under the load of other jobs. Before is the generator of commit 035effd, after is the working tree on top of it, as in the table above.
 
-The model is now built with one constraint per shape and its clashes, verdicts of pairs already judged at another x are reused, z3 runs without relevancy filtering, and CP-SAT runs without probing and with the bound of its last cut. These leave every constraint and every placement as it was. The rounds after the first answer are bounded by count to 20, which share an rlimit of 4,000,000, about 1.5 CPU-seconds at the rate measured on wv_majnp_1 (0.81 CPU-seconds for its 20 rounds and 2,000,000 of count). The further orders after a route short of landings stay at three, and the reset flip-flop probe is given two attempts instead of six.
+| cell | sites, before | attempts, before | CPU s, before | sites, after | attempts, after | CPU s, after | runs | cuts |
+|---|---|---|---|---|---|---|---|---|
+| wv_maj3i_1 | 7 | 10 | 22.8 | 6 | 4 | 16.8 | 6 | 0 |
+| wv_majnp_1 | 11 | 5 | 20.5 | 11 | 3 | 17.5 | 11 | 0 |
+| probe_inv | 5 | 5 | 1.0 | 3 | 1 | 0.6 | 2 | 0 |
+| probe_tgate | 5 | 3 | 2.7 | 5 | 2 | 4.7 | 5 | 0 |
+| probe_invchain | 12 | 1 | 1.9 | 12 | 1 | 4.3 | 8 | 0 |
 
-Both columns below were measured side by side on the 8-core development machine under the load of other jobs, with the commands of the table above. Before is the generator of commit ab7a133, which 00ac345 leaves unchanged, and after is the working tree on top of 00ac345.
+Before the second run had to meet the first in the model, the answers left nets in pieces and the cuts alone joined them. wv_maj3i_1 then took 304 cuts in one attempt at 6 sites and 14 CPU-seconds, mostly for pin nets whose run carried only a landing, and the first 21-site attempt of probe_dfrq ended UNKNOWN after 262 cuts. Requiring every run to meet a terminal and the second run to meet the first brought every build above to no cuts.
 
-| cell | attempts, before | CPU s, before | attempts, after | CPU s, after |
-|---|---|---|---|---|
-| wv_maj3i_1 | 10 | 93.5 | 10 | 23.5 |
-| wv_majnp_1 | 5 | 124.2 | 5 | 20.7 |
-| probe_inv | 5 | 3.4 | 5 | 1.6 |
-| probe_tgate | 3 | 9.6 | 3 | 2.1 |
-| probe_invchain | 1 | 2.2 | 1 | 1.1 |
-| probe_dfrbq | 6 | 193.1 | 2 | 10.5 |
+## Reset flip-flop probes
 
-No cell lost a landing or width by the bounds. Every pin keeps the landings it had, and every drawn route is shorter than before, because the old ten checks ended at their cap on every cell while the 20 rounds now run further.
+Two reset flip-flops of 26 devices in four stages (clock, master, slave, output) are kept as probes. `probe_dfrbq` has an inverter keeper in the master and a NAND keeper with RESET_B in the slave, with 0.3 um keepers and split clock columns. `probe_dfrq` is the circuit the TMR copies will use: each latch has a transmission gate and a clocked keeper, so the transmission gate's N half pairs with the keeper's P half on one clock and the keeper's N half with the transmission gate's P half on the other (the crossed arrangement of the kit's sg13g2_dfrbpq_1), and no column is split. The master keeps m2 high through a NAND with RESET_B and the slave keeper is a clocked NAND with RESET_B, so RESET_B low forces Q low in either clock phase. Its latch devices are 0.3 and 0.42 um wide. `tests/test_probe_dfrq.py` simulates the CDL at typ (1.2 V, 27 C, 10 fF on Q) and checks capture on the rising CLK, hold in both phases, reset in both phases and its release: CLK to Q is 170.5 ps rising and 150.9 ps falling, RESET_B to Q 224.1 ps with CLK high and 232.6 ps with CLK low (`python -m tests.cases.benches.probe_dfrq_bench`, working tree on top of 035effd).
 
-| cell | landings per pin | trunks before, um | trunks after, um | rounds after the first answer | proven at, without the bound | trunks when proven, um |
-|---|---|---|---|---|---|---|
-| wv_maj3i_1 | A 2, B 1, C 1, Y 2 | 4.640 | 4.465 | 12, proven | 12 | 4.465 |
-| wv_majnp_1 | A 2, B 2, C 2, CLK 2, Y 2 | 13.195 | 12.705 | 20, round cap | 34 | 11.950 |
-| probe_inv | A 2, Y 2 | 0.945 | 0.930 | 4, proven | 4 | 0.930 |
-| probe_tgate | A 1, CLK 2, Y 1 | 1.445 | 1.345 | 19, proven | 19 | 1.345 |
-| probe_invchain | A 2, Y 2 | 4.110 | 3.285 | 20, round cap | 28 | 3.285 |
+Neither routes. Every stage places to its OPTIMAL order, at 20 sites for probe_dfrbq and 21 for probe_dfrq, against the 27 of sg13g2_dfrbpq_1, because the unequal neighbours now share a stepped Activ where they had a break. Both attempts that each source allows are proven UNROUTABLE at that width (table above), and the probes stay listed as `library:miss:build_probe_dfrbq` and `library:miss:build_probe_dfrq`. A run of probe_dfrq with 10 attempts (`attempts = 10` in a copy of its source, working tree on top of 035effd) tried ten orders at 21 sites, all UNROUTABLE with the clock, master and slave stages in the unsat core (the master and slave alone in one), in 131.8 CPU-seconds. Routed by hand outside the loop, the first 21-site order of probe_dfrq is still UNROUTABLE in 6.4 CPU-seconds with every pin landing removed, so the pins are not what blocks it, and the same order placed in a 25-site cell (the extra width left at the ends) is UNROUTABLE in 37.9 CPU-seconds. The kit's cell routes the same circuit in 27 sites with narrow devices offset within and stacked in the P strip, poly wires to contacts away from the gates and nets of three or four runs, none of which the router offers yet (`library:miss:router_narrow_offset`, `router_p_stack`, `router_poly_wire` and `router_runs`).
 
-The round cap cuts rounds 21 to 34 of wv_majnp_1, which would shorten its trunks by 0.755 um (6%) and leave its branches as they are, and rounds 21 to 28 of probe_invchain, which would shorten its branches by 1.390 um and leave its trunks as they are. The unbounded figures come from routing the drawn order again with no cap on rounds or their rlimit.
+## Pin access
 
-## Reset flip-flop probe
+`python -m wuvote.studies.pinaccess CELL KITCELL` times OpenROAD's `pin_access` on one row of seven copies of a cell, one at each offset of its origin against the 0.42 um vertical tracks, against the same block of a kit cell with as many signal pins, in alternate `openroad` processes of one thread each, and gives the median of the per-pair ratios of step CPU time. The method and the access points per pin at each offset are in `doc/pin_access.md`. It is a study and not a CI gate. The aim is 1.5 times the kit cell or better.
 
-`tests/cases/generator/probe_dfrbq.cdl` is the copy of the TMR flip-flop: two clock inverters, a master latch (transmission gate on a split CLK column, NAND with RESET_B, a 0.3 um keeper inverter and keeper gate) and a slave latch (transmission gate, inverter, a 0.3 um NAND keeper with RESET_B and its keeper gate), then an output inverter, 26 devices in four stages. Every stage places to its OPTIMAL order, at 23 sites against the 27 of the kit's sg13g2_dfrbpq_1, with diffusion breaks where the 0.3 um keepers meet full-width devices. It does not route in Metal1 and GatPoly. Each latch has two split columns (CLK on one half, the inverted clock on the other), and only one half of a split column can take its contact between the strips. The other halves need contacts below or above the strips, where the runners of ckn, ckp and RESET_B across both latches already lie, and a pad there must keep 0.18 um from any runner of another net. With the first router, each of six attempts ended UNROUTABLE at 23 or 24 sites with the clock stage or the master alone in the unsat core, in 193 CPU-seconds. The probe is now given two attempts (`attempts = 2` in its source), which `make probes` makes once per run and the tests never make. Both end UNROUTABLE at 23 sites with the master alone in the core, in 10.5 CPU-seconds, and the probe stays listed as `library:miss:build_probe_dfrbq`.
+PINACCESS
 
 ## TMR flip-flop estimate
 
-From the measured copy, three copies of 23 sites and a non-inverting voter of about 10 sites (wv_maj3i_1 and an inverter) make a TMR flip-flop of about 79 sites (37.9 um), against 95 sites for three sg13g2_dfrbpq_1 and the kit composition of the majority. With the voter between the first and second copy, D, CLK, RESET_B and the output of the third copy must pass the second copy (finding G2). Inside a copy the outer channels are already taken by the copy's own clock and reset runners, and every supply diffusion's strap cuts tracks b0 and t0, so none of the four fits in Metal1 and GatPoly. They need Metal2 under OBS: four horizontal Metal2 tracks at the 0.41 um pitch of its width and space take 1.64 um of the 3.78 um height, over the whole width of the middle copy. The same Metal2, joined by Via1 to the split halves' contacts, is what the copy itself lacks.
+At the kit's 27 sites a copy makes a TMR flip-flop of about 91 sites with the voter, against 94 for three sg13g2_dfrbpq_1 and the kit composition of the majority, so each site a copy saves counts three times. D, CLK, RESET_B and the output of the copy furthest from the voter run on Metal2 over the copies (finding W3), which the composition issue builds.
 
 ## Limits
 
 - Two landings per pin do not fit every cell at its narrowest width. The loop keeps the narrower cell and lists the pins short of a second landing.
-- The router does not use Metal2. A net that must pass a stage whose straps cut the middle channel, beyond what the outer channels and the strip rows carry, makes the cell unroutable, and so does a stage with more split columns than the outer channels can contact.
-- Devices narrower than their strip share a diffusion only with fingers of equal width; unequal neighbours get a diffusion break.
-- The rounds stop at 20 after the first answer, so wv_majnp_1 and probe_invchain are drawn with wires a little longer than the shortest their orders allow (see CPU time).
+- The router does not use Metal2 inside a cell.
+- A net takes at most two Metal1 runs, and the second must meet the first through one terminal or one runner between neighbouring gates.
+- A device narrower than its strip stays against the middle channel's edge, and no two devices are stacked in one strip.
+- GatPoly runners join neighbouring gates of one net; no poly wire ends at a contact away from a gate.
+- The rounds stop at 20 after the first answer or at their shared rlimit, so routes are drawn with wires a little longer than the shortest their orders allow.
