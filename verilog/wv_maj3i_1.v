@@ -10,9 +10,9 @@ module wv_maj3i_1 (Y, A, B, C);
   assign Y = ~((A & B) | (B & C) | (C & A));
 
   specify
-    (A => Y) = (0.1602, 0.1337);
-    (B => Y) = (0.1553, 0.1317);
-    (C => Y) = (0.1501, 0.1263);
+    (A => Y) = (0.1603, 0.1329);
+    (B => Y) = (0.1535, 0.1301);
+    (C => Y) = (0.1485, 0.1250);
   endspecify
 endmodule
 `endcelldefine

@@ -11,16 +11,16 @@ module wv_majnp_1 (Y, A, B, C, CLK);
   assign Y = (CLK & ((A & B) | (B & C) | (C & A)));
 
   specify
-    (A => Y) = 0.2231;
-    (B => Y) = 0.2120;
-    (C => Y) = 0.1994;
-    (CLK => Y) = (0.2192, 0.1117);
-    $setup(negedge A, posedge CLK, -0.0392);
-    $hold(negedge CLK, posedge A, -0.0750);
-    $setup(negedge B, posedge CLK, -0.0858);
-    $hold(negedge CLK, posedge B, -0.0858);
-    $setup(negedge C, posedge CLK, -0.1050);
-    $hold(negedge CLK, posedge C, -0.0633);
+    (A => Y) = 0.2280;
+    (B => Y) = 0.2205;
+    (C => Y) = 0.2071;
+    (CLK => Y) = (0.2287, 0.1152);
+    $setup(negedge A, posedge CLK, -0.0642);
+    $hold(negedge CLK, posedge A, -0.0800);
+    $setup(negedge B, posedge CLK, -0.0842);
+    $hold(negedge CLK, posedge B, -0.0942);
+    $setup(negedge C, posedge CLK, -0.1108);
+    $hold(negedge CLK, posedge C, -0.0733);
   endspecify
 endmodule
 `endcelldefine

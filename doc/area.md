@@ -5,5 +5,5 @@ The kit composition is the nearest set of sg13g2_stdcell cells with the same fun
 
 | cell | width (um) | area (um2) | kit composition | kit area (um2) | ratio |
 |---|---|---|---|---|---|
-| wv_maj3i_1 | 3.36 | 12.70 | sg13g2_o21ai_1, sg13g2_nand2_1, sg13g2_and2_1 | 25.40 | 0.50 |
+| wv_maj3i_1 | 2.88 | 10.89 | sg13g2_o21ai_1, sg13g2_nand2_1, sg13g2_and2_1 | 25.40 | 0.43 |
 | wv_majnp_1 | 5.28 | 19.96 | sg13g2_o21ai_1, sg13g2_nand2_1, sg13g2_nand2_1, sg13g2_and2_1 | 32.66 | 0.61 |

@@ -1,6 +1,6 @@
 # wv_maj3i_1
 
-wv_maj3i_1 is a static mirror majority-invert gate of drive strength X1 with Y = !(AB + BC + CA). The cell is 3.36 um wide (7 sites of 0.48 um) by 3.78 um high, an area of 12.70 um2. The nearest composition of kit cells is sg13g2_o21ai_1, sg13g2_nand2_1 and sg13g2_and2_1.
+wv_maj3i_1 is a static mirror majority-invert gate of drive strength X1 with Y = !(AB + BC + CA). The cell is 2.88 um wide (6 sites of 0.48 um) by 3.78 um high, an area of 10.89 um2. The nearest composition of kit cells is sg13g2_o21ai_1, sg13g2_nand2_1 and sg13g2_and2_1.
 
 ![Layout of wv_maj3i_1](../../build/doc/datasheets/wv_maj3i_1.png)
 
@@ -12,9 +12,9 @@ Figures are given at the corners typ (typ_1p20V_25C, 1.20 V, 25 C) and slow (slo
 
 | pin | direction | capacitance typ (fF) | capacitance slow (fF) | function |
 |---|---|---|---|---|
-| A | input | 4.43 | 4.16 |  |
-| B | input | 4.55 | 4.31 |  |
-| C | input | 2.29 | 2.14 |  |
+| A | input | 4.47 | 4.19 |  |
+| B | input | 4.74 | 4.51 |  |
+| C | input | 2.26 | 2.10 |  |
 | Y | output |  |  | `!(A&B \| B&C \| C&A)` |
 
 ## Delay
@@ -23,15 +23,15 @@ Delays are read at three points of the characterisation grid and are never inter
 
 | arc | input slew (ns) | load (fF) | rise typ (ps) | rise slow (ps) | fall typ (ps) | fall slow (ps) |
 |---|---|---|---|---|---|---|
-| A to Y | 0.05 | 3 | 78.2 | 114.2 | 63.0 | 92.6 |
-| A to Y | 0.14 | 10 | 160.2 | 225.5 | 133.7 | 187.1 |
-| A to Y | 0.38 | 30 | 387.5 | 535.6 | 327.4 | 447.5 |
-| B to Y | 0.05 | 3 | 77.9 | 114.9 | 64.0 | 94.2 |
-| B to Y | 0.14 | 10 | 155.3 | 223.7 | 131.7 | 188.0 |
-| B to Y | 0.38 | 30 | 368.7 | 523.2 | 316.0 | 443.0 |
-| C to Y | 0.05 | 3 | 68.5 | 98.7 | 56.1 | 81.0 |
-| C to Y | 0.14 | 10 | 150.1 | 209.3 | 126.3 | 174.6 |
-| C to Y | 0.38 | 30 | 376.9 | 518.4 | 319.5 | 433.9 |
+| A to Y | 0.05 | 3 | 78.3 | 114.7 | 62.3 | 91.7 |
+| A to Y | 0.14 | 10 | 160.3 | 225.9 | 132.9 | 186.0 |
+| A to Y | 0.38 | 30 | 387.6 | 535.9 | 326.7 | 446.3 |
+| B to Y | 0.05 | 3 | 75.9 | 111.6 | 62.6 | 91.9 |
+| B to Y | 0.14 | 10 | 153.5 | 220.7 | 130.1 | 185.4 |
+| B to Y | 0.38 | 30 | 366.5 | 520.0 | 314.3 | 440.2 |
+| C to Y | 0.05 | 3 | 66.9 | 96.0 | 54.9 | 78.8 |
+| C to Y | 0.14 | 10 | 148.5 | 206.6 | 125.0 | 172.3 |
+| C to Y | 0.38 | 30 | 375.2 | 515.6 | 318.1 | 431.5 |
 
 ## Energy
 
@@ -39,9 +39,9 @@ The internal energy of an input is the sum of rise_power and fall_power of its i
 
 | pin | typ (fJ) | slow (fJ) |
 |---|---|---|
-| A | 6.70 | 5.62 |
-| B | 7.47 | 6.18 |
-| C | 5.18 | 4.32 |
+| A | 6.55 | 5.52 |
+| B | 7.12 | 5.89 |
+| C | 4.83 | 4.03 |
 
 ## Leakage
 
