@@ -12,8 +12,9 @@ def test_kit_composition_matches_a_hand_sum():
     cell, width, ours, composition, kit_area = rows[0]
     # o21ai_1 2.40 + nand2_1 1.92 + and2_1 2.40 = 6.72 um of row, times 3.78 um
     assert kit_area == pytest.approx(6.72 * 3.78, abs=1e-6)
-    assert width == pytest.approx(3.36)
-    assert ours == pytest.approx(3.36 * 3.78)
+    # six sites of 0.48 um
+    assert width == pytest.approx(2.88)
+    assert ours == pytest.approx(2.88 * 3.78)
     assert ours < kit_area
 
 

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -112,7 +113,8 @@ def test_routing_layers_are_read_from_the_platform_settings():
 
 def test_committed_lef_gives_size_and_signal_pins():
     width, height, pins = pinaccess.macro((ROOT / "lef" / "wv_maj3i_1.lef").read_text(), "wv_maj3i_1", "lef")
-    assert (width, height) == (3.36, 3.78)
+    # six sites of 0.48 um
+    assert (width, height) == (2.88, 3.78)
     assert pins == MAJ3I_PINS
 
 
@@ -305,7 +307,7 @@ def test_missing_cell_lef_fails(tmp_path, capsys):
 
 
 def test_cell_off_the_site_grid_fails(tmp_path):
-    lef = (ROOT / "lef" / "wv_maj3i_1.lef").read_text().replace("SIZE 3.36 BY", "SIZE 3.40 BY")
+    lef = re.sub(r"SIZE \S+ BY", "SIZE 3.40 BY", (ROOT / "lef" / "wv_maj3i_1.lef").read_text())
     (tmp_path / "wv_maj3i_1.lef").write_text(lef)
     with pytest.raises(pinaccess.PinAccessError, match="not a whole number of sites"):
         pinaccess.Block("wv_maj3i_1", tmp_path / "wv_maj3i_1.lef", pinaccess.platform())

@@ -84,7 +84,14 @@ Neither routes. Every stage places to its OPTIMAL order, at 20 sites for probe_d
 
 `python -m wuvote.studies.pinaccess CELL KITCELL` times OpenROAD's `pin_access` on one row of seven copies of a cell, one at each offset of its origin against the 0.42 um vertical tracks, against the same block of a kit cell with as many signal pins, in alternate `openroad` processes of one thread each, and gives the median of the per-pair ratios of step CPU time. The method and the access points per pin at each offset are in `doc/pin_access.md`. It is a study and not a CI gate. The aim is 1.5 times the kit cell or better.
 
-PINACCESS
+The figures below come from `python -m wuvote.studies.pinaccess wv_maj3i_1 sg13g2_o21ai_1 --lef build/lef/wv_maj3i_1.lef` and `python -m wuvote.studies.pinaccess wv_majnp_1 sg13g2_a22oi_1 --lef build/lef/wv_majnp_1.lef`, seven pairs each, on the LEFs of the build above (OpenROAD 26Q2, the 8-core development machine shared with other jobs). Before is the same study on the LEFs committed at 035effd.
+
+| cell | kit cell | step CPU ratio, before | step CPU ratio, median (least, greatest) | least access points of a pin at one offset, before | least, now |
+|---|---|---|---|---|---|
+| wv_maj3i_1 | sg13g2_o21ai_1 | 3.87 | 3.26 (1.80, 3.84) | 1 (pin B) | 3 |
+| wv_majnp_1 | sg13g2_a22oi_1 | 6.37 | 5.61 (4.29, 9.06) | 3 | 3 |
+
+Both cells still miss the aim, and are listed as `library:miss:pin_access_wv_maj3i_1` and `library:miss:pin_access_wv_majnp_1`. The step time does not follow the count of access points: wv_majnp_1 offers about as many as sg13g2_a22oi_1 and takes five to six times as long, and the cause within the detailed router was not found.
 
 ## TMR flip-flop estimate
 

@@ -37,6 +37,21 @@ build/venv/bin/python -m wuvote.studies.pinaccess wv_majnp_1 sg13g2_nand4_1 --ou
 
 The aim is a ratio of 1.5 or less.
 
+The study was run again on the cells of the new router (working tree on top of 035effd, LEFs from `make cells`, wv_maj3i_1 at 6 sites), on the same machine, with the commands below. Pin B of wv_maj3i_1 now finds at least three access points at every offset.
+
+```
+build/venv/bin/python -m wuvote.studies.pinaccess wv_maj3i_1 sg13g2_o21ai_1 --lef build/lef/wv_maj3i_1.lef --out /work/scratch/lead/pa/maj3i
+build/venv/bin/python -m wuvote.studies.pinaccess wv_majnp_1 sg13g2_a22oi_1 --lef build/lef/wv_majnp_1.lef --out /work/scratch/lead/pa/majnp
+```
+
+| cell | kit cell | step CPU ratio, median (least, greatest) | step elapsed ratio, median | process CPU ratio, median |
+|---|---|---|---|---|
+| wv_maj3i_1 | sg13g2_o21ai_1 | 3.26 (1.80, 3.84) | 2.63 | 2.91 |
+| wv_majnp_1 | sg13g2_a22oi_1 | 5.61 (4.29, 9.06) | 5.88 | 5.26 |
+
+The figures and tables below the first table are those of the cells committed at 035effd.
+
+
 | cell | kit cell | step CPU ratio, median (least, greatest) | step elapsed ratio, median | process CPU ratio, median | cell step CPU (s), median | kit step CPU (s), median |
 |---|---|---|---|---|---|---|
 | wv_maj3i_1 | sg13g2_o21ai_1 | 3.87 (2.75, 5.20) | 4.18 | 3.49 | 5.14 | 1.32 |
