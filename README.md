@@ -44,6 +44,7 @@ Python packages: klayout, ortools, z3-solver, networkx, numpy, pytest and pytest
 | characteriser check | `python -m wuvote.studies.kitcheck` | `build/doc/characteriser_check.md` |
 | least clock period | `signoff sim signoff/wuvote.toml npperiod --out build/signoff/wuvote.sim.npperiod` | `build/signoff/wuvote.sim.npperiod/spec/values.csv` |
 | comparison | `python -m wuvote.studies.comparison CELL --periods VALUES.csv` | `build/doc/comparison.md` |
+| pin access (by hand, not in CI) | `python -m wuvote.studies.pinaccess CELL KITCELL [--lef LEF]` | `build/pinaccess/CELL-KITCELL/report.md`, `doc/pin_access.md` |
 | benches | run by `signoff run` from the `[[bench]]` entries | figures of the specification rows, `doc/benches.rst` |
 | sign-off | `signoff run signoff/wuvote.toml` | `build/signoff/wuvote/report.json` |
 

@@ -11,43 +11,42 @@ Make, pytest and the ngspice pools share one job count, `JOBS`, set once to the 
 gives. Each cell, probe and extraction is a make job of its own, and the characteriser's pools
 take their slots from make's jobserver, so a pool never reads the load of the moment.
 
-The figures below are from `.ci/run` on a clean clone of main at 92f0847 with an empty HOME, on
+The figures below are from `.ci/run` on a clean clone of main at 1211559 with an empty HOME, on
 the 8-core development machine with no other jobs running. The budget column is the plan's share
 for the whole library of ten cells and the block; the two cells built today have 45 core-minutes
 and 15 minutes in all.
 
 | stage | make targets | budget (core-min) | wall time (s) | core-minutes |
 |---|---|---|---|---|
-| install | `build/venv/ready` (pip into build/venv) | 1 | 25 | 0.4 |
-| test | `test` (pytest on 8 workers, 757 tests) | 4 | 196 | 4.5 |
-| build | `cells`, then `extract` (place, route, draw, connectivity and area of two cells, `signoff extract` of six) | 12 | 24 | 0.8 |
-| probes | `probes` (four probe cells, `signoff` drc and lvs on the three that route) | 4 | 24 | 0.7 |
-| characterise | `views` (both cells at both corners, Liberty, Verilog, datasheets) | 55 | 399 | 42.7 |
-| studies | `studies` (characteriser check, npperiod at both corners, comparison) | 6 | 94 | 4.1 |
-| signoff | `signoff run signoff/wuvote.toml` (four np benches and three faults) | 20 | 106 | 6.0 |
-| fault builds | inside signoff, the three entries' rebuilds summed | 10 | 42 | 0.5 |
-| total | | about 120 | 868 | 59.3 |
+| install | `build/venv/ready` (pip into build/venv) | 1 | 27 | 0.4 |
+| test | `test` (pytest on 8 workers, 903 tests) | 4 | 239 | 7.3 |
+| build | `cells`, then `extract` (place, route, draw, connectivity and area of two cells, `signoff extract` of six) | 12 | 24 | 0.9 |
+| probes | `probes` (five probe cells, `signoff` drc and lvs on the three that route) | 4 | 46 | 1.8 |
+| characterise | `views` (both cells at both corners, Liberty, Verilog, datasheets) | 55 | 414 | 44.6 |
+| studies | `studies` (characteriser check, npperiod at both corners, comparison) | 6 | 87 | 4.0 |
+| signoff | `signoff run signoff/wuvote.toml` (four np benches and three faults) | 20 | 102 | 5.7 |
+| fault builds | inside signoff, the three entries' rebuilds summed | 10 | 44 | 0.6 |
+| total | | about 120 | 939 | 64.6 |
 
-The run took 14.5 minutes and 59.3 core-minutes, so it meets the 15 minutes and misses the 45
+The run took 15.7 minutes and 64.6 core-minutes, so it misses both the 15 minutes and the 45
 core-minutes. Two stages are over their share and are listed in `signoff/pending`:
 
-- The test stage took 4.5 core-minutes against 4. Most of it is the constraint search of
-  wv_majnp_1 checked against plain bisections from the same preceding cycle (setup and hold, two
-  grid points each, about 100 CPU-seconds each), and the table decks at their 2 ps step limit.
-  The tests build no library cell and never attempt the reset flip-flop probe, which the probes
-  stage attempts once.
-- The characterise stage took 42.7 core-minutes for two cells, most of the 55 that the plan gives
+- The test stage took 7.3 core-minutes against 4. The constraint search of wv_majnp_1 checked
+  against plain bisections from the same preceding cycle (setup and hold, two grid points each)
+  takes 78 to 103 seconds a case on 8 workers, the build of the reset flip-flop probe in
+  `tests/test_misses.py` (two attempts, both unroutable while its miss is listed) 34, and the
+  transient checks of its schematic about 40. The other tests build no library cell.
+- The characterise stage took 44.6 core-minutes for two cells, most of the 55 that the plan gives
   the whole library. The tables and leakage take about 26.5 of them, four times their cost at the
   former 10 ps step limit, because that limit read the fastest output edges up to 17% slow (below).
   The setup and hold searches of wv_majnp_1 take about 11, half their former cost although each
   copy now runs a preceding clock cycle.
 
-The three fault rebuilds took 9.4 to 12.0 CPU-seconds each in the generator, against 48.6 to
-67.0 in `signoff run signoff/wuvote.toml --only faults` on a worktree of ab7a133, before the
-router's rounds were bounded and its clashes grouped (`doc/generator.md`). The build, probes and
-fault rebuilds are well inside their shares.
+The three fault rebuilds took 4.9 to 16.8 CPU-seconds each in the generator. The build, probes
+and fault rebuilds are well inside their shares; the probes stage grew from 0.7 to 1.8
+core-minutes with the two attempts of probe_dfrq and the slower attempts of probe_dfrbq.
 
-Spread over 2 cores, the 59.3 core-minutes alone would take about 30 minutes. No 2-core machine
+Spread over 2 cores, the 64.6 core-minutes alone would take about 32 minutes. No 2-core machine
 was tried.
 
 ## Constraint searches
