@@ -140,7 +140,7 @@ class Geometry:
                 x, half = self.xs[index], column.length // 2
                 left, right = column.sides(strip)
                 extents = []
-                for side, other_index, gap_index in ((-1, index - 1, index - 1), (1, index + 1, index)):
+                for other_index, gap_index in ((index - 1, index - 1), (index + 1, index)):
                     other = self.columns[other_index] if 0 <= other_index < len(self.columns) else None
                     neighbour = other.finger(strip) if other is not None else None
                     gap = self.gaps[gap_index] if neighbour is not None else BREAK
@@ -368,13 +368,12 @@ class Geometry:
                     runner.terminal = [first.name, second.name]
                     self.features.append(runner)
         half_poly = grid.poly // 2
-        middle = [y for y in rows["middle"]]
         gates = [t for t in self.terminals if t.kind == "gate"]
         for first, second in zip(gates, gates[1:]):
             if (first.net != second.net or first.strip != "np" or second.strip != "np"
                     or second.column != first.column + 1):
                 continue
-            for y in middle:
+            for y in rows["middle"]:
                 runner = Feature(f"runner {first.net} middle{y} {first.x}-{second.x}", first.net, "runner")
                 polys = [self.column_poly(t.column, t.strip) for t in (first, second)]
                 runner.add(POLY, Box(polys[0].left, y - half_poly, polys[1].right, y + half_poly))

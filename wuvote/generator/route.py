@@ -214,7 +214,6 @@ class Router:
         for features in self.by_net.values():
             features.sort(key=lambda feature: span(feature)[0])
         self.touching = {}
-        self.cut_log = {}
         self.reach = {f.name: self._reach(f) for f in self.features}
 
     def run_count(self, terminals):
@@ -357,12 +356,11 @@ class Router:
             if terminal.net not in runs:
                 continue
             rows = {y for f in options for y in f.rows}
-            ways = []
+            ways = reaching.setdefault(terminal.name, [])
             for track in tracks:
                 if track.y in rows:
                     holding = [literal[f.name] for f in options if track.y in f.rows]
-                    ways.append(z3.And(z3.Or(holding), attach(terminal.net, track.name, terminal.x)))
-                    reaching.setdefault(terminal.name, []).append((z3.Or(holding), track.name, terminal.x))
+                    ways.append((z3.Or(holding), track.name, terminal.x))
                     continue
                 rising = [f for f in branched.get(terminal.name, []) if f.track == track.name]
                 if len(rising) > 1:
@@ -371,9 +369,9 @@ class Router:
                     holding = [literal[o.name] for o in options if f.rows[0] in o.rows]
                     solver.add(z3.Implies(literal[f.name], z3.And(attach(f.net, f.track, f.x),
                                                                   z3.Or(holding) if holding else false)))
-                    ways.append(literal[f.name])
-                    reaching.setdefault(terminal.name, []).append((literal[f.name], f.track, f.x))
-            solver.add(z3.Or(ways) if ways else false)
+                    ways.append((literal[f.name], f.track, f.x))
+            solver.add(z3.Or([z3.And(condition, attach(terminal.net, track, x)) for condition, track, x in ways])
+                       if ways else false)
 
         # gates: a contact of their own reaching a run, or runners to other gates
         contacts = {}
@@ -410,21 +408,13 @@ class Router:
 
         # every run meets a terminal's contact, strap or branch, so that none carries landings alone
         anchors = {}
-        for feature in by_kind.get("branch", []):
-            anchors.setdefault(feature.net, []).append((feature, feature.track, feature.x))
-        for feature in by_kind.get("strap", []):
-            for y in feature.rows:
-                if y in levels:
-                    anchors.setdefault(feature.net, []).append((feature, levels[y], feature.x))
-        for feature in by_kind.get("contact", []):
-            level = feature.shapes[M1][0]
-            centre = (level.bottom + level.top) // 2
-            if centre in levels:
-                anchors.setdefault(feature.net, []).append((feature, levels[centre], feature.x))
+        for terminal in geometry.terminals:
+            for condition, track, x in reaching.get(terminal.name, []):
+                anchors.setdefault(terminal.net, []).append((condition, track, x, terminal.kind == "diffusion"))
         for net in nets:
             solver.label, solver.tags = f"trunk {net}", ()
             for run in runs[net]:
-                ways = [z3.And(literal[f.name], run.on[track], covers(run, x)) for f, track, x in anchors.get(net, [])]
+                ways = [z3.And(condition, run.on[track], covers(run, x)) for condition, track, x, _ in anchors.get(net, [])]
                 solver.add(z3.Implies(run.used, z3.Or(ways) if ways else false))
 
         # a run that meets no diffusion's contacts may be joined to the rest through GatPoly
@@ -434,8 +424,8 @@ class Router:
         for net in nets:
             solver.label, solver.tags = f"trunk {net}", ()
             for run in runs[net]:
-                strapped = [z3.And(literal[f.name], run.on[track], covers(run, x))
-                            for f, track, x in anchors.get(net, []) if f.kind == "strap" or not f.option]
+                strapped = [z3.And(condition, run.on[track], covers(run, x))
+                            for condition, track, x, diffusion in anchors.get(net, []) if diffusion]
                 strapped = z3.Or(strapped) if strapped else false
                 for k, x in enumerate(run.right.places):
                     solver.add(z3.Or(negate(run.used), negate(run.right.at[k]), run.left.below(x - least + 1),
@@ -783,7 +773,6 @@ class Router:
                         include(negate(literal[feature.name]))
                     for run, _ in group["runs"]:
                         include(negate(run.used))
-                self.cut_log[(net, root in holding)] = self.cut_log.get((net, root in holding), 0) + 1
                 solver.label, solver.tags = f"connect {net}", tuple(sorted(stages))
                 solver.add(z3.Or(items) if items else z3.BoolVal(False, solver.context))
                 added += 1
