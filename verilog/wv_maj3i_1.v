@@ -10,9 +10,9 @@ module wv_maj3i_1 (Y, A, B, C);
   assign Y = ~((A & B) | (B & C) | (C & A));
 
   specify
-    (A => Y) = (0.1603, 0.1329);
-    (B => Y) = (0.1535, 0.1301);
-    (C => Y) = (0.1485, 0.1250);
+    (A => Y) = (0.1593, 0.1338);
+    (B => Y) = (0.1536, 0.1300);
+    (C => Y) = (0.1484, 0.1251);
   endspecify
 endmodule
 `endcelldefine

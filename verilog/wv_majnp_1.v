@@ -11,16 +11,16 @@ module wv_majnp_1 (Y, A, B, C, CLK);
   assign Y = (CLK & ((A & B) | (B & C) | (C & A)));
 
   specify
-    (A => Y) = 0.2280;
-    (B => Y) = 0.2205;
-    (C => Y) = 0.2071;
-    (CLK => Y) = (0.2287, 0.1152);
-    $setup(negedge A, posedge CLK, -0.0642);
-    $hold(negedge CLK, posedge A, -0.0800);
-    $setup(negedge B, posedge CLK, -0.0842);
-    $hold(negedge CLK, posedge B, -0.0942);
-    $setup(negedge C, posedge CLK, -0.1108);
-    $hold(negedge CLK, posedge C, -0.0733);
+    (A => Y) = 0.2297;
+    (B => Y) = 0.2225;
+    (C => Y) = 0.2089;
+    (CLK => Y) = (0.2294, 0.1137);
+    $setup(negedge A, posedge CLK, -0.0733);
+    $hold(negedge CLK, posedge A, -0.0808);
+    $setup(negedge B, posedge CLK, -0.0900);
+    $hold(negedge CLK, posedge B, -0.0958);
+    $setup(negedge C, posedge CLK, -0.1158);
+    $hold(negedge CLK, posedge C, -0.0742);
   endspecify
 endmodule
 `endcelldefine

@@ -46,31 +46,31 @@ Every constraint is added under the stages whose order its shapes depend on (tho
 
 ## Results
 
-The table below was written by `python -m wuvote.studies.generator_report --cells wv_maj3i_1 wv_majnp_1 --probes probe_inv probe_tgate probe_invchain probe_dfrbq probe_dfrq` from a build of the working tree on top of commit 035effd, made by `make cells probes JOBS=6` (`python -m wuvote.generator.build CELL --exact-misses`, one process per cell, and the probes with `--sources tests/cases/generator --out build/probes`), and from `signoff run signoff/wuvote.toml --only drc,lvs` and `signoff run signoff/probes.toml --only drc,lvs` on that build. It ran on the 8-core development machine while other jobs loaded it. The stages column gives the CP-SAT solves of the placement that was drawn (for a probe that did not route, the stages in the unsat cores of its attempts), and the attempts column the routes tried by the loop. The rounds are those after the first answer, and the rlimit count is z3's own count over every check of the drawn route, or over every attempt of one that was not drawn. The CPU time covers reading the sources, placing and routing, and not the drawing or the connectivity check that follow. The trunks column is the summed length of the drawn Metal1 runs.
+The table below was written by `python -m wuvote.studies.generator_report --cells wv_maj3i_1 wv_majnp_1 --probes probe_inv probe_tgate probe_invchain probe_dfrbq probe_dfrq` from a build of commit 3327d00, made by `make cells probes JOBS=6` (`python -m wuvote.generator.build CELL --exact-misses`, one process per cell, and the probes with `--sources tests/cases/generator --out build/probes`), and from `signoff run signoff/wuvote.toml --only drc,lvs` and `signoff run signoff/probes.toml --only drc,lvs` on that build. It ran on the 8-core development machine while other jobs loaded it. The stages column gives the CP-SAT solves of the placement that was drawn (for a probe that did not route, the stages in the unsat cores of its attempts), and the attempts column the routes tried by the loop. The rounds are those after the first answer, and the rlimit count is z3's own count over every check of the drawn route, or over every attempt of one that was not drawn. The CPU time covers reading the sources, placing and routing, and not the drawing or the connectivity check that follow. The trunks column is the summed length of the drawn Metal1 runs.
 
 | cell | devices | fingers | sites | stages (CP-SAT) | attempts | z3 rounds after the first answer, end, rlimit count | CPU s | landings per pin | trunks, um | drc | lvs |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| wv_maj3i_1 | 10 | 10 | 6 | mirror OPTIMAL (6 solves) | 4 | 15, rlimit, 4,346,960 | 16.8 | A 1, B 2, C 2, Y 1 | 4.150 | pass | pass |
-| wv_majnp_1 | 12 | 12 | 11 | nstage OPTIMAL (7 solves); pstage OPTIMAL (4 solves) | 3 | 16, rlimit, 8,634,940 | 17.5 | A 2, B 2, C 2, CLK 2, Y 2 | 14.325 | pass | pass |
-| probe_inv | 2 | 2 | 3 | inverter OPTIMAL (2 solves) | 1 | 5, proven, 137,425 | 0.6 | A 2, Y 2 | 0.990 | pass | pass |
-| probe_tgate | 4 | 4 | 5 | clock OPTIMAL (2 solves); pass OPTIMAL (2 solves) | 2 | 7, proven, 1,692,496 | 4.7 | A 2, CLK 2, Y 2 | 3.245 | pass | pass |
-| probe_invchain | 8 | 10 | 12 | first OPTIMAL (2 solves); second OPTIMAL (2 solves); third OPTIMAL (2 solves); last OPTIMAL (3 solves) | 1 | 18, rlimit, 4,403,380 | 4.3 | A 2, Y 2 | 6.430 | pass | pass |
-| probe_dfrbq | 26 | 26 | 20, none routed | every stage OPTIMAL; unsat core: master, slave | 2 | UNROUTABLE, 5,038,218 | 27.9 | | | not drawn | not drawn |
-| probe_dfrq | 26 | 26 | 21, none routed | every stage OPTIMAL; unsat core: clock, master, slave | 2 | UNROUTABLE, 7,353,112 | 30.1 | | | not drawn | not drawn |
+| wv_maj3i_1 | 10 | 10 | 6 | mirror OPTIMAL (6 solves) | 4 | 13, rlimit, 4,753,888 | 12.5 | A 1, B 2, C 2, Y 1 | 3.995 | pass | pass |
+| wv_majnp_1 | 12 | 12 | 11 | nstage OPTIMAL (7 solves); pstage OPTIMAL (4 solves) | 5 | 18, rlimit, 5,806,271 | 22.1 | A 2, B 2, C 2, CLK 2, Y 2 | 14.450 | pass | pass |
+| probe_inv | 2 | 2 | 3 | inverter OPTIMAL (2 solves) | 1 | 4, proven, 94,050 | 0.7 | A 2, Y 2 | 0.990 | pass | pass |
+| probe_tgate | 4 | 4 | 5 | clock OPTIMAL (2 solves); pass OPTIMAL (2 solves) | 2 | 7, proven, 1,743,826 | 4.3 | A 2, CLK 2, Y 2 | 3.245 | pass | pass |
+| probe_invchain | 8 | 10 | 12 | first OPTIMAL (2 solves); second OPTIMAL (2 solves); third OPTIMAL (2 solves); last OPTIMAL (3 solves) | 1 | 20, round cap, 1,157,458 | 3.7 | A 2, Y 2 | 7.125 | pass | pass |
+| probe_dfrbq | 26 | 26 | 20, none routed | every stage OPTIMAL; unsat core: master, slave | 2 | UNROUTABLE, 5,807,757 | 21.9 | | | not drawn | not drawn |
+| probe_dfrq | 26 | 26 | 21, none routed | every stage OPTIMAL; unsat core: clock, master, slave | 2 | UNROUTABLE, 8,927,336 | 22.3 | | | not drawn | not drawn |
 
-wv_maj3i_1 is now drawn at 6 sites, one fewer than before, with Activ ties on two of its VSS diffusions and one VDD diffusion, and pins A and Y keep one landing each. wv_majnp_1 stays at 11 sites with two landings on every pin and Activ ties on two VSS diffusions. The inverter probe takes 3 sites, as the kit's sg13g2_inv_1 does, with an Activ tie on each supply and two landings on each pin. The transmission-gate probe now has two landings on every pin. The inverter chain keeps its 12 sites and takes a second run on three of its nets.
+wv_maj3i_1 is now drawn at 6 sites, one fewer than before, with Activ ties on one of its VSS diffusions and two VDD diffusions, and pins A and Y keep one landing each. wv_majnp_1 stays at 11 sites with two landings on every pin and Activ ties on two VSS diffusions. The inverter probe takes 3 sites, as the kit's sg13g2_inv_1 does, with an Activ tie on each supply and two landings on each pin. The transmission-gate probe now has two landings on every pin. The inverter chain keeps its 12 sites and takes a second run on one of its nets.
 
 ## CPU time
 
-The cells were built one process each with `python -m wuvote.generator.build CELL` (the probes with `--sources tests/cases/generator`) on the 8-core development machine under the load of other jobs. Before is the generator of commit 035effd, after is the working tree on top of it, as in the table above.
+The cells were built one process each with `python -m wuvote.generator.build CELL` (the probes with `--sources tests/cases/generator`) on the 8-core development machine under the load of other jobs. Before is the generator of commit 035effd, after is commit 3327d00, as in the table above.
 
 | cell | sites, before | attempts, before | CPU s, before | sites, after | attempts, after | CPU s, after | runs | cuts |
 |---|---|---|---|---|---|---|---|---|
-| wv_maj3i_1 | 7 | 10 | 22.8 | 6 | 4 | 16.8 | 6 | 0 |
-| wv_majnp_1 | 11 | 5 | 20.5 | 11 | 3 | 17.5 | 11 | 0 |
-| probe_inv | 5 | 5 | 1.0 | 3 | 1 | 0.6 | 2 | 0 |
-| probe_tgate | 5 | 3 | 2.7 | 5 | 2 | 4.7 | 5 | 0 |
-| probe_invchain | 12 | 1 | 1.9 | 12 | 1 | 4.3 | 8 | 0 |
+| wv_maj3i_1 | 7 | 10 | 22.8 | 6 | 4 | 12.5 | 6 | 0 |
+| wv_majnp_1 | 11 | 5 | 20.5 | 11 | 5 | 22.1 | 11 | 0 |
+| probe_inv | 5 | 5 | 1.0 | 3 | 1 | 0.7 | 2 | 0 |
+| probe_tgate | 5 | 3 | 2.7 | 5 | 2 | 4.3 | 5 | 0 |
+| probe_invchain | 12 | 1 | 1.9 | 12 | 1 | 3.7 | 6 | 0 |
 
 Before the second run had to meet the first in the model, the answers left nets in pieces and the cuts alone joined them. wv_maj3i_1 then took 304 cuts in one attempt at 6 sites and 14 CPU-seconds, mostly for pin nets whose run carried only a landing, and the first 21-site attempt of probe_dfrq ended UNKNOWN after 262 cuts. Requiring every run to meet a terminal and the second run to meet the first brought every build above to no cuts.
 
@@ -78,20 +78,20 @@ Before the second run had to meet the first in the model, the answers left nets 
 
 Two reset flip-flops of 26 devices in four stages (clock, master, slave, output) are kept as probes. `probe_dfrbq` has an inverter keeper in the master and a NAND keeper with RESET_B in the slave, with 0.3 um keepers and split clock columns. `probe_dfrq` is the circuit the TMR copies will use: each latch has a transmission gate and a clocked keeper, so the transmission gate's N half pairs with the keeper's P half on one clock and the keeper's N half with the transmission gate's P half on the other (the crossed arrangement of the kit's sg13g2_dfrbpq_1), and no column is split. The master keeps m2 high through a NAND with RESET_B and the slave keeper is a clocked NAND with RESET_B, so RESET_B low forces Q low in either clock phase. Its latch devices are 0.3 and 0.42 um wide. `tests/test_probe_dfrq.py` simulates the CDL at typ (1.2 V, 27 C, 10 fF on Q) and checks capture on the rising CLK, hold in both phases, reset in both phases and its release: CLK to Q is 170.5 ps rising and 150.9 ps falling, RESET_B to Q 224.1 ps with CLK high and 232.6 ps with CLK low (`python -m tests.cases.benches.probe_dfrq_bench`, working tree on top of 035effd).
 
-Neither routes. Every stage places to its OPTIMAL order, at 20 sites for probe_dfrbq and 21 for probe_dfrq, against the 27 of sg13g2_dfrbpq_1, because the unequal neighbours now share a stepped Activ where they had a break. Both attempts that each source allows are proven UNROUTABLE at that width (table above), and the probes stay listed as `library:miss:build_probe_dfrbq` and `library:miss:build_probe_dfrq`. A run of probe_dfrq with 10 attempts (`attempts = 10` in a copy of its source, working tree on top of 035effd) tried ten orders at 21 sites, all UNROUTABLE with the clock, master and slave stages in the unsat core (the master and slave alone in one), in 131.8 CPU-seconds. Routed by hand outside the loop, the first 21-site order of probe_dfrq is still UNROUTABLE in 6.4 CPU-seconds with every pin landing removed, so the pins are not what blocks it, and the same order placed in a 25-site cell (the extra width left at the ends) is UNROUTABLE in 37.9 CPU-seconds. The kit's cell routes the same circuit in 27 sites with narrow devices offset within and stacked in the P strip, poly wires to contacts away from the gates and nets of three or four runs, none of which the router offers yet (`library:miss:router_narrow_offset`, `router_p_stack`, `router_poly_wire` and `router_runs`).
+Neither routes. Every stage places to its OPTIMAL order, at 20 sites for probe_dfrbq and 21 for probe_dfrq, against the 27 of sg13g2_dfrbpq_1, because the unequal neighbours now share a stepped Activ where they had a break. Both attempts that each source allows are proven UNROUTABLE at that width (table above), and the probes stay listed as `library:miss:build_probe_dfrbq` and `library:miss:build_probe_dfrq`. A run of probe_dfrq with 10 attempts (`attempts = 10` in a copy of its source, with the router of commit bed891b) tried ten orders at 21 sites, all UNROUTABLE with the clock, master and slave stages in the unsat core (the master and slave alone in one), in 131.8 CPU-seconds. Routed by hand outside the loop, on a working tree on top of 035effd before bed891b with the same joins of the second run, the first 21-site order of probe_dfrq is still UNROUTABLE in 6.4 CPU-seconds with every pin landing removed, so the pins are not what blocks it, and the same order placed in a 25-site cell (the extra width left at the ends) is UNROUTABLE in 37.9 CPU-seconds. The kit's cell routes the same circuit in 27 sites with narrow devices offset within and stacked in the P strip, poly wires to contacts away from the gates and nets of three or four runs, none of which the router offers yet (`library:miss:router_narrow_offset`, `router_p_stack`, `router_poly_wire` and `router_runs`).
 
 ## Pin access
 
 `python -m wuvote.studies.pinaccess CELL KITCELL` times OpenROAD's `pin_access` on one row of seven copies of a cell, one at each offset of its origin against the 0.42 um vertical tracks, against the same block of a kit cell with as many signal pins, in alternate `openroad` processes of one thread each, and gives the median of the per-pair ratios of step CPU time. The method and the access points per pin at each offset are in `doc/pin_access.md`. It is a study and not a CI gate. The aim is 1.5 times the kit cell or better.
 
-The figures below come from `python -m wuvote.studies.pinaccess wv_maj3i_1 sg13g2_o21ai_1 --lef build/lef/wv_maj3i_1.lef` and `python -m wuvote.studies.pinaccess wv_majnp_1 sg13g2_a22oi_1 --lef build/lef/wv_majnp_1.lef`, seven pairs each, on the LEFs of the build above (OpenROAD 26Q2, the 8-core development machine shared with other jobs). Before is the same study on the LEFs committed at 035effd.
+The figures below come from `python -m wuvote.studies.pinaccess wv_maj3i_1 sg13g2_o21ai_1 --lef build/lef/wv_maj3i_1.lef` and `python -m wuvote.studies.pinaccess wv_majnp_1 sg13g2_a22oi_1 --lef build/lef/wv_majnp_1.lef`, seven pairs each with the default run folders, on the LEFs of the build above (commit 3327d00) (OpenROAD 26Q2, the 8-core development machine shared with other jobs). Before is the same study on the LEFs committed at 035effd.
 
 | cell | kit cell | step CPU ratio, before | step CPU ratio, median (least, greatest) | least access points of a pin at one offset, before | least, now |
 |---|---|---|---|---|---|
-| wv_maj3i_1 | sg13g2_o21ai_1 | 3.87 | 3.26 (1.80, 3.84) | 1 (pin B) | 3 |
-| wv_majnp_1 | sg13g2_a22oi_1 | 6.37 | 5.61 (4.29, 9.06) | 3 | 3 |
+| wv_maj3i_1 | sg13g2_o21ai_1 | 3.87 | 2.10 (1.92, 2.60) | 1 (pin B) | 3 |
+| wv_majnp_1 | sg13g2_a22oi_1 | 6.37 | 6.71 (4.75, 8.10) | 3 | 3 |
 
-Both cells still miss the aim, and are listed as `library:miss:pin_access_wv_maj3i_1` and `library:miss:pin_access_wv_majnp_1`. The step time does not follow the count of access points: wv_majnp_1 offers about as many as sg13g2_a22oi_1 and takes five to six times as long, and the cause within the detailed router was not found.
+Both cells still miss the aim, and are listed as `library:miss:pin_access_wv_maj3i_1` and `library:miss:pin_access_wv_majnp_1`. The step time does not follow the count of access points: wv_majnp_1 offers about as many as sg13g2_a22oi_1 and takes five to eight times as long, no better than before within the spread of the pairs, and the cause within the detailed router was not found.
 
 ## TMR flip-flop estimate
 

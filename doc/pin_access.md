@@ -30,24 +30,24 @@ A run fails the study when `openroad` stops with an error, when its log lacks th
 The figures were made on the working tree on top of 035effd (the cell LEFs are those committed at 035effd) with OpenROAD 26Q2 on the machine `vm`, whose 8 cores were shared with other jobs. Two studies ran at a time, each with one `openroad` process at a time. The commands were run from the checkout:
 
 ```
-build/venv/bin/python -m wuvote.studies.pinaccess wv_maj3i_1 sg13g2_o21ai_1 --out /work/scratch/h7/runs/maj3i
-build/venv/bin/python -m wuvote.studies.pinaccess wv_majnp_1 sg13g2_a22oi_1 --out /work/scratch/h7/runs/majnp
-build/venv/bin/python -m wuvote.studies.pinaccess wv_majnp_1 sg13g2_nand4_1 --out /work/scratch/h7/runs/majnp_nand4
+build/venv/bin/python -m wuvote.studies.pinaccess wv_maj3i_1 sg13g2_o21ai_1 --out FOLDER
+build/venv/bin/python -m wuvote.studies.pinaccess wv_majnp_1 sg13g2_a22oi_1 --out FOLDER
+build/venv/bin/python -m wuvote.studies.pinaccess wv_majnp_1 sg13g2_nand4_1 --out FOLDER_nand4
 ```
 
 The aim is a ratio of 1.5 or less.
 
-The study was run again on the cells of the new router (working tree on top of 035effd, LEFs from `make cells`, wv_maj3i_1 at 6 sites), on the same machine, with the commands below. Pin B of wv_maj3i_1 now finds at least three access points at every offset.
+The study was run again on the cells of the new router (commit 3327d00, LEFs from `make cells`, wv_maj3i_1 at 6 sites), on the same machine, with the commands below. Pin B of wv_maj3i_1 now finds at least three access points at every offset.
 
 ```
-build/venv/bin/python -m wuvote.studies.pinaccess wv_maj3i_1 sg13g2_o21ai_1 --lef build/lef/wv_maj3i_1.lef --out /work/scratch/lead/pa/maj3i
-build/venv/bin/python -m wuvote.studies.pinaccess wv_majnp_1 sg13g2_a22oi_1 --lef build/lef/wv_majnp_1.lef --out /work/scratch/lead/pa/majnp
+build/venv/bin/python -m wuvote.studies.pinaccess wv_maj3i_1 sg13g2_o21ai_1 --lef build/lef/wv_maj3i_1.lef
+build/venv/bin/python -m wuvote.studies.pinaccess wv_majnp_1 sg13g2_a22oi_1 --lef build/lef/wv_majnp_1.lef
 ```
 
 | cell | kit cell | step CPU ratio, median (least, greatest) | step elapsed ratio, median | process CPU ratio, median |
 |---|---|---|---|---|
-| wv_maj3i_1 | sg13g2_o21ai_1 | 3.26 (1.80, 3.84) | 2.63 | 2.91 |
-| wv_majnp_1 | sg13g2_a22oi_1 | 5.61 (4.29, 9.06) | 5.88 | 5.26 |
+| wv_maj3i_1 | sg13g2_o21ai_1 | 2.10 (1.92, 2.60) | 2.16 | 1.98 |
+| wv_majnp_1 | sg13g2_a22oi_1 | 6.71 (4.75, 8.10) | 6.90 | 6.25 |
 
 The figures and tables below the first table are those of the cells committed at 035effd.
 

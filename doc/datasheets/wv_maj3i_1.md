@@ -13,8 +13,8 @@ Figures are given at the corners typ (typ_1p20V_25C, 1.20 V, 25 C) and slow (slo
 | pin | direction | capacitance typ (fF) | capacitance slow (fF) | function |
 |---|---|---|---|---|
 | A | input | 4.47 | 4.19 |  |
-| B | input | 4.74 | 4.51 |  |
-| C | input | 2.26 | 2.10 |  |
+| B | input | 4.53 | 4.30 |  |
+| C | input | 2.25 | 2.10 |  |
 | Y | output |  |  | `!(A&B \| B&C \| C&A)` |
 
 ## Delay
@@ -23,15 +23,15 @@ Delays are read at three points of the characterisation grid and are never inter
 
 | arc | input slew (ns) | load (fF) | rise typ (ps) | rise slow (ps) | fall typ (ps) | fall slow (ps) |
 |---|---|---|---|---|---|---|
-| A to Y | 0.05 | 3 | 78.3 | 114.7 | 62.3 | 91.7 |
-| A to Y | 0.14 | 10 | 160.3 | 225.9 | 132.9 | 186.0 |
-| A to Y | 0.38 | 30 | 387.6 | 535.9 | 326.7 | 446.3 |
-| B to Y | 0.05 | 3 | 75.9 | 111.6 | 62.6 | 91.9 |
-| B to Y | 0.14 | 10 | 153.5 | 220.7 | 130.1 | 185.4 |
-| B to Y | 0.38 | 30 | 366.5 | 520.0 | 314.3 | 440.2 |
-| C to Y | 0.05 | 3 | 66.9 | 96.0 | 54.9 | 78.8 |
-| C to Y | 0.14 | 10 | 148.5 | 206.6 | 125.0 | 172.3 |
-| C to Y | 0.38 | 30 | 375.2 | 515.6 | 318.1 | 431.5 |
+| A to Y | 0.05 | 3 | 77.3 | 113.0 | 63.2 | 93.2 |
+| A to Y | 0.14 | 10 | 159.3 | 224.2 | 133.8 | 187.5 |
+| A to Y | 0.38 | 30 | 386.6 | 534.2 | 327.5 | 447.8 |
+| B to Y | 0.05 | 3 | 75.9 | 111.3 | 62.5 | 91.8 |
+| B to Y | 0.14 | 10 | 153.6 | 220.8 | 130.0 | 185.2 |
+| B to Y | 0.38 | 30 | 366.6 | 520.2 | 314.2 | 440.0 |
+| C to Y | 0.05 | 3 | 66.7 | 95.8 | 55.0 | 79.0 |
+| C to Y | 0.14 | 10 | 148.4 | 206.4 | 125.1 | 172.5 |
+| C to Y | 0.38 | 30 | 375.1 | 515.4 | 318.3 | 431.7 |
 
 ## Energy
 
@@ -39,9 +39,9 @@ The internal energy of an input is the sum of rise_power and fall_power of its i
 
 | pin | typ (fJ) | slow (fJ) |
 |---|---|---|
-| A | 6.55 | 5.52 |
+| A | 6.57 | 5.53 |
 | B | 7.12 | 5.89 |
-| C | 4.83 | 4.03 |
+| C | 4.84 | 4.03 |
 
 ## Leakage
 
