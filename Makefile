@@ -1,12 +1,12 @@
 PYTHON_BOOT ?= python3
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
-CELLS := wv_maj3i_1 wv_majnp_1
+CELLS := wv_maj3i_1 wv_majnp_1 wv_filtw1_1 wv_filtw2_1
 MODEL_CELLS := $(CELLS)
 # inputs of the generator's tests, drawn and checked but not library cells
 PROBES := probe_inv probe_tgate probe_invchain probe_dfrbq probe_dfrq
 # kit cells of the characteriser check and of the comparison
-KIT_CELLS := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_o21ai_1 sg13g2_and2_1
+KIT_CELLS := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_o21ai_1 sg13g2_and2_1 sg13g2_dlygate4sd1_1 sg13g2_dlygate4sd3_1
 
 # one job count for make and for the ngspice pools, which take make's jobserver tokens
 JOBS ?= $(shell nproc)

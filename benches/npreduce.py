@@ -33,16 +33,16 @@ class ReduceError(Exception):
     pass
 
 
-def blocks(text, may_fail=()):
+def blocks(text, may_fail=(), begin=BEGIN, end=END):
     """The records between each pair of markers, as (name, value) in order; a failed measure in may_fail is None."""
     found, records, failed = [], None, None
     for number, line in enumerate(text.splitlines(), 1):
         line = line.strip()
-        if line == BEGIN:
+        if line == begin:
             if records is not None:
                 raise ReduceError(f"line {number}: a block begins inside another")
             records = []
-        elif line == END:
+        elif line == end:
             if records is None:
                 raise ReduceError(f"line {number}: a block ends that never began")
             found.append(records)

@@ -261,3 +261,12 @@ def test_geometry_refuses_a_lone_gate(grid, monkeypatch):
     monkeypatch.setattr(build, "unserved_nets", lambda subckt: [])
     with pytest.raises(CellError, match="net CLKB_cut reaches one gate column"):
         geometry_of(grid, "cut_majnp")
+
+
+def test_outer_diffusions_keep_the_implant_enclosure_at_both_edges(grid):
+    # edge_long fills its 4 sites to 10 nm, and its first column is the longer one
+    geometry = geometry_of(grid, "edge_long")
+    clearance = grid.rules["pSD_c"] - grid.psd_overhang
+    assert geometry.width == 4 * grid.site
+    assert min(box.left for box in geometry.activ) >= clearance
+    assert max(box.right for box in geometry.activ) <= geometry.width - clearance

@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 import numpy as np
 
-from .cellmodel import SUPPLIES, UNCONTACTED, BREAK, CellError
+from .cellmodel import SUPPLIES, UNCONTACTED, BREAK, CellError, end
 
 M1, POLY, CONT, ACTIV = "Metal1", "GatPoly", "Cont", "Activ"
 SPACE_RULES = {M1: "M1_b", POLY: "Gat_b", CONT: "Cnt_b"}
@@ -84,7 +84,7 @@ class Geometry:
         self.columns, self.gaps = columns, gaps
         self.stages = list(stages) if stages else [""] * len(columns)
         self.width = sites * grid.site
-        extent = xs[-1] + xs[0]
+        extent = xs[-1] + end(columns[-1], grid)
         offset = (self.width - extent) // 2 // grid.grid * grid.grid
         self.xs = [x + offset for x in xs]
         self.rules = grid.rules

@@ -173,7 +173,10 @@ def derive(record):
 
     half_pitch = cont // 2 + rules["Cnt_f"] + poly // 2
     node_width = cont + 2 * rules["M1_c1"]
-    edge = max(rules["Act_b"] // 2 + rules["Cnt_c"] + cont // 2, space // 2 + node_width // 2)
+    # an outer diffusion keeps half the Activ space to the cell edge, and the implant and well
+    # enclosures that the cell's own pSD and NWell overhangs leave it
+    outer = max(rules["Act_b"] // 2, rules["pSD_c"] - psd_overhang, rules["NW_c"] - nwell_overhang)
+    edge = max(outer + rules["Cnt_c"] + cont // 2, space // 2 + node_width // 2)
     edge = -(-edge // grid) * grid
 
     layers = {name: tuple(value) for name, value in record["layers"].items()}
