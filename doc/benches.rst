@@ -1,5 +1,5 @@
-Benches of wv_majnp_1
-=====================
+Benches of wv_majnp_1 and the transient filters
+===============================================
 
 The rows np_cases, np_race, np_period and np_retention of ``signoff/wuvote.limits.toml`` are
 judged on four ngspice decks under ``benches/``. Each deck instantiates wv_majnp_1 by name, so
@@ -252,3 +252,187 @@ npcascade logs were made by
 extracted netlist, and they reduce to the typ_1p20V_25C figures in the table above.
 ``build/venv/bin/python -m pytest -q -n 2 tests/test_benches.py`` passed its 116 tests on the
 working tree on top of 7941392.
+
+Transient filters
+-----------------
+
+wv_filtw1_1 and wv_filtw2_1 pass a level on A to Y only once A has held it for one tap's delay. Y
+is the majority of A, D1 (A through one tap of two long-channel inverters) and D2 (D1 through a
+second tap), so a pulse on A shorter than one tap's delay never reaches Y. The rows
+filter_w1_min, filter_w1_max, filter_w2_min and filter_w2_max judge the longest rejected pulse
+of each sense, and filter_w1_chain and filter_w2_chain its gap to a hand-built deck of the same
+circuit. The ``[[bench]]`` entries filtw1 and filtw2 of ``signoff/wuvote.toml`` are command
+benches. ``signoff`` runs ``python3 benches/filtbench.py filtw1`` (or filtw2) once per corner,
+and the script composes and simulates two decks itself and prints the figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - cell deck
+     - chain deck
+     - bracket
+     - settle time
+   * - filtw1
+     - ``benches/filtw1.sp``
+     - ``benches/chain_w1.sp``
+     - 50 ps to 1.5 ns
+     - 2.5 ns
+   * - filtw2
+     - ``benches/filtw2.sp``
+     - ``benches/chain_w2.sp``
+     - 50 ps to 3 ns
+     - 5 ns
+
+The cell deck includes ``$SIGNOFF_HEADER`` (models, temperature and ``vdd`` of the corner) and
+``$SIGNOFF_NETLIST`` (the extracted cell), and the chain deck includes the header alone. Both
+include ``benches/filtpulse.inc``, which holds the sources, the loads and the bisection. Each
+deck runs in its own folder, ``cell`` or ``chain`` under ``$SIGNOFF_DIR``, which keeps the
+composed ``deck.sp``, a ``.spiceinit`` that loads the kit's OSDI models with one thread, and
+``ngspice.out``.
+
+Filter stimulus and reach
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each deck holds two copies of the filter. xhigh receives a high pulse on an input that rests at
+0 V, and xlow a low pulse on an input that rests at VDD. The pulses come from ideal PWL sources
+with straight full-swing edges of 30 ps (0 to 100%). The first edge is centred at 200 ps, and
+the width of a pulse is the time between the 50% points of its two edges. Each Y carries 5 fF.
+Every transient starts from the DC operating point, so the cell starts at its rest state, and it
+runs with ``tran 5p`` for 200 ps plus the longest trial plus the settle time.
+
+A pulse reaches Y when Y crosses VDD/2. For a high pulse, the maximum of Y over the transient
+must exceed half the supply, and for a low pulse its minimum must fall below it. The supply is
+read from the VDD node at 1 ps. A Y that stops exactly at VDD/2 counts as rejected.
+
+Bisection
+~~~~~~~~~
+
+Both senses are bisected in the same run of 14 steps, each within its own bracket. Step 0 tries
+the shortest pulse and step 1 the longest, and the bracket holds only if the shortest pulse is
+rejected and the longest reaches Y. Steps 2 to 13 try the midpoint of the bracket. A trial that
+reaches Y becomes the upper end of the bracket and a rejected trial its lower end. The twelve
+halvings leave a final bracket of (longest - shortest) / 4096, which is 0.354 ps for
+filtw1 and 0.720 ps for filtw2. The width reported is the lower end of that bracket, the longest
+trial that was rejected, so the true width lies less than one final bracket above it.
+
+The deck steers the bisection itself with ``alterparam`` and ``reset``. For every step it
+prints the supply, the extreme of each Y, the step number and the two trials in ps between the
+lines ``filtbench begin`` and ``filtbench end``. The trials are printed to six significant
+digits, and the reduction recomputes each midpoint from the printed trials with 0.05 ps allowed
+for that rounding.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - values
+     - measured
+   * - width_ps
+     - high, then low
+     - longest rejected pulse of the cell deck
+   * - chain_width_ps
+     - high, then low
+     - longest rejected pulse of the chain deck
+   * - chain_gap_pct
+     - high, then low
+     - ``100 * abs(width - chain_width) / chain_width``, each sense against its own chain width
+
+Every printed value is judged, so each row must hold in both senses. The widths are printed to
+four decimals, which keeps every digit of a trial.
+
+Hand-built chain decks
+~~~~~~~~~~~~~~~~~~~~~~
+
+``benches/chain_w1.sp`` and ``benches/chain_w2.sp`` build the filter again from the kit's
+devices, with the same sizes as ``cells/wv_filtw1_1.cdl`` and ``cells/wv_filtw2_1.cdl``. Each of
+the two taps is two inverters with N 0.64 um and P 0.94 um at a channel length of 0.3 um
+(filtw1) or 0.65 um (filtw2). The majority is the mirror gate on A, D1 and D2 followed by an
+output inverter, all at 0.13 um. The decks are bisected exactly as the cell decks, with the same
+bracket and settle time.
+
+The chain decks carry no wiring and no drawn diffusion. Their devices keep the model's default
+``pre_layout=1``, as the schematic does, while the extracted netlist sets ``pre_layout=0`` and
+adds the drawn diffusion and the wire capacitance. Run on the schematic
+(``signoff sim signoff/wuvote.toml filtw1 --schematic``, and the same for filtw2), both benches
+gave the chain's widths exactly at both corners, with a gap of 0.0000%. On the extracted
+netlist the gap therefore measures the layout alone, and it came to 0.16 to 4.70% (see the
+figures below). The row allows 15% for these parasitics, while a width off by a factor of 2 gives
+a gap of at least 50% and fails.
+
+A swapped sense is not caught by the gap row. The two senses of one deck differed by up to 6.6%
+(chain_w2 at typ_1p20V_25C, 577.917 against 616.089 ps), so comparing each sense of the cell with
+the other sense of its chain deck gives a gap of at most 7.4% in the runs below. A deck that
+drives a copy with the wrong sense fails the reduction instead, because that copy's Y rests
+beyond VDD/2 and the 50 ps pulse already counts as reaching Y.
+
+Filter figures
+~~~~~~~~~~~~~~
+
+The figures were made by ``signoff sim signoff/wuvote.toml filtw1 filtw2 -j 2``, with ``--out``
+set to a scratch folder, on the working tree on top of d89e142 on this machine, with ngspice 45.
+The benches ran at both corners on the netlists extracted from ``build/gds`` (70 s), and every
+filter row was met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (high, low)
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+     - limit
+   * - filtw1.width_ps
+     - 230.542, 229.480
+     - 363.647, 362.231
+     - 200 to 500
+   * - filtw1.chain_width_ps
+     - 241.162, 240.808
+     - 376.746, 376.746
+     -
+   * - filtw1.chain_gap_pct
+     - 4.40, 4.70
+     - 3.48, 3.85
+     - at most 15
+   * - filtw2.width_ps
+     - 570.715, 600.964
+     - 927.222, 957.471
+     - 500 to 1200
+   * - filtw2.chain_width_ps
+     - 577.917, 616.089
+     - 928.662, 976.196
+     -
+   * - filtw2.chain_gap_pct
+     - 1.25, 2.46
+     - 0.16, 1.92
+     - at most 15
+
+In every run the extracted cell rejected a shorter pulse than its chain deck.
+
+Filter reduction and tests
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``benches/filtbench.py`` exits with 1, a message on stderr and no figure when ngspice is not on
+PATH or exits non-zero, when ``$PDK_ROOT`` holds no OSDI folder of the kit, and when an output
+has no block, stops inside one, or holds other than 14 steps. A step with a missing, repeated,
+unexpected, unparsed, failed or infinite figure, or with a wrong step number, fails too, and so
+does a bracket that does not hold in either sense and a trial more than 0.05 ps from the
+midpoint of its bracket, which is how a deck that bisects wrongly shows. The script exits with 2
+without ``SIGNOFF_HEADER``, ``SIGNOFF_NETLIST`` and ``SIGNOFF_DIR``, and for a bench other than
+filtw1 and filtw2.
+
+``tests/test_filterbench.py`` runs the reduction on outputs in ``tests/cases/benches/``, written
+by ``tests/cases/benches/filter_cases.py``. The generator bisects in seconds as the deck does
+and prints the trials as ngspice does, and it gave every trial of the real run below. The cases
+cover unequal senses in both orders, widths of 500.293 and 199.744 ps (filtw1) and 1200.18 and
+499.414 ps (filtw2) printed past their limits, each sense's bracket failing at either end, a
+trial 0.07 ps off the midpoint, a bracket moved at the wrong end, and each broken output above.
+The gap is checked per sense in both orders against hand arithmetic. The tests also run the
+script's ``main`` with a stand-in ngspice, with none on PATH, with ngspice on a netlist that does
+not exist, and with a kit folder that does not exist. They hold the step count and the printed
+figures to ``benches/filtpulse.inc``, the bracket and settle time of each chain deck to its cell
+deck, the devices of each chain deck to the cell's CDL, and the bench names to
+``signoff/wuvote.toml``. The reduction is also run on
+``tests/fixtures/benches/filtw1_cell_typ_1p20V_25C.txt``, the cell deck's ``ngspice.out`` from
+the filtw1 run at typ_1p20V_25C above, which reduces to 230.542 and 229.48 ps.
+``build/venv/bin/python -m pytest -q -n 2 tests/test_filterbench.py`` passed its 67 tests on the
+working tree on top of d89e142.
