@@ -3,6 +3,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CELLS := wv_maj3i_1 wv_majnp_1 wv_filtw1_1 wv_filtw2_1
 MODEL_CELLS := $(CELLS)
+FILTER_CELLS := wv_filtw1_1 wv_filtw2_1
 # inputs of the generator's tests, drawn and checked but not library cells
 PROBES := probe_inv probe_tgate probe_invchain probe_dfrbq probe_dfrq
 # kit cells of the characteriser check and of the comparison
@@ -12,7 +13,7 @@ KIT_CELLS := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_o21ai_1 sg13g2_and2_1 sg13g2_dly
 JOBS ?= $(shell nproc)
 MAKEFLAGS += -j$(JOBS) --output-sync=target
 
-.PHONY: library cells probes extract views studies test template clean kitcheck npperiod comparison \
+.PHONY: library cells probes extract filterwidths views studies test template clean kitcheck npperiod comparison \
 	$(CELLS:%=cell-%) $(PROBES:%=probe-%) $(MODEL_CELLS:%=extract-%) $(KIT_CELLS:%=extract-%) \
 	$(MODEL_CELLS:%=characterise-%)
 
@@ -20,6 +21,7 @@ MAKEFLAGS += -j$(JOBS) --output-sync=target
 library: $(VENV)/ready
 	$(MAKE) cells probes
 	$(MAKE) extract
+	$(MAKE) filterwidths
 	$(MAKE) views
 	$(MAKE) studies
 	signoff run signoff/wuvote.toml
@@ -42,6 +44,10 @@ extract: $(MODEL_CELLS:%=extract-%) $(KIT_CELLS:%=extract-%)
 
 $(MODEL_CELLS:%=extract-%) $(KIT_CELLS:%=extract-%): extract-%: $(VENV)/ready
 	signoff extract signoff/wuvote.toml $* -j 1 --out build/signoff/extract/$*
+
+# rejected pulse widths of the filters and their kit compositions, for the datasheets and the comparison
+filterwidths: $(VENV)/ready
+	$(PYTHON) -m wuvote.studies.filterwidth $(FILTER_CELLS)
 
 views: $(MODEL_CELLS:%=characterise-%)
 	$(PYTHON) -m wuvote.characteriser.liberty $(MODEL_CELLS)
@@ -75,4 +81,4 @@ $(VENV)/ready: requirements.txt
 
 clean:
 	rm -rf build/gds build/lef build/place build/route build/connect build/doc build/signoff build/probes \
-		build/extracted build/characterise build/lib build/verilog
+		build/extracted build/characterise build/lib build/verilog build/filters

@@ -18,7 +18,10 @@ NP_FUNCTION = "CLK&(A&B | B&C | C&A)"
 KIT_PORTS = {"sg13g2_o21ai_1": "Y A1 A2 B1 VDD VSS", "sg13g2_nand2_1": "Y A B VDD VSS",
              "sg13g2_and2_1": "X A B VDD VSS"}
 KIT_FUNCTIONS = {"sg13g2_o21ai_1": ("Y", "!((A1|A2)&B1)"), "sg13g2_nand2_1": ("Y", "!(A&B)"),
-                 "sg13g2_and2_1": ("X", "A&B")}
+                 "sg13g2_and2_1": ("X", "A&B"), "sg13g2_dlygate4sd1_1": ("X", "A"), "sg13g2_dlygate4sd3_1": ("X", "A")}
+# the delay gates of the filter compositions
+DELAY_PORTS = {"sg13g2_dlygate4sd1_1": "X A VDD VSS", "sg13g2_dlygate4sd3_1": "X A VDD VSS"}
+FILTERS = ("filtw1", "filtw2", "filtw1_sd3")
 
 
 def grid(scale):
@@ -140,7 +143,7 @@ def test_composition_follows_the_netlist_port_order(tmp_path):
 
 @pytest.mark.parametrize("name", sorted(comparison.COMPOSITIONS))
 def test_composition_computes_its_function(tmp_path, name):
-    write_extracted(tmp_path)
+    write_extracted(tmp_path, DELAY_PORTS)
     target = composition_netlist(name, tmp_path)
     gates = instances(target.netlist)
     expected = function.parse(target.functions["Y"])
@@ -148,10 +151,57 @@ def test_composition_computes_its_function(tmp_path, name):
         nets = dict(zip(target.inputs, bits))
         for cell, nodes in gates:
             output, text = KIT_FUNCTIONS[cell]
-            ports = dict(zip(KIT_PORTS[cell].split(), nodes))
+            ports = dict(zip({**KIT_PORTS, **DELAY_PORTS}[cell].split(), nodes))
             values = {port: nets[net] for port, net in ports.items() if port not in (output, "VDD", "VSS")}
             nets[ports[output]] = function.parse(text).evaluate(values)
         assert nets["Y"] == expected.evaluate(dict(zip(target.inputs, bits)))
+
+
+@pytest.mark.parametrize("name, delay, chain", [
+    ("filtw1", "sg13g2_dlygate4sd1_1", ["A", "T1", "D1", "T2", "D2"]),
+    ("filtw2", "sg13g2_dlygate4sd3_1", ["A", "T1", "D1", "T2", "D2"]),
+    ("filtw1_sd3", "sg13g2_dlygate4sd3_1", ["A", "D1", "D2"])])
+def test_filter_composition_wires_the_taps_in_order(tmp_path, name, delay, chain):
+    write_extracted(tmp_path, DELAY_PORTS)
+    target = composition_netlist(name, tmp_path, tmp_path / "filters")
+    assert target.netlist == tmp_path / "filters" / f"kit_{name}.spice"
+    assert target.ports == ["Y", "A", "VDD", "VSS"] and target.functions == {"Y": "A"}
+    lines = target.netlist.read_text().splitlines()
+    assert f".subckt kit_{name} Y A VDD VSS" in lines
+    assert [line for line in lines if line.startswith(".include")] == [
+        f".include '{(tmp_path / 'extracted' / f'{cell}.spice').resolve()}'"
+        for cell in (delay, "sg13g2_o21ai_1", "sg13g2_nand2_1")]
+    taps = [(delay, [output, source, "VDD", "VSS"]) for source, output in zip(chain, chain[1:])]
+    assert instances(target.netlist) == taps + [("sg13g2_o21ai_1", ["carry", "A", "D1", "D2", "VDD", "VSS"]),
+                                                ("sg13g2_nand2_1", ["both", "A", "D1", "VDD", "VSS"]),
+                                                ("sg13g2_nand2_1", ["Y", "carry", "both", "VDD", "VSS"])]
+
+
+@pytest.mark.parametrize("name", FILTERS)
+def test_filter_composition_votes_a_and_its_taps(tmp_path, name):
+    write_extracted(tmp_path, DELAY_PORTS)
+    gates = [gate for gate in instances(composition_netlist(name, tmp_path).netlist) if gate[0] not in DELAY_PORTS]
+    # the taps are cut, so D1 and D2 are free
+    for a, d1, d2 in itertools.product((0, 1), repeat=3):
+        nets = {"A": a, "D1": d1, "D2": d2}
+        for cell, nodes in gates:
+            output, text = KIT_FUNCTIONS[cell]
+            ports = dict(zip(KIT_PORTS[cell].split(), nodes))
+            nets[ports[output]] = function.parse(text).evaluate(
+                {port: nets[net] for port, net in ports.items() if port not in (output, "VDD", "VSS")})
+        assert nets["Y"] == int(a + d1 + d2 >= 2)
+
+
+def test_composition_of_a_filter_source():
+    source = {"comparison": "filtw1", "kit_composition": ["sg13g2_dlygate4sd1_1"] * 4
+              + ["sg13g2_o21ai_1", "sg13g2_nand2_1", "sg13g2_nand2_1"]}
+    assert comparison.composition_of("wv_filtw1_1", source) == "filtw1"
+    assert comparison.set_aside("filtw1") == ["filtw1_sd3"] and comparison.set_aside("filtw2") == []
+    with pytest.raises(ComparisonError, match="filtw2 wires"):
+        comparison.composition_of("wv_filtw1_1", {**source, "comparison": "filtw2"})
+    # a composition set aside is never the one a cell is compared with
+    with pytest.raises(ComparisonError, match="names no known comparison"):
+        comparison.composition_of("wv_filtw1_1", {**source, "comparison": "filtw1_sd3"})
 
 
 def test_unmapped_port_refused(tmp_path):
@@ -499,4 +549,239 @@ def test_command_line_without_a_period_row_fails(project, monkeypatch, capsys):
     monkeypatch.delitem(comparison.PERIOD_ROWS, "wv_test_np")
     assert comparison.main(["wv_test_np", "--build", str(build), "--periods", str(CASES / "values.csv")]) == 1
     assert "no specification row gives its clock period" in capsys.readouterr().err
+    assert simulated == []
+
+
+FILTER_SOURCE = ('cell = "wv_test_filt"\nfunction = "A"\ninputs = ["A"]\noutputs = ["Y"]\ncomparison = "filtw1"\n'
+                 'kit_composition = ["sg13g2_dlygate4sd1_1", "sg13g2_dlygate4sd1_1", "sg13g2_dlygate4sd1_1", '
+                 '"sg13g2_dlygate4sd1_1", "sg13g2_o21ai_1", "sg13g2_nand2_1", "sg13g2_nand2_1"]\nbench = "filtw1"\n')
+
+
+def filter_result(cell="wv_test_filt", corner=TYP, slews=comparison.SLEWS, loads=comparison.LOADS):
+    """A one-input filter's characterisation on a grid of the characteriser's slews and loads."""
+    rows = [comparison.SLEWS.index(slew) for slew in slews]
+    columns = [comparison.LOADS.index(load) for load in loads]
+
+    def table(scale):
+        full = grid(scale)
+        return [[full[i][j] for j in columns] for i in rows]
+
+    arcs = [{"pin": "A", "output": "Y", "sense": "positive_unate", "states": 1,
+             "cell_rise": table(0.003), "cell_fall": table(0.004), "rise_transition": table(0.003),
+             "fall_transition": table(0.004), "rise_power": table(0.0002), "fall_power": table(0.0004)}]
+    leakage = [{"when": "!A", "state": {"A": 0}, "power": 40.0}, {"when": "A", "state": {"A": 1}, "power": 60.0}]
+    return {"cell": cell, "corner": corner, "inputs": ["A"], "precharge": "", "functions": {"Y": "A"},
+            "arcs": arcs, "leakage": leakage, "slews": list(slews), "loads": list(loads)}
+
+
+def width_file(build, corner, name, high, low, netlist="extracted", changes=None):
+    path = build / "filters" / corner / f"{name}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps({"name": name, "cell": "wv_test_filt", "corner": corner, "netlist": netlist,
+                                "deck": "filtw1.sp", "high_ps": high, "low_ps": low, **(changes or {})}))
+    return path
+
+
+def filter_rows(build, corner=TYP):
+    found = figures(filter_result())
+    own = comparison.read_widths(build, corner, "wv_test_filt", "extracted", "wv_test_filt")
+    kit = comparison.read_widths(build, corner, "kit_filtw1", "kit composition", "wv_test_filt")
+    return [Row(corner, "wv_test_filt", found, 12.5, widths=own), Row(corner, "kit", found, 40.0, widths=kit)]
+
+
+def filter_table(text):
+    return text.split("## Transient filters", 1)[1]
+
+
+@pytest.mark.parametrize("high, low", [(231.0, 262.0), (262.0, 231.0)])
+def test_filter_table_keeps_the_senses_apart(tmp_path, high, low):
+    width_file(tmp_path, TYP, "wv_test_filt", high, low)
+    width_file(tmp_path, TYP, "kit_filtw1", low + 100, high + 100, "kit composition")
+    text = comparison.markdown(filter_rows(tmp_path))
+    # A rises in 0.003 * 33 ns and falls in 0.004 * 33 ns, and an edge costs (0.0002 + 0.0004) * 33 * 1000 / 2 fJ
+    assert table_rows(filter_table(text)) == [
+        f"| typ_1p20V_25C | wv_test_filt | 99.0 / 132.0 | {high:.1f} / {low:.1f} | 9.90 | 50.0 | 12.50 |",
+        f"| typ_1p20V_25C | kit | 99.0 / 132.0 | {low + 100:.1f} / {high + 100:.1f} | 9.90 | 50.0 | 40.00 |"]
+    assert "| corner | cell | delay A rise/fall (ps) | rejected high/low pulse (ps) | energy per A edge (fJ) | " \
+           "leakage (pW) | area (um2) |" in text
+    # the voters' table stays as it was, and holds no filter
+    assert all(len(line.split(" | ")) == 12 for line in table_rows(text.split("## Transient filters")[0]))
+
+
+def test_filter_rows_leave_the_voter_table(tmp_path):
+    width_file(tmp_path, TYP, "wv_test_filt", 231.0, 262.0)
+    width_file(tmp_path, TYP, "kit_filtw1", 377.0, 291.0, "kit composition")
+    voter = Row(TYP, "wv_test_maj3i", figures(result((10.0, 20.0, 60.0))), 12.3456)
+    text = comparison.markdown([voter] + filter_rows(tmp_path))
+    assert text.startswith(comparison.markdown([voter]))
+    assert "`benches/filtw1.sp`" in filter_table(text)
+
+
+def test_filter_table_refuses_a_second_input(tmp_path):
+    width_file(tmp_path, TYP, "wv_test_filt", 231.0, 262.0)
+    width_file(tmp_path, TYP, "kit_filtw1", 377.0, 291.0, "kit composition")
+    rows = filter_rows(tmp_path)
+    rows[0].found = figures(result((10.0, 20.0, 60.0)))
+    with pytest.raises(ComparisonError, match="a filter has the one input A, not A, B, C"):
+        comparison.markdown(rows)
+
+
+def test_missing_width_file_refused(tmp_path):
+    with pytest.raises(ComparisonError, match="no rejected widths at .*run python -m wuvote.studies.filterwidth "
+                                              "wv_test_filt"):
+        comparison.read_widths(tmp_path, TYP, "wv_test_filt", "extracted", "wv_test_filt")
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"high_ps": None}, "high_ps is None, not a width"),
+    ({"low_ps": "229.5"}, "low_ps is '229.5', not a width"),
+    ({"low_ps": float("nan")}, "low_ps is nan, not a width"),
+    ({"high_ps": -230.5}, "high_ps is -230.5, not a width"),
+    ({"high_ps": True}, "high_ps is True, not a width"),
+    ({"corner": SLOW}, f"gives the corner '{SLOW}', not '{TYP}'"),
+    ({"name": "kit_filtw1"}, "gives the name 'kit_filtw1', not 'wv_test_filt'"),
+    ({"netlist": "schematic"}, "gives the netlist 'schematic', not 'extracted'"),
+    ({"deck": ""}, "names no bench deck"),
+])
+def test_bad_width_file_refused(tmp_path, changes, message):
+    width_file(tmp_path, TYP, "wv_test_filt", 230.5, 229.5, changes=changes)
+    with pytest.raises(ComparisonError, match=message):
+        comparison.read_widths(tmp_path, TYP, "wv_test_filt", "extracted", "wv_test_filt")
+
+
+@pytest.mark.parametrize("text", ['{"name": "wv_test_filt", "high_ps": 23', "[230.5, 229.5]", ""])
+def test_garbled_width_file_refused(tmp_path, text):
+    path = width_file(tmp_path, TYP, "wv_test_filt", 230.5, 229.5)
+    path.write_text(text)
+    with pytest.raises(ComparisonError, match="is garbled"):
+        comparison.read_widths(tmp_path, TYP, "wv_test_filt", "extracted", "wv_test_filt")
+
+
+def test_binary_width_file_refused(tmp_path):
+    path = width_file(tmp_path, TYP, "wv_test_filt", 230.5, 229.5)
+    path.write_bytes(b'{"name": "\0\0"}')
+    with pytest.raises(ComparisonError, match="is garbled"):
+        comparison.read_widths(tmp_path, TYP, "wv_test_filt", "extracted", "wv_test_filt")
+
+
+def test_width_limit_of_the_specification():
+    assert comparison.width_limit("filtw1") == ("filter_w1_max", 500.0)
+    assert comparison.width_limit("filtw2") == ("filter_w2_max", 1200.0)
+
+
+@pytest.mark.parametrize("rows, message", [
+    ("", "gives 0 rows with a max of filtw1.width_ps"),
+    ('[[spec]]\nname = "a"\nfigure = "filtw1.width_ps"\nmax = 500\nunit = "ps"\n'
+     '[[spec]]\nname = "b"\nfigure = "filtw1.width_ps"\nmax = 400\nunit = "ps"\n', "gives 2 rows"),
+    ('[[spec]]\nname = "a"\nfigure = "filtw1.width_ps"\nmax = 0.5\nunit = "ns"\n', "is in 'ns', not ps"),
+    ('[[spec]]\nname = "a"\nfigure = "filtw1.width_ps"\nmax = ', "is garbled"),
+])
+def test_bad_width_limit_refused(tmp_path, rows, message):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[spec]]\nname = "filter_w1_min"\nfigure = "filtw1.width_ps"\nmin = 200\nunit = "ps"\n' + rows)
+    with pytest.raises(ComparisonError, match=message):
+        comparison.width_limit("filtw1", path)
+
+
+def aside(widths, taken):
+    return comparison.SetAside("filtw1_sd3", "wv_filtw1_1", "filtw1",
+                               {corner: comparison.Widths(*pair, "filtw1.sp") for corner, pair in widths.items()},
+                               {corner: comparison.Widths(*pair, "filtw1.sp") for corner, pair in taken.items()},
+                               "filter_w1_max", 500.0)
+
+
+@pytest.mark.parametrize("slow", [(688.3, 451.6), (451.6, 688.3)])
+def test_set_aside_composition_over_the_limit_in_either_sense(slow):
+    text = comparison.aside_text(aside({TYP: (433.4, 461.0), SLOW: slow}, {TYP: (276.9, 371.4), SLOW: (459.2, 480.5)}))
+    assert text == ("The composition of wv_filtw1_1 takes two sg13g2_dlygate4sd1_1 per tap. With one "
+                    "sg13g2_dlygate4sd3_1 per tap (kit_filtw1_sd3), high and low pulses are rejected up to 433.4 and "
+                    f"461.0 ps at {TYP}, and up to {slow[0]:.1f} and {slow[1]:.1f} ps at {SLOW}. That is more than "
+                    f"the 500 ps that row filter_w1_max allows at {SLOW}, so that composition is set aside.")
+
+
+@pytest.mark.parametrize("taken", [(459.2, 600.5), (600.5, 459.2)])
+def test_composition_taken_over_the_limit_is_named(taken):
+    text = comparison.aside_text(aside({TYP: (433.4, 461.0), SLOW: (688.3, 751.6)}, {TYP: (276.9, 371.4), SLOW: taken}))
+    assert text.endswith(f"so that composition is set aside. The composition taken exceeds it too, rejecting "
+                         f"up to {taken[0]:.1f} and {taken[1]:.1f} ps at {SLOW}.")
+
+
+def test_set_aside_composition_within_the_limit():
+    text = comparison.aside_text(aside({TYP: (433.4, 461.0), SLOW: (499.9, 480.0)}, {TYP: (276.9, 371.4)}))
+    assert text.endswith("That is within the 500 ps of row filter_w1_max at every corner.")
+    assert "set aside." not in text and "exceeds it too" not in text
+
+
+@pytest.fixture
+def filter_project(tmp_path, monkeypatch):
+    """A root with the source of one filter, and a build with its characterisation, LEF, kit netlists and
+    rejected widths. The composition's characterisation is replaced, so ngspice never runs."""
+    root, build = tmp_path / "root", tmp_path / "build"
+    (root / "cells").mkdir(parents=True)
+    (root / "cells" / "wv_test_filt.toml").write_text(FILTER_SOURCE)
+    (build / "lef").mkdir(parents=True)
+    (build / "lef" / "wv_test_filt.lef").write_text(
+        "VERSION 5.8 ;\nMACRO wv_test_filt\n  SIZE 5.76 BY 3.78 ;\nEND wv_test_filt\nEND LIBRARY\n")
+    for corner, widths in ((TYP, (230.5, 229.5, 276.9, 371.4, 433.4, 461.0)),
+                           (SLOW, (363.6, 362.2, 459.2, 600.5, 688.3, 751.6))):
+        (build / "characterise" / corner).mkdir(parents=True)
+        (build / "characterise" / corner / "wv_test_filt.json").write_text(json.dumps(filter_result(corner=corner)))
+        width_file(build, corner, "wv_test_filt", *widths[:2])
+        width_file(build, corner, "kit_filtw1", *widths[2:4], "kit composition")
+        width_file(build, corner, "kit_filtw1_sd3", *widths[4:], "kit composition")
+    write_extracted(build, DELAY_PORTS)
+    simulated = []
+
+    def characterise(studies, jobs):
+        simulated.extend(studies)
+        return [filter_result(target.name, corner.name, slews, loads) for target, corner, _, slews, loads in studies]
+
+    monkeypatch.setattr(comparison, "ROOT", root)
+    monkeypatch.setattr(comparison, "characterise", characterise)
+    return build, simulated
+
+
+def test_command_line_sets_a_filter_beside_its_composition(filter_project, capsys):
+    build, simulated = filter_project
+    assert comparison.main(["wv_test_filt", "--build", str(build), "--jobs", "1"]) == 0
+    assert [(target.name, corner.name) for target, corner, _, _, _ in simulated] == [
+        ("kit_filtw1", TYP), ("kit_filtw1", SLOW)]
+    text = (build / "doc" / "comparison.md").read_text()
+    assert text == capsys.readouterr().out
+    kit = "4 x sg13g2_dlygate4sd1_1 + sg13g2_o21ai_1 + 2 x sg13g2_nand2_1"
+    assert table_rows(filter_table(text)) == [
+        f"| {TYP} | wv_test_filt | 99.0 / 132.0 | 230.5 / 229.5 | 9.90 | 50.0 | 21.77 |",
+        f"| {TYP} | {kit} | 99.0 / 132.0 | 276.9 / 371.4 | 9.90 | 50.0 | {kit_area():.2f} |",
+        f"| {SLOW} | wv_test_filt | 99.0 / 132.0 | 363.6 / 362.2 | 9.90 | 50.0 | 21.77 |",
+        f"| {SLOW} | {kit} | 99.0 / 132.0 | 459.2 / 600.5 | 9.90 | 50.0 | {kit_area():.2f} |"]
+    words = " ".join(text.split())
+    assert (f"(kit_filtw1_sd3), high and low pulses are rejected up to 433.4 and 461.0 ps at {TYP}, and up to "
+            f"688.3 and 751.6 ps at {SLOW}. That is more than the 500 ps that row filter_w1_max allows at "
+            f"{SLOW}") in words
+    assert f"The composition taken exceeds it too, rejecting up to 459.2 and 600.5 ps at {SLOW}." in words
+
+
+def kit_area():
+    kit_sizes = comparison.sizes(comparison.kit_lef())
+    gates = [gate for gate, _, _ in comparison.COMPOSITIONS["filtw1"]["gates"]]
+    return sum(kit_sizes[gate][0] * kit_sizes[gate][1] for gate in gates)
+
+
+@pytest.mark.parametrize("corner, name", [(SLOW, "wv_test_filt"), (TYP, "kit_filtw1"), (SLOW, "kit_filtw1_sd3")])
+def test_command_line_without_a_width_fails_before_simulating(filter_project, capsys, corner, name):
+    build, simulated = filter_project
+    (build / "filters" / corner / f"{name}.json").unlink()
+    assert comparison.main(["wv_test_filt", "--build", str(build)]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("comparison: no rejected widths at ") and f"{corner}/{name}.json" in error
+    assert simulated == []
+    assert not (build / "doc").exists()
+
+
+def test_command_line_with_a_garbled_width_fails(filter_project, capsys):
+    build, simulated = filter_project
+    path = build / "filters" / TYP / "kit_filtw1.json"
+    path.write_text(path.read_text()[:-20])
+    assert comparison.main(["wv_test_filt", "--build", str(build)]) == 1
+    assert "is garbled" in capsys.readouterr().err
     assert simulated == []

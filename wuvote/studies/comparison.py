@@ -10,7 +10,7 @@ from pathlib import Path
 
 from ..characteriser import function
 from ..characteriser.characterise import Target, characterise
-from ..characteriser.decks import LOADS, ROOT, SLEWS, CharacteriseError, read_corners, subckt_ports
+from ..characteriser.decks import LIMITS, LOADS, ROOT, SLEWS, CharacteriseError, read_corners, subckt_ports
 from ..text import read_text
 from . import kit
 from .area import AreaError, kit_lef, sizes
@@ -18,6 +18,17 @@ from .area import AreaError, kit_lef, sizes
 # delays and energies are read at one grid point: a 0.14 ns input slew into 10 fF
 POINT = (2, 2)
 SLEW, LOAD = SLEWS[POINT[0]], LOADS[POINT[1]]
+
+
+def filter_composition(delay, nets):
+    """Delay gates from A through nets, two taps of them ending at D1 and D2, and the majority of A, D1 and D2."""
+    chain = [(delay, net, {"A": source}) for source, net in zip(["A"] + nets, nets)]
+    majority = [("sg13g2_o21ai_1", "carry", {"A1": "A", "A2": "D1", "B1": "D2"}),
+                ("sg13g2_nand2_1", "both", {"A": "A", "B": "D1"}),
+                ("sg13g2_nand2_1", "Y", {"A": "carry", "B": "both"})]
+    return {"function": "A", "inputs": ["A"], "output": "Y", "tap": (delay, len(nets) // 2),
+            "gates": chain + majority}
+
 
 # each kit composition: its gates, as (cell, output net, {cell pin: net})
 COMPOSITIONS = {
@@ -38,6 +49,10 @@ COMPOSITIONS = {
                   ("sg13g2_nand2_1", "majority", {"A": "carry", "B": "both"}),
                   ("sg13g2_and2_1", "Y", {"A": "majority", "B": "CLK"})],
     },
+    "filtw1": filter_composition("sg13g2_dlygate4sd1_1", ["T1", "D1", "T2", "D2"]),
+    "filtw2": filter_composition("sg13g2_dlygate4sd3_1", ["T1", "D1", "T2", "D2"]),
+    # weighed for the narrow filter and set aside; its rejected width is still measured to show why
+    "filtw1_sd3": {**filter_composition("sg13g2_dlygate4sd3_1", ["D1", "D2"]), "instead_of": "filtw1"},
 }
 
 DATA_PINS = ("A", "B", "C")
@@ -48,12 +63,31 @@ PERIOD_BENCH = "npperiod"
 PERIOD_UNIT = "ps"
 VALUES_COLUMNS = ("row", "where", "value", "unit", "netlist")
 
+SENSES = ("high", "low")
+COUNTS = {1: "one", 2: "two", 3: "three", 4: "four"}
+
 
 class ComparisonError(Exception):
     pass
 
 
-def composition_netlist(name, build):
+def composition_of(cell, source):
+    """The composition that cells/CELL.toml names, once its gates agree with the toml's list."""
+    name = source.get("comparison")
+    if name not in COMPOSITIONS or "instead_of" in COMPOSITIONS[name]:
+        raise ComparisonError(f"cells/{cell}.toml names no known comparison ({name!r})")
+    gates = [gate for gate, _, _ in COMPOSITIONS[name]["gates"]]
+    if gates != source.get("kit_composition"):
+        raise ComparisonError(f"cells/{cell}.toml gives the composition {source.get('kit_composition')}, "
+                              f"and {name} wires {gates}")
+    return name
+
+
+def set_aside(name):
+    return [other for other, spec in COMPOSITIONS.items() if spec.get("instead_of") == name]
+
+
+def composition_netlist(name, build, folder=None):
     """A subcircuit wiring the extracted kit cells of a composition, with no wiring of its own."""
     spec = COMPOSITIONS[name]
     subckt = f"kit_{name}"
@@ -76,7 +110,7 @@ def composition_netlist(name, build):
                 raise ComparisonError(f"{cell} port {port} has no net in the composition {name}")
         lines.append(f"x{index} {' '.join(nodes)} {cell}")
     lines += [".ends", ""]
-    path = build / "characterise" / "comparison" / f"{subckt}.spice"
+    path = Path(folder or build / "characterise" / "comparison") / f"{subckt}.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines))
     return Target(subckt, path, [spec["output"]] + spec["inputs"] + ["VDD", "VSS"], list(spec["inputs"]),
@@ -228,6 +262,66 @@ def read_periods(path, row, corners):
 
 
 @dataclass
+class Widths:
+    """The longest rejected pulse of each sense on one netlist at one corner, as filterwidth found it."""
+    high: float     # ps
+    low: float      # ps
+    deck: str       # the bench deck that bisected them
+
+
+def read_widths(build, corner, name, netlist, cell):
+    path = Path(build) / "filters" / corner / f"{name}.json"
+    if not path.exists():
+        raise ComparisonError(f"no rejected widths at {path}: run python -m wuvote.studies.filterwidth {cell}")
+    try:
+        found = json.loads(read_text(path, "width file", ComparisonError))
+    except json.JSONDecodeError as error:
+        raise ComparisonError(f"{path} is garbled: {error}") from None
+    if not isinstance(found, dict):
+        raise ComparisonError(f"{path} is garbled: it holds no object")
+    for key, wanted in (("name", name), ("corner", corner), ("netlist", netlist)):
+        if found.get(key) != wanted:
+            raise ComparisonError(f"{path} gives the {key} {found.get(key)!r}, not {wanted!r}")
+    values = {}
+    for sense in SENSES:
+        value = found.get(f"{sense}_ps")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise ComparisonError(f"{path}: {sense}_ps is {value!r}, not a width")
+        values[sense] = float(value)
+    deck = found.get("deck")
+    if not isinstance(deck, str) or not deck:
+        raise ComparisonError(f"{path} names no bench deck")
+    return Widths(values["high"], values["low"], deck)
+
+
+def width_limit(bench, path=LIMITS):
+    """The specification row that caps the rejected width of a filter bench, and its max in ps."""
+    try:
+        config = tomllib.loads(read_text(path, "specification", ComparisonError))
+    except tomllib.TOMLDecodeError as error:
+        raise ComparisonError(f"{path} is garbled: {error}") from None
+    rows = [row for row in config.get("spec", []) if row.get("figure") == f"{bench}.width_ps" and "max" in row]
+    if len(rows) != 1:
+        raise ComparisonError(f"{path} gives {len(rows)} rows with a max of {bench}.width_ps, not one")
+    (row,) = rows
+    if row.get("unit") != "ps":
+        raise ComparisonError(f"{path}: row {row.get('name')} is in {row.get('unit')!r}, not ps")
+    return row.get("name", "?"), float(row["max"])
+
+
+@dataclass
+class SetAside:
+    """A composition weighed for a filter and not taken."""
+    name: str       # key of COMPOSITIONS
+    cell: str       # the filter it was weighed for
+    taken: str      # key of the composition that was taken
+    widths: dict    # {corner: Widths}
+    taken_widths: dict  # {corner: Widths} of the composition taken
+    row: str        # the specification row of the most the filter may reject
+    limit: float    # ps
+
+
+@dataclass
 class Row:
     corner: str
     cell: str
@@ -235,6 +329,7 @@ class Row:
     area: float     # um2
     period: float | None = None    # ps, of a dynamic cell
     period_row: str = ""           # the specification row that gives it
+    widths: Widths | None = None   # of a filter
 
 
 def energies(found):
@@ -258,7 +353,82 @@ def listed(items):
     return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
 
 
-def markdown(rows):
+def gate_list(gates):
+    """Gates in order, a run of one gate written once with its count."""
+    runs = []
+    for gate in gates:
+        if runs and runs[-1][0] == gate:
+            runs[-1][1] += 1
+        else:
+            runs.append([gate, 1])
+    return " + ".join(gate if count == 1 else f"{count} x {gate}" for gate, count in runs)
+
+
+def tap_text(name):
+    delay, count = COMPOSITIONS[name]["tap"]
+    return f"{COUNTS.get(count, str(count))} {delay} per tap"
+
+
+def rejected_text(widths):
+    """High and low widths at each corner, as a phrase."""
+    return ", and ".join(f"up to {found.high:.1f} and {found.low:.1f} ps at {corner}"
+                         for corner, found in widths.items())
+
+
+def over_limit(widths, limit):
+    return [corner for corner, found in widths.items() if max(found.high, found.low) > limit]
+
+
+def aside_text(entry):
+    text = (f"The composition of {entry.cell} takes {tap_text(entry.taken)}. With {tap_text(entry.name)} "
+            f"(kit_{entry.name}), high and low pulses are rejected {rejected_text(entry.widths)}.")
+    over = over_limit(entry.widths, entry.limit)
+    if over:
+        text += (f" That is more than the {entry.limit:g} ps that row {entry.row} allows at {listed(over)}, "
+                 "so that composition is set aside.")
+    else:
+        text += f" That is within the {entry.limit:g} ps of row {entry.row} at every corner."
+    taken = over_limit(entry.taken_widths, entry.limit)
+    if taken:
+        text += (" The composition taken exceeds it too, rejecting "
+                 f"{rejected_text({corner: entry.taken_widths[corner] for corner in taken})}.")
+    return text
+
+
+def filter_section(rows, aside=()):
+    decks = listed(list(dict.fromkeys(f"`benches/{row.widths.deck}`" for row in rows)))
+    design = ("A transient filter passes A to Y once A has held for about one tap's delay, because Y is the majority "
+              "of A, A through one tap (D1) and A through two taps (D2). The composition builds each tap from kit "
+              "delay gates and the majority from sg13g2_o21ai_1 and two sg13g2_nand2_1.")
+    widths = ("The rejected high and low pulses are the longest high and the longest low pulse on A that do not "
+              f"reach Y. Each is bisected by the filter's bench deck ({decks}) on the extracted netlist of the cell, "
+              "or on the composition of the kit cells' extracted netlists, at each corner. They are written to "
+              "build/filters by `python -m wuvote.studies.filterwidth`. Delay, energy and leakage are read as for "
+              f"the voters, at {SLEW:g} ns into {LOAD * 1000:g} fF, and the energy of an A edge is the mean of the "
+              "rise_power and fall_power of A.")
+    paragraphs = [design, widths] + [aside_text(entry) for entry in aside]
+
+    lines = ["## Transient filters", ""]
+    for paragraph in paragraphs:
+        lines += textwrap.wrap(paragraph, width=105, break_on_hyphens=False) + [""]
+    lines += ["| corner | cell | delay A rise/fall (ps) | rejected high/low pulse (ps) | energy per A edge (fJ) | "
+              "leakage (pW) | area (um2) |",
+              "|---|---|---|---|---|---|---|"]
+    for row in rows:
+        found = row.found
+        if list(found["arcs"]) != ["A"]:
+            raise ComparisonError(f"{row.cell} at {row.corner}: a filter has the one input A, "
+                                  f"not {', '.join(found['arcs'])}")
+        edge = sum(found["energy"]["A"]) / 2
+        lines.append(f"| {row.corner} | {row.cell} | {pair(found['arcs']['A'])} | "
+                     f"{row.widths.high:.1f} / {row.widths.low:.1f} | {edge:.2f} | {found['leakage']:.1f} | "
+                     f"{row.area:.2f} |")
+    return lines
+
+
+def markdown(rows, aside=()):
+    voters = [row for row in rows if row.widths is None]
+    filters = [row for row in rows if row.widths is not None]
     design = ("Each wuvote cell is set beside the nearest composition of sg13g2_stdcell gates with the same function. "
               "Both are characterised by `wuvote/characteriser/characterise.py` on the netlists of `signoff extract`. "
               "The composition is the kit cells' extracted netlists wired together with no wiring capacitance "
@@ -273,7 +443,7 @@ def markdown(rows):
     paragraphs = [design, energy]
 
     dynamic = {}
-    for row in rows:
+    for row in voters:
         if row.found.get("precharged") is not None:
             dynamic.setdefault(row.found["precharged"], []).append(row.cell)
     if dynamic:
@@ -296,7 +466,7 @@ def markdown(rows):
         moves, held, missing = ("lower", "high", "rise") if level else ("raise", "low", "fall")
         notes.append(f"The data inputs of {cells} can only {moves} Y during evaluate, because Y is held {held} "
                      f"while CLK is low, so their {missing} delay is shown as -.")
-    periodic = list(dict.fromkeys(f"{row.period_row} ({row.cell})" for row in rows if row.period is not None))
+    periodic = list(dict.fromkeys(f"{row.period_row} ({row.cell})" for row in voters if row.period is not None))
     if periodic:
         notes.append(f"The minimum clock period is the figure `{PERIOD_BENCH}.min_period_ps` of "
                      f"`signoff sim signoff/wuvote.toml {PERIOD_BENCH}`, row {listed(periodic)} of the specification, "
@@ -314,7 +484,7 @@ def markdown(rows):
               "delay CLK rise/fall (ps) | data edge (fJ) | CLK rise plus fall (fJ) | energy per cycle (fJ) | "
               "leakage (pW) | area (um2) | min clock period (ps) |",
               "|---|---|---|---|---|---|---|---|---|---|---|---|"]
-    for row in rows:
+    for row in voters:
         found, clock = row.found, row.found["clock"]
         delays = " | ".join(pair(found["arcs"][pin]) for pin in DATA_PINS)
         edge, clock_pair, cycle = energies(found)
@@ -323,6 +493,8 @@ def markdown(rows):
         period = "-" if row.period is None else f"{row.period:.1f}"
         lines.append(f"| {row.corner} | {row.cell} | {delays} | {clock_delay} | {edge:.2f} | {clock_energy} | "
                      f"{cycle:.2f} | {found['leakage']:.1f} | {row.area:.2f} | {period} |")
+    if filters:
+        lines += [""] + filter_section(filters, aside)
     return "\n".join(lines) + "\n"
 
 
@@ -348,16 +520,11 @@ def main(argv=None):
     try:
         corners = read_corners()
         kit_sizes = sizes(kit_lef())
-        studies, labels = [], []
+        studies, labels, aside = [], [], []
         for cell in args.cells:
             source = tomllib.loads((ROOT / "cells" / f"{cell}.toml").read_text())
-            name = source.get("comparison")
-            if name not in COMPOSITIONS:
-                raise ComparisonError(f"cells/{cell}.toml names no known comparison ({name!r})")
+            name = composition_of(cell, source)
             gates = [gate for gate, _, _ in COMPOSITIONS[name]["gates"]]
-            if gates != source["kit_composition"]:
-                raise ComparisonError(f"cells/{cell}.toml gives the composition {source['kit_composition']}, "
-                                      f"and {name} wires {gates}")
             width, height = sizes(build / "lef" / f"{cell}.lef")[cell]
             kit_area = sum(kit_sizes[gate][0] * kit_sizes[gate][1] for gate in gates)
 
@@ -373,23 +540,36 @@ def main(argv=None):
                 if clock not in COMPOSITIONS[name]["inputs"]:
                     raise ComparisonError(f"the composition {name} has no input {clock}")
                 periods = read_periods(periods_path, PERIOD_ROWS[cell], [corner.name for corner in corners])
+            widths = {}
+            if source.get("bench"):
+                for corner in corners:
+                    widths[corner.name] = (read_widths(build, corner.name, cell, "extracted", cell),
+                                           read_widths(build, corner.name, f"kit_{name}", "kit composition", cell))
+                limit_row, limit = width_limit(source["bench"])
+                for other in set_aside(name):
+                    other_widths = {corner.name: read_widths(build, corner.name, f"kit_{other}", "kit composition",
+                                                             cell) for corner in corners}
+                    taken_widths = {corner: kit_found for corner, (_, kit_found) in widths.items()}
+                    aside.append(SetAside(other, cell, name, other_widths, taken_widths, limit_row, limit))
 
             target = composition_netlist(name, build)
             for corner in corners:
                 folder = build / "characterise" / "comparison" / corner.name / name
                 studies.append((target, corner, folder, (SLEW,), (LOAD,)))
+                own_widths, kit_widths = widths.get(corner.name, (None, None))
                 own = Row(corner.name, cell, found[corner.name], width * height, periods.get(corner.name),
-                          PERIOD_ROWS.get(cell, "") if clock else "")
-                labels.append((own, " + ".join(gates), kit_area, clock))
+                          PERIOD_ROWS.get(cell, "") if clock else "", own_widths)
+                labels.append((own, gate_list(gates) if widths else " + ".join(gates), kit_area, clock, kit_widths))
         results = characterise(studies, args.jobs)
         rows = []
-        for (own, gates, kit_area, clock), result in zip(labels, results):
+        for (own, gates, kit_area, clock, kit_widths), result in zip(labels, results):
             rows.append(own)
-            rows.append(Row(own.corner, gates, figures(result, grid_point(result), clock), kit_area))
+            rows.append(Row(own.corner, gates, figures(result, grid_point(result), clock), kit_area,
+                            widths=kit_widths))
+        text = markdown(rows, aside)
     except (ComparisonError, CharacteriseError, AreaError, function.FunctionError, OSError, KeyError) as error:
         print(f"comparison: {error}", file=sys.stderr)
         return 1
-    text = markdown(rows)
     (build / "doc").mkdir(parents=True, exist_ok=True)
     (build / "doc" / "comparison.md").write_text(text)
     print(text, end="")
