@@ -2,8 +2,8 @@ chain_w1: the delay chain and majority of wv_filtw1_1 built by hand from devices
 
 * one tap stage, a mirror majority-invert and the output inverter
 .subckt tap_w1 in out vdd vss
-xn out in vss vss sg13_lv_nmos w=0.64u l=0.3u
-xp out in vdd vdd sg13_lv_pmos w=0.94u l=0.3u
+xn out in vss vss sg13_lv_nmos w=0.64u l=0.32u
+xp out in vdd vdd sg13_lv_pmos w=0.94u l=0.32u
 .ends
 
 .subckt majority_invert yb a b c vdd vss

@@ -2,8 +2,8 @@ chain_w2: the delay chain and majority of wv_filtw2_1 built by hand from devices
 
 * one tap stage, a mirror majority-invert and the output inverter
 .subckt tap_w2 in out vdd vss
-xn out in vss vss sg13_lv_nmos w=0.64u l=0.65u
-xp out in vdd vdd sg13_lv_pmos w=0.94u l=0.65u
+xn out in vss vss sg13_lv_nmos w=0.64u l=0.67u
+xp out in vdd vdd sg13_lv_pmos w=0.94u l=0.67u
 .ends
 
 .subckt majority_invert yb a b c vdd vss

@@ -346,22 +346,22 @@ Hand-built chain decks
 
 ``benches/chain_w1.sp`` and ``benches/chain_w2.sp`` build the filter again from the kit's
 devices, with the same sizes as ``cells/wv_filtw1_1.cdl`` and ``cells/wv_filtw2_1.cdl``. Each of
-the two taps is two inverters with N 0.64 um and P 0.94 um at a channel length of 0.3 um
-(filtw1) or 0.65 um (filtw2). The majority is the mirror gate on A, D1 and D2 followed by an
+the two taps is two inverters with N 0.64 um and P 0.94 um at a channel length of 0.32 um
+(filtw1) or 0.67 um (filtw2). The majority is the mirror gate on A, D1 and D2 followed by an
 output inverter, all at 0.13 um. The decks are bisected exactly as the cell decks, with the same
 bracket and settle time.
 
 The chain decks carry no wiring and no drawn diffusion. Their devices keep the model's default
 ``pre_layout=1``, as the schematic does, while the extracted netlist sets ``pre_layout=0`` and
 adds the drawn diffusion and the wire capacitance. Run on the schematic
-(``signoff sim signoff/wuvote.toml filtw1 --schematic``, and the same for filtw2), both benches
-gave the chain's widths exactly at both corners, with a gap of 0.0000%. On the extracted
-netlist the gap therefore measures the layout alone, and it came to 0.16 to 4.70% (see the
-figures below). The row allows 15% for these parasitics, while a width off by a factor of 2 gives
+(``signoff sim signoff/wuvote.toml filtw1 --schematic``, and the same for filtw2, on the working
+tree on top of d89e142 with the earlier tap lengths of 0.3 and 0.65 um), both benches gave the
+chain's widths exactly at both corners, with a gap of 0.0000%. On the extracted netlist the gap
+therefore measures the layout alone, and it came to 0.07 to 3.83% (see the figures below). The row allows 15% for these parasitics, while a width off by a factor of 2 gives
 a gap of at least 50% and fails.
 
-A swapped sense is not caught by the gap row. The two senses of one deck differed by up to 6.6%
-(chain_w2 at typ_1p20V_25C, 577.917 against 616.089 ps), so comparing each sense of the cell with
+A swapped sense is not caught by the gap row. The two senses of one deck differed by up to 7.1%
+(chain_w2 at typ_1p20V_25C, 599.524 against 642.017 ps), so comparing each sense of the cell with
 the other sense of its chain deck gives a gap of at most 7.4% in the runs below. A deck that
 drives a copy with the wrong sense fails the reduction instead, because that copy's Y rests
 beyond VDD/2 and the 50 ps pulse already counts as reaching Y.
@@ -369,10 +369,11 @@ beyond VDD/2 and the 50 ps pulse already counts as reaching Y.
 Filter figures
 ~~~~~~~~~~~~~~
 
-The figures were made by ``signoff sim signoff/wuvote.toml filtw1 filtw2 -j 2``, with ``--out``
-set to a scratch folder, on the working tree on top of d89e142 on this machine, with ngspice 45.
-The benches ran at both corners on the netlists extracted from ``build/gds`` (70 s), and every
-filter row was met.
+The figures were made by ``signoff sim signoff/wuvote.toml filtw1`` and ``signoff sim
+signoff/wuvote.toml filtw2``, with ``--out`` set to a scratch folder, on the working tree on top of
+958bdd3 with the tap lengths of the cells' CDL (0.32 um and 0.67 um), on this machine with ngspice
+45. The benches ran at both corners on the netlists extracted from the layouts that ``make cells``
+drew, and every filter row was met.
 
 .. list-table::
    :header-rows: 1
@@ -382,31 +383,32 @@ filter row was met.
      - slow_1p08V_125C
      - limit
    * - filtw1.width_ps
-     - 230.542, 229.480
-     - 363.647, 362.231
+     - 248.596, 248.950
+     - 393.030, 393.738
      - 200 to 500
    * - filtw1.chain_width_ps
-     - 241.162, 240.808
-     - 376.746, 376.746
+     - 257.446, 258.862
+     - 402.942, 405.774
      -
    * - filtw1.chain_gap_pct
-     - 4.40, 4.70
-     - 3.48, 3.85
+     - 3.44, 3.83
+     - 2.46, 2.97
      - at most 15
    * - filtw2.width_ps
-     - 570.715, 600.964
-     - 927.222, 957.471
+     - 594.482, 626.172
+     - 966.113, 996.362
      - 500 to 1200
    * - filtw2.chain_width_ps
-     - 577.917, 616.089
-     - 928.662, 976.196
+     - 599.524, 642.017
+     - 965.393, 1016.530
      -
    * - filtw2.chain_gap_pct
-     - 1.25, 2.46
-     - 0.16, 1.92
+     - 0.84, 2.47
+     - 0.07, 1.98
      - at most 15
 
-In every run the extracted cell rejected a shorter pulse than its chain deck.
+The extracted cell rejected a shorter pulse than its chain deck in every run but the high pulse of
+filtw2 at slow_1p08V_125C, where it rejected a pulse 0.7 ps longer.
 
 Filter reduction and tests
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -433,6 +435,7 @@ figures to ``benches/filtpulse.inc``, the bracket and settle time of each chain 
 deck, the devices of each chain deck to the cell's CDL, and the bench names to
 ``signoff/wuvote.toml``. The reduction is also run on
 ``tests/fixtures/benches/filtw1_cell_typ_1p20V_25C.txt``, the cell deck's ``ngspice.out`` from
-the filtw1 run at typ_1p20V_25C above, which reduces to 230.542 and 229.48 ps.
+a filtw1 run at typ_1p20V_25C with the earlier 0.3 um taps (working tree on top of d89e142),
+which reduces to 230.542 and 229.48 ps.
 ``build/venv/bin/python -m pytest -q -n 2 tests/test_filterbench.py`` passed its 67 tests on the
 working tree on top of d89e142.

@@ -50,13 +50,22 @@ First review
      - The filter bench judges both window rows on the larger pulse sense, so a narrow glitch of
        the other sense can pass.
      - serious
-     - The bench prints the width of each sense under one name.
-     - Not built yet: the ``filter_w1`` and ``filter_w2`` rows are pending.
+     - ``benches/filtbench.py`` bisects a high and a low pulse in the same run, each in its own
+       bracket, and prints ``width_ps`` once for each sense, so every filter row is judged on both.
+     - ``tests/test_filterbench.py``: unequal senses in both orders are both printed with their own
+       values, and widths just past each limit are printed as they are. The rows filter_w1_min,
+       filter_w1_max, filter_w2_min and filter_w2_max of ``signoff run`` on wv_filtw1_1 and
+       wv_filtw2_1 (``doc/benches.rst``).
    * - R5
      - The delay-chain comparison sets the rejected width against a bare chain delay.
      - serious
-     - The reference deck holds the same chain and majority, bisected the same way.
-     - Not built yet: ``filter_w1_chain`` and ``filter_w2_chain`` are pending.
+     - ``benches/chain_w1.sp`` and ``benches/chain_w2.sp`` build the same taps, mirror majority and
+       output inverter from the kit's devices, and include the same pulse sources and bisection
+       (``benches/filtpulse.inc``) as the cell decks. On the schematic the gap is 0, so on the
+       extracted netlist it measures the layout's parasitics alone.
+     - The rows filter_w1_chain and filter_w2_chain, and the chain decks' devices held to the cells'
+       CDL by ``tests/test_filterbench.py``. A swapped sense is not caught by the 15% row, because
+       the two senses of one deck lie within 7% of each other (``library:miss:filter_chain_sense``).
    * - R6
      - A strike inside one copy of a TMR flip-flop never moves Q, so a bisection on Q climbs to its
        ceiling and passes, and its run count is over every time limit.
@@ -80,7 +89,10 @@ First review
      - One fault entry per voter is needed, or the first caught cell hides the others.
      - minor
      - Ten ``[[fault]]`` entries.
-     - Not built yet: the ``library:fault:*`` rows are pending.
+     - Five entries are built and caught by ``signoff run``: cut_wv_maj3i_1, cut_wv_majnp_1 and
+       precharge_removed (logic), and filter_taps_narrow and filter_taps_wide, two entries on one
+       patch that fail the rows filter_w1_max and filter_w2_min. The other five keep their
+       ``library:fault:*`` rows.
    * - R9
      - The kit's cells do not share one NWell or pSD edge, so a template read from one cell
        depends on which cell is read.
@@ -94,7 +106,12 @@ First review
      - No chain of sg13g2_dlygate4sd3_1 fits the window of the narrow filter.
      - minor
      - The comparison names two sg13g2_dlygate4sd1_1 per tap for the narrow filter.
-     - Not built yet: ``library:study:comparison`` is pending.
+     - ``python -m wuvote.studies.filterwidth`` bisects the kit compositions with the filter benches,
+       and ``doc/comparison.md`` gives their rejected widths. One sg13g2_dlygate4sd3_1 per tap
+       rejects 688.3 and 751.6 ps at slow_1p08V_125C, over the 500 ps limit, as the finding says.
+       Two sg13g2_dlygate4sd1_1 per tap reject a 600.5 ps low pulse there, over the limit too, so
+       the fix does not give a composition inside the window
+       (``library:miss:comparison_kit_filter_window``).
 
 Second review
 -------------

@@ -8,7 +8,7 @@ module wv_filtw2_1 (Y, A);
   assign Y = A;
 
   specify
-    (A => Y) = (0.7204, 0.6680);
+    (A => Y) = (0.7427, 0.6918);
   endspecify
 endmodule
 `endcelldefine

@@ -42,15 +42,17 @@ Python packages: klayout, ortools, z3-solver, networkx, numpy, pytest and pytest
 | Verilog | `python -m wuvote.characteriser.verilog CELL` | `build/verilog/CELL.v` |
 | datasheet | `python -m wuvote.studies.datasheet CELL` | `build/doc/datasheets/CELL.md` and a layout picture |
 | characteriser check | `python -m wuvote.studies.kitcheck` | `build/doc/characteriser_check.md` |
+| filter widths | `python -m wuvote.studies.filterwidth CELL...` (`make filterwidths`) | `build/filters/CORNER/NAME.json`: the longest rejected high and low pulse of each filter and its kit composition |
+| filter tap study (by hand, not in CI) | `python -m wuvote.studies.filtertaps` | `doc/filter_taps.md` and `doc/filter_taps.csv` |
 | least clock period | `signoff sim signoff/wuvote.toml npperiod --out build/signoff/wuvote.sim.npperiod` | `build/signoff/wuvote.sim.npperiod/spec/values.csv` |
 | comparison | `python -m wuvote.studies.comparison CELL --periods VALUES.csv` | `build/doc/comparison.md` |
 | pin access (by hand, not in CI) | `python -m wuvote.studies.pinaccess CELL KITCELL [--lef LEF]` | `build/pinaccess/CELL-KITCELL/report.md`, `doc/pin_access.md` |
 | benches | run by `signoff run` from the `[[bench]]` entries | figures of the specification rows, `doc/benches.rst` |
 | sign-off | `signoff run signoff/wuvote.toml` | `build/signoff/wuvote/report.json` |
 
-`make cells`, `make probes`, `make extract`, `make views` and `make studies` each run their steps
-for every listed cell and read what the target before them built. `make library` runs the five in
-order and then `signoff`. Within a target, each cell is a job of its own. The job count is set once,
+`make cells`, `make probes`, `make extract`, `make filterwidths`, `make views` and `make studies`
+each run their steps for every listed cell and read what the target before them built. `make
+library` runs the six in order and then `signoff`. Within a target, each cell is a job of its own. The job count is set once,
 as `JOBS` (default: the cores that `nproc` gives), and make runs with `-j$(JOBS)`. The ngspice pools
 of the characteriser and the studies take their slots from make's jobserver, so make's jobs and the
 simulations share the same count; run outside make, a pool takes every core the process may use,

@@ -42,3 +42,33 @@ clock period of 50% duty at which every input code evaluates correctly on the ex
 | typ_1p20V_25C | sg13g2_o21ai_1 + sg13g2_nand2_1 + sg13g2_nand2_1 + sg13g2_and2_1 | 217.4 / 248.3 | 209.2 / 247.5 | 212.3 / 205.1 | 136.3 / 128.0 | 15.65 | 12.74 | 15.65 | 420.3 | 32.66 | - |
 | slow_1p08V_125C | wv_majnp_1 | 345.0 / - | 334.2 / - | 310.7 / - | 348.6 / 163.5 | 1.00 | 18.91 | 19.91 | 601.6 | 19.96 | 496.3 |
 | slow_1p08V_125C | sg13g2_o21ai_1 + sg13g2_nand2_1 + sg13g2_nand2_1 + sg13g2_and2_1 | 329.4 / 372.5 | 317.0 / 364.3 | 317.0 / 302.0 | 197.3 / 177.3 | 12.61 | 10.35 | 12.61 | 1957.3 | 32.66 | - |
+
+## Transient filters
+
+A transient filter passes A to Y once A has held for about one tap's delay, because Y is the majority of
+A, A through one tap (D1) and A through two taps (D2). The composition builds each tap from kit delay
+gates and the majority from sg13g2_o21ai_1 and two sg13g2_nand2_1.
+
+The rejected high and low pulses are the longest high and the longest low pulse on A that do not reach Y.
+Each is bisected by the filter's bench deck (`benches/filtw1.sp` and `benches/filtw2.sp`) on the
+extracted netlist of the cell, or on the composition of the kit cells' extracted netlists, at each
+corner. They are written to build/filters by `python -m wuvote.studies.filterwidth`. Delay, energy and
+leakage are read as for the voters, at 0.14 ns into 10 fF, and the energy of an A edge is the mean of the
+rise_power and fall_power of A.
+
+The composition of wv_filtw1_1 takes two sg13g2_dlygate4sd1_1 per tap. With one sg13g2_dlygate4sd3_1 per
+tap (kit_filtw1_sd3), high and low pulses are rejected up to 433.4 and 461.0 ps at typ_1p20V_25C, and up
+to 688.3 and 751.6 ps at slow_1p08V_125C. That is more than the 500 ps that row filter_w1_max allows at
+slow_1p08V_125C, so that composition is set aside. The composition taken exceeds it too, rejecting up to
+459.2 and 600.5 ps at slow_1p08V_125C.
+
+| corner | cell | delay A rise/fall (ps) | rejected high/low pulse (ps) | energy per A edge (fJ) | leakage (pW) | area (um2) |
+|---|---|---|---|---|---|---|
+| typ_1p20V_25C | wv_filtw1_1 | 356.2 / 345.8 | 248.6 / 248.9 | 32.65 | 694.2 | 27.22 |
+| typ_1p20V_25C | 4 x sg13g2_dlygate4sd1_1 + sg13g2_o21ai_1 + 2 x sg13g2_nand2_1 | 406.5 / 503.4 | 276.9 / 371.4 | 73.44 | 986.5 | 81.65 |
+| slow_1p08V_125C | wv_filtw1_1 | 544.4 / 518.9 | 393.0 / 393.7 | 25.94 | 3664.9 | 27.22 |
+| slow_1p08V_125C | 4 x sg13g2_dlygate4sd1_1 + sg13g2_o21ai_1 + 2 x sg13g2_nand2_1 | 635.9 / 777.8 | 459.2 / 600.5 | 59.12 | 5010.2 | 81.65 |
+| typ_1p20V_25C | wv_filtw2_1 | 742.7 / 691.8 | 594.5 / 626.2 | 48.43 | 1201.7 | 32.66 |
+| typ_1p20V_25C | 4 x sg13g2_dlygate4sd3_1 + sg13g2_o21ai_1 + 2 x sg13g2_nand2_1 | 891.8 / 981.7 | 771.7 / 845.1 | 108.79 | 1838.7 | 88.91 |
+| slow_1p08V_125C | wv_filtw2_1 | 1157.5 / 1083.6 | 966.1 / 996.4 | 38.04 | 5324.9 | 32.66 |
+| slow_1p08V_125C | 4 x sg13g2_dlygate4sd3_1 + sg13g2_o21ai_1 + 2 x sg13g2_nand2_1 | 1396.2 / 1549.2 | 1223.2 / 1383.8 | 85.72 | 8596.0 | 88.91 |
