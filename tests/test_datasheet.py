@@ -416,3 +416,157 @@ def test_article():
     assert datasheet.article("np-dynamic (NORA) majority gate") == "an"
     assert datasheet.article("inverting gate") == "an"
     assert datasheet.article("nand gate") == "a"
+
+
+FILTER = "wv_filtw1_1"
+FILTER_CASES = Path(__file__).parent / "cases" / "datasheet_filter"
+
+
+def copy_filter_build(tmp_path):
+    build = tmp_path / "build"
+    shutil.copytree(FILTER_CASES, build)
+    return build
+
+
+@pytest.fixture
+def filter_root(tmp_path):
+    """A checkout holding the filter as drawn at d89e142 (0.3 um taps), with the generator source and
+    limits of this one."""
+    root = tmp_path / "root"
+    (root / "cells").mkdir(parents=True)
+    (root / "signoff").mkdir()
+    shutil.copy(datasheet.ROOT / "cells" / f"{FILTER}.toml", root / "cells")
+    shutil.copy(Path(__file__).parent / "cases" / "filtertaps" / f"{FILTER}.cdl", root / "cells")
+    shutil.copy(datasheet.ROOT / "signoff" / "wuvote.limits.toml", root / "signoff")
+    return root
+
+
+def filter_sheet(root, build=FILTER_CASES, **options):
+    return datasheet.sheet(FILTER, build, root=root, taps=Path(build) / "filter_taps.csv", **options)
+
+
+def edit_widths(build, corner, change):
+    path = build / "filters" / corner / f"{FILTER}.json"
+    path.write_text(change(path.read_text()))
+
+
+def test_filter_sheet_opens_with_its_operation(filter_root):
+    text = filter_sheet(filter_root)
+    assert text.startswith(f"# {FILTER}\n\n{FILTER} is a narrow transient filter of drive strength X1 with Y = A.")
+    operation = text.split("## Operation\n\n", 1)[1].split("\n", 1)[0]
+    assert operation.startswith("Y is the majority of A, D1 and D2, where D1 is A through the first tap")
+    assert "Each tap is a chain of two inverters of N 0.64 um and P 0.94 um with 0.3 um channels." in operation
+    assert ("every pulse of either sense up to at least 200 ps is rejected, and none longer than 500 ps, "
+            "at every corner") in operation
+    assert text.index("## Operation") < text.index("## Rejected pulse width") < text.index("## Tap length")
+    assert "the widths in build/filters and doc/filter_taps.csv" in text
+
+
+def test_rejected_widths_keep_the_senses_apart(filter_root):
+    widths = section(filter_sheet(filter_root), "Rejected pulse width")
+    assert widths["high"][0] == {"pulse": "high", "typ (ps)": "251.5", "slow (ps)": "371.0"}
+    assert widths["low"][0] == {"pulse": "low", "typ (ps)": "243.0", "slow (ps)": "389.5"}
+
+
+def swap_senses(text):
+    return text.replace('"high_ps"', '"other_ps"').replace('"low_ps"', '"high_ps"').replace('"other_ps"', '"low_ps"')
+
+
+def test_rejected_widths_with_the_senses_swapped_in_either_corner_order(tmp_path, filter_root):
+    build = copy_filter_build(tmp_path)
+    for corner in (TYP, SLOW):
+        edit_widths(build, corner, swap_senses)
+    for corners in ((TYP, SLOW), (SLOW, TYP)):
+        text = filter_sheet(filter_root, build, corners=corners)
+        widths = section(text, "Rejected pulse width")
+        assert (widths["high"][0]["typ (ps)"], widths["high"][0]["slow (ps)"]) == ("243.0", "389.5")
+        assert (widths["low"][0]["typ (ps)"], widths["low"][0]["slow (ps)"]) == ("251.5", "371.0")
+        assert ("The least rejected width, 243.0 ps (high pulse at typ), is 1.215 times the 200 ps minimum, "
+                "and the 500 ps maximum is 1.284 times the greatest, 389.5 ps (high pulse at slow).") in text
+
+
+def test_least_and_greatest_width_in_either_corner_order(filter_root):
+    for corners in ((TYP, SLOW), (SLOW, TYP)):
+        assert ("The least rejected width, 243.0 ps (low pulse at typ), is 1.215 times the 200 ps minimum, "
+                "and the 500 ps maximum is 1.284 times the greatest, 389.5 ps (low pulse at slow)."
+                ) in filter_sheet(filter_root, corners=corners)
+
+
+def test_missing_width_file_fails(tmp_path, filter_root):
+    build = copy_filter_build(tmp_path)
+    (build / "filters" / SLOW / f"{FILTER}.json").unlink()
+    with pytest.raises(datasheet.DatasheetError, match=f"no rejected widths at .*{SLOW}/{FILTER}.json"):
+        filter_sheet(filter_root, build)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text[:-5], "is garbled"),
+    (lambda text: "[1, 2]", "holds no object of rejected widths"),
+    (lambda text: text.replace('"low_ps": 243.0', '"low_ps": "243.0"'), "gives low_ps '243.0', not a width in ps"),
+    (lambda text: text.replace('"low_ps": 243.0', '"low_ps": NaN'), "gives low_ps nan, not a width in ps"),
+    (lambda text: text.replace(', "high_ps": 251.5', ""), "gives no high_ps"),
+    (lambda text: text.replace('"extracted"', '"kit composition"'), "gives netlist 'kit composition', not 'extracted'"),
+    (lambda text: text.replace(TYP, SLOW), f"gives corner '{SLOW}', not '{TYP}'"),
+    (lambda text: text.replace(f'"name": "{FILTER}"', '"name": "wv_filtw2_1"'), "gives name 'wv_filtw2_1'")])
+def test_garbled_width_file_fails(tmp_path, filter_root, change, message):
+    build = copy_filter_build(tmp_path)
+    edit_widths(build, TYP, change)
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        filter_sheet(filter_root, build)
+
+
+def test_tap_rows_mark_the_chosen_and_the_schematic_point(filter_root):
+    text = filter_sheet(filter_root)
+    rows = section(text, "Tap length")
+    assert list(rows) == ["0.29", "0.3", "0.31"]
+    assert [row["point"] for row in rows["0.3"]] == ["schematic", ""]
+    assert rows["0.3"][1]["N width (um)"] == "0.32"
+    assert rows["0.31"][0]["point"] == "chosen"
+    assert (rows["0.31"][0]["typ high (ps)"], rows["0.31"][0]["slow low (ps)"]) == ("249.6", "390.8")
+    assert rows["0.31"][0]["tap input typ (fF)"] == "5.83"
+    assert (rows["0.31"][0]["typ high extracted (ps)"], rows["0.31"][0]["lower margin"]) == ("239.6", "1.197")
+    assert "The cell uses the point marked schematic and not the chosen point of 0.31 um." in text
+    assert "578.0" not in text
+
+
+def edit_taps(build, change):
+    path = build / "filter_taps.csv"
+    path.write_text(change(path.read_text()))
+
+
+def test_chosen_schematic_point_is_marked_both(tmp_path, filter_root):
+    build = copy_filter_build(tmp_path)
+    edit_taps(build, lambda text: text.replace("5.83,yes", "5.83,").replace("5.69,", "5.69,yes"))
+    text = filter_sheet(filter_root, build)
+    assert section(text, "Tap length")["0.3"][0]["point"] == "chosen, schematic"
+    assert "The cell uses the chosen point." in text
+
+
+def test_missing_tap_study_fails(tmp_path, filter_root):
+    build = copy_filter_build(tmp_path)
+    (build / "filter_taps.csv").unlink()
+    with pytest.raises(datasheet.DatasheetError, match="no tap study at"):
+        filter_sheet(filter_root, build)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("5.83,yes", "5.83"), r"filter_taps.csv:4: the row does not have the 16 fields"),
+    (lambda text: text.replace("249.6", "24x.6"), r"filter_taps.csv:4: typ_high_ps is '24x.6', not a number"),
+    (lambda text: text.replace("5.69,", "5.69,yes"), "marks 2 rows of wv_filtw1_1 as chosen, expected one"),
+    (lambda text: text.replace("5.83,yes", "5.83,"), "marks 0 rows of wv_filtw1_1 as chosen"),
+    (lambda text: text.replace("5.83,yes", "5.83,no"), "chosen is 'no', not yes or empty"),
+    (lambda text: text.replace("slow_low_ps", "slow_lo_ps"), "has no column slow_low_ps"),
+    (lambda text: text.replace("wv_filtw1_1,", "wv_filtw3_1,"), "has no rows of wv_filtw1_1"),
+    (lambda text: text.replace("wv_filtw1_1,0.3,0.64", "wv_filtw1_1,0.305,0.64"),
+     "the taps of cells/wv_filtw1_1.cdl .* are not among the rows")])
+def test_garbled_tap_study_fails(tmp_path, filter_root, change, message):
+    build = copy_filter_build(tmp_path)
+    edit_taps(build, change)
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        filter_sheet(filter_root, build)
+
+
+def test_cells_without_a_bench_read_no_filter_files(tmp_path):
+    build = copy_build(tmp_path)
+    assert not (build / "filters").exists()
+    assert datasheet.sheet(CELL, build, taps=tmp_path / "none.csv") == datasheet.sheet(CELL, CASES)

@@ -1,4 +1,6 @@
 import argparse
+import csv
+import json
 import math
 import re
 import sys
@@ -6,7 +8,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import area, picture
+from . import area, filtertaps, picture
 from ..characteriser import function, libparse
 from ..characteriser.constraint import DISTURBED, KINDS, LOAD_PF
 
@@ -21,6 +23,10 @@ DELAY_POINTS = ((0.05, 0.003), (0.14, 0.01), (0.38, 0.03))
 ENERGY_POINT = (0.05, 0.003)
 
 UNITS = {"time_unit": "1ns", "voltage_unit": "1V", "leakage_power_unit": "1pW"}
+SENSES = filtertaps.SENSES
+COUNTS = {1: "one", 2: "two", 3: "three", 4: "four"}
+WIDTH_KEYS = ("name", "corner", "netlist", "high_ps", "low_ps")
+TAP_COLUMNS = ("cell", "length_um", "n_width_um", "p_width_um", "lower_margin", "upper_margin", "chosen")
 
 
 
@@ -336,6 +342,176 @@ def size_of(cell, lef):
     return width, height, round(sites)
 
 
+@dataclass
+class Filtering:
+    bench: str
+    window: tuple       # (least, greatest) rejected width in ps
+    inverters: int      # per tap
+    schematic: filtertaps.Point
+    widths: dict        # corner -> {sense: ps}, extracted netlist
+    rows: list          # rows of doc/filter_taps.csv for the cell
+    input_label: str    # the corner of the tap input column
+
+
+def filter_widths(build, cell, corner):
+    """The rejected width of each sense on the extracted netlist, from build/filters/CORNER/CELL.json."""
+    path = Path(build) / "filters" / corner / f"{cell}.json"
+    try:
+        data = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise DatasheetError(f"no rejected widths at {path}") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise DatasheetError(f"{path} cannot be read: {error}") from None
+    except json.JSONDecodeError as error:
+        raise DatasheetError(f"{path} is garbled: {error}") from None
+    if not isinstance(data, dict):
+        raise DatasheetError(f"{path} holds no object of rejected widths")
+    if missing := [key for key in WIDTH_KEYS if key not in data]:
+        raise DatasheetError(f"{path} gives no {missing[0]}")
+    for key, wanted in (("name", cell), ("corner", corner), ("netlist", "extracted")):
+        if data[key] != wanted:
+            raise DatasheetError(f"{path} gives {key} {data[key]!r}, not {wanted!r}")
+    found = {}
+    for sense in SENSES:
+        value = data[f"{sense}_ps"]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise DatasheetError(f"{path} gives {sense}_ps {value!r}, not a width in ps")
+        found[sense] = float(value)
+    return found
+
+
+def tap_rows(path, cell, labels):
+    """The rows of the tap study for one cell, each with its figures as numbers."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise DatasheetError(f"no tap study at {path}") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise DatasheetError(f"{path} cannot be read: {error}") from None
+    reader = csv.DictReader(text.splitlines())
+    header = reader.fieldnames or []
+    inputs = [name for name in header if re.fullmatch(r"[a-z]+_tap_input_ff", name)]
+    wanted = (list(TAP_COLUMNS) + [f"{label}_{sense}_ps" for label in labels for sense in SENSES]
+              + [f"{label}_{sense}_extracted_ps" for label in labels for sense in SENSES])
+    if missing := [name for name in wanted if name not in header]:
+        raise DatasheetError(f"{path} has no column {missing[0]}")
+    if len(inputs) != 1:
+        raise DatasheetError(f"{path} has {len(inputs)} tap input columns, expected one")
+    rows = []
+    for number, entry in enumerate(reader, 2):
+        if None in entry or None in entry.values():
+            raise DatasheetError(f"{path}:{number}: the row does not have the {len(header)} fields of the header")
+        if entry["cell"] != cell:
+            continue
+        row = {"chosen": entry["chosen"]}
+        if row["chosen"] not in ("yes", ""):
+            raise DatasheetError(f"{path}:{number}: chosen is {row['chosen']!r}, not yes or empty")
+        for name in [item for item in wanted if item not in ("cell", "chosen")] + inputs:
+            try:
+                row[name] = float(entry[name])
+            except ValueError:
+                raise DatasheetError(f"{path}:{number}: {name} is {entry[name]!r}, not a number") from None
+            if not math.isfinite(row[name]) or row[name] <= 0:
+                raise DatasheetError(f"{path}:{number}: {name} is {entry[name]!r}")
+        row["tap_input_ff"] = row.pop(inputs[0])
+        rows.append(row)
+    if not rows:
+        raise DatasheetError(f"{path} has no rows of {cell}")
+    chosen = sum(row["chosen"] == "yes" for row in rows)
+    if chosen != 1:
+        raise DatasheetError(f"{path} marks {chosen} rows of {cell} as chosen, expected one")
+    return rows, inputs[0].split("_")[0]
+
+
+def same_point(row, point):
+    return all(math.isclose(row[key] * 1000, value, abs_tol=1e-6) for key, value in
+               (("length_um", point.length), ("n_width_um", point.n_width), ("p_width_um", point.p_width)))
+
+
+def filtering(cell, source, build, corners, root, taps):
+    """The rejected widths and the tap study of a filter cell."""
+    try:
+        devices = filtertaps.tap_devices(source, cell)
+        text = (Path(root) / source.get("schematic", f"cells/{cell}.cdl")).read_text()
+        point = filtertaps.schematic_point(text, cell, devices)
+        window = filtertaps.window(source["bench"], Path(root) / "signoff" / "wuvote.limits.toml")
+    except filtertaps.FilterTapsError as error:
+        raise DatasheetError(str(error)) from None
+    except OSError as error:
+        raise DatasheetError(f"cannot read the schematic of {cell}: {error}") from None
+    taps = Path(taps) if taps else Path(root) / "doc" / "filter_taps.csv"
+    rows, input_label = tap_rows(taps, cell, [corner.split("_")[0] for corner in corners])
+    if not any(same_point(row, point) for row in rows):
+        raise DatasheetError(f"the taps of cells/{cell}.cdl ({filtertaps.describe(point)}) are not among the "
+                             f"rows of {taps}, so the tap study is older than the schematic")
+    stage = next(stage for stage in source["stage"] if stage.get("name") == filtertaps.TAP_STAGES[0])
+    return Filtering(bench=source["bench"], window=window, inverters=len(stage["devices"]) // 2,
+                     schematic=point, widths={corner: filter_widths(build, cell, corner) for corner in corners},
+                     rows=rows, input_label=input_label)
+
+
+def filter_sections(cell, figures, corners, labels, output):
+    """The operation, rejected width and tap length of a filter, as lines of markdown."""
+    least, greatest = figures.window
+    taps = figures.schematic
+    count = COUNTS.get(figures.inverters, figures.inverters)
+    lines = ["## Operation", "",
+             f"{output} is the majority of A, D1 and D2, where D1 is A through the first tap and D2 is D1 through "
+             f"the second. Each tap is a chain of {count} inverters of N {taps.n_width / 1000:g} um "
+             f"and P {taps.p_width / 1000:g} um with {taps.length / 1000:g} um channels. When A changes and holds, "
+             f"D1 follows one tap's delay later, A and D1 then agree, and {output} takes the new level, so the "
+             f"delay of A to {output} includes one tap's delay. A pulse on A that is shorter than one tap's delay "
+             f"has ended before D1 moves, so no two inputs of the majority carry it at once and it never reaches "
+             f"{output}. The specification requires that every pulse of either sense up to at least {least:g} ps "
+             f"is rejected, and none longer than {greatest:g} ps, at every corner.", ""]
+
+    widths = figures.widths
+    entries = [(widths[corner][sense], corner, sense) for corner in corners for sense in SENSES]
+    low, high = min(entries), max(entries)
+    named = dict(zip(corners, labels))
+    rows = [[sense] + [f"{widths[corner][sense]:.1f}" for corner in corners] for sense in SENSES]
+    lines += ["## Rejected pulse width", "",
+              f"The rejected width is the longest pulse on A of one sense that does not take {output} past half "
+              "the supply. A high pulse goes from 0 to VDD and back, and a low pulse from VDD to 0 and back. Both "
+              f"are bisected on the extracted netlist by the filter bench (benches/filtbench.py, bench "
+              f"{figures.bench}) that signoff runs.", ""]
+    lines += table(["pulse"] + [f"{text} (ps)" for text in labels], rows) + [""]
+    lines += [f"The least rejected width, {low[0]:.1f} ps ({low[2]} pulse at {named[low[1]]}), is "
+              f"{low[0] / least:.3f} times the {least:g} ps minimum, and the {greatest:g} ps maximum is "
+              f"{greatest / high[0]:.3f} times the greatest, {high[0]:.1f} ps ({high[2]} pulse at "
+              f"{named[high[1]]}).", ""]
+
+    chosen = next(row for row in figures.rows if row["chosen"] == "yes")
+    own = ("The cell uses the chosen point." if same_point(chosen, taps) else
+           f"The cell uses the point marked schematic and not the chosen point of {chosen['length_um']:g} um.")
+    header = (["length (um)", "N width (um)", "P width (um)"]
+              + [f"{text} {sense} (ps)" for text in labels for sense in SENSES]
+              + [f"{text} {sense} extracted (ps)" for text in labels for sense in SENSES]
+              + ["lower margin", "upper margin", f"tap input {figures.input_label} (fF)", "point"])
+    shorts = [corner.split("_")[0] for corner in corners]
+    rows = []
+    for row in figures.rows:
+        marks = [text for text, flag in (("chosen", row["chosen"] == "yes"), ("schematic", same_point(row, taps)))
+                 if flag]
+        rows.append([f"{row[key]:g}" for key in ("length_um", "n_width_um", "p_width_um")]
+                    + [f"{row[f'{short}_{sense}_ps']:.1f}" for short in shorts for sense in SENSES]
+                    + [f"{row[f'{short}_{sense}_extracted_ps']:.1f}" for short in shorts for sense in SENSES]
+                    + [f"{row['lower_margin']:.3f}", f"{row['upper_margin']:.3f}", f"{row['tap_input_ff']:.2f}",
+                       ", ".join(marks)])
+    lines += ["## Tap length", "",
+              "The tap study (`python -m wuvote.studies.filtertaps`, doc/filter_taps.md) bisects the schematic "
+              "netlist with the tap devices resized, by the same bench at both corners. The layout shares "
+              "diffusions and adds wiring, so each point's widths are also given scaled, per corner and sense, by "
+              "the drawn cell's extracted over schematic width (the extracted columns). The lower margin is the "
+              f"least extracted estimate of both senses and corners over the {least:g} ps minimum, and the upper "
+              f"margin is the {greatest:g} ps maximum over the greatest. The study chooses the point that keeps "
+              "both margins at least 1 with the largest smaller margin. The tap input is the input capacitance of "
+              f"one tap, which adds to that of A. {own}", ""]
+    lines += table(header, rows) + [""]
+    return lines
+
+
 def listed(items):
     return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
 
@@ -381,7 +557,7 @@ def phases(cell, source, clock, parsed):
             "after the delay of its arc.")
 
 
-def markdown(cell, source, form_text, size, corners):
+def markdown(cell, source, form_text, size, corners, filter_figures=None):
     width, height, sites = size
     names = [corner.name for corner in corners]
     labels = [label(name, names) for name in names]
@@ -392,6 +568,8 @@ def markdown(cell, source, form_text, size, corners):
                              for output in outputs)
     drive = re.search(r"_(\d+)$", cell)
     kind = f"{form_text} gate" if form_text else "gate"
+    if filter_figures:
+        kind = form_text or "filter"
     strength = f" of drive strength X{drive[1]}" if drive else ""
 
     lines = [f"# {cell}", "",
@@ -411,6 +589,8 @@ def markdown(cell, source, form_text, size, corners):
                  for text, corner in zip(labels, corners)]
     plural = "s" if len(described) > 1 else ""
     lines += [f"Figures are given at the corner{plural} {listed(described)}.", ""]
+    if filter_figures:
+        lines += filter_sections(cell, filter_figures, names, labels, outputs[0])
 
     # pins
     header = ["pin", "direction"] + [f"capacitance {text} (fF)" for text in labels] + ["function"]
@@ -499,14 +679,22 @@ def markdown(cell, source, form_text, size, corners):
     lines += ["## Source", "",
               "The figures come from `python -m wuvote.characteriser.characterise`, which simulates the netlist of "
               "`signoff extract` in ngspice. Delay is measured between the 50% points of input and "
-              "output, and slew between the 20% and 80% points.",
-              "This page is generated by `python -m wuvote.studies.datasheet` from the Liberty files in "
-              "build/lib and the LEF in build/lef and must not be edited."]
+              "output, and slew between the 20% and 80% points."]
+    if filter_figures:
+        lines += ["The rejected widths come from `python -m wuvote.studies.filterwidth`, which runs the filter "
+                  "bench on the same netlist, and the tap rows from doc/filter_taps.csv.",
+                  "This page is generated by `python -m wuvote.studies.datasheet` from the Liberty files in "
+                  "build/lib, the LEF in build/lef, the widths in build/filters and doc/filter_taps.csv and must "
+                  "not be edited."]
+    else:
+        lines += ["This page is generated by `python -m wuvote.studies.datasheet` from the Liberty files in "
+                  "build/lib and the LEF in build/lef and must not be edited."]
     return "\n".join(lines) + "\n"
 
 
-def sheet(cell, build=BUILD, corners=CORNERS, root=ROOT):
-    """The markdown datasheet of a cell, from the Liberty and LEF of a build folder."""
+def sheet(cell, build=BUILD, corners=CORNERS, root=ROOT, taps=None):
+    """The markdown datasheet of a cell, from the Liberty and LEF of a build folder, and for a filter its
+    rejected widths and the tap study (doc/filter_taps.csv unless taps names another file)."""
     build = Path(build)
     source = read_source(cell, root)
     inputs, outputs = list(source["inputs"]), list(source["outputs"])
@@ -537,7 +725,12 @@ def sheet(cell, build=BUILD, corners=CORNERS, root=ROOT):
         other = next(item for item in others if item[1] != first[1])
         raise DatasheetError(f"{cell}: the {first[0][1]} of {first[0][2]} at {first[0][0]} and the "
                              f"{other[0][1]} of {other[0][2]} at {other[0][0]} are on different grids")
-    return markdown(cell, source, form(cell, source, root), size, figures)
+    filter_figures = None
+    if "bench" in source:
+        if len(outputs) != 1 or clock:
+            raise DatasheetError(f"cells/{cell}.toml: a filter is described with one output and no clock")
+        filter_figures = filtering(cell, source, build, corners, root, taps)
+    return markdown(cell, source, form(cell, source, root), size, figures, filter_figures)
 
 
 def write(cell, build=BUILD, corners=CORNERS, root=ROOT):

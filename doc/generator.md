@@ -18,6 +18,8 @@ A device narrower than its strip is drawn against the strip's edge on the side o
 
 Stages are joined in the source's order. Each stage may be mirrored, and the choice that makes the cell narrowest, then mirrors fewest stages, is taken. Where the cell has room left in its last site, uncontacted gaps are widened to the contacted pitch from the left, so the gates beside them can take a contact.
 
+The contact of an end column's outer diffusion lies 0.26 um from the cell edge, so the diffusion keeps 0.11 um to the edge. With the cell's own pSD, 0.07 um past the edge, that meets pSD.c (0.18 um) in a cell drawn alone, and NW.c with the NWell's 0.24 um. The placed columns are centred in the cell's sites by their true extent, the end of the last column included, because the two end columns differ when their channel lengths differ. wv_filtw1_1, first drawn with 0.3 um taps at its left end and 0.13 um devices at its right, failed pSD.c by 5 nm at its left edge before these two changes. `tests/test_template.py` and `tests/test_route.py` (the case `edge_long`, a 0.5 um inverter beside a 0.13 um one, 10 nm short of 4 sites) cover them.
+
 A cut removes from a stage every order with the same sequence of column signatures, where a signature is what the router sees of a column (the gate net, the left and right diffusion nets, and the width and length of each finger, without finger or device names), and its mirror image. CP-SAT holds it with one Boolean per column and position, built at the first cut, so an uncut stage solves the model it always did. A cut holds only at the width and at the drawn gaps of the stage where z3 proved the order unroutable, and the loop makes new placers, with no cuts, when it widens the cell. A stage whose order a cut already holds at the present width and gaps is placed again without asking z3.
 
 A stage that ends short of OPTIMAL fails `make cells` unless `signoff/pending` lists `library:miss:place_CELL_STAGE`, and a listed stage that is OPTIMAL fails too until its row is dropped.
