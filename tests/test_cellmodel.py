@@ -132,8 +132,9 @@ def test_pitches(grid):
     assert pitch(BREAK, short, short, grid) == 1020
     assert pitch(CONTACTED, long, long, grid) == 510 + 370
     assert pitch(CONTACTED, short, long, grid) == 510 + 185
-    assert end(short, grid) == 510
-    assert end(long, grid) == 510 + 185
+    # the outer contact sits 260 nm in, for pSD.c on an outer P diffusion
+    assert end(short, grid) == 515
+    assert end(long, grid) == 515 + 185
 
 
 def test_split_column():

@@ -80,7 +80,7 @@ def test_enumeration_agrees_with_the_placer(enumerated, placed):
     placement, statuses = placed
     assert set(statuses) == {"OPTIMAL"}
     assert (placement.width, placement.span) == best
-    assert best[0] == 2860        # one uncontacted gap: 6 sites of 480 nm
+    assert best[0] == 2870        # one uncontacted gap: 6 sites of 480 nm
 
 
 def test_tie_break_returns_the_least_optimal_order(enumerated, placed):
@@ -267,10 +267,10 @@ def series_pair(width, source="n1"):
 
 
 @pytest.mark.parametrize("width, source, gaps, extent", [
-    (640, "n1", [UNCONTACTED], 510 + 310 + 510),
-    (635, "n1", [CONTACTED], 510 + 510 + 510),      # a stepped Activ, not a break
-    (400, "n1", [CONTACTED], 510 + 510 + 510),
-    (400, "n2", [BREAK], 510 + 1020 + 510),         # nothing to share
+    (640, "n1", [UNCONTACTED], 515 + 310 + 515),
+    (635, "n1", [CONTACTED], 515 + 510 + 515),      # a stepped Activ, not a break
+    (400, "n1", [CONTACTED], 515 + 510 + 515),
+    (400, "n2", [BREAK], 515 + 1020 + 515),         # nothing to share
 ])
 def test_unequal_series_devices_share_diffusion(grid, width, source, gaps, extent):
     stage = series_pair(width, source)
