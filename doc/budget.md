@@ -11,42 +11,47 @@ Make, pytest and the ngspice pools share one job count, `JOBS`, set once to the 
 gives. Each cell, probe and extraction is a make job of its own, and the characteriser's pools
 take their slots from make's jobserver, so a pool never reads the load of the moment.
 
-The figures below are from `.ci/run` on a clean clone of main at 1211559 with an empty HOME, on
-the 8-core development machine with no other jobs running. The budget column is the plan's share
-for the whole library of ten cells and the block; the two cells built today have 45 core-minutes
-and 15 minutes in all.
+The figures below are from `.ci/run` on a clean clone of main at 4315979 with an empty HOME, on
+the 8-core development machine, where helpers' jobs loaded some cores. The budget column is the
+plan's share for the whole library of ten cells and the block. Four cells are built: wv_maj3i_1,
+wv_majnp_1, wv_filtw1_1 and wv_filtw2_1.
 
 | stage | make targets | budget (core-min) | wall time (s) | core-minutes |
 |---|---|---|---|---|
-| install | `build/venv/ready` (pip into build/venv) | 1 | 27 | 0.4 |
-| test | `test` (pytest on 8 workers, 903 tests) | 4 | 239 | 7.3 |
-| build | `cells`, then `extract` (place, route, draw, connectivity and area of two cells, `signoff extract` of six) | 12 | 24 | 0.9 |
-| probes | `probes` (five probe cells, `signoff` drc and lvs on the three that route) | 4 | 46 | 1.8 |
-| characterise | `views` (both cells at both corners, Liberty, Verilog, datasheets) | 55 | 414 | 44.6 |
-| studies | `studies` (characteriser check, npperiod at both corners, comparison) | 6 | 87 | 4.0 |
-| signoff | `signoff run signoff/wuvote.toml` (four np benches and three faults) | 20 | 102 | 5.7 |
-| fault builds | inside signoff, the three entries' rebuilds summed | 10 | 44 | 0.6 |
-| total | | about 120 | 939 | 64.6 |
+| install | `build/venv/ready` (pip into build/venv) | 1 | 30 | 0.5 |
+| test | `test` (pytest on 8 workers, 1,094 tests) | 4 | 182 | 6.5 |
+| build | `cells`, then `extract` (place, route, draw, connectivity and area of four cells, `signoff extract` of ten) | 12 | 26 | 1.3 |
+| probes | `probes` (five probe cells, `signoff` drc and lvs on the three that route) | 4 | 34 | 1.4 |
+| filters | `filterwidths` (rejected widths of both filters and their kit compositions at both corners) | part of studies | 44 | 3.1 |
+| characterise | `views` (four cells at both corners, Liberty, Verilog, datasheets) | 55 | 431 | 45.3 |
+| studies | `studies` (characteriser check, npperiod at both corners, comparison) | 6 | 99 | 4.5 |
+| signoff | `signoff run signoff/wuvote.toml` (four np benches, two filter benches and five faults) | 20 | 182 | 11.8 |
+| fault builds | inside signoff, the five entries' rebuilds summed | 10 | 94 | 1.3 |
+| total | | about 120 | 1028 | 74.4 |
 
-The run took 15.7 minutes and 64.6 core-minutes, so it misses both the 15 minutes and the 45
-core-minutes. Two stages are over their share and are listed in `signoff/pending`:
+The run took 17.1 minutes and 74.4 core-minutes. Three stages are over their share and are listed
+in `signoff/pending`:
 
-- The test stage took 7.3 core-minutes against 4. The constraint search of wv_majnp_1 checked
-  against plain bisections from the same preceding cycle (setup and hold, two grid points each)
-  takes 78 to 103 seconds a case on 8 workers, the build of the reset flip-flop probe in
-  `tests/test_misses.py` (two attempts, both unroutable while its miss is listed) 34, and the
-  transient checks of its schematic about 40. The other tests build no library cell.
-- The characterise stage took 44.6 core-minutes for two cells, most of the 55 that the plan gives
-  the whole library. The tables and leakage take about 26.5 of them, four times their cost at the
-  former 10 ps step limit, because that limit read the fastest output edges up to 17% slow (below).
-  The setup and hold searches of wv_majnp_1 take about 11, half their former cost although each
-  copy now runs a preceding clock cycle.
+- The test stage took 6.5 core-minutes against 4. The constraint search of wv_majnp_1 checked
+  against plain bisections from the same preceding cycle (setup and hold, two grid points each),
+  the build of the reset flip-flop probe in `tests/test_misses.py` (two attempts, both
+  unroutable while its miss is listed) and the transient checks of its schematic take most of it.
+  The other tests build no library cell.
+- The characterise stage took 45.3 core-minutes for four cells, most of the 55 that the plan
+  gives the whole library. The tables and leakage of wv_maj3i_1 and wv_majnp_1 take about 26.5
+  of them, because the 2 ps step limit costs four times the former 10 ps limit, which read the
+  fastest output edges up to 17% slow (below), and the setup and hold searches of wv_majnp_1
+  about 11. Each filter adds about 3.5 to 3.7 core-minutes for its one arc at both corners (207 and
+  208 CPU-seconds each with the first tap lengths, 446 for both with the final ones, in runs of
+  the characteriser alone on the working trees of this change).
+- The filter widths and the studies together took 7.6 core-minutes against the 6 of the studies.
+  Each filter and its kit composition are bisected in 14 steps at both corners, and the narrow
+  filter's set-aside composition of one sg13g2_dlygate4sd3_1 per tap once more.
 
-The three fault rebuilds took 4.9 to 16.8 CPU-seconds each in the generator. The build, probes
-and fault rebuilds are well inside their shares; the probes stage grew from 0.7 to 1.8
-core-minutes with the two attempts of probe_dfrq and the slower attempts of probe_dfrbq.
+The five fault rebuilds took 94 s of wall time and 1.3 core-minutes in the generator, and the
+faults check 88 s, within their share. The two filter faults also simulate their bench.
 
-Spread over 2 cores, the 64.6 core-minutes alone would take about 32 minutes. No 2-core machine
+Spread over 2 cores, the 74.4 core-minutes alone would take about 37 minutes. No 2-core machine
 was tried.
 
 ## Constraint searches
