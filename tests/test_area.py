@@ -1,3 +1,4 @@
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -25,8 +26,16 @@ def test_np_composition_matches_a_hand_sum():
     assert width == pytest.approx(5.28)
 
 
+def test_filter_compositions_match_a_hand_sum():
+    narrow, wide = area.compare(["wv_filtw1_1", "wv_filtw2_1"], ROOT / "lef")
+    # four dlygate4sd1_1 of 3.84 um or four dlygate4sd3_1 of 4.32 um, o21ai_1 2.40 and two nand2_1 1.92
+    assert narrow[4] == pytest.approx((4 * 3.84 + 2.40 + 2 * 1.92) * 3.78, abs=1e-6)
+    assert wide[4] == pytest.approx((4 * 4.32 + 2.40 + 2 * 1.92) * 3.78, abs=1e-6)
+
+
 def test_committed_table_is_current():
-    text = area.markdown(area.compare(["wv_maj3i_1", "wv_majnp_1"], ROOT / "lef"))
+    cells = tomllib.loads((ROOT / "signoff" / "wuvote.toml").read_text())["library"]["cells"]
+    text = area.markdown(area.compare(cells, ROOT / "lef"))
     assert (ROOT / "doc" / "area.md").read_text() == text
 
 
