@@ -9,6 +9,10 @@ from pathlib import Path
 from npreduce import ReduceError, blocks
 
 BENCHES = Path(__file__).resolve().parent
+# signoff starts the command in the project's root, whose package names the kit's OSDI models
+sys.path.insert(0, str(BENCHES.parent))
+from wuvote.characteriser.decks import CharacteriseError, spiceinit  # noqa: E402
+
 STEPS = 14
 BEGIN, END = "filtbench begin", "filtbench end"
 SENSES = ("high", "low")
@@ -16,7 +20,6 @@ STEP_FIGURES = {"supply", "high_peak", "low_trough", "step", "high_ps", "low_ps"
 # the bracket's midpoint is printed to ngspice's default 6 digits
 MIDPOINT_PS = 0.05
 RUN_LIMIT_S = 900
-OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 # the cell's deck and the hand-built reference deck of each bench
 DECKS = {
@@ -27,16 +30,6 @@ DECKS = {
 
 class BenchError(Exception):
     pass
-
-
-def spiceinit():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise BenchError("PDK_ROOT is not set")
-    folder = Path(root, "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
-    if not folder.is_dir():
-        raise BenchError(f"no ngspice OSDI folder of ihp-sg13g2 under {root}")
-    return "set num_threads=1\n" + "".join(f"osdi '{folder / name}'\n" for name in OSDI)
 
 
 def compose(deck, includes, cell=None):
@@ -59,7 +52,10 @@ def compose(deck, includes, cell=None):
 
 def simulate(text, folder):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit())
+    try:
+        (folder / ".spiceinit").write_text(spiceinit())
+    except CharacteriseError as error:
+        raise BenchError(str(error)) from None
     (folder / "deck.sp").write_text(text)
     try:
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,

@@ -501,13 +501,15 @@ def test_missing_width_file_fails(tmp_path, filter_root):
 
 @pytest.mark.parametrize("change, message", [
     (lambda text: text[:-5], "is garbled"),
-    (lambda text: "[1, 2]", "holds no object of rejected widths"),
-    (lambda text: text.replace('"low_ps": 243.0', '"low_ps": "243.0"'), "gives low_ps '243.0', not a width in ps"),
-    (lambda text: text.replace('"low_ps": 243.0', '"low_ps": NaN'), "gives low_ps nan, not a width in ps"),
-    (lambda text: text.replace(', "high_ps": 251.5', ""), "gives no high_ps"),
-    (lambda text: text.replace('"extracted"', '"kit composition"'), "gives netlist 'kit composition', not 'extracted'"),
-    (lambda text: text.replace(TYP, SLOW), f"gives corner '{SLOW}', not '{TYP}'"),
-    (lambda text: text.replace(f'"name": "{FILTER}"', '"name": "wv_filtw2_1"'), "gives name 'wv_filtw2_1'")])
+    (lambda text: "[1, 2]", "holds no object"),
+    (lambda text: text.replace('"low_ps": 243.0', '"low_ps": "243.0"'), "low_ps is '243.0', not a width"),
+    (lambda text: text.replace('"low_ps": 243.0', '"low_ps": NaN'), "low_ps is nan, not a width"),
+    (lambda text: text.replace(', "high_ps": 251.5', ""), "high_ps is None, not a width"),
+    (lambda text: text.replace('"extracted"', '"kit composition"'),
+     "gives the netlist 'kit composition', not 'extracted'"),
+    (lambda text: text.replace(TYP, SLOW), f"gives the corner '{SLOW}', not '{TYP}'"),
+    (lambda text: text.replace(f'"name": "{FILTER}"', '"name": "wv_filtw2_1"'), "gives the name 'wv_filtw2_1'"),
+    (lambda text: text.replace(', "deck": "filtw1.sp"', ""), "names no bench deck")])
 def test_garbled_width_file_fails(tmp_path, filter_root, change, message):
     build = copy_filter_build(tmp_path)
     edit_widths(build, TYP, change)

@@ -379,7 +379,7 @@ def test_main_fails_on_a_netlist_that_does_not_exist(signoff_environment, monkey
 def test_main_fails_without_the_kit(signoff_environment, monkeypatch, capsys):
     monkeypatch.setenv("PDK_ROOT", str(signoff_environment / "nokit"))
     assert filtbench.main(["filtbench.py", "filtw1"]) == 1
-    assert "no ngspice OSDI folder of ihp-sg13g2" in capsys.readouterr().err
+    assert "libs.tech/ngspice of ihp-sg13g2 is missing under" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("name", ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"])

@@ -1,6 +1,5 @@
 import argparse
 import csv
-import json
 import math
 import re
 import sys
@@ -8,7 +7,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import area, filtertaps, picture
+from . import area, comparison, filtertaps, picture
 from ..characteriser import function, libparse
 from ..characteriser.constraint import DISTURBED, KINDS, LOAD_PF
 
@@ -24,8 +23,7 @@ ENERGY_POINT = (0.05, 0.003)
 
 UNITS = {"time_unit": "1ns", "voltage_unit": "1V", "leakage_power_unit": "1pW"}
 SENSES = filtertaps.SENSES
-COUNTS = {1: "one", 2: "two", 3: "three", 4: "four"}
-WIDTH_KEYS = ("name", "corner", "netlist", "high_ps", "low_ps")
+COUNTS = comparison.COUNTS
 TAP_COLUMNS = ("cell", "length_um", "n_width_um", "p_width_um", "lower_margin", "upper_margin", "chosen")
 
 
@@ -355,29 +353,11 @@ class Filtering:
 
 def filter_widths(build, cell, corner):
     """The rejected width of each sense on the extracted netlist, from build/filters/CORNER/CELL.json."""
-    path = Path(build) / "filters" / corner / f"{cell}.json"
     try:
-        data = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise DatasheetError(f"no rejected widths at {path}") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise DatasheetError(f"{path} cannot be read: {error}") from None
-    except json.JSONDecodeError as error:
-        raise DatasheetError(f"{path} is garbled: {error}") from None
-    if not isinstance(data, dict):
-        raise DatasheetError(f"{path} holds no object of rejected widths")
-    if missing := [key for key in WIDTH_KEYS if key not in data]:
-        raise DatasheetError(f"{path} gives no {missing[0]}")
-    for key, wanted in (("name", cell), ("corner", corner), ("netlist", "extracted")):
-        if data[key] != wanted:
-            raise DatasheetError(f"{path} gives {key} {data[key]!r}, not {wanted!r}")
-    found = {}
-    for sense in SENSES:
-        value = data[f"{sense}_ps"]
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-            raise DatasheetError(f"{path} gives {sense}_ps {value!r}, not a width in ps")
-        found[sense] = float(value)
-    return found
+        found = comparison.read_widths(build, corner, cell, "extracted", cell)
+    except comparison.ComparisonError as error:
+        raise DatasheetError(str(error)) from None
+    return {"high": found.high, "low": found.low}
 
 
 def tap_rows(path, cell, labels):

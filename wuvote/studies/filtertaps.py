@@ -1,6 +1,5 @@
 import argparse
 import csv
-import importlib.util
 import io
 import math
 import platform
@@ -10,15 +9,13 @@ import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
-from functools import lru_cache
 from pathlib import Path
-from types import SimpleNamespace
 
 from ..characteriser import decks
 from .comparison import ComparisonError, read_widths
+from .filterwidth import FilterError, bench_module, header_text
 
 ROOT = Path(__file__).resolve().parents[2]
-BENCHES = ROOT / "benches"
 CELLS = ("wv_filtw1_1", "wv_filtw2_1")
 TAP_STAGES = ("tap1", "tap2")
 SENSES = ("high", "low")
@@ -71,18 +68,12 @@ class Filter:
     ratios: dict = field(default_factory=dict)     # corner -> {sense: extracted over schematic width}
 
 
-@lru_cache(maxsize=None)
-def filtbench(benches=BENCHES):
-    """benches/filtbench.py, loaded by path as signoff runs it, with the npreduce module it imports."""
-    if "npreduce" not in sys.modules:
-        spec = importlib.util.spec_from_file_location("npreduce", benches / "npreduce.py")
-        module = importlib.util.module_from_spec(spec)
-        spec.loader.exec_module(module)
-        sys.modules["npreduce"] = module
-    spec = importlib.util.spec_from_file_location("filtbench", benches / "filtbench.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+def filtbench():
+    """benches/filtbench.py, as the filter width study loads it."""
+    try:
+        return bench_module()
+    except FilterError as error:
+        raise FilterTapsError(str(error)) from None
 
 
 def window(bench, path=decks.LIMITS):
@@ -211,15 +202,6 @@ def points(cell, schematic):
             raise FilterTapsError(f"{cell}: a swept length of {point.length} nm is not a multiple of "
                                   f"{LENGTH_STEP_NM} nm")
     return sorted(set(found), key=lambda point: (-point.n_width, -point.p_width, point.length))
-
-
-def header(corner, netlist):
-    """The models, temperature and supply of a corner, as decks.header gives them, and the netlist."""
-    try:
-        lines = decks.header(corner, SimpleNamespace(netlist=netlist))
-    except decks.CharacteriseError as error:
-        raise FilterTapsError(str(error)) from None
-    return "\n".join(lines + [f".param vdd={corner.vdd:g}"]) + "\n"
 
 
 def charge_deck(point, header_path):
@@ -366,9 +348,13 @@ def run(entry):
     item, point, corner, kind, folder = entry
     bench = filtbench()
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "header.inc").write_text(header(corner, folder.parent / f"{item.cell}.cdl"))
+    try:
+        (folder / "header.inc").write_text(header_text(corner))
+    except decks.CharacteriseError as error:
+        raise FilterTapsError(str(error)) from None
     if kind == "widths":
-        text = bench.compose(bench.DECKS[item.bench][0], [folder / "header.inc"], item.cell)
+        text = bench.compose(bench.DECKS[item.bench][0], [folder / "header.inc", folder.parent / f"{item.cell}.cdl"],
+                             item.cell)
     else:
         text = charge_deck(point, folder / "header.inc")
     try:
