@@ -353,7 +353,8 @@ Review of the TMR composition
 
 The TMR flip-flop was then planned as a composition of three routed copies and a voter. None of
 its parts is built yet, so every finding keeps ``library:cell:wv_tmrdfrq_1`` and, for W2,
-``library:fault:d_reset_swap``.
+``library:fault:d_reset_swap``. The composition waits for its copy, the reset flip-flop of
+probe_dfrq, which the router does not route yet (``library:miss:build_probe_dfrq``).
 
 .. list-table::
    :header-rows: 1
