@@ -57,15 +57,20 @@ def simulate(text, folder):
     except CharacteriseError as error:
         raise BenchError(str(error)) from None
     (folder / "deck.sp").write_text(text)
+    log = folder / "ngspice.out"
+    log.unlink(missing_ok=True)
+    # -o keeps a failed measure's error line next to its card, where a pipe would reorder the two streams
     try:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                                timeout=RUN_LIMIT_S, env={**os.environ, "OMP_NUM_THREADS": "1"})
+        result = subprocess.run(["ngspice", "-b", "-o", log.name, "deck.sp"], cwd=folder, capture_output=True,
+                                text=True, timeout=RUN_LIMIT_S, env={**os.environ, "OMP_NUM_THREADS": "1"})
     except FileNotFoundError:
         raise BenchError("ngspice is not on PATH")
     except subprocess.TimeoutExpired:
         raise BenchError(f"{folder}: ngspice ran past {RUN_LIMIT_S} s")
-    output = result.stdout + result.stderr
-    (folder / "ngspice.out").write_text(output)
+    try:
+        output = log.read_text(errors="replace") + result.stdout + result.stderr
+    except OSError as error:
+        raise BenchError(f"{folder}: ngspice wrote no log ({error})")
     if result.returncode != 0:
         raise BenchError(f"{folder}: ngspice exited {result.returncode}")
     return output

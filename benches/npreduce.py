@@ -271,6 +271,77 @@ def retention(text):
     return "\n".join(lines)
 
 
+# copies of npsequence.sp in order: the input alone high in the first evaluate, the input rising alone in
+# the second, and the clock's high time in ns
+SEQUENCES = tuple((first, then, high) for high in (2000, 200)
+                  for first, then in (("B", "C"), ("A", "C"), ("B", "A"), ("C", "A"), ("A", "B"), ("C", "B")))
+SEQUENCE_COPY = ("rise1", "fall1", "rise2", "fall2", "y_start1", "lost1", "y_start2", "lost2")
+SETUP_COPY = ("clock_rise", "y_settled", "lost", "y_end")
+# a measured high time may differ from the deck's by the clock buffer's skew
+HIGH_TOLERANCE = 0.01
+
+
+def copies(found, count, label):
+    chosen = numbered(found, "copy")
+    if len(chosen) != count:
+        raise ReduceError(f"{len(chosen)} copies where {label} has {count}")
+    return chosen
+
+
+def held(start, lost, rise, fall, supply, label, notes):
+    """Time from the clock's rise until Y first crosses VDD/2 in one evaluate, the evaluate's length
+    where it never does, and 0 where Y did not start low."""
+    window = (fall - rise) * 1e9
+    if start > LOW * supply:
+        notes.append(f"{label}: Y is {start:.3f} V as the evaluate begins, not 0")
+        return 0.0, window
+    if lost is None or lost > fall:
+        return window, window
+    hold = (lost - rise) * 1e9
+    if hold <= 0:
+        raise ReduceError(f"{label}: Y crosses VDD/2 at {hold:g} ns, before the evaluate")
+    return hold, window
+
+
+def least_hold(holds, notes):
+    hold, label, window = min(holds)
+    bound = ", held to the end of the evaluate, so this is a lower bound" if hold >= window else ""
+    notes.append(f"least hold {hold:.6g} ns, {label}{bound}")
+    return report({"hold_ns": hold}, notes)
+
+
+def sequences(text):
+    head, found = groups(one_block(text, may_fail=("lost1", "lost2")), {"copy": SEQUENCE_COPY}, ("supply",))
+    holds, notes = [], []
+    for number, ((first, then, high), figures) in enumerate(zip(SEQUENCES, copies(found, len(SEQUENCES),
+                                                                                    "npsequence"))):
+        for evaluate in (1, 2):
+            label = (f"copy {number} ({first} alone, then {then} rising, {high} ns high), evaluate {evaluate}")
+            hold, window = held(figures[f"y_start{evaluate}"], figures[f"lost{evaluate}"], figures[f"rise{evaluate}"],
+                                figures[f"fall{evaluate}"], head["supply"], label, notes)
+            if abs(window - high) > HIGH_TOLERANCE * high:
+                raise ReduceError(f"{label} lasts {window:g} ns where the deck holds CLK high {high} ns")
+            holds.append((hold, label, window))
+    return least_hold(holds, notes)
+
+
+def setups(text, labels, window):
+    """labels: one per run of the setup deck, in order, each run a block of one copy; window: its evaluate, ns."""
+    runs = blocks(text, may_fail=("lost",))
+    if len(runs) != len(labels):
+        raise ReduceError(f"{len(runs)} runs where the setup deck makes {len(labels)}")
+    holds, notes = [], []
+    for number, (label, records) in enumerate(zip(labels, runs)):
+        head, found = groups(records, {"copy": SETUP_COPY}, ("supply",))
+        if [value for _, value, _ in found] != [number]:
+            raise ReduceError(f"run {number} prints copies {[value for _, value, _ in found]}, not copy {number}")
+        figures = found[0][2]
+        rise = figures["clock_rise"]
+        hold, _ = held(figures["y_settled"], figures["lost"], rise, rise + window * 1e-9, head["supply"], label, notes)
+        holds.append((hold, label, window))
+    return least_hold(holds, notes)
+
+
 REDUCTIONS = {"npcases": cases, "npcascade": cascade, "npperiod": period, "npretention": retention}
 
 

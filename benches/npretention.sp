@@ -1,5 +1,4 @@
 npretention: wv_majnp_1 held in evaluate, every code, Y loaded with 1 fF
-.param vdd=1.2
 
 * one copy per code ABC, inputs tied to the rails
 x000 y000 0 0 0 clk vdd 0 wv_majnp_1

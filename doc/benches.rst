@@ -113,13 +113,34 @@ rises, or the reduction fails.
 npretention
 -----------
 
-Eight cells, one per code, have their inputs tied to the rails. CLK is low for 1 ns and then
-held high. For each code the deck reads Y 1 ns after the clock's 50% rise, the first time after
-that at which Y crosses VDD/2 away from its evaluated level, and Y at the end of a 5000 ns
-window. hold_ns is that crossing time less the clock's 50% rise, and a level that no copy loses
-in the window is reported as 5000 ns. Such a figure is a lower bound. The reduction prints the
-least hold of the Y = 1 codes and then that of the Y = 0 codes, each under ``hold_ns``, so the
-row holds only if both do. The reduction fails if a code is missing or printed twice.
+npretention is a command bench, ``benches/npretention.py``, which signoff runs once per corner on
+the extracted netlist. It runs three decks and prints every hold it finds under ``hold_ns``, so
+the row holds only if each of them does.
+
+The first deck, ``benches/npretention.sp``, has eight cells, one per code, with their inputs tied
+to the rails. CLK is low for 1 ns and then held high. For each code the deck reads Y 1 ns after
+the clock's 50% rise, the first time after that at which Y crosses VDD/2 away from its evaluated
+level, and Y at the end of a 5000 ns window. hold_ns is that crossing time less the clock's 50%
+rise, and a level that no copy loses in the window is reported as 5000 ns. Such a figure is a
+lower bound. The reduction prints the least hold of the Y = 1 codes and then that of the Y = 0
+codes. It fails if a code is missing or printed twice.
+
+The second deck, ``benches/npsequence.sp``, starts from operation rather than from DC. Each of
+twelve cells has its own kit sg13g2_buf_4 on CLK and sg13g2_buf_1 on A, B and C, driven by ideal
+50 ps edges. In the first evaluate one input alone rises 0.25 ns after the clock and falls again
+in the middle of the precharge, and in the second evaluate another input alone rises 0.25 ns
+after the clock. Y = 0 is right in both. The six ordered pairs of inputs run once with CLK high
+for 2 us and once with CLK high for 200 ns, low for 2.5 ns in both. The hold of an evaluate is
+the time from the clock's 50% rise at the cell's pin to the first crossing of VDD/2, or the
+evaluate's length where Y never crosses. The least of the 24 evaluates is printed.
+
+The third deck is written by the script from the Liberty of the corner (``lib/``). Each data
+input falls at its published setup for data and clock slews of 0.14 ns, in each side state that
+lets it decide Y and after each of the eight preceding codes, with the clock and inputs of the
+constraint search (``wuvote/characteriser/constraint.py``). The measured evaluate then lasts
+200 ns, and the hold is the time from the clock's 50% rise to the first crossing of VDD/2. Y
+must also be within 10% of VDD of ground 2 ns into the evaluate, where the search reads it, or
+the run holds for no time. The least of the 48 runs is printed.
 
 Y = 1 is held statically, because X is tied low through the on NMOS network and Y is driven
 through MP1 and MP2. Y = 0 floats, and it is lost because the off MP2 leaks more current into Y

@@ -462,3 +462,111 @@ def test_post_fails_without_its_folder():
 
 def test_post_refuses_an_unknown_bench(tmp_path):
     assert run_post("npother", tmp_path, case("cases_right.txt")).returncode == 2
+
+
+# npsequence and the setup deck of npretention.py
+
+def sequence(name):
+    return figures(npreduce.sequences(case(name)))
+
+
+def setup(name, runs=3):
+    labels = [f"run {number}" for number in range(runs)]
+    return figures(npreduce.setups(case(name), labels, 200))
+
+
+def test_sequence_held_everywhere_is_the_short_clock_and_a_lower_bound():
+    output = npreduce.sequences(case("sequence_held.txt"))
+    assert figures(output)["hold_ns"] == [pytest.approx(200)]
+    assert "lower bound" in output
+
+
+@pytest.mark.parametrize("name, hold", [("sequence_above.txt", 100.1), ("sequence_below.txt", 99.9)])
+def test_sequence_just_past_the_limit(name, hold):
+    assert sequence(name)["hold_ns"] == [pytest.approx(hold)]
+
+
+@pytest.mark.parametrize("name", ["sequence_two_lost.txt", "sequence_two_lost_reversed.txt"])
+def test_sequence_takes_the_least_hold_in_either_order(name):
+    assert sequence(name)["hold_ns"] == [pytest.approx(120)]
+
+
+def test_sequence_judges_the_first_evaluate_too():
+    assert sequence("sequence_first_evaluate.txt")["hold_ns"] == [pytest.approx(200)]
+    output = npreduce.sequences(case("sequence_first_evaluate.txt").replace("lost1               =  1.126610e-06",
+                                                                            "lost1               =  5.2610e-08"))
+    assert figures(output)["hold_ns"] == [pytest.approx(50)]
+    assert "copy 3 (C alone, then A rising, 2000 ns high), evaluate 1" in output
+
+
+def test_sequence_crossing_in_the_next_evaluate_belongs_to_it():
+    output = npreduce.sequences(case("sequence_lost_in_next.txt"))
+    assert figures(output)["hold_ns"] == [pytest.approx(37.5)]
+    assert "copy 4 (A alone, then B rising, 2000 ns high), evaluate 2" in output
+
+
+def test_sequence_y_not_low_as_the_evaluate_begins_holds_for_no_time():
+    output = npreduce.sequences(case("sequence_not_low.txt"))
+    assert figures(output)["hold_ns"] == [0]
+    assert "Y is 0.200 V as the evaluate begins" in output
+
+
+@pytest.mark.parametrize("name, message", [
+    ("sequence_before_rise.txt", "before the evaluate"),
+    ("sequence_copy_missing.txt", "11 copies where npsequence has 12"),
+    ("sequence_out_of_order.txt", "not 0, 1, 2"),
+    ("sequence_high_swapped.txt", "where the deck holds CLK high 2000 ns"),
+    ("empty.txt", "no block"),
+    ("truncated.txt", None),
+])
+def test_sequence_bad_output_fails(name, message):
+    with pytest.raises(npreduce.ReduceError, match=message):
+        npreduce.sequences(case(name))
+
+
+def test_sequence_garbled_number_fails():
+    with pytest.raises(npreduce.ReduceError, match="unparsed"):
+        npreduce.sequences(case("sequence_held.txt").replace("rise2               =  2.005110e-06",
+                                                             "rise2               =  2.0051l0e-06", 1))
+
+
+def test_sequence_missing_figure_fails():
+    with pytest.raises(npreduce.ReduceError, match="missing fall2"):
+        npreduce.sequences(without(case("sequence_held.txt"), "fall2"))
+
+
+def test_setup_held_everywhere_is_the_window():
+    assert setup("setup_held.txt")["hold_ns"] == [pytest.approx(200)]
+
+
+@pytest.mark.parametrize("name, hold", [("setup_above.txt", 100.1), ("setup_below.txt", 99.9)])
+def test_setup_just_past_the_limit(name, hold):
+    assert setup(name)["hold_ns"] == [pytest.approx(hold)]
+
+
+@pytest.mark.parametrize("name", ["setup_two_lost.txt", "setup_two_lost_reversed.txt"])
+def test_setup_takes_the_least_hold_in_either_order(name):
+    assert setup(name)["hold_ns"] == [pytest.approx(120)]
+
+
+def test_setup_disturbed_at_the_search_reading_holds_for_no_time():
+    output = npreduce.setups(case("setup_not_low.txt"), ["run 0", "run 1", "run 2"], 200)
+    assert figures(output)["hold_ns"] == [0]
+    assert "run 1: Y is 0.110 V" in output
+
+
+@pytest.mark.parametrize("name, runs, message", [
+    ("setup_run_missing.txt", 3, "2 runs where the setup deck makes 3"),
+    ("setup_held.txt", 4, "3 runs where the setup deck makes 4"),
+    ("setup_run_renumbered.txt", 3, "not copy 1"),
+    ("empty.txt", 3, "no block"),
+])
+def test_setup_bad_output_fails(name, runs, message):
+    with pytest.raises(npreduce.ReduceError, match=message):
+        setup(name, runs)
+
+
+def test_setup_missing_figure_fails():
+    with pytest.raises(npreduce.ReduceError, match="missing y_settled"):
+        setup_text = without(case("setup_held.txt"), "y_settled")
+        npreduce.setups(setup_text, ["run 0", "run 1", "run 2"], 200)

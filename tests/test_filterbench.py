@@ -314,10 +314,10 @@ def signoff_environment(tmp_path, monkeypatch):
 
 
 def stand_in(folder, script):
-    """A bin folder whose ngspice runs script, put first on PATH."""
+    """A bin folder whose ngspice runs script into the log that -o names, put first on PATH."""
     binary = folder / "bin" / "ngspice"
     binary.parent.mkdir()
-    binary.write_text(f"#!/bin/sh\n{script}\n")
+    binary.write_text(f'#!/bin/sh\n[ "$2" = -o ] || exit 3\n{{\n{script}\n}} > "$3"\n')
     binary.chmod(0o755)
     return f"{binary.parent}:{os.environ['PATH']}"
 
