@@ -143,25 +143,17 @@ must also be within 10% of VDD of ground 2 ns into the evaluate, where the searc
 the run holds for no time. The least of the 48 runs is printed.
 
 Y = 1 is held statically, because X is tied low through the on NMOS network and Y is driven
-through MP1 and MP2. Y = 0 floats, and it is lost because the off MP2 leaks more current into Y
-than the off MN6 draws from it. MP2 is still off when Y crosses VDD/2, because X is then at 1.034
-to 1.037 V at slow_1p08V_125C, within 46 mV of the 1.08 V supply. A code with one input high
-loses Y = 0 first, because X then leaks through paths with a single off device and sits lower,
-which raises the leakage of MP2. At 000 every path has two off devices in series, and X was
-still at 1.075 V at the end of the window. These voltages of X were read from a copy of the deck
-of ``signoff sim signoff/wuvote.toml npretention --corner slow_1p08V_125C`` (working tree on top
-of ab7a133, on the extracted netlist, this machine), with added ``.meas`` lines that read X of
-codes 000, 001, 010 and 100, run by ngspice 45 in batch mode. The Y crossings of that run
-matched the figures below.
+through MP1 and MP2. Y = 0 floats, and the off MP2 leaks into it. The keeper holds X at VDD, so
+MP2 stays off, and no code lost Y = 0 within the 5000 ns window at either corner.
 
 Figures
 -------
 
-The figures were made by ``signoff run signoff/wuvote.toml --only spec -j 1 -v``, which ran every
-bench at both corners on the extracted netlist (466 s). np_cases, np_race, np_period and
-np_retention were met at both corners. Each run's output is in
-``build/signoff/wuvote/spec/BENCH/CORNER/``. One bench at one corner is run by
-``signoff sim signoff/wuvote.toml BENCH --corner CORNER``, and each gave the same figures there.
+The figures were made by the whole ``signoff run signoff/wuvote.toml`` on the working tree on top
+of 38650ee, with the keeper of wv_majnp_1, which ran every bench at both corners on the extracted
+netlist. np_cases, np_race, np_period and np_retention were met at both corners. Each run's
+output is in ``build/signoff/wuvote/spec/BENCH/CORNER/``. One bench at one corner is run by
+``signoff sim signoff/wuvote.toml BENCH --corner CORNER``.
 
 .. list-table::
    :header-rows: 1
@@ -175,32 +167,32 @@ np_retention were met at both corners. Each run's output is in
      - 0
      - at most 0
    * - npcases y_high_min, y_low_max, y_pre_max (V)
-     - 1.194, -0.160, 0.003
-     - 1.074, -0.149, 0.004
+     - 1.195, -0.168, 0.003
+     - 1.059, -0.156, 0.004
      -
    * - npcascade.wrong
      - 0
      - 0
      - at most 0
    * - npcascade y_high_min, y_low_max, y_pre_max (V)
-     - 1.191, -0.116, 0.006
-     - 1.072, -0.106, 0.006
+     - 1.191, -0.125, 0.006
+     - 1.072, -0.113, 0.006
      -
    * - npperiod.min_period_ps
-     - 303.2
-     - 455.5
+     - 392.4
+     - 610.5
      - at most 1000
    * - npperiod evaluate_delay_ps
-     - 106.2
-     - 168.4
+     - 146.6
+     - 238.4
      -
    * - npperiod precharge_delay_ps
-     - 49.9
-     - 73.0
+     - 51.0
+     - 74.9
      -
    * - npperiod precharge_x_ps
-     - 68.1
-     - 97.7
+     - 92.9
+     - 135.2
      -
    * - npretention.hold_ns, Y = 1
      - 5000 (lower bound)
@@ -208,37 +200,39 @@ np_retention were met at both corners. Each run's output is in
      - at least 100
    * - npretention.hold_ns, Y = 0
      - 5000 (lower bound)
-     - 4050.3 (code 010)
+     - 5000 (lower bound)
+     - at least 100
+   * - npretention.hold_ns, sequences
+     - 200.0 (lower bound)
+     - 200.0 (lower bound)
+     - at least 100
+   * - npretention.hold_ns, published setups
+     - 200 (lower bound)
+     - 200 (lower bound)
      - at least 100
 
-At slow_1p08V_125C, Y = 0 was lost after 4050 ns at code 010, 4291 ns at 100 and 4402 ns at 001,
-and code 000 still held at the end of the window. Both typ_1p20V_25C figures and the Y = 1
-figure at slow_1p08V_125C are lower bounds only, because the level was still held when the
-window ended.
+Every npretention figure is a lower bound, because each level was still held when its window
+ended.
 
-``signoff sim signoff/wuvote.toml npcascade --corner CORNER --at per=1e-9`` ran the cascade at a
-1 ns clock. It gave 5 wrong levels at typ_1p20V_25C, all at stage 4 (in codes 101 and 110), and
-15 at slow_1p08V_125C, at stages 2 to 4. Crossing times read from the deck of the 1 ns
-typ_1p20V_25C run, with added ``.meas`` lines, give 116 to 121 ps from the clock to Y of stage 1.
-A late A then takes 134 ps to Y in code 101, where it drives the bottom device MN3, and 119 ps
-in code 110, where it drives the top device MN0.
+``signoff sim signoff/wuvote.toml npcascade --at per=1e-9`` ran the cascade at a 1 ns clock on
+the same tree. It gave 12 wrong levels at typ_1p20V_25C, at stages 3 and 4 (in codes 101 and
+110), and 18 at slow_1p08V_125C, at stages 2 to 4.
 
 Least period against the delays
 -------------------------------
 
-The sum of the evaluate delay and the time X takes to come back is 174.3 ps at typ_1p20V_25C
-and 266.1 ps at slow_1p08V_125C. The least period is 1.74 and 1.71 times that sum (1.94 and
-1.89 times the sum with the precharge delay of Y instead). With a 50% duty cycle both phases are
+The sum of the evaluate delay and the time X takes to come back is 239.4 ps at typ_1p20V_25C
+and 373.6 ps at slow_1p08V_125C. The least period is 1.64 and 1.63 times that sum (1.99 and
+1.95 times the sum with the precharge delay of Y instead). With a 50% duty cycle both phases are
 half the period, so the period is twice the longer of the two phase requirements, and the
 shorter phase idles for the difference. Evaluate is the longer one here. The failing step just
-under the least period has a single wrong level at both corners, Y of code 101 just under
-0.9 VDD at the end of evaluate, and 101 is also the code with the slowest evaluate delay at
-4 ns. At 303.2 ps the high phase lasts 151.6 ps, and Y is read 20 ps before its end, where the
-falling clock crosses 90%. This leaves 131.6 ps for Y to reach 0.9 VDD, about 25 ps more than
-the 50% delay of 106.2 ps. The low phase of 151.6 ps is then more than twice the 68.1 ps that
-X needs. The same holds at
-slow_1p08V_125C, where 455.5 ps gives 207.8 ps to the read point against 168.4 ps to 50% and
-97.7 ps for X.
+under the least period has a single wrong level at both corners, Y of code 101 under 0.9 VDD at
+the end of evaluate, and 101 is also the code with the slowest evaluate delay at 4 ns. At
+392.4 ps the high phase lasts 196.2 ps, and Y is read 20 ps before its end, where the falling
+clock crosses 90%. This leaves 176.2 ps for Y to reach 0.9 VDD, about 30 ps more than the 50%
+delay of 146.6 ps. The low phase of 196.2 ps is then a little more than twice the 92.9 ps that
+X needs. The same holds at slow_1p08V_125C, where 610.5 ps gives 285.2 ps to the read point
+against 238.4 ps to 50% and 135.2 ps for X.
 
 Reduction and tests
 -------------------
@@ -253,6 +247,15 @@ and it prints no figure then. An input between 10% and 90% of the supply is refu
 a run with more or fewer cycles than its deck prints, an npcases cycle that reads another code
 than its case, an npcascade walk that misses a change, an npperiod run short of a code or an
 edge, and an npretention output that lacks a code or prints one twice.
+
+``benches/npretention.py`` runs its three decks itself, each in its own folder under
+``$SIGNOFF_DIR`` (``quiet``, ``sequence`` and ``setup``), and reads them with ``retention``,
+``sequences`` and ``setups`` of ``npreduce.py``. ngspice writes its own log (``-o``), because
+through a pipe a failed measure's error line arrived after its card. Besides the failures above,
+the script refuses a sequence output with other than 12 copies or with a copy whose evaluate is
+more than 1% off its clock's high time, a crossing before the evaluate begins, a setup output
+with another number of runs than the deck makes or a run that prints another copy, and a Liberty
+that is missing or lacks the cell, its setup_rising group or the 0.14/0.14 ns point.
 
 ``tests/test_benches.py`` runs the reductions on the outputs in ``tests/cases/benches/`` and
 needs no ngspice. It covers wrong counts of 0 and 1 with levels a hair either side of 0.9 and
@@ -270,7 +273,12 @@ npcascade count to the 24 input changes of its deck. The reductions are also run
 ``run.log`` of one real run of each bench, kept in ``tests/fixtures/benches/``. The npcases and
 npcascade logs were made by
 ``signoff sim signoff/wuvote.toml npcases npcascade --corner typ_1p20V_25C -j 1`` on the
-extracted netlist, and they reduce to the typ_1p20V_25C figures in the table above.
+extracted netlist, and they reduce to the typ_1p20V_25C figures in the table above. The sequence
+and setup cases are written by ``tests/cases/benches/retention_cases.py``, with holds of 99.9
+and 100.1 ns, unequal holds in both orders, a crossing in the first evaluate and one that falls
+in the next, and a Y that is not low as the evaluate begins. ``tests/test_npretention.py``
+reads the setups of the committed Liberty, refuses the changed and missing ones above, and
+checks that the setup deck makes 48 runs with A's data edge at its published setup.
 ``build/venv/bin/python -m pytest -q -n 2 tests/test_benches.py`` passed its 116 tests on the
 working tree on top of 7941392.
 

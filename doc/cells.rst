@@ -22,8 +22,9 @@ Pins are Metal1, and each signal pin has at least one Via1 landing at an x that 
    * - wv_majnp_1
      - Y = CLK & (AB + BC + CA)
      - np-dynamic (NORA): N stage precharged high by a PMOS on CLK with an NMOS foot on CLK, P stage
-       predischarged low by an NMOS on CLKB with a PMOS foot on CLKB, its own clock inverter,
-       12 transistors at the full strips, 11 sites (19.96 um2)
+       predischarged low by an NMOS on CLKB with a PMOS foot on CLKB, a keeper on X (a feedback
+       inverter and a weak PMOS, 0.3 um wide), its own clock inverter, 15 transistors, 13 sites
+       (23.59 um2)
      - drawn and signed off in drc, lvs, pex, lef, original and abutment, characterised at
        typ_1p20V_25C and slow_1p08V_125C with setup to the rising and hold to the falling CLK
        (``doc/datasheets/wv_majnp_1.md``)
@@ -74,10 +75,9 @@ wv_majnp_1
    Each copy of the cell first runs one clock cycle, with CLK high for 2.5 ns and low for 2.5 ns
    between 50% points. It evaluates a preceding code of A, B and C, the inputs take the measured
    state with 0.02 ns edges as CLK's fall ends, and the measured edge follows the next rise of
-   CLK. After an evaluate of A=1, B=0, C=1, the inner nodes n1 and nf of the N stage start the
-   measured evaluate 0.30 and 0.24 V lower than after DC precharge, and the setup of A with B=0,
-   C=1 at data and clock slews of 0.14 ns grows from -77 to -41 ps at typ_1p20V_25C (single-copy
-   decks of ``build/extracted/wv_majnp_1.spice``, working tree on top of 00ac345).
+   CLK. Nothing precharges the inner nodes n1, n2 and nf of the N stage, so an evaluate that
+   discharges them leaves them low, and an input falling in precharge couples them further below
+   ground.
 
    The preceding code of each pin, kind and side state is the worst of all eight at data and
    clock slews of 0.14 ns, and the search uses that code at every grid point. Run 1 of a search
@@ -86,15 +86,21 @@ wv_majnp_1
 
    The tables hold for a precharge of at least 2.5 ns with the inputs settled as it begins. A
    shorter precharge, or side inputs that settle later in it, leave the inner nodes lower and can
-   need more setup: with B and C settling 2 ns into the precharge, the setup of A above grows by
-   up to 10 ps.
+   need more setup. How much has not been measured on the cell with its keeper
+   (``library:miss:np_precharge_time``).
 
-   The cell has no keeper. A low Y floats during evaluate, and CLKB falling at the start of
-   evaluate couples it through MN6 to about 0.15 V below ground with 1 fF (``doc/benches.rst``),
-   while X is lifted above VDD by CLK through MP0. Both come back by leakage over about a
-   microsecond, which is why the evaluate states of its Liberty leakage are taken 1.9 to 2 us
-   after CLK rises. A low Y is lost after about 4 us at slow_1p08V_125C.
+   A keeper holds X high through the evaluate. MN7 and MP7 invert X onto XB, and MP8 (0.3 um wide,
+   0.3 um long) pulls X up while XB is low. It restores X when X shares its charge with a
+   discharged n1 or n2 as a top input (A or C) rises alone, and when a data input falls just
+   after CLK rises, and it is weak enough that the N stage overrides it when the majority is
+   true. Y has no keeper. A low Y floats during evaluate, and CLKB falling at the start of
+   evaluate couples it through MN6 to about 0.15 V below ground with 1 fF (``doc/benches.rst``).
+   It comes back by leakage over about a microsecond, which is why the evaluate states of its
+   Liberty leakage are taken 1.9 to 2 us after CLK rises. npretention holds a low Y for its
+   whole 5 us window at both corners (``doc/benches.rst``).
 
 npretention
    hold_ns is measured at Y, as the first time Y crosses VDD/2 away from its evaluated level, for
-   both evaluated levels and with the least load of the tables.
+   both evaluated levels and with the least load of the tables. It is measured from DC precharge,
+   after an evaluate that discharges the inner nodes, and with each data input falling at its
+   published setup.

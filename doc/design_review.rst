@@ -153,19 +153,20 @@ Each rule below is carried in ``doc/cells.rst`` with the cell it binds, and each
        (0.02 ns data with 1.0 ns clock, and the reverse) with a plain 11-step bisection of
        single-copy decks from the same preceding clock cycle: the search's figure must be at most
        2 ps earlier than the bisection's and later by less than its last bracket step and 3 ps.
-       The same test shows a milder preceding code that needs more than 10 ps less. Every search
+       The same test asks for a milder preceding code that needs more than 10 ps less, which the
+       cell with its keeper no longer gives (``library:miss:np_code_spread_setup``). Every search
        starts from a real clock cycle (``doc/cells.rst``). The published holds are in
        ``doc/datasheets/wv_majnp_1.md``, by slews and corner.
    * - S3
      - npretention watches the dynamic node, but Y can be lost long before that node reaches
        VDD/2. At the slow corner a low Y is lost while the N-stage node is still at 1.03 to 1.04 V
        and the P-stage PMOS is still off, because its off-state leakage into Y outpaces the off
-       predischarge NMOS (``doc/benches.rst``).
+       predischarge NMOS (a run of the cell before its keeper).
      - serious
      - hold_ns is measured at Y, as the first time Y crosses VDD/2 away from its evaluated level,
        for both levels and with the least load.
-     - Met and its row dropped. ``benches/npretention.sp`` reads Y of all eight codes with 1 fF
-       and prints the least hold of each level, and ``tests/test_benches.py`` checks the
+     - Met and its row dropped. ``benches/npretention.sp``, run by ``benches/npretention.py``,
+       reads Y of all eight codes with 1 fF and prints the least hold of each level, and ``tests/test_benches.py`` checks the
        reduction with either level lost first (``doc/benches.rst``).
    * - S4
      - Setup and hold of a TMR flip-flop judged at Q pass as soon as two copies capture, which
@@ -391,3 +392,22 @@ probe_dfrq, which the router does not route yet (``library:miss:build_probe_dfrq
      - minor
      - Each subcell is named after its cell, and no subcell name repeats across the library.
      - Not built yet: ``library:cell:wv_tmrdfrq_1`` and ``wuvote:routed:*``.
+
+Faults found after landing
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L1
+     - wv_majnp_1 lost a low Y 37.5 ns into an evaluate where a top input rose alone after n1 and
+       n2 were discharged.
+     - serious
+     - A keeper on X.
+     - npretention: sequences and published setups.

@@ -23,7 +23,7 @@ def test_np_composition_matches_a_hand_sum():
     cell, width, ours, composition, kit_area = area.compare(["wv_majnp_1"], ROOT / "lef")[0]
     # o21ai_1 2.40 + two nand2_1 1.92 + and2_1 2.40 = 8.64 um of row
     assert kit_area == pytest.approx(8.64 * 3.78, abs=1e-6)
-    assert width == pytest.approx(5.28)
+    assert width == pytest.approx(6.24)
 
 
 def test_filter_compositions_match_a_hand_sum():

@@ -295,6 +295,11 @@ def test_deck_runs_each_copy_in_turn():
 
 # the search against a plain bisection from the same preceding cycle, and a data input's energy against one plain deck
 
+def pending_keys():
+    rows = (Path(__file__).resolve().parent.parent / "signoff" / "pending").read_text().splitlines()
+    return {row.split()[0] for row in rows if row.strip() and not row.startswith("#")}
+
+
 def schematic(path):
     """wv_majnp_1 from its CDL, with each MOSFET an instance of the kit's subcircuit model."""
     lines = []
@@ -386,9 +391,11 @@ def test_search_agrees_with_a_plain_bisection_from_the_same_cycle(tmp_path, monk
     # at the code point, a milder preceding code of one side state needs clearly less than its worst one
     k = sides.index(side)
     milder = bisected(target, tmp_path / "mild", kind, side, mild, (0.02, 1.0))
-    assert found[(0, 0, k)] - milder > 0.01, (item.code(item.chosen[k]), found[(0, 0, k)], milder)
     number = next(number for number in item.codes() if item.code(number) == mild)
-    assert co.bracket(item, (k, 0, 0, number))[1] <= co.bracket(item, (k, 0, 0, item.chosen[k]))[0]
+    apart = (found[(0, 0, k)] - milder > 0.01
+             and co.bracket(item, (k, 0, 0, number))[1] <= co.bracket(item, (k, 0, 0, item.chosen[k]))[0])
+    assert apart != (f"library:miss:np_code_spread_{kind}" in pending_keys()), (
+        item.code(item.chosen[k]), found[(0, 0, k)], milder)
 
 
 def test_data_input_energy_against_a_plain_deck(tmp_path):

@@ -130,10 +130,11 @@ def test_single_device_columns(grid):
     model = build.read_cell("wv_majnp_1", grid)[2]
     stage = next(s for s in model.stages if s.name == "nstage")
     pairs = candidates(stage)
-    assert sum(1 for n, p in pairs if n and p) == 1                  # the precharge and foot on CLK
+    # the precharge and foot on CLK, and the keeper's inverter on X
+    assert sorted(n.gate for n, p in pairs if n and p) == ["CLK", "X"]
     placement, statuses = Placer(stage, grid, model.inner_nets()).solve()
     assert statuses[0] == "OPTIMAL"
-    assert sorted(sum(1 for f in c.fingers) for c in placement.columns) == [1, 1, 1, 1, 1, 2]
+    assert sorted(sum(1 for f in c.fingers) for c in placement.columns) == [1, 1, 1, 1, 1, 1, 2, 2]
 
 
 def test_folded_fingers_share_diffusion(grid):

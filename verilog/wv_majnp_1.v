@@ -11,16 +11,16 @@ module wv_majnp_1 (Y, A, B, C, CLK);
   assign Y = (CLK & ((A & B) | (B & C) | (C & A)));
 
   specify
-    (A => Y) = 0.2297;
-    (B => Y) = 0.2225;
-    (C => Y) = 0.2089;
-    (CLK => Y) = (0.2294, 0.1137);
-    $setup(negedge A, posedge CLK, -0.0733);
-    $hold(negedge CLK, posedge A, -0.0808);
-    $setup(negedge B, posedge CLK, -0.0900);
-    $hold(negedge CLK, posedge B, -0.0958);
-    $setup(negedge C, posedge CLK, -0.1158);
-    $hold(negedge CLK, posedge C, -0.0742);
+    (A => Y) = 0.2672;
+    (B => Y) = 0.2606;
+    (C => Y) = 0.2542;
+    (CLK => Y) = (0.2726, 0.1139);
+    $setup(negedge A, posedge CLK, -0.1650);
+    $hold(negedge CLK, posedge A, -0.1367);
+    $setup(negedge B, posedge CLK, -0.1708);
+    $hold(negedge CLK, posedge B, -0.1408);
+    $setup(negedge C, posedge CLK, -0.1883);
+    $hold(negedge CLK, posedge C, -0.1283);
   endspecify
 endmodule
 `endcelldefine

@@ -96,7 +96,8 @@ so that the bracket ends under 1 ps wide at 0.14/0.14 ns, 4 to 6 ps wide where b
 0.14 ns or less, and 14 to 18 ps wide where one is 1.0 ns. Y is disturbed when it ends an evaluate
 of 2 ns more than 10% of VDD above ground (setup), or rises more than 10% of VDD at any time
 (hold). The least offset at which Y is not disturbed is published, the worse of the two side
-states that let the input decide Y.
+states that let the input decide Y. The npretention bench checks the 2 ns reading against a longer
+evaluate: every published setup at 0.14/0.14 ns must hold Y low for 200 ns (`doc/benches.rst`).
 
 The committed views `lef/`, `lib/`, `verilog/` and the documents `doc/area.md`,
 `doc/datasheets/`, `doc/characteriser_check.md` and `doc/comparison.md` are copies of the built

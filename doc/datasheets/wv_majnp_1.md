@@ -1,6 +1,6 @@
 # wv_majnp_1
 
-wv_majnp_1 is an np-dynamic (NORA) majority gate of drive strength X1 with Y = CLK & (AB + BC + CA). The cell is 5.28 um wide (11 sites of 0.48 um) by 3.78 um high, an area of 19.96 um2. The nearest composition of kit cells is sg13g2_o21ai_1, sg13g2_nand2_1, sg13g2_nand2_1 and sg13g2_and2_1.
+wv_majnp_1 is an np-dynamic (NORA) majority gate of drive strength X1 with Y = CLK & (AB + BC + CA). The cell is 6.24 um wide (13 sites of 0.48 um) by 3.78 um high, an area of 23.59 um2. The nearest composition of kit cells is sg13g2_o21ai_1, sg13g2_nand2_1, sg13g2_nand2_1 and sg13g2_and2_1.
 
 CLK is the clock, and the cell works in two phases. While CLK is low (precharge), Y is held low whatever A, B and C are. When CLK rises (evaluate), Y rises if AB + BC + CA is true and otherwise stays low, and it keeps its level until CLK falls. A data input may fall only in precharge, at least the setup time before CLK rises, because an evaluated Y cannot return until the next precharge. It may rise in precharge once the hold time after CLK falls has passed, or during evaluate, where it moves Y after the delay of its arc.
 
@@ -14,10 +14,10 @@ Figures are given at the corners typ (typ_1p20V_25C, 1.20 V, 25 C) and slow (slo
 
 | pin | direction | capacitance typ (fF) | capacitance slow (fF) | function |
 |---|---|---|---|---|
-| A | input | 2.55 | 2.45 |  |
-| B | input | 2.06 | 1.97 |  |
-| C | input | 1.46 | 1.41 |  |
-| CLK | input | 5.84 | 5.46 |  |
+| A | input | 2.76 | 2.66 |  |
+| B | input | 2.09 | 1.99 |  |
+| C | input | 1.29 | 1.24 |  |
+| CLK | input | 5.39 | 5.06 |  |
 | Y | output |  |  | `CLK&(A&B \| B&C \| C&A)` |
 
 ## Delay
@@ -26,18 +26,18 @@ Delays are read at three points of the characterisation grid and are never inter
 
 | arc | input slew (ns) | load (fF) | rise typ (ps) | rise slow (ps) | fall typ (ps) | fall slow (ps) |
 |---|---|---|---|---|---|---|
-| CLK to Y | 0.05 | 3 | 149.6 | 235.4 | 66.2 | 94.8 |
-| CLK to Y | 0.14 | 10 | 229.4 | 348.6 | 113.7 | 163.5 |
-| CLK to Y | 0.38 | 30 | 425.7 | 642.4 | 207.3 | 313.0 |
-| A to Y | 0.05 | 3 | 146.7 | 229.2 | - | - |
-| A to Y | 0.14 | 10 | 229.7 | 345.0 | - | - |
-| A to Y | 0.38 | 30 | 427.3 | 643.2 | - | - |
-| B to Y | 0.05 | 3 | 141.0 | 220.4 | - | - |
-| B to Y | 0.14 | 10 | 222.5 | 334.2 | - | - |
-| B to Y | 0.38 | 30 | 418.3 | 630.6 | - | - |
-| C to Y | 0.05 | 3 | 126.9 | 197.4 | - | - |
-| C to Y | 0.14 | 10 | 208.9 | 310.7 | - | - |
-| C to Y | 0.38 | 30 | 398.8 | 602.8 | - | - |
+| CLK to Y | 0.05 | 3 | 184.2 | 296.2 | 65.8 | 94.0 |
+| CLK to Y | 0.14 | 10 | 272.6 | 420.9 | 113.9 | 163.1 |
+| CLK to Y | 0.38 | 30 | 489.0 | 729.1 | 208.6 | 314.4 |
+| A to Y | 0.05 | 3 | 176.2 | 281.3 | - | - |
+| A to Y | 0.14 | 10 | 267.2 | 406.5 | - | - |
+| A to Y | 0.38 | 30 | 494.0 | 723.5 | - | - |
+| B to Y | 0.05 | 3 | 170.9 | 272.8 | - | - |
+| B to Y | 0.14 | 10 | 260.6 | 395.7 | - | - |
+| B to Y | 0.38 | 30 | 487.2 | 712.0 | - | - |
+| C to Y | 0.05 | 3 | 158.4 | 251.4 | - | - |
+| C to Y | 0.14 | 10 | 254.2 | 378.5 | - | - |
+| C to Y | 0.38 | 30 | 496.4 | 708.9 | - | - |
 
 ## Energy
 
@@ -45,10 +45,10 @@ The internal energy of an input is the sum of rise_power and fall_power of its i
 
 | pin | typ (fJ) | slow (fJ) |
 |---|---|---|
-| CLK | 23.63 | 19.26 |
-| A | 3.40 | 2.08 |
-| B | 3.16 | 1.87 |
-| C | 3.04 | 1.80 |
+| CLK | 32.43 | 26.43 |
+| A | 8.78 | 6.61 |
+| B | 8.56 | 6.43 |
+| C | 8.51 | 6.37 |
 
 ## Setup and hold
 
@@ -58,29 +58,29 @@ Setup is the time by which a falling data input must precede the rising edge of 
 
 | pin | data slew (ns) | typ, CLK slew 0.02 ns (ps) | typ, CLK slew 0.14 ns (ps) | typ, CLK slew 1 ns (ps) | slow, CLK slew 0.02 ns (ps) | slow, CLK slew 0.14 ns (ps) | slow, CLK slew 1 ns (ps) |
 |---|---|---|---|---|---|---|---|
-| A | 0.02 | -29.2 | -48.8 | -71.9 | -41.7 | -75.8 | -115.0 |
-| A | 0.14 | -48.8 | -73.3 | -109.4 | -75.8 | -112.5 | -171.9 |
-| A | 1 | -28.8 | -31.2 | -81.9 | -129.4 | -140.6 | -237.5 |
-| B | 0.02 | -33.3 | -65.0 | -100.6 | -50.0 | -92.1 | -172.5 |
-| B | 0.14 | -59.6 | -90.0 | -125.0 | -92.1 | -130.8 | -218.8 |
-| B | 1 | -57.5 | -62.5 | -133.8 | -158.1 | -187.5 | -289.4 |
-| C | 0.02 | -50.0 | -81.2 | -143.8 | -75.0 | -119.2 | -230.0 |
-| C | 0.14 | -81.2 | -115.8 | -187.5 | -119.2 | -161.7 | -281.2 |
-| C | 1 | -57.5 | -93.8 | -185.6 | -186.9 | -203.1 | -358.5 |
+| A | 0.02 | -66.7 | -108.3 | -287.5 | -108.3 | -151.7 | -388.1 |
+| A | 0.14 | -124.6 | -165.0 | -343.8 | -167.9 | -218.3 | -468.8 |
+| A | 1 | -388.1 | -421.9 | -652.5 | -517.5 | -546.9 | -808.1 |
+| B | 0.02 | -75.0 | -113.8 | -301.9 | -116.7 | -162.5 | -416.9 |
+| B | 0.14 | -124.6 | -170.8 | -359.4 | -173.3 | -225.8 | -468.8 |
+| B | 1 | -388.1 | -421.9 | -652.5 | -517.5 | -562.5 | -825.4 |
+| C | 0.02 | -91.7 | -130.0 | -330.6 | -145.8 | -189.6 | -445.6 |
+| C | 0.14 | -146.2 | -188.3 | -390.6 | -205.8 | -250.8 | -515.6 |
+| C | 1 | -431.2 | -468.8 | -704.4 | -560.6 | -593.8 | -877.3 |
 
 ### Hold
 
 | pin | data slew (ns) | typ, CLK slew 0.02 ns (ps) | typ, CLK slew 0.14 ns (ps) | typ, CLK slew 1 ns (ps) | slow, CLK slew 0.02 ns (ps) | slow, CLK slew 0.14 ns (ps) | slow, CLK slew 1 ns (ps) |
 |---|---|---|---|---|---|---|---|
-| A | 0.02 | -41.7 | -54.2 | -115.0 | -75.0 | -81.2 | -186.9 |
-| A | 0.14 | -75.8 | -80.8 | -125.0 | -113.8 | -112.5 | -187.5 |
-| A | 1 | -100.6 | -78.1 | -185.8 | -230.0 | -187.5 | -273.3 |
-| B | 0.02 | -50.0 | -65.0 | -158.1 | -83.3 | -97.5 | -230.0 |
-| B | 0.14 | -86.7 | -95.8 | -156.2 | -124.6 | -135.0 | -234.4 |
-| B | 1 | -143.8 | -125.0 | -220.8 | -273.1 | -234.4 | -343.3 |
-| C | 0.02 | -37.5 | -37.9 | -57.5 | -62.5 | -65.0 | -100.6 |
-| C | 0.14 | -75.8 | -74.2 | -93.8 | -108.3 | -100.0 | -125.0 |
-| C | 1 | -100.6 | -78.1 | -168.3 | -230.0 | -171.9 | -273.3 |
+| A | 0.02 | -62.5 | -92.1 | -287.5 | -108.3 | -130.0 | -402.5 |
+| A | 0.14 | -113.8 | -136.7 | -312.5 | -157.1 | -179.2 | -421.9 |
+| A | 1 | -345.0 | -359.4 | -605.8 | -474.4 | -484.4 | -745.8 |
+| B | 0.02 | -70.8 | -97.5 | -316.2 | -116.7 | -140.8 | -416.9 |
+| B | 0.14 | -113.8 | -140.8 | -343.8 | -162.5 | -190.8 | -453.1 |
+| B | 1 | -345.0 | -343.8 | -605.8 | -460.0 | -468.8 | -745.8 |
+| C | 0.02 | -58.3 | -81.2 | -258.8 | -95.8 | -119.2 | -359.4 |
+| C | 0.14 | -108.3 | -128.3 | -296.9 | -146.2 | -168.3 | -390.6 |
+| C | 1 | -359.4 | -359.4 | -605.8 | -460.0 | -468.8 | -728.3 |
 
 ## Leakage
 
@@ -88,9 +88,9 @@ The figure cell_leakage_power is the mean over all input states. The least and g
 
 | leakage | typ (pW) | slow (pW) |
 |---|---|---|
-| cell_leakage_power | 131.9 | 601.6 |
-| least state | 65.1 (`!A&!B&!C&CLK`) | 341.9 (`!A&!B&!C&!CLK`) |
-| greatest state | 278.6 (`A&B&C&CLK`) | 927.9 (`A&B&C&CLK`) |
+| cell_leakage_power | 184.7 | 738.0 |
+| least state | 125.5 (`!A&!B&!C&!CLK`) | 453.6 (`!A&!B&!C&!CLK`) |
+| greatest state | 301.3 (`A&B&C&CLK`) | 1115.9 (`A&B&C&CLK`) |
 
 ## Source
 
