@@ -21,6 +21,10 @@ STEP_FIGURES = {"supply", "high_peak", "low_trough", "step", "high_ps", "low_ps"
 MIDPOINT_PS = 0.05
 RUN_LIMIT_S = 900
 
+# loads on Y: the least and greatest of the Liberty's tables and max_capacitance, and the 5 fF of the studies
+LOADS_FF = (1, 5, 100)
+STUDY_LOAD_FF = 5
+
 # the cell's deck and the hand-built reference deck of each bench
 DECKS = {
     "filtw1": ("filtw1.sp", "chain_w1.sp"),
@@ -32,14 +36,14 @@ class BenchError(Exception):
     pass
 
 
-def compose(deck, includes, cell=None):
-    """The deck with the given files included after its title line, its bare includes taken from
-    benches/, and its filter renamed to cell where another subcircuit stands in for it."""
+def compose(deck, includes, cell=None, load_ff=STUDY_LOAD_FF):
+    """The deck with the given files included after its title line and the load on Y set, its bare
+    includes taken from benches/, and its filter renamed to cell where another subcircuit stands in for it."""
     try:
         title, body = (BENCHES / deck).read_text().split("\n", 1)
     except (OSError, ValueError) as error:
         raise BenchError(f"cannot read benches/{deck}: {error}")
-    lines = [title] + [f".include '{Path(path).resolve()}'" for path in includes]
+    lines = [title] + [f".include '{Path(path).resolve()}'" for path in includes] + [f".param cload={load_ff:g}f"]
     for line in body.splitlines():
         words = line.split()
         if len(words) == 2 and words[0].lower() == ".include" and "/" not in words[1]:
@@ -130,8 +134,9 @@ def gap_pct(width, reference):
     return 100 * abs(width - reference) / reference
 
 
-def report(cell, chain):
-    lines = [f"width_ps = {cell[sense]:.4f}" for sense in SENSES]
+def report(cell, chain, load_ff=STUDY_LOAD_FF):
+    lines = [f"load_ff = {load_ff:g}"]
+    lines += [f"width_ps = {cell[sense]:.4f}" for sense in SENSES]
     lines += [f"chain_width_ps = {chain[sense]:.4f}" for sense in SENSES]
     lines += [f"chain_gap_pct = {gap_pct(cell[sense], chain[sense]):.4f}" for sense in SENSES]
     return lines
@@ -148,13 +153,16 @@ def main(argv):
         print(f"filtbench.py: {error.args[0]} is not set; signoff runs this bench", file=sys.stderr)
         return 2
     deck, reference = DECKS[argv[1]]
+    lines = []
     try:
-        cell = widths(simulate(compose(deck, [header, netlist]), folder / "cell"))
-        chain = widths(simulate(compose(reference, [header]), folder / "chain"))
+        for load in LOADS_FF:
+            cell = widths(simulate(compose(deck, [header, netlist], load_ff=load), folder / f"cell_{load}ff"))
+            chain = widths(simulate(compose(reference, [header], load_ff=load), folder / f"chain_{load}ff"))
+            lines += report(cell, chain, load)
     except (BenchError, ReduceError) as error:
         print(f"filtbench.py {argv[1]}: {error}", file=sys.stderr)
         return 1
-    print("\n".join(report(cell, chain)))
+    print("\n".join(lines))
     return 0
 
 

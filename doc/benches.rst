@@ -292,7 +292,8 @@ filter_w1_min, filter_w1_max, filter_w2_min and filter_w2_max judge the longest 
 of each sense, and filter_w1_chain and filter_w2_chain its gap to a hand-built deck of the same
 circuit. The ``[[bench]]`` entries filtw1 and filtw2 of ``signoff/wuvote.toml`` are command
 benches. ``signoff`` runs ``python3 benches/filtbench.py filtw1`` (or filtw2) once per corner,
-and the script composes and simulates two decks itself and prints the figures.
+and the script composes and simulates two decks itself at each of three loads on Y and prints
+the figures.
 
 .. list-table::
    :header-rows: 1
@@ -315,10 +316,12 @@ and the script composes and simulates two decks itself and prints the figures.
 
 The cell deck includes ``$SIGNOFF_HEADER`` (models, temperature and ``vdd`` of the corner) and
 ``$SIGNOFF_NETLIST`` (the extracted cell), and the chain deck includes the header alone. Both
-include ``benches/filtpulse.inc``, which holds the sources, the loads and the bisection. Each
-deck runs in its own folder, ``cell`` or ``chain`` under ``$SIGNOFF_DIR``, which keeps the
-composed ``deck.sp``, a ``.spiceinit`` that loads the kit's OSDI models with one thread, and
-``ngspice.out``.
+include ``benches/filtpulse.inc``, which holds the sources, the loads and the bisection. The
+script sets the load on each Y with ``.param cload`` to 1, 5 and 100 fF in turn: the least load
+of the Liberty tables, the load of the studies, and the greatest load of the tables, which is
+also the ``max_capacitance`` of Y. Each deck and load runs in its own folder, ``cell_1ff`` to
+``chain_100ff`` under ``$SIGNOFF_DIR``, which keeps the composed ``deck.sp``, a ``.spiceinit``
+that loads the kit's OSDI models with one thread, and ngspice's own log ``ngspice.out``.
 
 Filter stimulus and reach
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -326,7 +329,8 @@ Filter stimulus and reach
 Each deck holds two copies of the filter. xhigh receives a high pulse on an input that rests at
 0 V, and xlow a low pulse on an input that rests at VDD. The pulses come from ideal PWL sources
 with straight full-swing edges of 30 ps (0 to 100%). The first edge is centred at 200 ps, and
-the width of a pulse is the time between the 50% points of its two edges. Each Y carries 5 fF.
+the width of a pulse is the time between the 50% points of its two edges. Each Y carries the
+load of the run.
 Every transient starts from the DC operating point, so the cell starts at its rest state, and it
 runs with ``tran 5p`` for 200 ps plus the longest trial plus the settle time.
 
@@ -367,8 +371,9 @@ for that rounding.
      - high, then low
      - ``100 * abs(width - chain_width) / chain_width``, each sense against its own chain width
 
-Every printed value is judged, so each row must hold in both senses. The widths are printed to
-four decimals, which keeps every digit of a trial.
+The script prints ``load_ff`` and then the six figures for each load. Every printed value is
+judged, so each row must hold in both senses at every load. The widths are printed to four
+decimals, which keeps every digit of a trial.
 
 Hand-built chain decks
 ~~~~~~~~~~~~~~~~~~~~~~

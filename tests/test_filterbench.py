@@ -92,7 +92,7 @@ def test_width_just_under_a_min_is_printed_under_it(name, sense, width, limit):
 
 def test_printed_width_keeps_every_digit_of_the_trial():
     lines = filtbench.report({"high": 500.293, "low": 199.744}, {"high": 480.0, "low": 230.0})
-    assert lines[:2] == ["width_ps = 500.2930", "width_ps = 199.7440"]
+    assert lines[:3] == ["load_ff = 5", "width_ps = 500.2930", "width_ps = 199.7440"]
 
 
 # bracket
@@ -203,7 +203,8 @@ def test_compose_includes_after_the_title(tmp_path):
     header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
     lines = filtbench.compose("filtw1.sp", [header, netlist]).splitlines()
     assert lines[0] == (BENCHES / "filtw1.sp").read_text().splitlines()[0]
-    assert lines[1:3] == [f".include '{header}'", f".include '{netlist}'"]
+    assert lines[1:4] == [f".include '{header}'", f".include '{netlist}'", ".param cload=5f"]
+    assert filtbench.compose("filtw1.sp", [header], load_ff=100).splitlines()[2] == ".param cload=100f"
 
 
 def test_compose_resolves_relative_includes(tmp_path, monkeypatch):
@@ -322,29 +323,43 @@ def stand_in(folder, script):
     return f"{binary.parent}:{os.environ['PATH']}"
 
 
-def test_main_prints_both_senses_of_both_decks(signoff_environment, monkeypatch, capsys):
+def test_main_prints_both_senses_of_both_decks_at_each_load(signoff_environment, monkeypatch, capsys):
     cell, chain = CASES / "filter_high_longer.txt", CASES / "filter_low_longer.txt"
-    script = f'case "$PWD" in\n*/cell) cat "{cell}" ;;\n*/chain) cat "{chain}" ;;\nesac'
+    script = f'case "$PWD" in\n*/cell_*) cat "{cell}" ;;\n*/chain_*) cat "{chain}" ;;\nesac'
     monkeypatch.setenv("PATH", stand_in(signoff_environment, script))
     assert filtbench.main(["filtbench.py", "filtw1"]) == 0
-    assert capsys.readouterr().out.splitlines() == [
-        "width_ps = 241.1620", "width_ps = 235.8520",
-        "chain_width_ps = 235.8520", "chain_width_ps = 241.1620",
-        "chain_gap_pct = 2.2514", "chain_gap_pct = 2.2018",
-    ]
+    group = ["width_ps = 241.1620", "width_ps = 235.8520",
+             "chain_width_ps = 235.8520", "chain_width_ps = 241.1620",
+             "chain_gap_pct = 2.2514", "chain_gap_pct = 2.2018"]
+    assert capsys.readouterr().out.splitlines() == (["load_ff = 1"] + group + ["load_ff = 5"] + group
+                                                    + ["load_ff = 100"] + group)
 
-    # the cell's deck takes the header and the netlist, the chain's the header alone
+    # the cell's deck takes the header and the netlist, the chain's the header alone, and both the load
     run = signoff_environment / "run"
-    cell_deck = (run / "cell" / "deck.sp").read_text()
-    chain_deck = (run / "chain" / "deck.sp").read_text()
-    assert "cells.spice" in cell_deck and "header.spice" in cell_deck
-    assert "cells.spice" not in chain_deck and "header.spice" in chain_deck
-    assert "num_threads=1" in (run / "cell" / ".spiceinit").read_text()
+    for load in (1, 5, 100):
+        cell_deck = (run / f"cell_{load}ff" / "deck.sp").read_text()
+        chain_deck = (run / f"chain_{load}ff" / "deck.sp").read_text()
+        assert "cells.spice" in cell_deck and "header.spice" in cell_deck
+        assert "cells.spice" not in chain_deck and "header.spice" in chain_deck
+        assert f".param cload={load}f" in cell_deck.splitlines() and f".param cload={load}f" in chain_deck.splitlines()
+    assert "num_threads=1" in (run / "cell_1ff" / ".spiceinit").read_text()
+
+
+def test_loads_span_the_liberty_tables():
+    from wuvote.characteriser.decks import LOADS
+
+    assert filtbench.LOADS_FF[0] == LOADS[0] * 1000 and filtbench.LOADS_FF[-1] == LOADS[-1] * 1000
+    assert filtbench.STUDY_LOAD_FF in filtbench.LOADS_FF
+
+
+def test_pulse_file_loads_y_with_the_bench_load():
+    text = (BENCHES / "filtpulse.inc").read_text().splitlines()
+    assert "chigh yhigh 0 {cload}" in text and "clow ylow 0 {cload}" in text
 
 
 def test_main_fails_when_the_chain_output_is_broken(signoff_environment, monkeypatch, capsys):
     cell, chain = CASES / "filter_high_longer.txt", CASES / "filter_short.txt"
-    script = f'case "$PWD" in\n*/cell) cat "{cell}" ;;\n*/chain) cat "{chain}" ;;\nesac'
+    script = f'case "$PWD" in\n*/cell_*) cat "{cell}" ;;\n*/chain_*) cat "{chain}" ;;\nesac'
     monkeypatch.setenv("PATH", stand_in(signoff_environment, script))
     assert filtbench.main(["filtbench.py", "filtw1"]) == 1
     done = capsys.readouterr()
@@ -373,7 +388,7 @@ def test_main_fails_on_a_netlist_that_does_not_exist(signoff_environment, monkey
     monkeypatch.setenv("SIGNOFF_NETLIST", str(signoff_environment / "none.spice"))
     assert filtbench.main(["filtbench.py", "filtw1"]) == 1
     assert "ngspice exited 1" in capsys.readouterr().err
-    assert "none.spice" in (signoff_environment / "run" / "cell" / "ngspice.out").read_text()
+    assert "none.spice" in (signoff_environment / "run" / "cell_1ff" / "ngspice.out").read_text()
 
 
 def test_main_fails_without_the_kit(signoff_environment, monkeypatch, capsys):
