@@ -519,6 +519,37 @@ def test_runs_share_the_jobserver_tokens(tmp_path, monkeypatch):
     dk.os.close(keep)
 
 
+def test_runs_go_on_in_the_own_slot_when_the_jobserver_is_empty(tmp_path, monkeypatch):
+    # make -j2 with two characterisers running leaves no token in the fifo, so every run must take
+    # the slot that make gave this process, one after another
+    fifo = tmp_path / "jobserver"
+    dk.os.mkfifo(fifo)
+    keep = dk.os.open(fifo, dk.os.O_RDWR)
+    monkeypatch.setenv("MAKEFLAGS", f"-j2 --jobserver-auth=fifo:{fifo}")
+    monkeypatch.setattr(dk.os, "sched_getaffinity", lambda pid: set(range(8)))
+    lock = dk.threading.Lock()
+    running, most, results = [0], [0], []
+
+    def fake_run(deck, folder):
+        with lock:
+            running[0] += 1
+            most[0] = max(most[0], running[0])
+        time.sleep(0.01)
+        with lock:
+            running[0] -= 1
+        return {"n": deck}
+
+    monkeypatch.setattr(dk, "run_deck", fake_run)
+    worker = dk.threading.Thread(target=lambda: results.extend(dk.run_all([(n, tmp_path) for n in range(12)])),
+                                 daemon=True)
+    worker.start()
+    worker.join(60)
+    # a pool stuck on the empty fifo never returns
+    assert not worker.is_alive()
+    assert [item["n"] for item in results] == list(range(12)) and most[0] == 1
+    dk.os.close(keep)
+
+
 def test_closed_jobserver_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("MAKEFLAGS", f"--jobserver-auth=fifo:{tmp_path / 'none'}")
     with pytest.raises(dk.CharacteriseError, match="cannot open make's jobserver"):

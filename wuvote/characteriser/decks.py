@@ -1,6 +1,7 @@
 import math
 import os
 import re
+import select
 import subprocess
 import threading
 import tomllib
@@ -203,36 +204,52 @@ class Tokens:
         self.own_free = True
         if self.fifo:
             try:
-                self.fd = os.open(self.fifo, os.O_RDWR)
+                self.fd = os.open(self.fifo, os.O_RDWR | os.O_NONBLOCK)
             except OSError as error:
                 raise CharacteriseError(f"cannot open make's jobserver {self.fifo}: {error.strerror}")
+            # a run waiting for a token must also wake when the own slot comes back, or every worker can
+            # sit on an empty fifo while that slot stays free
+            self.wake_read, self.wake_write = os.pipe()
+            os.set_blocking(self.wake_read, False)
             self.workers = cores()
         else:
             self.fd = None
             self.workers = jobs or cores()
 
     def take(self):
-        with self.lock:
-            if self.own_free:
-                self.own_free = False
+        while True:
+            with self.lock:
+                if self.own_free:
+                    self.own_free = False
+                    return None
+            if self.fd is None:
                 return None
-        if self.fd is None:
-            return None
-        token = os.read(self.fd, 1)
-        if not token:
-            raise CharacteriseError(f"make's jobserver {self.fifo} is closed")
-        return token
+            try:
+                token = os.read(self.fd, 1)
+            except BlockingIOError:
+                select.select([self.fd, self.wake_read], [], [])
+                try:
+                    os.read(self.wake_read, 64)
+                except BlockingIOError:
+                    pass
+                continue
+            if not token:
+                raise CharacteriseError(f"make's jobserver {self.fifo} is closed")
+            return token
 
     def give(self, token):
         if token is None:
             with self.lock:
                 self.own_free = True
+            if self.fd is not None:
+                os.write(self.wake_write, b"+")
         else:
             os.write(self.fd, token)
 
     def close(self):
         if self.fd is not None:
-            os.close(self.fd)
+            for fd in (self.fd, self.wake_read, self.wake_write):
+                os.close(fd)
             self.fd = None
 
     def describe(self):
