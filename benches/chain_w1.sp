@@ -2,8 +2,8 @@ chain_w1: the delay chain and majority of wv_filtw1_1 built by hand from devices
 
 * one tap stage, a mirror majority-invert and the output inverter
 .subckt tap_w1 in out vdd vss
-xn out in vss vss sg13_lv_nmos w=0.64u l=0.32u
-xp out in vdd vdd sg13_lv_pmos w=0.94u l=0.32u
+xn out in vss vss sg13_lv_nmos w=0.64u l=0.30u
+xp out in vdd vdd sg13_lv_pmos w=0.94u l=0.30u
 .ends
 
 .subckt majority_invert yb a b c vdd vss
@@ -20,8 +20,8 @@ xpcb pc b vdd vdd sg13_lv_pmos w=0.94u l=0.13u
 .ends
 
 .subckt output_inverter y yb vdd vss
-xn y yb vss vss sg13_lv_nmos w=0.64u l=0.13u
-xp y yb vdd vdd sg13_lv_pmos w=0.94u l=0.13u
+xn y yb vss vss sg13_lv_nmos w=1.92u l=0.13u ng=3
+xp y yb vdd vdd sg13_lv_pmos w=2.82u l=0.13u ng=3
 .ends
 
 * A, A through two tap stages, and that again through two more, voted and inverted

@@ -2,8 +2,8 @@ chain_w2: the delay chain and majority of wv_filtw2_1 built by hand from devices
 
 * one tap stage, a mirror majority-invert and the output inverter
 .subckt tap_w2 in out vdd vss
-xn out in vss vss sg13_lv_nmos w=0.64u l=0.67u
-xp out in vdd vdd sg13_lv_pmos w=0.94u l=0.67u
+xn out in vss vss sg13_lv_nmos w=0.64u l=0.63u
+xp out in vdd vdd sg13_lv_pmos w=0.94u l=0.63u
 .ends
 
 .subckt majority_invert yb a b c vdd vss
@@ -20,8 +20,8 @@ xpcb pc b vdd vdd sg13_lv_pmos w=0.94u l=0.13u
 .ends
 
 .subckt output_inverter y yb vdd vss
-xn y yb vss vss sg13_lv_nmos w=0.64u l=0.13u
-xp y yb vdd vdd sg13_lv_pmos w=0.94u l=0.13u
+xn y yb vss vss sg13_lv_nmos w=1.28u l=0.13u ng=2
+xp y yb vdd vdd sg13_lv_pmos w=1.88u l=0.13u ng=2
 .ends
 
 * A, A through two tap stages, and that again through two more, voted and inverted

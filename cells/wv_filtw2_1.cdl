@@ -1,20 +1,21 @@
 * wv_filtw2_1: wide transient filter, Y = A once A has held for one tap's delay
 * Y is the majority of A, D1 (A through tap 1) and D2 (D1 through tap 2), so a pulse shorter than
 * one tap's delay never reaches Y; the specification's window is 500 to 1200 ps at both corners
-* each tap is two inverters at the full strips (N 0.64u, P 0.94u) with 0.67u channels; the length was
-* chosen by simulating this netlist at both corners (doc/datasheets/wv_filtw2_1.md)
-* the majority is the mirror gate of wv_maj3i_1 on A, D1 and D2, and an output inverter
+* each tap is two inverters at the full strips (N 0.64u, P 0.94u) with 0.63u channels; the length was
+* chosen by simulating this netlist at both corners and loads of 1 to 100 fF (doc/datasheets/wv_filtw2_1.md)
+* the majority is the mirror gate of wv_maj3i_1 on A, D1 and D2, and an output inverter of two fingers,
+* which keeps the rejected width within the window up to the 100 fF that the Liberty allows on Y
 
 .SUBCKT wv_filtw2_1 Y A VDD VSS
 *.PININFO A:I Y:O VDD:B VSS:B
-MN10 T1 A VSS VSS sg13_lv_nmos m=1 w=0.64u l=0.67u ng=1
-MP10 T1 A VDD VDD sg13_lv_pmos m=1 w=0.94u l=0.67u ng=1
-MN11 D1 T1 VSS VSS sg13_lv_nmos m=1 w=0.64u l=0.67u ng=1
-MP11 D1 T1 VDD VDD sg13_lv_pmos m=1 w=0.94u l=0.67u ng=1
-MN20 T2 D1 VSS VSS sg13_lv_nmos m=1 w=0.64u l=0.67u ng=1
-MP20 T2 D1 VDD VDD sg13_lv_pmos m=1 w=0.94u l=0.67u ng=1
-MN21 D2 T2 VSS VSS sg13_lv_nmos m=1 w=0.64u l=0.67u ng=1
-MP21 D2 T2 VDD VDD sg13_lv_pmos m=1 w=0.94u l=0.67u ng=1
+MN10 T1 A VSS VSS sg13_lv_nmos m=1 w=0.64u l=0.63u ng=1
+MP10 T1 A VDD VDD sg13_lv_pmos m=1 w=0.94u l=0.63u ng=1
+MN11 D1 T1 VSS VSS sg13_lv_nmos m=1 w=0.64u l=0.63u ng=1
+MP11 D1 T1 VDD VDD sg13_lv_pmos m=1 w=0.94u l=0.63u ng=1
+MN20 T2 D1 VSS VSS sg13_lv_nmos m=1 w=0.64u l=0.63u ng=1
+MP20 T2 D1 VDD VDD sg13_lv_pmos m=1 w=0.94u l=0.63u ng=1
+MN21 D2 T2 VSS VSS sg13_lv_nmos m=1 w=0.64u l=0.63u ng=1
+MP21 D2 T2 VDD VDD sg13_lv_pmos m=1 w=0.94u l=0.63u ng=1
 MN0 YB A n1 VSS sg13_lv_nmos m=1 w=0.64u l=0.13u ng=1
 MN1 n1 D1 VSS VSS sg13_lv_nmos m=1 w=0.64u l=0.13u ng=1
 MN2 YB D2 n2 VSS sg13_lv_nmos m=1 w=0.64u l=0.13u ng=1
@@ -25,6 +26,6 @@ MP1 p1 D1 VDD VDD sg13_lv_pmos m=1 w=0.94u l=0.13u ng=1
 MP2 YB D2 p2 VDD sg13_lv_pmos m=1 w=0.94u l=0.13u ng=1
 MP3 p2 A VDD VDD sg13_lv_pmos m=1 w=0.94u l=0.13u ng=1
 MP4 p2 D1 VDD VDD sg13_lv_pmos m=1 w=0.94u l=0.13u ng=1
-MN5 Y YB VSS VSS sg13_lv_nmos m=1 w=0.64u l=0.13u ng=1
-MP5 Y YB VDD VDD sg13_lv_pmos m=1 w=0.94u l=0.13u ng=1
+MN5 Y YB VSS VSS sg13_lv_nmos m=1 w=1.28u l=0.13u ng=2
+MP5 Y YB VDD VDD sg13_lv_pmos m=1 w=1.88u l=0.13u ng=2
 .ENDS

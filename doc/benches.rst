@@ -279,8 +279,8 @@ and 100.1 ns, unequal holds in both orders, a crossing in the first evaluate and
 in the next, and a Y that is not low as the evaluate begins. ``tests/test_npretention.py``
 reads the setups of the committed Liberty, refuses the changed and missing ones above, and
 checks that the setup deck makes 48 runs with A's data edge at its published setup.
-``build/venv/bin/python -m pytest -q -n 2 tests/test_benches.py`` passed its 116 tests on the
-working tree on top of 7941392.
+``build/venv/bin/python -m pytest -q tests/test_benches.py`` passed its 143 tests on the
+working tree on top of e84ad04.
 
 Transient filters
 -----------------
@@ -380,69 +380,89 @@ Hand-built chain decks
 
 ``benches/chain_w1.sp`` and ``benches/chain_w2.sp`` build the filter again from the kit's
 devices, with the same sizes as ``cells/wv_filtw1_1.cdl`` and ``cells/wv_filtw2_1.cdl``. Each of
-the two taps is two inverters with N 0.64 um and P 0.94 um at a channel length of 0.32 um
-(filtw1) or 0.67 um (filtw2). The majority is the mirror gate on A, D1 and D2 followed by an
-output inverter, all at 0.13 um. The decks are bisected exactly as the cell decks, with the same
+the two taps is two inverters with N 0.64 um and P 0.94 um at a channel length of 0.30 um
+(filtw1) or 0.63 um (filtw2). The majority is the mirror gate on A, D1 and D2 followed by an
+output inverter of three fingers (filtw1) or two (filtw2) of N 0.64 um and P 0.94 um, all at
+0.13 um. The decks are bisected exactly as the cell decks, with the same
 bracket and settle time.
 
 The chain decks carry no wiring and no drawn diffusion. Their devices keep the model's default
 ``pre_layout=1``, as the schematic does, while the extracted netlist sets ``pre_layout=0`` and
 adds the drawn diffusion and the wire capacitance. Run on the schematic
-(``signoff sim signoff/wuvote.toml filtw1 --schematic``, and the same for filtw2, on the working
-tree on top of d89e142 with the earlier tap lengths of 0.3 and 0.65 um), both benches gave the
-chain's widths exactly at both corners, with a gap of 0.0000%. On the extracted netlist the gap
-therefore measures the layout alone, and it came to 0.07 to 3.83% (see the figures below). The row allows 15% for these parasitics, while a width off by a factor of 2 gives
-a gap of at least 50% and fails.
+(``signoff sim signoff/wuvote.toml filtw1 filtw2 --schematic`` on the working tree on top of
+6758635 with the sizes above), both benches gave the chain's widths exactly at both corners and
+all three loads, with a gap of 0.0000%. On the extracted netlist the gap therefore measures the
+layout alone, and it came to 0.00 to 3.87% (see the figures below). The row allows 15% for these
+parasitics, while a width off by a factor of 2 gives a gap of at least 50% and fails.
 
-A swapped sense is not caught by the gap row. The two senses of one deck differed by up to 7.1%
-(chain_w2 at typ_1p20V_25C, 599.524 against 642.017 ps), so comparing each sense of the cell with
-the other sense of its chain deck gives a gap of at most 7.4% in the runs below. A deck that
+A swapped sense is not caught by the gap row. The two senses of one deck differed by up to 8.2%
+(chain_w2 at typ_1p20V_25C and 100 fF, 624.731 against 675.867 ps), so comparing each sense of
+the cell with the other sense of its chain deck gives a gap of at most 8.7% in the runs below. A deck that
 drives a copy with the wrong sense fails the reduction instead, because that copy's Y rests
 beyond VDD/2 and the 50 ps pulse already counts as reaching Y.
 
 Filter figures
 ~~~~~~~~~~~~~~
 
-The figures were made by ``signoff sim signoff/wuvote.toml filtw1`` and ``signoff sim
-signoff/wuvote.toml filtw2``, with ``--out`` set to a scratch folder, on the working tree on top of
-958bdd3 with the tap lengths of the cells' CDL (0.32 um and 0.67 um), on this machine with ngspice
-45. The benches ran at both corners on the netlists extracted from the layouts that ``make cells``
-drew, and every filter row was met.
+The figures were made by ``signoff sim signoff/wuvote.toml filtw1 filtw2``, with ``--out`` set to a
+scratch folder, on the working tree on top of 6758635 with the taps and output inverters of the
+cells' CDL (0.30 um taps and three output fingers in wv_filtw1_1, 0.63 um and two in wv_filtw2_1),
+on this machine with ngspice 45. The benches ran at both corners and all three loads on the
+netlists extracted from the layouts that ``make cells`` drew, and every filter row was met.
 
 .. list-table::
    :header-rows: 1
 
    * - figure (high, low)
+     - load
      - typ_1p20V_25C
      - slow_1p08V_125C
      - limit
    * - filtw1.width_ps
-     - 248.596, 248.950
-     - 393.030, 393.738
+     - 1 fF
+     - 240.454, 243.286
+     - 378.870, 382.764
      - 200 to 500
-   * - filtw1.chain_width_ps
-     - 257.446, 258.862
-     - 402.942, 405.774
-     -
+   * - filtw1.width_ps
+     - 5 fF
+     - 242.578, 244.702
+     - 382.410, 385.242
+     - 200 to 500
+   * - filtw1.width_ps
+     - 100 fF
+     - 272.668, 264.172
+     - 427.722, 417.456
+     - 200 to 500
    * - filtw1.chain_gap_pct
-     - 3.44, 3.83
-     - 2.46, 2.97
+     - 1, 5, 100 fF
+     - 2.27 to 3.87
+     - 1.28 to 2.97
      - at most 15
    * - filtw2.width_ps
-     - 594.482, 626.172
-     - 966.113, 996.362
+     - 1 fF
+     - 554.150, 576.477
+     - 896.252, 914.258
      - 500 to 1200
-   * - filtw2.chain_width_ps
-     - 599.524, 642.017
-     - 965.393, 1016.530
-     -
+   * - filtw2.width_ps
+     - 5 fF
+     - 558.472, 587.280
+     - 904.175, 932.263
+     - 500 to 1200
+   * - filtw2.width_ps
+     - 100 fF
+     - 620.410, 675.867
+     - 994.202, 1079.190
+     - 500 to 1200
    * - filtw2.chain_gap_pct
-     - 0.84, 2.47
-     - 0.07, 1.98
+     - 1, 5, 100 fF
+     - 0.00 to 2.74
+     - 0.15 to 2.27
      - at most 15
 
-The extracted cell rejected a shorter pulse than its chain deck in every run but the high pulse of
-filtw2 at slow_1p08V_125C, where it rejected a pulse 0.7 ps longer.
+The least width of each filter comes with 1 fF at typ_1p20V_25C and the greatest with 100 fF at
+slow_1p08V_125C. The extracted cell rejected a shorter pulse than its chain deck in every run but
+three of filtw2 at 100 fF: at slow_1p08V_125C it rejected pulses 1.4 ps (high) and 9.4 ps (low)
+longer, and at typ_1p20V_25C the low pulse ended on the same trial as the chain's.
 
 Filter reduction and tests
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -469,7 +489,8 @@ figures to ``benches/filtpulse.inc``, the bracket and settle time of each chain 
 deck, the devices of each chain deck to the cell's CDL, and the bench names to
 ``signoff/wuvote.toml``. The reduction is also run on
 ``tests/fixtures/benches/filtw1_cell_typ_1p20V_25C.txt``, the cell deck's ``ngspice.out`` from
-a filtw1 run at typ_1p20V_25C with the earlier 0.3 um taps (working tree on top of d89e142),
-which reduces to 230.542 and 229.48 ps.
-``build/venv/bin/python -m pytest -q -n 2 tests/test_filterbench.py`` passed its 67 tests on the
-working tree on top of d89e142.
+a filtw1 run at typ_1p20V_25C with 5 fF on an earlier drawing of the cell (0.3 um taps and an
+output inverter of one finger, working tree on top of d89e142), which reduces to 230.542 and
+229.48 ps.
+``build/venv/bin/python -m pytest -q tests/test_filterbench.py`` passed its 69 tests on the
+working tree on top of e84ad04.

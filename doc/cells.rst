@@ -34,16 +34,17 @@ Pins are Metal1, and each signal pin has at least one Via1 landing at an x that 
      - not built yet
    * - wv_filtw1_1
      - Y = A, with pulses on A of either sense up to the narrow window rejected
-     - transient filter: the mirror majority of A, D1 and D2 with an output inverter, where D1 is A
-       through one tap and D2 is D1 through another, each tap two inverters at the full strips
-       with 0.32 um channels, 20 transistors, 15 sites (27.22 um2)
+     - transient filter: the mirror majority of A, D1 and D2 with an output inverter of three
+       fingers, where D1 is A through one tap and D2 is D1 through another, each tap two inverters
+       at the full strips with 0.30 um channels, 20 transistors, 17 sites (30.84 um2)
      - drawn and signed off in drc, lvs, pex, lef, original and abutment, characterised at
        typ_1p20V_25C and slow_1p08V_125C and signed off in logic, liberty and arcs, rows
-       filter_w1_min, filter_w1_max and filter_w1_chain met (``doc/datasheets/wv_filtw1_1.md``)
+       filter_w1_min, filter_w1_max and filter_w1_chain met with 1 to 100 fF on Y
+       (``doc/datasheets/wv_filtw1_1.md``)
    * - wv_filtw2_1
      - Y = A, with pulses on A of either sense up to the wide window rejected
-     - transient filter as wv_filtw1_1 with 0.67 um tap channels, 20 transistors, 18 sites
-       (32.66 um2)
+     - transient filter as wv_filtw1_1 with 0.63 um tap channels and an output inverter of two
+       fingers, 20 transistors, 19 sites (34.47 um2)
      - as wv_filtw1_1, with the rows filter_w2_min, filter_w2_max and filter_w2_chain
        (``doc/datasheets/wv_filtw2_1.md``)
    * - wv_maj3_2, wv_maj3aoi_1, wv_majflag_1, wv_tmredfrq_1, wv_majbicmos

@@ -524,9 +524,11 @@ def test_tap_rows_mark_the_chosen_and_the_schematic_point(filter_root):
     assert [row["point"] for row in rows["0.3"]] == ["schematic", ""]
     assert rows["0.3"][1]["N width (um)"] == "0.32"
     assert rows["0.31"][0]["point"] == "chosen"
-    assert (rows["0.31"][0]["typ high (ps)"], rows["0.31"][0]["slow low (ps)"]) == ("249.6", "390.8")
+    assert (rows["0.31"][0]["typ 1 fF high (ps)"], rows["0.31"][0]["slow 1 fF low (ps)"]) == ("249.6", "390.8")
+    assert (rows["0.31"][0]["typ 100 fF low (ps)"], rows["0.31"][0]["slow 100 fF high (ps)"]) == ("275.3", "430.4")
     assert rows["0.31"][0]["tap input typ (fF)"] == "5.83"
-    assert (rows["0.31"][0]["typ high extracted (ps)"], rows["0.31"][0]["lower margin"]) == ("239.6", "1.197")
+    assert (rows["0.31"][0]["typ 1 fF high extracted (ps)"], rows["0.31"][0]["lower margin"]) == ("239.6", "1.197")
+    assert rows["0.31"][0]["slow 100 fF high extracted (ps)"] == "417.5"
     assert "The cell uses the point marked schematic and not the chosen point of 0.31 um." in text
     assert "578.0" not in text
 
@@ -552,12 +554,12 @@ def test_missing_tap_study_fails(tmp_path, filter_root):
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda text: text.replace("5.83,yes", "5.83"), r"filter_taps.csv:4: the row does not have the 16 fields"),
-    (lambda text: text.replace("249.6", "24x.6"), r"filter_taps.csv:4: typ_high_ps is '24x.6', not a number"),
+    (lambda text: text.replace("5.83,yes", "5.83"), r"filter_taps.csv:4: the row does not have the 24 fields"),
+    (lambda text: text.replace("249.6", "24x.6"), r"filter_taps.csv:4: typ_1ff_high_ps is '24x.6', not a number"),
     (lambda text: text.replace("5.69,", "5.69,yes"), "marks 2 rows of wv_filtw1_1 as chosen, expected one"),
     (lambda text: text.replace("5.83,yes", "5.83,"), "marks 0 rows of wv_filtw1_1 as chosen"),
     (lambda text: text.replace("5.83,yes", "5.83,no"), "chosen is 'no', not yes or empty"),
-    (lambda text: text.replace("slow_low_ps", "slow_lo_ps"), "has no column slow_low_ps"),
+    (lambda text: text.replace("slow_100ff_low_ps", "slow_100ff_lo_ps"), "has no column slow_100ff_low_ps"),
     (lambda text: text.replace("wv_filtw1_1,", "wv_filtw3_1,"), "has no rows of wv_filtw1_1"),
     (lambda text: text.replace("wv_filtw1_1,0.3,0.64", "wv_filtw1_1,0.305,0.64"),
      "the taps of cells/wv_filtw1_1.cdl .* are not among the rows")])

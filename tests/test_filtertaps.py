@@ -11,7 +11,10 @@ ROOT = Path(__file__).resolve().parent.parent
 FIXTURES = ROOT / "tests" / "fixtures" / "filtertaps"
 CASES = ROOT / "tests" / "cases" / "filtertaps"
 CELL = "wv_filtw1_1"
-TYP, SLOW = "typ_1p20V_25C", "slow_1p08V_125C"
+# a light load at typ and a heavy one at slow, where the least and the greatest widths fall
+CORNERS = [decks.Corner("typ_1p20V_25C", "tt", 1.2, 25), decks.Corner("slow_1p08V_125C", "ss", 1.08, 125)]
+CONDITIONS = [filtertaps.Condition(CORNERS[0], 1), filtertaps.Condition(CORNERS[1], 100)]
+TYP, SLOW = (case.name for case in CONDITIONS)
 WINDOW = (200.0, 500.0)
 FULL = (640, 940)
 
@@ -145,18 +148,39 @@ def test_estimates_without_a_corner_of_the_drawn_cell_fail():
         filtertaps.predict(filter_of([schematic_result(320, 250, 250, 400, 400)]), drawn)
 
 
-def test_missing_extracted_widths_fail(tmp_path):
-    corners = [decks.Corner(TYP, "tt", 1.2, 25)]
-    with pytest.raises(FilterTapsError, match="no rejected widths at"):
-        filtertaps.extracted(tmp_path, CELL, corners)
+def test_missing_drawn_netlist_fails(tmp_path):
+    with pytest.raises(FilterTapsError, match="no extracted netlist of wv_filtw1_1"):
+        filtertaps.drawn_netlist(tmp_path, CELL)
+    (tmp_path / "extracted" / f"{CELL}.spice").mkdir(parents=True)
+    with pytest.raises(FilterTapsError, match="no extracted netlist of wv_filtw1_1"):
+        filtertaps.drawn_netlist(tmp_path, CELL)
 
 
-def test_garbled_extracted_widths_fail(tmp_path):
-    corners = [decks.Corner(TYP, "tt", 1.2, 25)]
-    (tmp_path / "filters" / TYP).mkdir(parents=True)
-    (tmp_path / "filters" / TYP / f"{CELL}.json").write_text('{"name": "wv_filtw1_1", "corner"')
-    with pytest.raises(FilterTapsError, match="is garbled"):
-        filtertaps.extracted(tmp_path, CELL, corners)
+def test_conditions_take_every_load_at_every_corner():
+    cases = filtertaps.conditions(CORNERS)
+    assert [case.name for case in cases] == ["typ_1p20V_25C_1fF", "typ_1p20V_25C_100fF",
+                                             "slow_1p08V_125C_1fF", "slow_1p08V_125C_100fF"]
+    assert [case.label for case in cases] == ["typ_1ff", "typ_100ff", "slow_1ff", "slow_100ff"]
+    assert cases[3].text == "slow 100 fF"
+
+
+def test_loads_are_the_ends_of_the_bench_loads():
+    bench = filtertaps.filtbench()
+    assert filtertaps.LOADS_FF == (bench.LOADS_FF[0], bench.LOADS_FF[-1])
+
+
+def test_each_run_of_a_point_or_of_the_drawn_cell_takes_its_load(tmp_path):
+    build = tmp_path / "build"
+    (build / "extracted").mkdir(parents=True)
+    (build / "extracted" / f"{CELL}.spice").write_text("")
+    item = filtertaps.read_filter(CELL)
+    runs = filtertaps.plan([item], filtertaps.conditions(CORNERS), tmp_path / "out", build)
+    drawn = [entry for entry in runs if entry[3] == "drawn"]
+    assert [entry[2].name for entry in drawn] == [case.name for case in filtertaps.conditions(CORNERS)]
+    assert all(entry[5] == build / "extracted" / f"{CELL}.spice" for entry in drawn)
+    points = len(filtertaps.points(CELL, item.schematic))
+    assert sum(entry[3] == "widths" for entry in runs) == 4 * points
+    assert sum(entry[3] == "charge" for entry in runs) == points
 
 
 def test_window_is_read_from_the_limits():
@@ -277,7 +301,6 @@ def test_sweep_holds_the_schematic_point_on_the_grid():
 # reports
 
 def test_rows_mark_the_chosen_point_once():
-    corners = [decks.Corner(TYP, "tt", 1.2, 25), decks.Corner(SLOW, "ss", 1.08, 125)]
     item = filtertaps.Filter(CELL, "filtw1", "", [], Point(300, 640, 940), WINDOW)
     item.results = [schematic_result(300, 241.2, 240.8, 376.7, 376.7),
                     schematic_result(310, 249.3, 249.7, 389.8, 390.9)]
@@ -286,18 +309,20 @@ def test_rows_mark_the_chosen_point_once():
     drawn = {TYP: {"high": 241.2 * 0.96, "low": 240.8 * 0.96}, SLOW: {"high": 376.7 * 0.97, "low": 376.7 * 0.97}}
     item.ratios = filtertaps.predict(item, drawn)
     filtertaps.choose(item.results, WINDOW).chosen = True
-    text = filtertaps.csv_text([item], corners)
+    text = filtertaps.csv_text([item], CONDITIONS)
     assert text.splitlines() == [
-        "cell,length_um,n_width_um,p_width_um,typ_high_ps,typ_low_ps,slow_high_ps,slow_low_ps,"
-        "typ_high_extracted_ps,typ_low_extracted_ps,slow_high_extracted_ps,slow_low_extracted_ps,"
+        "cell,length_um,n_width_um,p_width_um,typ_1ff_high_ps,typ_1ff_low_ps,slow_100ff_high_ps,slow_100ff_low_ps,"
+        "typ_1ff_high_extracted_ps,typ_1ff_low_extracted_ps,slow_100ff_high_extracted_ps,"
+        "slow_100ff_low_extracted_ps,"
         "lower_margin,upper_margin,typ_tap_input_ff,chosen",
         "wv_filtw1_1,0.3,0.64,0.94,241.2,240.8,376.7,376.7,231.6,231.2,365.4,365.4,1.156,1.368,,",
         "wv_filtw1_1,0.31,0.64,0.94,249.3,249.7,389.8,390.9,239.3,239.7,378.1,379.2,1.197,1.319,,yes"]
-    page = filtertaps.markdown([item], corners, "python -m wuvote.studies.filtertaps", "commit d89e142", "vm",
+    page = filtertaps.markdown([item], CONDITIONS, "python -m wuvote.studies.filtertaps", "commit d89e142", "vm",
                                "ngspice-45")
     assert "it is not the point of the schematic. The schematic's point has margins of 1.156 and 1.368." in page
-    assert ("The extracted over schematic widths of the drawn cell are 0.9600 (typ high), 0.9600 (typ low), "
-            "0.9700 (slow high), 0.9700 (slow low).") in page
+    assert ("The extracted over schematic widths of the drawn cell are 0.9600 (typ 1 fF high), 0.9600 (typ 1 fF "
+            "low), 0.9700 (slow 100 fF high), 0.9700 (slow 100 fF low).") in page
+    assert "Y is loaded with 1 fF and 100 fF" in " ".join(page.split())
     assert ("| 0.31 | 0.64 | 0.94 | 249.3 | 249.7 | 389.8 | 390.9 | 239.3 | 239.7 | 378.1 | 379.2 | 1.197 | 1.319 "
             "|  | chosen |") in page
     assert ("| 0.3 | 0.64 | 0.94 | 241.2 | 240.8 | 376.7 | 376.7 | 231.6 | 231.2 | 365.4 | 365.4 | 1.156 | 1.368 "
@@ -315,7 +340,7 @@ def test_failed_run_stops_the_sweep(monkeypatch):
     def run(entry):
         calls.append(entry)
         raise FilterTapsError(f"run {entry} failed")
-    monkeypatch.setattr(filtertaps, "plan", lambda filters, corners, out: list(range(20)))
+    monkeypatch.setattr(filtertaps, "plan", lambda filters, cases, out, build: list(range(20)))
     monkeypatch.setattr(filtertaps, "run", run)
     with pytest.raises(FilterTapsError, match="run 0 failed"):
         filtertaps.sweep([], [], None, jobs=1)

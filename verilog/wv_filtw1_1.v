@@ -8,7 +8,7 @@ module wv_filtw1_1 (Y, A);
   assign Y = A;
 
   specify
-    (A => Y) = (0.3562, 0.3458);
+    (A => Y) = (0.3501, 0.3546);
   endspecify
 endmodule
 `endcelldefine

@@ -8,7 +8,7 @@ module wv_filtw2_1 (Y, A);
   assign Y = A;
 
   specify
-    (A => Y) = (0.7427, 0.6918);
+    (A => Y) = (0.6916, 0.6458);
   endspecify
 endmodule
 `endcelldefine

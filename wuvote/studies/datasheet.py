@@ -349,6 +349,7 @@ class Filtering:
     widths: dict        # corner -> {sense: ps}, extracted netlist
     rows: list          # rows of doc/filter_taps.csv for the cell
     input_label: str    # the corner of the tap input column
+    cases: list         # (column label, text) of each corner and load of the tap study
 
 
 def filter_widths(build, cell, corner):
@@ -421,14 +422,16 @@ def filtering(cell, source, build, corners, root, taps):
     except OSError as error:
         raise DatasheetError(f"cannot read the schematic of {cell}: {error}") from None
     taps = Path(taps) if taps else Path(root) / "doc" / "filter_taps.csv"
-    rows, input_label = tap_rows(taps, cell, [corner.split("_")[0] for corner in corners])
+    cases = [(filtertaps.label(corner, load), f"{corner.split('_')[0]} {load:g} fF")
+             for corner in corners for load in filtertaps.LOADS_FF]
+    rows, input_label = tap_rows(taps, cell, [key for key, _ in cases])
     if not any(same_point(row, point) for row in rows):
         raise DatasheetError(f"the taps of cells/{cell}.cdl ({filtertaps.describe(point)}) are not among the "
                              f"rows of {taps}, so the tap study is older than the schematic")
     stage = next(stage for stage in source["stage"] if stage.get("name") == filtertaps.TAP_STAGES[0])
     return Filtering(bench=source["bench"], window=window, inverters=len(stage["devices"]) // 2,
                      schematic=point, widths={corner: filter_widths(build, cell, corner) for corner in corners},
-                     rows=rows, input_label=input_label)
+                     rows=rows, input_label=input_label, cases=cases)
 
 
 def filter_sections(cell, figures, corners, labels, output):
@@ -455,7 +458,8 @@ def filter_sections(cell, figures, corners, labels, output):
               f"The rejected width is the longest pulse on A of one sense that does not take {output} past half "
               "the supply. A high pulse goes from 0 to VDD and back, and a low pulse from VDD to 0 and back. Both "
               f"are bisected on the extracted netlist by the filter bench (benches/filtbench.py, bench "
-              f"{figures.bench}) that signoff runs.", ""]
+              f"{figures.bench}) that signoff runs, here with 5 fF on {output}. The bench also runs 1 fF and 100 fF, "
+              "the ends of the load range of the tables, and the tap study below gives those widths.", ""]
     lines += table(["pulse"] + [f"{text} (ps)" for text in labels], rows) + [""]
     lines += [f"The least rejected width, {low[0]:.1f} ps ({low[2]} pulse at {named[low[1]]}), is "
               f"{low[0] / least:.3f} times the {least:g} ps minimum, and the {greatest:g} ps maximum is "
@@ -466,10 +470,10 @@ def filter_sections(cell, figures, corners, labels, output):
     own = ("The cell uses the chosen point." if same_point(chosen, taps) else
            f"The cell uses the point marked schematic and not the chosen point of {chosen['length_um']:g} um.")
     header = (["length (um)", "N width (um)", "P width (um)"]
-              + [f"{text} {sense} (ps)" for text in labels for sense in SENSES]
-              + [f"{text} {sense} extracted (ps)" for text in labels for sense in SENSES]
+              + [f"{text} {sense} (ps)" for _, text in figures.cases for sense in SENSES]
+              + [f"{text} {sense} extracted (ps)" for _, text in figures.cases for sense in SENSES]
               + ["lower margin", "upper margin", f"tap input {figures.input_label} (fF)", "point"])
-    shorts = [corner.split("_")[0] for corner in corners]
+    shorts = [key for key, _ in figures.cases]
     rows = []
     for row in figures.rows:
         marks = [text for text, flag in (("chosen", row["chosen"] == "yes"), ("schematic", same_point(row, taps)))
@@ -481,10 +485,11 @@ def filter_sections(cell, figures, corners, labels, output):
                        ", ".join(marks)])
     lines += ["## Tap length", "",
               "The tap study (`python -m wuvote.studies.filtertaps`, doc/filter_taps.md) bisects the schematic "
-              "netlist with the tap devices resized, by the same bench at both corners. The layout shares "
-              "diffusions and adds wiring, so each point's widths are also given scaled, per corner and sense, by "
-              "the drawn cell's extracted over schematic width (the extracted columns). The lower margin is the "
-              f"least extracted estimate of both senses and corners over the {least:g} ps minimum, and the upper "
+              "netlist with the tap devices resized, by the same bench at both corners with the least and "
+              "greatest load on Y. The layout shares diffusions and adds wiring, so each point's widths are also "
+              "given scaled, per corner, load and sense, by the drawn cell's extracted over schematic width (the "
+              "extracted columns). The lower margin is the least extracted estimate of both senses, corners and "
+              f"loads over the {least:g} ps minimum, and the upper "
               f"margin is the {greatest:g} ps maximum over the greatest. The study chooses the point that keeps "
               "both margins at least 1 with the largest smaller margin. The tap input is the input capacitance of "
               f"one tap, which adds to that of A. {own}", ""]

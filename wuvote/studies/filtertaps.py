@@ -12,7 +12,6 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..characteriser import decks
-from .comparison import ComparisonError, read_widths
 from .filterwidth import FilterError, bench_module, header_text
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -23,6 +22,9 @@ SENSES = ("high", "low")
 LENGTH_STEP_NM = 10
 MODELS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
 CHARGES = ("rise_charge", "fall_charge")
+# loads on Y, the ends of those of the filter bench: the least width comes with the least load and the
+# greatest with the greatest
+LOADS_FF = (1, 100)
 
 # swept tap lengths and the narrower widths (N, P) tried at the schematic's length, all in nm
 SWEEPS = {
@@ -46,11 +48,37 @@ class Point:
         return f"l{self.length}_n{self.n_width}_p{self.p_width}"
 
 
+@dataclass(frozen=True)
+class Condition:
+    corner: decks.Corner
+    load_ff: int
+
+    @property
+    def name(self):
+        return f"{self.corner.name}_{self.load_ff}fF"
+
+    @property
+    def label(self):
+        return label(self.corner.name, self.load_ff)
+
+    @property
+    def text(self):
+        return f"{short(self.corner.name)} {self.load_ff} fF"
+
+
+def label(corner_name, load_ff):
+    return f"{short(corner_name)}_{load_ff}ff"
+
+
+def conditions(corners, loads=LOADS_FF):
+    return [Condition(corner, load) for corner in corners for load in loads]
+
+
 @dataclass
 class Result:
     point: Point
-    widths: dict                            # corner -> {sense: ps}, schematic
-    predicted: dict | None = None           # corner -> {sense: ps}, scaled to the extracted cell
+    widths: dict                            # condition name -> {sense: ps}, schematic
+    predicted: dict | None = None           # condition name -> {sense: ps}, scaled to the extracted cell
     input_ff: float | None = None
     schematic: bool = False
     chosen: bool = False
@@ -65,7 +93,7 @@ class Filter:
     schematic: Point
     window: tuple                           # (least, greatest) rejected width in ps
     results: list = field(default_factory=list)
-    ratios: dict = field(default_factory=dict)     # corner -> {sense: extracted over schematic width}
+    ratios: dict = field(default_factory=dict)     # condition name -> {sense: extracted over schematic width}
 
 
 def filtbench():
@@ -262,7 +290,7 @@ def input_ff(folder, vdd):
 
 
 def margins(widths, limits):
-    """(least width over the minimum, maximum over the greatest width), over every corner and sense."""
+    """(least width over the minimum, maximum over the greatest width), over every condition and sense."""
     values = [found[sense] for found in widths.values() for sense in SENSES]
     return min(values) / limits[0], limits[1] / max(values)
 
@@ -286,32 +314,28 @@ def choose(results, limits):
     return max(holding, key=key)
 
 
-def extracted(build, cell, corners):
-    """The drawn cell's rejected widths on its extracted netlist, as make filterwidths leaves them."""
-    found = {}
-    for corner in corners:
-        try:
-            widths = read_widths(build, corner.name, cell, "extracted", cell)
-        except ComparisonError as error:
-            raise FilterTapsError(str(error)) from None
-        found[corner.name] = {"high": widths.high, "low": widths.low}
-    return found
+def drawn_netlist(build, cell):
+    """The drawn cell's netlist as make extract leaves it."""
+    path = Path(build) / "extracted" / f"{cell}.spice"
+    if not path.is_file():
+        raise FilterTapsError(f"no extracted netlist of {cell} at {path}; run make cells extract first")
+    return path
 
 
 def predict(item, drawn):
-    """Each point's schematic widths times the drawn cell's extracted over schematic width, per corner and
+    """Each point's schematic widths times the drawn cell's extracted over schematic width, per condition and
     sense. The layout shares diffusions and adds wiring, which moves the width by a few percent."""
     own = [result for result in item.results if result.schematic]
     if len(own) != 1:
         raise FilterTapsError(f"{item.cell}: {len(own)} swept points are the schematic's, expected one")
     ratios = {}
-    for corner, senses in own[0].widths.items():
-        if corner not in drawn:
-            raise FilterTapsError(f"{item.cell}: no extracted width at {corner}")
-        ratios[corner] = {sense: drawn[corner][sense] / senses[sense] for sense in SENSES}
+    for name, senses in own[0].widths.items():
+        if name not in drawn:
+            raise FilterTapsError(f"{item.cell}: no extracted width at {name}")
+        ratios[name] = {sense: drawn[name][sense] / senses[sense] for sense in SENSES}
     for result in item.results:
-        result.predicted = {corner: {sense: result.widths[corner][sense] * ratios[corner][sense] for sense in SENSES}
-                            for corner in result.widths}
+        result.predicted = {name: {sense: result.widths[name][sense] * ratios[name][sense] for sense in SENSES}
+                            for name in result.widths}
     return ratios
 
 
@@ -330,54 +354,62 @@ def read_filter(cell, root=ROOT, limits=decks.LIMITS):
                   window(source["bench"], limits))
 
 
-def plan(filters, corners, out):
-    """The runs of every point: (filter, point, corner, kind, folder), kind "widths" or "charge"."""
+def plan(filters, cases, out, build=ROOT / "build"):
+    """The runs of every point and of each drawn cell: (filter, point, condition, kind, folder, netlist), kind
+    "widths", "drawn" or "charge"."""
     runs = []
     for item in filters:
+        netlist = drawn_netlist(build, item.cell)
+        for case in cases:
+            runs.append((item, None, case, "drawn", Path(out) / item.cell / "drawn" / case.name, netlist))
         for point in points(item.cell, item.schematic):
             folder = Path(out) / item.cell / point.label()
             folder.mkdir(parents=True, exist_ok=True)
             (folder / f"{item.cell}.cdl").write_text(resized(item.text, item.cell, item.devices, point))
-            for corner in corners:
-                runs.append((item, point, corner, "widths", folder / corner.name))
-            runs.append((item, point, corners[0], "charge", folder / f"charge_{corners[0].name}"))
+            for case in cases:
+                runs.append((item, point, case, "widths", folder / case.name, folder / f"{item.cell}.cdl"))
+            first = cases[0]
+            runs.append((item, point, first, "charge", folder / f"charge_{first.corner.name}", None))
     return runs
 
 
 def run(entry):
-    item, point, corner, kind, folder = entry
+    item, point, case, kind, folder, netlist = entry
     bench = filtbench()
     folder.mkdir(parents=True, exist_ok=True)
     try:
-        (folder / "header.inc").write_text(header_text(corner))
+        (folder / "header.inc").write_text(header_text(case.corner))
     except decks.CharacteriseError as error:
         raise FilterTapsError(str(error)) from None
-    if kind == "widths":
-        text = bench.compose(bench.DECKS[item.bench][0], [folder / "header.inc", folder.parent / f"{item.cell}.cdl"],
-                             item.cell)
+    if kind in ("widths", "drawn"):
+        text = bench.compose(bench.DECKS[item.bench][0], [folder / "header.inc", netlist], item.cell,
+                             load_ff=case.load_ff)
     else:
         text = charge_deck(point, folder / "header.inc")
     try:
         bench.simulate(text, folder)
     except bench.BenchError as error:
         raise FilterTapsError(str(error)) from None
-    return widths_of(folder) if kind == "widths" else input_ff(folder, corner.vdd)
+    return input_ff(folder, case.corner.vdd) if kind == "charge" else widths_of(folder)
 
 
-def sweep(filters, corners, out, jobs=2, build=ROOT / "build"):
-    runs = plan(filters, corners, out)
+def sweep(filters, cases, out, jobs=2, build=ROOT / "build"):
+    runs = plan(filters, cases, out, build)
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         values = list(pool.map(run, runs))
-    found = {}
-    for (item, point, corner, kind, _), value in zip(runs, values):
+    found, drawn = {}, {}
+    for (item, point, case, kind, _, _), value in zip(runs, values):
+        if kind == "drawn":
+            drawn.setdefault(item.cell, {})[case.name] = value
+            continue
         result = found.setdefault((item.cell, point), Result(point, {}, schematic=point == item.schematic))
         if kind == "widths":
-            result.widths[corner.name] = value
+            result.widths[case.name] = value
         else:
             result.input_ff = value
     for item in filters:
         item.results = [result for (cell, _), result in found.items() if cell == item.cell]
-        item.ratios = predict(item, extracted(build, item.cell, corners))
+        item.ratios = predict(item, drawn[item.cell])
         choose(item.results, item.window).chosen = True
     return filters
 
@@ -386,30 +418,30 @@ def short(corner_name):
     return corner_name.split("_")[0]
 
 
-def columns(corners):
+def columns(cases):
     return (["cell", "length_um", "n_width_um", "p_width_um"]
-            + [f"{short(corner.name)}_{sense}_ps" for corner in corners for sense in SENSES]
-            + [f"{short(corner.name)}_{sense}_extracted_ps" for corner in corners for sense in SENSES]
-            + ["lower_margin", "upper_margin", f"{short(corners[0].name)}_tap_input_ff", "chosen"])
+            + [f"{case.label}_{sense}_ps" for case in cases for sense in SENSES]
+            + [f"{case.label}_{sense}_extracted_ps" for case in cases for sense in SENSES]
+            + ["lower_margin", "upper_margin", f"{short(cases[0].corner.name)}_tap_input_ff", "chosen"])
 
 
-def row(item, result, corners):
+def row(item, result, cases):
     lower, upper = margins(result.predicted, item.window)
     point = result.point
     return ([item.cell, f"{point.length / 1000:g}", f"{point.n_width / 1000:g}", f"{point.p_width / 1000:g}"]
-            + [f"{result.widths[corner.name][sense]:.1f}" for corner in corners for sense in SENSES]
-            + [f"{result.predicted[corner.name][sense]:.1f}" for corner in corners for sense in SENSES]
+            + [f"{result.widths[case.name][sense]:.1f}" for case in cases for sense in SENSES]
+            + [f"{result.predicted[case.name][sense]:.1f}" for case in cases for sense in SENSES]
             + [f"{lower:.3f}", f"{upper:.3f}",
                "" if result.input_ff is None else f"{result.input_ff:.2f}", "yes" if result.chosen else ""])
 
 
-def csv_text(filters, corners):
+def csv_text(filters, cases):
     buffer = io.StringIO()
     writer = csv.writer(buffer, lineterminator="\n")
-    writer.writerow(columns(corners))
+    writer.writerow(columns(cases))
     for item in filters:
         for result in item.results:
-            writer.writerow(row(item, result, corners))
+            writer.writerow(row(item, result, cases))
     return buffer.getvalue()
 
 
@@ -418,28 +450,34 @@ def describe(point):
             f"P {point.p_width / 1000:g} um wide")
 
 
-def markdown(filters, corners, command, tree, machine, simulator):
+def markdown(filters, cases, command, tree, machine, simulator):
+    corners = list(dict.fromkeys(case.corner for case in cases))
+    loads = list(dict.fromkeys(case.load_ff for case in cases))
     described = " and ".join(f"{short(corner.name)} ({corner.name}, cornerMOSlv.lib mos_{corner.process}, "
                              f"{corner.vdd:g} V, {corner.temp:g} C)" for corner in corners)
+    loaded = " and ".join(f"{load:g} fF" for load in loads)
     lines = ["# Filter tap length", "",
              "Each filter passes A through two taps to make D1 and D2 and votes A, D1 and D2, so the delay of one "
              "tap sets the longest pulse that never reaches Y. A tap is two inverters with long channels. This "
              "study sweeps the channel length of the tap devices of wv_filtw1_1 and wv_filtw2_1, and tries a "
              "narrower width at the schematic's length, to find the length that keeps the rejected width within "
-             "the specification's window at both corners with the most margin.", "",
+             "the specification's window at both corners and every load on Y with the most margin.", "",
              "## Method", "",
              "A point is the cell's CDL with the l, and for a narrower point the w, of its tap devices replaced "
              "(the devices of stages tap1 and tap2 in cells/CELL.toml). It is bisected by the cell's filter bench "
              "(benches/filtbench.py with the deck filtw1.sp or filtw2.sp), the same deck that signoff runs on "
-             f"the extracted layout, here on the schematic netlist. The corners are {described}. A width is the "
-             "longest rejected pulse of one sense, high (from 0 to VDD and back) or low.", "",
+             f"the extracted layout, here on the schematic netlist. The corners are {described}, and Y is loaded "
+             f"with {loaded}, the least and greatest loads of the bench, at each. A width is the longest rejected "
+             "pulse of one sense, high (from 0 to VDD and back) or low.", "",
              "The kit's models give each source and drain of a schematic device a diffusion of its own, where "
              "the layout shares diffusions and adds wiring, so the extracted cell rejects pulses a few percent "
-             "shorter. Each point's widths are therefore scaled, per corner and sense, by the drawn cell's "
-             "extracted width (build/filters, from `make filterwidths`) over the schematic width of the point "
-             "the CDL holds, and the margins and the choice are taken on these extracted estimates. The "
-             "estimate holds at the drawn point alone, so a new choice is drawn, extracted and swept again.", "",
-             "The lower margin is the least width of both senses and corners over the window's minimum, and the "
+             "shorter. Each point's widths are therefore scaled, per corner, load and sense, by the drawn cell's "
+             "width (its extracted netlist from `make extract`, bisected by the same deck) over the schematic "
+             "width of the point the CDL holds, and the margins and the choice are taken on these extracted "
+             "estimates. The estimate holds at the drawn point alone, so a new choice is drawn, extracted and "
+             "swept again.", "",
+             "The lower margin is the least width of both senses, corners and loads over the window's minimum, "
+             "and the "
              "upper margin is the window's maximum over the greatest width. A point holds the window when both "
              "margins are at least 1. The chosen point is the point holding the window with the largest smaller "
              "margin; a tie goes to the larger other margin, then to the shorter length. Lengths step by "
@@ -460,16 +498,16 @@ def markdown(filters, corners, command, tree, machine, simulator):
             own = next(result for result in item.results if result.schematic)
             lower, upper = margins(own.predicted, item.window)
             lines[-2] += f" The schematic's point has margins of {lower:.3f} and {upper:.3f}."
-        scale = ", ".join(f"{item.ratios[corner.name][sense]:.4f} ({short(corner.name)} {sense})"
-                          for corner in corners for sense in SENSES)
+        scale = ", ".join(f"{item.ratios[case.name][sense]:.4f} ({case.text} {sense})"
+                          for case in cases for sense in SENSES)
         lines += [f"The extracted over schematic widths of the drawn cell are {scale}.", ""]
         header = (["length (um)", "N width (um)", "P width (um)"]
-                  + [f"{short(corner.name)} {sense} (ps)" for corner in corners for sense in SENSES]
-                  + [f"{short(corner.name)} {sense} extracted (ps)" for corner in corners for sense in SENSES]
+                  + [f"{case.text} {sense} (ps)" for case in cases for sense in SENSES]
+                  + [f"{case.text} {sense} extracted (ps)" for case in cases for sense in SENSES]
                   + ["lower margin", "upper margin", f"tap input {short(corners[0].name)} (fF)", "point"])
         lines += ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
         for result in item.results:
-            cells = row(item, result, corners)[1:-1]
+            cells = row(item, result, cases)[1:-1]
             note = ", ".join(text for text, flag in (("chosen", result.chosen), ("schematic", result.schematic))
                              if flag)
             lines.append("| " + " | ".join(cells + [note]) + " |")
@@ -515,8 +553,8 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
     parser.add_argument("--out", help="run folder, build/filtertaps when not given")
     parser.add_argument("--doc", help="folder of filter_taps.md and filter_taps.csv, doc when not given")
-    parser.add_argument("--build", help="build folder whose filters/ holds the drawn cells' widths, build when "
-                        "not given")
+    parser.add_argument("--build", help="build folder whose extracted/ holds the drawn cells, build when not "
+                        "given")
     args = parser.parse_args(argv)
     out = Path(args.out or ROOT / "build" / "filtertaps")
     doc = Path(args.doc or ROOT / "doc")
@@ -525,12 +563,12 @@ def main(argv=None):
         unknown = [cell for cell in args.cells if cell not in SWEEPS]
         if unknown:
             raise FilterTapsError(f"no sweep is set for {unknown[0]}")
-        corners = decks.read_corners()
+        cases = conditions(decks.read_corners())
         tree, version = tree_state(), simulator()
-        filters = sweep([read_filter(cell) for cell in args.cells], corners, out, args.jobs,
+        filters = sweep([read_filter(cell) for cell in args.cells], cases, out, args.jobs,
                         Path(args.build or ROOT / "build"))
-        text = markdown(filters, corners, command, tree, platform.node(), version)
-        table = csv_text(filters, corners)
+        text = markdown(filters, cases, command, tree, platform.node(), version)
+        table = csv_text(filters, cases)
     except (FilterTapsError, decks.CharacteriseError, OSError) as error:
         print(f"filtertaps: {error}", file=sys.stderr)
         return 1

@@ -7,5 +7,5 @@ The kit composition is the nearest set of sg13g2_stdcell cells with the same fun
 |---|---|---|---|---|---|
 | wv_maj3i_1 | 2.88 | 10.89 | sg13g2_o21ai_1, sg13g2_nand2_1, sg13g2_and2_1 | 25.40 | 0.43 |
 | wv_majnp_1 | 6.24 | 23.59 | sg13g2_o21ai_1, sg13g2_nand2_1, sg13g2_nand2_1, sg13g2_and2_1 | 32.66 | 0.72 |
-| wv_filtw1_1 | 7.20 | 27.22 | sg13g2_dlygate4sd1_1, sg13g2_dlygate4sd1_1, sg13g2_dlygate4sd1_1, sg13g2_dlygate4sd1_1, sg13g2_o21ai_1, sg13g2_nand2_1, sg13g2_nand2_1 | 81.65 | 0.33 |
-| wv_filtw2_1 | 8.64 | 32.66 | sg13g2_dlygate4sd3_1, sg13g2_dlygate4sd3_1, sg13g2_dlygate4sd3_1, sg13g2_dlygate4sd3_1, sg13g2_o21ai_1, sg13g2_nand2_1, sg13g2_nand2_1 | 88.91 | 0.37 |
+| wv_filtw1_1 | 8.16 | 30.84 | sg13g2_dlygate4sd1_1, sg13g2_dlygate4sd1_1, sg13g2_dlygate4sd1_1, sg13g2_dlygate4sd1_1, sg13g2_o21ai_1, sg13g2_nand2_1, sg13g2_nand2_1 | 81.65 | 0.38 |
+| wv_filtw2_1 | 9.12 | 34.47 | sg13g2_dlygate4sd3_1, sg13g2_dlygate4sd3_1, sg13g2_dlygate4sd3_1, sg13g2_dlygate4sd3_1, sg13g2_o21ai_1, sg13g2_nand2_1, sg13g2_nand2_1 | 88.91 | 0.39 |

@@ -64,11 +64,11 @@ slow_1p08V_125C, so that composition is set aside. The composition taken exceeds
 
 | corner | cell | delay A rise/fall (ps) | rejected high/low pulse (ps) | energy per A edge (fJ) | leakage (pW) | area (um2) |
 |---|---|---|---|---|---|---|
-| typ_1p20V_25C | wv_filtw1_1 | 356.2 / 345.8 | 248.6 / 248.9 | 32.65 | 694.2 | 27.22 |
+| typ_1p20V_25C | wv_filtw1_1 | 350.1 / 354.6 | 242.6 / 244.7 | 37.18 | 752.6 | 30.84 |
 | typ_1p20V_25C | 4 x sg13g2_dlygate4sd1_1 + sg13g2_o21ai_1 + 2 x sg13g2_nand2_1 | 406.5 / 503.4 | 276.9 / 371.4 | 73.44 | 986.5 | 81.65 |
-| slow_1p08V_125C | wv_filtw1_1 | 544.4 / 518.9 | 393.0 / 393.7 | 25.94 | 3664.9 | 27.22 |
+| slow_1p08V_125C | wv_filtw1_1 | 535.2 / 529.8 | 382.4 / 385.2 | 29.48 | 3962.5 | 30.84 |
 | slow_1p08V_125C | 4 x sg13g2_dlygate4sd1_1 + sg13g2_o21ai_1 + 2 x sg13g2_nand2_1 | 635.9 / 777.8 | 459.2 / 600.5 | 59.12 | 5010.2 | 81.65 |
-| typ_1p20V_25C | wv_filtw2_1 | 742.7 / 691.8 | 594.5 / 626.2 | 48.43 | 1201.7 | 32.66 |
+| typ_1p20V_25C | wv_filtw2_1 | 691.6 / 645.8 | 558.5 / 587.3 | 48.72 | 1204.6 | 34.47 |
 | typ_1p20V_25C | 4 x sg13g2_dlygate4sd3_1 + sg13g2_o21ai_1 + 2 x sg13g2_nand2_1 | 891.8 / 981.7 | 771.7 / 845.1 | 108.79 | 1838.7 | 88.91 |
-| slow_1p08V_125C | wv_filtw2_1 | 1157.5 / 1083.6 | 966.1 / 996.4 | 38.04 | 5324.9 | 32.66 |
+| slow_1p08V_125C | wv_filtw2_1 | 1075.5 / 1007.3 | 904.2 / 932.3 | 38.27 | 5509.2 | 34.47 |
 | slow_1p08V_125C | 4 x sg13g2_dlygate4sd3_1 + sg13g2_o21ai_1 + 2 x sg13g2_nand2_1 | 1396.2 / 1549.2 | 1223.2 / 1383.8 | 85.72 | 8596.0 | 88.91 |

@@ -1,6 +1,6 @@
 # wv_filtw1_1
 
-wv_filtw1_1 is a narrow transient filter of drive strength X1 with Y = A. The cell is 7.20 um wide (15 sites of 0.48 um) by 3.78 um high, an area of 27.22 um2. The nearest composition of kit cells is sg13g2_dlygate4sd1_1, sg13g2_dlygate4sd1_1, sg13g2_dlygate4sd1_1, sg13g2_dlygate4sd1_1, sg13g2_o21ai_1, sg13g2_nand2_1 and sg13g2_nand2_1.
+wv_filtw1_1 is a narrow transient filter of drive strength X1 with Y = A. The cell is 8.16 um wide (17 sites of 0.48 um) by 3.78 um high, an area of 30.84 um2. The nearest composition of kit cells is sg13g2_dlygate4sd1_1, sg13g2_dlygate4sd1_1, sg13g2_dlygate4sd1_1, sg13g2_dlygate4sd1_1, sg13g2_o21ai_1, sg13g2_nand2_1 and sg13g2_nand2_1.
 
 ![Layout of wv_filtw1_1](../../build/doc/datasheets/wv_filtw1_1.png)
 
@@ -10,39 +10,39 @@ Figures are given at the corners typ (typ_1p20V_25C, 1.20 V, 25 C) and slow (slo
 
 ## Operation
 
-Y is the majority of A, D1 and D2, where D1 is A through the first tap and D2 is D1 through the second. Each tap is a chain of two inverters of N 0.64 um and P 0.94 um with 0.32 um channels. When A changes and holds, D1 follows one tap's delay later, A and D1 then agree, and Y takes the new level, so the delay of A to Y includes one tap's delay. A pulse on A that is shorter than one tap's delay has ended before D1 moves, so no two inputs of the majority carry it at once and it never reaches Y. The specification requires that every pulse of either sense up to at least 200 ps is rejected, and none longer than 500 ps, at every corner.
+Y is the majority of A, D1 and D2, where D1 is A through the first tap and D2 is D1 through the second. Each tap is a chain of two inverters of N 0.64 um and P 0.94 um with 0.3 um channels. When A changes and holds, D1 follows one tap's delay later, A and D1 then agree, and Y takes the new level, so the delay of A to Y includes one tap's delay. A pulse on A that is shorter than one tap's delay has ended before D1 moves, so no two inputs of the majority carry it at once and it never reaches Y. The specification requires that every pulse of either sense up to at least 200 ps is rejected, and none longer than 500 ps, at every corner.
 
 ## Rejected pulse width
 
-The rejected width is the longest pulse on A of one sense that does not take Y past half the supply. A high pulse goes from 0 to VDD and back, and a low pulse from VDD to 0 and back. Both are bisected on the extracted netlist by the filter bench (benches/filtbench.py, bench filtw1) that signoff runs.
+The rejected width is the longest pulse on A of one sense that does not take Y past half the supply. A high pulse goes from 0 to VDD and back, and a low pulse from VDD to 0 and back. Both are bisected on the extracted netlist by the filter bench (benches/filtbench.py, bench filtw1) that signoff runs, here with 5 fF on Y. The bench also runs 1 fF and 100 fF, the ends of the load range of the tables, and the tap study below gives those widths.
 
 | pulse | typ (ps) | slow (ps) |
 |---|---|---|
-| high | 248.6 | 393.0 |
-| low | 248.9 | 393.7 |
+| high | 242.6 | 382.4 |
+| low | 244.7 | 385.2 |
 
-The least rejected width, 248.6 ps (high pulse at typ), is 1.243 times the 200 ps minimum, and the 500 ps maximum is 1.270 times the greatest, 393.7 ps (low pulse at slow).
+The least rejected width, 242.6 ps (high pulse at typ), is 1.213 times the 200 ps minimum, and the 500 ps maximum is 1.298 times the greatest, 385.2 ps (low pulse at slow).
 
 ## Tap length
 
-The tap study (`python -m wuvote.studies.filtertaps`, doc/filter_taps.md) bisects the schematic netlist with the tap devices resized, by the same bench at both corners. The layout shares diffusions and adds wiring, so each point's widths are also given scaled, per corner and sense, by the drawn cell's extracted over schematic width (the extracted columns). The lower margin is the least extracted estimate of both senses and corners over the 200 ps minimum, and the upper margin is the 500 ps maximum over the greatest. The study chooses the point that keeps both margins at least 1 with the largest smaller margin. The tap input is the input capacitance of one tap, which adds to that of A. The cell uses the chosen point.
+The tap study (`python -m wuvote.studies.filtertaps`, doc/filter_taps.md) bisects the schematic netlist with the tap devices resized, by the same bench at both corners with the least and greatest load on Y. The layout shares diffusions and adds wiring, so each point's widths are also given scaled, per corner, load and sense, by the drawn cell's extracted over schematic width (the extracted columns). The lower margin is the least extracted estimate of both senses, corners and loads over the 200 ps minimum, and the upper margin is the 500 ps maximum over the greatest. The study chooses the point that keeps both margins at least 1 with the largest smaller margin. The tap input is the input capacitance of one tap, which adds to that of A. The cell uses the chosen point.
 
-| length (um) | N width (um) | P width (um) | typ high (ps) | typ low (ps) | slow high (ps) | slow low (ps) | typ high extracted (ps) | typ low extracted (ps) | slow high extracted (ps) | slow low extracted (ps) | lower margin | upper margin | tap input typ (fF) | point |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0.28 | 0.64 | 0.94 | 225.6 | 223.5 | 352.0 | 349.1 | 217.8 | 214.9 | 343.3 | 338.8 | 1.075 | 1.456 | 5.40 |  |
-| 0.29 | 0.64 | 0.94 | 233.4 | 232.0 | 364.4 | 362.9 | 225.4 | 223.1 | 355.4 | 352.2 | 1.115 | 1.407 | 5.54 |  |
-| 0.3 | 0.64 | 0.94 | 241.2 | 240.8 | 376.7 | 376.7 | 232.9 | 231.6 | 367.5 | 365.6 | 1.158 | 1.361 | 5.69 |  |
-| 0.31 | 0.64 | 0.94 | 249.3 | 249.7 | 389.8 | 390.9 | 240.7 | 240.1 | 380.3 | 379.3 | 1.200 | 1.315 | 5.84 |  |
-| 0.32 | 0.64 | 0.94 | 257.4 | 258.9 | 402.9 | 405.8 | 248.6 | 248.9 | 393.0 | 393.7 | 1.243 | 1.270 | 5.98 | chosen, schematic |
-| 0.33 | 0.64 | 0.94 | 265.6 | 268.1 | 416.0 | 420.6 | 256.5 | 257.8 | 405.8 | 408.2 | 1.282 | 1.225 | 6.13 |  |
-| 0.34 | 0.64 | 0.94 | 273.7 | 277.6 | 429.5 | 435.9 | 264.3 | 267.0 | 418.9 | 422.9 | 1.322 | 1.182 | 6.28 |  |
-| 0.32 | 0.32 | 0.47 | 313.4 | 277.6 | 491.8 | 445.1 | 302.6 | 267.0 | 479.7 | 431.9 | 1.335 | 1.042 | 2.99 |  |
+| length (um) | N width (um) | P width (um) | typ 1 fF high (ps) | typ 1 fF low (ps) | typ 100 fF high (ps) | typ 100 fF low (ps) | slow 1 fF high (ps) | slow 1 fF low (ps) | slow 100 fF high (ps) | slow 100 fF low (ps) | typ 1 fF high extracted (ps) | typ 1 fF low extracted (ps) | typ 100 fF high extracted (ps) | typ 100 fF low extracted (ps) | slow 1 fF high extracted (ps) | slow 1 fF low extracted (ps) | slow 100 fF high extracted (ps) | slow 100 fF low extracted (ps) | lower margin | upper margin | tap input typ (fF) | point |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0.28 | 0.64 | 0.94 | 231.6 | 231.2 | 269.5 | 258.2 | 359.8 | 359.8 | 418.2 | 405.1 | 225.0 | 226.0 | 259.1 | 249.8 | 353.8 | 355.2 | 405.7 | 395.0 | 1.125 | 1.232 | 5.40 |  |
+| 0.29 | 0.64 | 0.94 | 239.4 | 239.7 | 276.6 | 265.2 | 372.1 | 373.6 | 429.1 | 416.4 | 232.5 | 234.3 | 265.9 | 256.6 | 366.0 | 368.8 | 416.4 | 406.1 | 1.163 | 1.201 | 5.54 |  |
+| 0.3 | 0.64 | 0.94 | 247.5 | 248.9 | 283.6 | 273.0 | 385.2 | 387.7 | 440.8 | 428.1 | 240.5 | 243.3 | 272.7 | 264.2 | 378.9 | 382.8 | 427.7 | 417.5 | 1.202 | 1.169 | 5.69 | chosen, schematic |
+| 0.31 | 0.64 | 0.94 | 255.7 | 258.2 | 291.1 | 281.2 | 398.3 | 402.2 | 452.5 | 440.8 | 248.4 | 252.3 | 279.8 | 272.1 | 391.8 | 397.1 | 439.1 | 429.9 | 1.242 | 1.139 | 5.84 |  |
+| 0.32 | 0.64 | 0.94 | 263.8 | 267.4 | 298.5 | 289.7 | 411.4 | 417.1 | 464.9 | 454.6 | 256.3 | 261.3 | 287.0 | 280.3 | 404.6 | 411.8 | 451.1 | 443.3 | 1.281 | 1.108 | 5.98 |  |
+| 0.33 | 0.64 | 0.94 | 272.3 | 276.9 | 306.3 | 298.9 | 424.9 | 432.3 | 477.3 | 468.8 | 264.5 | 270.6 | 294.4 | 289.2 | 417.9 | 426.8 | 463.1 | 457.2 | 1.323 | 1.080 | 6.13 |  |
+| 0.34 | 0.64 | 0.94 | 280.8 | 286.8 | 314.4 | 308.1 | 438.7 | 447.9 | 490.4 | 483.3 | 272.8 | 280.3 | 302.3 | 298.1 | 431.4 | 442.2 | 475.8 | 471.3 | 1.364 | 1.051 | 6.28 |  |
+| 0.3 | 0.32 | 0.47 | 302.8 | 270.2 | 337.1 | 292.8 | 472.0 | 429.8 | 524.4 | 467.0 | 294.1 | 264.0 | 324.1 | 283.4 | 464.2 | 424.4 | 508.8 | 455.4 | 1.320 | 0.983 | 2.84 |  |
 
 ## Pins
 
 | pin | direction | capacitance typ (fF) | capacitance slow (fF) | function |
 |---|---|---|---|---|
-| A | input | 10.14 | 9.53 |  |
+| A | input | 9.46 | 8.86 |  |
 | Y | output |  |  | `A` |
 
 ## Delay
@@ -51,9 +51,9 @@ Delays are read at three points of the characterisation grid and are never inter
 
 | arc | input slew (ns) | load (fF) | rise typ (ps) | rise slow (ps) | fall typ (ps) | fall slow (ps) |
 |---|---|---|---|---|---|---|
-| A to Y | 0.05 | 3 | 303.6 | 471.2 | 283.9 | 442.7 |
-| A to Y | 0.14 | 10 | 356.2 | 544.4 | 345.8 | 518.9 |
-| A to Y | 0.38 | 30 | 461.3 | 709.9 | 495.8 | 716.2 |
+| A to Y | 0.05 | 3 | 311.3 | 483.8 | 302.0 | 469.8 |
+| A to Y | 0.14 | 10 | 350.1 | 535.2 | 354.6 | 529.8 |
+| A to Y | 0.38 | 30 | 413.7 | 635.6 | 469.8 | 670.4 |
 
 ## Energy
 
@@ -61,7 +61,7 @@ The internal energy of an input is the sum of rise_power and fall_power of its i
 
 | pin | typ (fJ) | slow (fJ) |
 |---|---|---|
-| A | 65.78 | 52.28 |
+| A | 75.13 | 59.49 |
 
 ## Leakage
 
@@ -69,9 +69,9 @@ The figure cell_leakage_power is the mean over all input states. The least and g
 
 | leakage | typ (pW) | slow (pW) |
 |---|---|---|
-| cell_leakage_power | 694.2 | 3664.9 |
-| least state | 689.3 (`!A`) | 3621.2 (`!A`) |
-| greatest state | 699.0 (`A`) | 3708.7 (`A`) |
+| cell_leakage_power | 752.6 | 3962.5 |
+| least state | 721.2 (`A`) | 3714.9 (`A`) |
+| greatest state | 784.0 (`!A`) | 4210.1 (`!A`) |
 
 ## Source
 
