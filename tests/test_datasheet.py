@@ -458,6 +458,10 @@ def test_filter_sheet_opens_with_its_operation(filter_root):
     assert "Each tap is a chain of two inverters of N 0.64 um and P 0.94 um with 0.3 um channels." in operation
     assert ("every pulse of either sense up to at least 200 ps is rejected, and none longer than 500 ps, "
             "at every corner") in operation
+    assert ("it never reaches Y. The rejected width holds for a pulse that begins after A has held its level for "
+            "two taps' delay. Closer to a data edge, D2 still holds the old level, and a pulse back to it can reach "
+            "Y although it is shorter.") in operation
+    assert "{" not in operation
     assert text.index("## Operation") < text.index("## Rejected pulse width") < text.index("## Tap length")
     assert "the widths in build/filters and doc/filter_taps.csv" in text
 

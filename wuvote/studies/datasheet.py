@@ -446,8 +446,10 @@ def filter_sections(cell, figures, corners, labels, output):
              f"D1 follows one tap's delay later, A and D1 then agree, and {output} takes the new level, so the "
              f"delay of A to {output} includes one tap's delay. A pulse on A that is shorter than one tap's delay "
              f"has ended before D1 moves, so no two inputs of the majority carry it at once and it never reaches "
-             f"{output}. The specification requires that every pulse of either sense up to at least {least:g} ps "
-             f"is rejected, and none longer than {greatest:g} ps, at every corner.", ""]
+             f"{output}. The rejected width holds for a pulse that begins after A has held its level for two taps' "
+             f"delay. Closer to a data edge, D2 still holds the old level, and a pulse back to it can reach {output} "
+             f"although it is shorter. The specification requires that every pulse of either sense up to at least "
+             f"{least:g} ps is rejected, and none longer than {greatest:g} ps, at every corner.", ""]
 
     widths = figures.widths
     entries = [(widths[corner][sense], corner, sense) for corner in corners for sense in SENSES]

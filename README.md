@@ -79,7 +79,7 @@ characterised like a static arc (Y rises with CLK and falls with it). A data inp
 during evaluate: CLK rises first, then the input rises and raises Y, and it falls again during
 the next precharge, where it moves no output and gives only its charge and energy. The rise
 energy of a data input is the charge from VDD times VDD, less leakage and the load's CV2, since
-the load is charged from VDD on that edge. Leakage in an evaluate state is measured 8 to 10 ns
+the load is charged from VDD on that edge. Leakage in an evaluate state is measured 1.9 to 2 us
 after CLK rises from precharge, once the floating nodes have settled.
 
 Setup of A, B and C is the time by which a falling input must lead the rising CLK, and hold the

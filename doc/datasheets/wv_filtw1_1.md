@@ -10,7 +10,7 @@ Figures are given at the corners typ (typ_1p20V_25C, 1.20 V, 25 C) and slow (slo
 
 ## Operation
 
-Y is the majority of A, D1 and D2, where D1 is A through the first tap and D2 is D1 through the second. Each tap is a chain of two inverters of N 0.64 um and P 0.94 um with 0.3 um channels. When A changes and holds, D1 follows one tap's delay later, A and D1 then agree, and Y takes the new level, so the delay of A to Y includes one tap's delay. A pulse on A that is shorter than one tap's delay has ended before D1 moves, so no two inputs of the majority carry it at once and it never reaches Y. The specification requires that every pulse of either sense up to at least 200 ps is rejected, and none longer than 500 ps, at every corner.
+Y is the majority of A, D1 and D2, where D1 is A through the first tap and D2 is D1 through the second. Each tap is a chain of two inverters of N 0.64 um and P 0.94 um with 0.3 um channels. When A changes and holds, D1 follows one tap's delay later, A and D1 then agree, and Y takes the new level, so the delay of A to Y includes one tap's delay. A pulse on A that is shorter than one tap's delay has ended before D1 moves, so no two inputs of the majority carry it at once and it never reaches Y. The rejected width holds for a pulse that begins after A has held its level for two taps' delay. Closer to a data edge, D2 still holds the old level, and a pulse back to it can reach Y although it is shorter. The specification requires that every pulse of either sense up to at least 200 ps is rejected, and none longer than 500 ps, at every corner.
 
 ## Rejected pulse width
 
