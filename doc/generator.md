@@ -48,21 +48,21 @@ Every constraint is added under the stages whose order its shapes depend on (tho
 
 ## Results
 
-The table below was written by `python -m wuvote.studies.generator_report --cells wv_maj3i_1 wv_majnp_1 wv_filtw1_1 wv_filtw2_1 --probes probe_inv probe_tgate probe_invchain probe_dfrbq probe_dfrq --build BUILD` from the build of `.ci/run` on a clean clone of commit 4315979 with an empty HOME, whose `make cells` and `make probes` run `python -m wuvote.generator.build CELL --exact-misses` as one make job per cell (8 jobs), and the probes with `--sources tests/cases/generator --out build/probes`, and from the drc and lvs items of the `signoff run` that ends that run and of `signoff run signoff/probes.toml --only drc,lvs`. It ran on the 8-core development machine, where helpers' jobs loaded some cores. The stages column gives the CP-SAT solves of the placement that was drawn (for a probe that did not route, the stages in the unsat cores of its attempts), and the attempts column the routes tried by the loop. The rounds are those after the first answer, and the rlimit count is z3's own count over every check of the drawn route, or over every attempt of one that was not drawn. The CPU time covers reading the sources, placing and routing, and not the drawing or the connectivity check that follow. The trunks column is the summed length of the drawn Metal1 runs.
+The table below was written by `python -m wuvote.studies.generator_report --cells wv_maj3i_1 wv_majnp_1 wv_filtw1_1 wv_filtw2_1 --probes probe_inv probe_tgate probe_invchain probe_dfrbq probe_dfrq --build BUILD` from the build of the working tree on top of 36dcaa0 (the cells' sources of that commit), whose `make cells` (4 jobs) and `make probes` (2 jobs) run `python -m wuvote.generator.build CELL --exact-misses` as one make job per cell, and the probes with `--sources tests/cases/generator --out build/probes`, and from the drc and lvs items of `signoff run signoff/wuvote.toml --only drc,lvs` and of `signoff run signoff/probes.toml --only drc,lvs`. It ran on the 8-core development machine, where other jobs loaded some cores. The stages column gives the CP-SAT solves of the placement that was drawn (for a probe that did not route, the stages in the unsat cores of its attempts), and the attempts column the routes tried by the loop. The rounds are those after the first answer, and the rlimit count is z3's own count over every check of the drawn route, or over every attempt of one that was not drawn. The CPU time covers reading the sources, placing and routing, and not the drawing or the connectivity check that follow. The trunks column is the summed length of the drawn Metal1 runs.
 
 | cell | devices | fingers | sites | stages (CP-SAT) | attempts | z3 rounds after the first answer, end, rlimit count | CPU s | landings per pin | trunks, um | drc | lvs |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| wv_maj3i_1 | 10 | 10 | 6 | mirror OPTIMAL (6 solves) | 4 | 13, rlimit, 4,753,888 | 14.9 | A 1, B 2, C 2, Y 1 | 3.995 | pass | pass |
-| wv_majnp_1 | 12 | 12 | 11 | nstage OPTIMAL (7 solves); pstage OPTIMAL (4 solves) | 5 | 18, rlimit, 5,806,271 | 21.6 | A 2, B 2, C 2, CLK 2, Y 2 | 14.450 | pass | pass |
-| wv_filtw1_1 | 20 | 20 | 15 | tap1 OPTIMAL (3 solves); tap2 OPTIMAL (3 solves); mirror OPTIMAL (6 solves); output OPTIMAL (2 solves) | 1 | 10, rlimit, 11,754,261 | 11.3 | A 2, Y 2 | 13.445 | pass | pass |
-| wv_filtw2_1 | 20 | 20 | 18 | tap1 OPTIMAL (3 solves); tap2 OPTIMAL (3 solves); mirror OPTIMAL (6 solves); output OPTIMAL (2 solves) | 1 | 12, rlimit, 8,954,651 | 11.6 | A 2, Y 2 | 14.345 | pass | pass |
+| wv_maj3i_1 | 10 | 10 | 6 | mirror OPTIMAL (6 solves) | 4 | 13, rlimit, 4,753,888 | 19.3 | A 1, B 2, C 2, Y 1 | 3.995 | pass | pass |
+| wv_majnp_1 | 15 | 15 | 13 | nstage OPTIMAL (9 solves); pstage OPTIMAL (4 solves) | 3 | 15, rlimit, 7,133,695 | 21.1 | A 2, B 2, C 2, CLK 2, Y 2 | 15.265 | pass | pass |
+| wv_filtw1_1 | 20 | 24 | 17 | tap1 OPTIMAL (3 solves); tap2 OPTIMAL (3 solves); mirror OPTIMAL (6 solves); output OPTIMAL (4 solves) | 1 | 6, rlimit, 14,983,198 | 13.9 | A 2, Y 2 | 13.875 | pass | pass |
+| wv_filtw2_1 | 20 | 22 | 19 | tap1 OPTIMAL (3 solves); tap2 OPTIMAL (3 solves); mirror OPTIMAL (6 solves); output OPTIMAL (3 solves) | 1 | 9, rlimit, 7,425,751 | 13.2 | A 2, Y 2 | 14.895 | pass | pass |
 | probe_inv | 2 | 2 | 3 | inverter OPTIMAL (2 solves) | 1 | 4, proven, 94,050 | 0.7 | A 2, Y 2 | 0.990 | pass | pass |
-| probe_tgate | 4 | 4 | 5 | clock OPTIMAL (2 solves); pass OPTIMAL (2 solves) | 2 | 7, proven, 1,743,826 | 4.0 | A 2, CLK 2, Y 2 | 3.245 | pass | pass |
-| probe_invchain | 8 | 10 | 12 | first OPTIMAL (2 solves); second OPTIMAL (2 solves); third OPTIMAL (2 solves); last OPTIMAL (3 solves) | 1 | 20, round cap, 1,157,458 | 3.5 | A 2, Y 2 | 7.125 | pass | pass |
-| probe_dfrbq | 26 | 26 | 20, none routed | every stage OPTIMAL; unsat core: master, slave | 2 | UNROUTABLE, 5,807,757 | 24.1 | | | not drawn | not drawn |
-| probe_dfrq | 26 | 26 | 21, none routed | every stage OPTIMAL; unsat core: clock, master, slave | 2 | UNROUTABLE, 8,927,336 | 24.9 | | | not drawn | not drawn |
+| probe_tgate | 4 | 4 | 5 | clock OPTIMAL (2 solves); pass OPTIMAL (2 solves) | 2 | 7, proven, 1,743,826 | 4.6 | A 2, CLK 2, Y 2 | 3.245 | pass | pass |
+| probe_invchain | 8 | 10 | 12 | first OPTIMAL (2 solves); second OPTIMAL (2 solves); third OPTIMAL (2 solves); last OPTIMAL (3 solves) | 1 | 20, round cap, 1,157,458 | 2.7 | A 2, Y 2 | 7.125 | pass | pass |
+| probe_dfrbq | 26 | 26 | 20, none routed | every stage OPTIMAL; unsat core: master, slave | 2 | UNROUTABLE, 5,807,757 | 25.1 | | | not drawn | not drawn |
+| probe_dfrq | 26 | 26 | 21, none routed | every stage OPTIMAL; unsat core: clock, master, slave | 2 | UNROUTABLE, 8,927,336 | 25.2 | | | not drawn | not drawn |
 
-The filters wv_filtw1_1 and wv_filtw2_1 route in one attempt at 15 and 18 sites, with two landings on each pin, from four stages of which the two taps hold the long channels (0.32 and 0.67 um). wv_maj3i_1 is drawn at 6 sites, one fewer than before the tree router, with Activ ties on one of its VSS diffusions and two VDD diffusions, and pins A and Y keep one landing each. wv_majnp_1 stays at 11 sites with two landings on every pin and Activ ties on two VSS diffusions. The inverter probe takes 3 sites, as the kit's sg13g2_inv_1 does, with an Activ tie on each supply and two landings on each pin. The transmission-gate probe now has two landings on every pin. The inverter chain keeps its 12 sites and takes a second run on one of its nets.
+The filters wv_filtw1_1 and wv_filtw2_1 route in one attempt at 17 and 19 sites, with two landings on each pin, from four stages of which the two taps hold the long channels (0.30 and 0.63 um) and the output stage the inverter of three or two fingers. wv_maj3i_1 is drawn at 6 sites, one fewer than before the tree router, with Activ ties on one of its VSS diffusions and two VDD diffusions, and pins A and Y keep one landing each. wv_majnp_1 routes at 13 sites in 3 attempts with two landings on every pin, with its keeper (MN7 at 0.64 um, MP7 and MP8 at 0.3 um) in the N stage. The inverter probe takes 3 sites, as the kit's sg13g2_inv_1 does, with an Activ tie on each supply and two landings on each pin. The transmission-gate probe now has two landings on every pin. The inverter chain keeps its 12 sites and takes a second run on one of its nets.
 
 ## CPU time
 
