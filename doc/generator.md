@@ -93,9 +93,9 @@ The figures below come from `python -m wuvote.studies.pinaccess wv_maj3i_1 sg13g
 | cell | kit cell | step CPU ratio, before | step CPU ratio, median (least, greatest) | least access points of a pin at one offset, before | least, now |
 |---|---|---|---|---|---|
 | wv_maj3i_1 | sg13g2_o21ai_1 | 3.87 | 2.10 (1.92, 2.60) | 1 (pin B) | 3 |
-| wv_majnp_1 | sg13g2_a22oi_1 | 6.37 | 6.71 (4.75, 8.10) | 3 | 3 |
+| wv_majnp_1 | sg13g2_a22oi_1 | 6.37 | 6.09 (4.28, 6.49) | 3 | 3 |
 
-Both cells still miss the aim, and are listed as `library:miss:pin_access_wv_maj3i_1` and `library:miss:pin_access_wv_majnp_1`. The step time does not follow the count of access points: wv_majnp_1 offers about as many as sg13g2_a22oi_1 and takes five to eight times as long, no better than before within the spread of the pairs, and the cause within the detailed router was not found.
+Both cells still miss the aim, and are listed as `library:miss:pin_access_wv_maj3i_1` and `library:miss:pin_access_wv_majnp_1`. The step time does not follow the count of access points: wv_majnp_1 offers about as many as sg13g2_a22oi_1 and takes four to seven times as long, no better than before within the spread of the pairs, and the cause within the detailed router was not found. The row of wv_majnp_1 is that of the cell with its keeper (13 sites), from the same command with `--lef lef/wv_majnp_1.lef` on commit 091f45a.
 
 ## TMR flip-flop estimate
 

@@ -44,10 +44,13 @@ build/venv/bin/python -m wuvote.studies.pinaccess wv_maj3i_1 sg13g2_o21ai_1 --le
 build/venv/bin/python -m wuvote.studies.pinaccess wv_majnp_1 sg13g2_a22oi_1 --lef build/lef/wv_majnp_1.lef
 ```
 
+The row of wv_majnp_1 is that of the cell with its keeper (13 sites), run on commit 091f45a with
+`--lef lef/wv_majnp_1.lef` on the same machine while no other study ran.
+
 | cell | kit cell | step CPU ratio, median (least, greatest) | step elapsed ratio, median | process CPU ratio, median |
 |---|---|---|---|---|
 | wv_maj3i_1 | sg13g2_o21ai_1 | 2.10 (1.92, 2.60) | 2.16 | 1.98 |
-| wv_majnp_1 | sg13g2_a22oi_1 | 6.71 (4.75, 8.10) | 6.90 | 6.25 |
+| wv_majnp_1 | sg13g2_a22oi_1 | 6.09 (4.28, 6.49) | 6.28 | 5.65 |
 
 The figures and tables below the first table are those of the cells committed at 035effd.
 
