@@ -412,8 +412,8 @@ Faults found after landing
      - A keeper on X.
      - npretention: sequences and published setups.
    * - L2
-     - With 100 fF on Y, which its Liberty allows, wv_filtw1_1 rejected pulses up to 641 ps at
-       slow_1p08V_125C, and wv_filtw2_1 up to 1204 ps.
+     - With 100 fF on Y, allowed by its Liberty, wv_filtw1_1 rejected 641 ps pulses at
+       slow_1p08V_125C, and wv_filtw2_1 1204 ps.
      - serious
-     - Output inverters of three and two fingers, taps retuned.
+     - Wider output inverters, retuned taps.
      - filtw1 and filtw2 at 1, 5 and 100 fF.
