@@ -11,48 +11,53 @@ Make, pytest and the ngspice pools share one job count, `JOBS`, set once to the 
 gives. Each cell, probe and extraction is a make job of its own, and the characteriser's pools
 take their slots from make's jobserver, so a pool never reads the load of the moment.
 
-The figures below are from `.ci/run` on a clean clone of main at 4315979 with an empty HOME, on
-the 8-core development machine, where helpers' jobs loaded some cores. The budget column is the
-plan's share for the whole library of ten cells and the block. Four cells are built: wv_maj3i_1,
-wv_majnp_1, wv_filtw1_1 and wv_filtw2_1.
+The figures below are from `.ci/run` on a clean clone of main at 0fdc4bf with an empty HOME, on
+the 8-core development machine. The budget column is the plan's share for the whole library of
+ten cells and the block. Four cells are built: wv_maj3i_1, wv_majnp_1 (with its keeper),
+wv_filtw1_1 and wv_filtw2_1.
 
 | stage | make targets | budget (core-min) | wall time (s) | core-minutes |
 |---|---|---|---|---|
-| install | `build/venv/ready` (pip into build/venv) | 1 | 30 | 0.5 |
-| test | `test` (pytest on 8 workers, 1,094 tests) | 4 | 182 | 6.5 |
-| build | `cells`, then `extract` (place, route, draw, connectivity and area of four cells, `signoff extract` of ten) | 12 | 26 | 1.3 |
-| probes | `probes` (five probe cells, `signoff` drc and lvs on the three that route) | 4 | 34 | 1.4 |
-| filters | `filterwidths` (rejected widths of both filters and their kit compositions at both corners) | part of studies | 44 | 3.1 |
-| characterise | `views` (four cells at both corners, Liberty, Verilog, datasheets) | 55 | 431 | 45.3 |
-| studies | `studies` (characteriser check, npperiod at both corners, comparison) | 6 | 99 | 4.5 |
-| signoff | `signoff run signoff/wuvote.toml` (four np benches, two filter benches and five faults) | 20 | 182 | 11.8 |
-| fault builds | inside signoff, the five entries' rebuilds summed | 10 | 94 | 1.3 |
-| total | | about 120 | 1028 | 74.4 |
+| install | `build/venv/ready` (pip into build/venv) | 1 | 27 | 0.4 |
+| test | `test` (pytest on 8 workers, 1,139 tests) | 4 | 250 | 8.8 |
+| build | `cells`, then `extract` (place, route, draw, connectivity and area of four cells, `signoff extract` of ten) | 12 | 27 | 1.7 |
+| probes | `probes` (five probe cells, `signoff` drc and lvs on the three that route) | 4 | 44 | 1.7 |
+| filters | `filterwidths` (rejected widths of both filters and their kit compositions at both corners) | part of studies | 61 | 4.0 |
+| characterise | `views` (four cells at both corners, Liberty, Verilog, datasheets) | 55 | 607 | 66.3 |
+| studies | `studies` (characteriser check, npperiod at both corners, comparison) | 6 | 120 | 4.9 |
+| signoff | `signoff run signoff/wuvote.toml` (four np benches, two filter benches and five faults) | 20 | 413 | 25.6 |
+| fault builds | inside signoff, the five entries' rebuilds summed | 10 | 194 | 2.9 |
+| total | | about 120 | 1549 | 113.4 |
 
-The run took 17.1 minutes and 74.4 core-minutes. Three stages are over their share and are listed
+The run took 25.8 minutes and 113.4 core-minutes. Four stages are over their share and are listed
 in `signoff/pending`:
 
-- The test stage took 6.5 core-minutes against 4. The constraint search of wv_majnp_1 checked
+- The test stage took 8.8 core-minutes against 4. The constraint search of wv_majnp_1 checked
   against plain bisections from the same preceding cycle (setup and hold, two grid points each),
-  the build of the reset flip-flop probe in `tests/test_misses.py` (two attempts, both
-  unroutable while its miss is listed) and the transient checks of its schematic take most of it.
-  The other tests build no library cell.
-- The characterise stage took 45.3 core-minutes for four cells, most of the 55 that the plan
-  gives the whole library. The tables and leakage of wv_maj3i_1 and wv_majnp_1 take about 26.5
-  of them, because the 2 ps step limit costs four times the former 10 ps limit, which read the
-  fastest output edges up to 17% slow (below), and the setup and hold searches of wv_majnp_1
-  about 11. Each filter adds about 3.5 to 3.7 core-minutes for its one arc at both corners (207 and
-  208 CPU-seconds each with the first tap lengths, 446 for both with the final ones, in runs of
-  the characteriser alone on the working trees of this change).
-- The filter widths and the studies together took 7.6 core-minutes against the 6 of the studies.
+  the builds of the reset flip-flop probe and of the notch case in `tests/test_misses.py` and the
+  transient checks of the probe's schematic take most of it. The other tests build no library
+  cell.
+- The characterise stage took 66.3 core-minutes for four cells, more than the 55 that the plan
+  gives the whole library, and 21 more than in the run at 4315979 (45.3), which characterised
+  wv_majnp_1 without its keeper and the filters with their earlier output inverters. Where the
+  added time goes was not measured per cell. At 4315979 the tables and leakage of wv_maj3i_1 and
+  wv_majnp_1 took about 26.5 core-minutes, because the 2 ps step limit costs four times the
+  former 10 ps limit, which read the fastest output edges up to 17% slow (below), the setup and
+  hold searches of wv_majnp_1 about 11, and each filter about 3.5 to 3.7 for its one arc at both
+  corners.
+- The filter widths and the studies together took 8.9 core-minutes against the 6 of the studies.
   Each filter and its kit composition are bisected in 14 steps at both corners, and the narrow
   filter's set-aside composition of one sg13g2_dlygate4sd3_1 per tap once more.
+- The signoff stage took 25.6 core-minutes against 20 (11.8 at 4315979). Each filter bench now
+  bisects the cell and its chain at three loads, and the two filter faults run their bench again,
+  and npretention adds the twelve-copy sequence deck and 48 setup runs of 200 ns at each corner.
 
-The five fault rebuilds took 94 s of wall time and 1.3 core-minutes in the generator, and the
-faults check 88 s, within their share. The two filter faults also simulate their bench.
+The five fault rebuilds took 194 s of wall time and 2.9 core-minutes in the generator, and the
+faults check 264 s, within their share.
 
-Spread over 2 cores, the 74.4 core-minutes alone would take about 37 minutes. No 2-core machine
-was tried.
+Spread over 2 cores, the 113.4 core-minutes alone would take about 57 minutes, near the 60 that CI
+may take. No 2-core machine was tried; `tests/test_characterise.py` runs the characteriser's pool
+against an empty jobserver fifo, as `make -j2` leaves it.
 
 ## Constraint searches
 
