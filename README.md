@@ -97,7 +97,8 @@ so that the bracket ends under 1 ps wide at 0.14/0.14 ns, 4 to 6 ps wide where b
 of 2 ns more than 10% of VDD above ground (setup), or rises more than 10% of VDD at any time
 (hold). The least offset at which Y is not disturbed is published, the worse of the two side
 states that let the input decide Y. The npretention bench checks the 2 ns reading against a longer
-evaluate: every published setup at 0.14/0.14 ns must hold Y low for 200 ns (`doc/benches.rst`).
+evaluate: at every published setup at 0.14/0.14 ns, Y must stay below VDD/2 for at least the
+100 ns of row np_retention in an evaluate of 200 ns (`doc/benches.rst`).
 
 The committed views `lef/`, `lib/`, `verilog/` and the documents `doc/area.md`,
 `doc/datasheets/`, `doc/characteriser_check.md` and `doc/comparison.md` are copies of the built
