@@ -490,13 +490,8 @@ def test_jobserver_read_from_makeflags(flags, fifo):
     assert dk.jobserver_fifo(flags) == fifo
 
 
-def test_runs_share_the_jobserver_tokens(tmp_path, monkeypatch):
-    fifo = tmp_path / "jobserver"
-    dk.os.mkfifo(fifo)
-    keep = dk.os.open(fifo, dk.os.O_RDWR)
-    dk.os.write(keep, b"++")
-    monkeypatch.setenv("MAKEFLAGS", f"-j3 --jobserver-auth=fifo:{fifo}")
-    monkeypatch.setattr(dk.os, "sched_getaffinity", lambda pid: set(range(8)))
+def counted_runs(monkeypatch, seconds):
+    """A stand-in for run_deck that takes the given time; the list it returns holds the most runs at once."""
     lock = dk.threading.Lock()
     running, most = [0], [0]
 
@@ -504,12 +499,23 @@ def test_runs_share_the_jobserver_tokens(tmp_path, monkeypatch):
         with lock:
             running[0] += 1
             most[0] = max(most[0], running[0])
-        time.sleep(0.05)
+        time.sleep(seconds)
         with lock:
             running[0] -= 1
         return {"n": deck}
 
     monkeypatch.setattr(dk, "run_deck", fake_run)
+    return most
+
+
+def test_runs_share_the_jobserver_tokens(tmp_path, monkeypatch):
+    fifo = tmp_path / "jobserver"
+    dk.os.mkfifo(fifo)
+    keep = dk.os.open(fifo, dk.os.O_RDWR)
+    dk.os.write(keep, b"++")
+    monkeypatch.setenv("MAKEFLAGS", f"-j3 --jobserver-auth=fifo:{fifo}")
+    monkeypatch.setattr(dk.os, "sched_getaffinity", lambda pid: set(range(8)))
+    most = counted_runs(monkeypatch, 0.05)
     results = dk.run_all([(n, tmp_path) for n in range(12)])
     assert [item["n"] for item in results] == list(range(12))
     # two tokens in the fifo and the one that make gave this process
@@ -527,19 +533,7 @@ def test_runs_go_on_in_the_own_slot_when_the_jobserver_is_empty(tmp_path, monkey
     keep = dk.os.open(fifo, dk.os.O_RDWR)
     monkeypatch.setenv("MAKEFLAGS", f"-j2 --jobserver-auth=fifo:{fifo}")
     monkeypatch.setattr(dk.os, "sched_getaffinity", lambda pid: set(range(8)))
-    lock = dk.threading.Lock()
-    running, most, results = [0], [0], []
-
-    def fake_run(deck, folder):
-        with lock:
-            running[0] += 1
-            most[0] = max(most[0], running[0])
-        time.sleep(0.01)
-        with lock:
-            running[0] -= 1
-        return {"n": deck}
-
-    monkeypatch.setattr(dk, "run_deck", fake_run)
+    most, results = counted_runs(monkeypatch, 0.01), []
     worker = dk.threading.Thread(target=lambda: results.extend(dk.run_all([(n, tmp_path) for n in range(12)])),
                                  daemon=True)
     worker.start()
